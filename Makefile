@@ -1,0 +1,35 @@
+CELLS := bias gm bleed switch buffer
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test tt check clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem takes a top subcircuit's pin order from any library symbol of the same name (the
+# devices library has a switch.sym), so the .subckt line is rebuilt from the PININFO line.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem/raw $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem/raw -N $*.spice $<
+	awk '/^\.subckt /{name=$$2; next} /^\*\.PININFO/{line=".subckt " name; for (i = 2; i <= NF; i++) {split($$i, pin, ":"); line=line " " pin[1]}; print line; next} {print}' \
+	  build/xschem/raw/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+test: netlists
+	python3 -m pytest -q tests
+
+tt: netlists
+	for bench in conversion if_response s11 quiescent startup noise model; do \
+	  signoff sim signoff/downmixer.toml $$bench --corner tt || exit 1; done
+
+# the test command: unit tests, then sign-off of every configuration
+check: test
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

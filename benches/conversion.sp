@@ -1,0 +1,41 @@
+Greenband Downmixer conversion gain, -40 dBm at 2.40 GHz, 100 MHz IF
+.include netlist/downmixer.spice
+
+.param f_lo=2.3e9 f_rf=2.4e9 p_rf=-40
+.param a_rf={sqrt(8*50*1e-3*10**(p_rf/10))}
+
+* supply ramp with RF and LO running
+vsupply vdd 0 pwl(0 0 20n {vdd})
+
+vrf emf 0 sin(0 {a_rf} {f_rf})
+rrf emf rf 50
+vlop elo_p 0 sin(0 0.2 {f_lo})
+vlon elo_n 0 sin(0 -0.2 {f_lo})
+rlop elo_p lo_p 50
+rlon elo_n lo_n 50
+
+xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer
+
+* next stage
+rload_p if_p 0 10k
+cload_p if_p 0 200f
+rload_n if_n 0 10k
+cload_n if_n 0 200f
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf) v(if_p) v(if_n) vsupply#branch
+tran 5p 210n 0 5p
+meas tran idd_avg avg vsupply#branch from=200n to=210n
+let idd_ma = -1000*idd_avg
+print idd_ma
+wrdata wave.txt v(rf) v(if_p) v(if_n)
+echo "bench conversion" > params.txt
+echo "f_lo 2.3e9" >> params.txt
+echo "f_rf 2.4e9" >> params.txt
+echo "t_start 200e-9" >> params.txt
+echo "t_stop 210e-9" >> params.txt
+.endc
+.end

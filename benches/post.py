@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Figures of the transient benches from the wave.txt and params.txt of $SIGNOFF_DIR."""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.spectrum import (  # noqa: E402
+    MeasurementError, amplitude, check_periods, check_window, dbv_rms, decibels, if_frequency, mean, read_wave,
+)
+
+SINGLE_KEYS = ("bench", "f_lo", "t_start", "t_stop")
+RF_TONES = {"conversion": 1, "if_response": 2, "quiescent": 0}
+
+
+def read_params(path: Path) -> dict:
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: unreadable ({error})") from None
+
+    params: dict = {"f_rf": []}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}: line {number} is not 'key value': '{line.strip()[:60]}'")
+        key, value = fields
+        if key == "bench":
+            if key in params:
+                raise MeasurementError(f"{path}: bench given twice")
+            params[key] = value
+            continue
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number}, {key} is not a number: '{value}'") from None
+        if not math.isfinite(number_value):
+            raise MeasurementError(f"{path}: line {number}, {key} is not finite")
+        if key == "f_rf":
+            params["f_rf"].append(number_value)
+        elif key in SINGLE_KEYS:
+            if key in params:
+                raise MeasurementError(f"{path}: {key} given twice")
+            params[key] = number_value
+
+    missing = [key for key in SINGLE_KEYS if key not in params]
+    if missing:
+        raise MeasurementError(f"{path}: missing {', '.join(missing)}")
+    if params["bench"] not in RF_TONES:
+        raise MeasurementError(f"{path}: unknown bench '{params['bench']}' (known: {', '.join(RF_TONES)})")
+    tones = RF_TONES[params["bench"]]
+    if len(params["f_rf"]) != tones:
+        raise MeasurementError(
+            f"{path}: bench {params['bench']} needs {tones} f_rf lines, found {len(params['f_rf'])}")
+    if params["f_lo"] <= 0 or any(frequency <= 0 for frequency in params["f_rf"]):
+        raise MeasurementError(f"{path}: frequencies must be positive")
+    return params
+
+
+def conversion_gain(wave, params, f_rf: float) -> tuple[float, float]:
+    """Gain in dB from the RF pin tone to the differential IF tone, and the IF frequency."""
+    f_if = if_frequency(f_rf, params["f_lo"])
+    window = (params["t_start"], params["t_stop"])
+    pin = amplitude(wave.time, wave["v(rf)"], f_rf, *window)
+    output = amplitude(wave.time, wave.differential("v(if_p)", "v(if_n)"), f_if, *window)
+    if pin == 0:
+        raise MeasurementError(f"no RF tone at {f_rf:.6e} Hz on the pin")
+    if output == 0:
+        raise MeasurementError(f"no IF tone at {abs(f_if):.6e} Hz")
+    return decibels(output / pin), abs(f_if)
+
+
+def conversion(wave, params) -> list[tuple[str, float]]:
+    gain, _ = conversion_gain(wave, params, params["f_rf"][0])
+    return [("gain_db", gain)]
+
+
+def if_response(wave, params) -> list[tuple[str, float]]:
+    gains = {}
+    for f_rf in params["f_rf"]:
+        gain, f_if = conversion_gain(wave, params, f_rf)
+        gains[round(f_if / 1e6)] = gain
+    if sorted(gains) != [10, 150]:
+        raise MeasurementError(f"if_response expects IF tones at 10 and 150 MHz, found {sorted(gains)} MHz")
+    return [
+        ("gain_10_db", gains[10]),
+        ("gain_150_db", gains[150]),
+        ("droop_db", abs(gains[10] - gains[150])),
+    ]
+
+
+def quiescent(wave, params) -> list[tuple[str, float]]:
+    window = (params["t_start"], params["t_stop"])
+    output = wave.differential("v(if_p)", "v(if_n)")
+    leak = amplitude(wave.time, output, params["f_lo"], *window)
+    if leak == 0:
+        raise MeasurementError("differential IF is exactly zero at the LO frequency")
+    return [
+        ("lo_leak_dbv", dbv_rms(leak)),
+        ("offset_mv", abs(mean(wave.time, output, *window)) * 1e3),
+    ]
+
+
+BENCHES = {"conversion": conversion, "if_response": if_response, "quiescent": quiescent}
+
+
+def measure(folder: Path) -> list[tuple[str, float]]:
+    params = read_params(folder / "params.txt")
+    wave = read_wave(folder / "wave.txt")
+
+    # Every tone projected must fit the window whole, the LO included
+    window = (params["t_start"], params["t_stop"])
+    check_window(wave.time, *window, source=str(folder / "wave.txt"))
+    tones = [params["f_lo"]] + params["f_rf"] + [if_frequency(f, params["f_lo"]) for f in params["f_rf"]]
+    check_periods(tones, *window)
+
+    figures = BENCHES[params["bench"]](wave, params)
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} came out as {value}")
+    return figures
+
+
+def main() -> int:
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(Path(folder))
+    except MeasurementError as error:
+        print(f"post.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+Greenband Downmixer quiescent point, LO only, RF terminated
+.include netlist/downmixer.spice
+
+.param f_lo=2.3e9
+
+vsupply vdd 0 pwl(0 0 20n {vdd})
+
+rrf rf 0 50
+vlop elo_p 0 sin(0 0.2 {f_lo})
+vlon elo_n 0 sin(0 -0.2 {f_lo})
+rlop elo_p lo_p 50
+rlon elo_n lo_n 50
+
+xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer
+
+rload_p if_p 0 10k
+cload_p if_p 0 200f
+rload_n if_n 0 10k
+cload_n if_n 0 200f
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf) v(if_p) v(if_n) vsupply#branch v(xdut.x) v(xdut.out_p) v(xdut.out_n) v(xdut.gate_p) v(xdut.vgm) v(xdut.vbp) v(xdut.vbn)
++ @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xbleed.xm1.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xswitch.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xswitch.xm2.nsg13_lv_nmos[ids]
+tran 5p 210n 0 5p
+
+meas tran idd_avg avg vsupply#branch from=200n to=210n
+let idd_ma = -1000*idd_avg
+print idd_ma
+
+* operating levels for the headroom table
+meas tran x_dc_v avg v(xdut.x) from=200n to=210n
+meas tran out_dc_v avg v(xdut.out_p) from=200n to=210n
+meas tran if_dc_v avg v(if_p) from=200n to=210n
+meas tran gate_dc_v avg v(xdut.gate_p) from=200n to=210n
+meas tran vgm_v avg v(xdut.vgm) from=200n to=210n
+meas tran vbp_v avg v(xdut.vbp) from=200n to=210n
+meas tran vbn_v avg v(xdut.vbn) from=200n to=210n
+
+* operating currents for the switch-current budget
+meas tran gm_avg avg @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] from=200n to=210n
+meas tran bleed_avg avg @n.xdut.xcore.xbleed.xm1.nsg13_lv_pmos[ids] from=200n to=210n
+meas tran switch_p_avg avg @n.xdut.xcore.xswitch.xm1.nsg13_lv_nmos[ids] from=200n to=210n
+meas tran switch_n_avg avg @n.xdut.xcore.xswitch.xm2.nsg13_lv_nmos[ids] from=200n to=210n
+let i_gm_ma = 1000*gm_avg
+let i_bleed_ma = 1000*abs(bleed_avg)
+let i_switch_ma = 1000*(switch_p_avg + switch_n_avg)
+print i_gm_ma i_bleed_ma i_switch_ma
+
+wrdata wave.txt v(rf) v(if_p) v(if_n)
+echo "bench quiescent" > params.txt
+echo "f_lo 2.3e9" >> params.txt
+echo "t_start 200e-9" >> params.txt
+echo "t_stop 210e-9" >> params.txt
+.endc
+.end

@@ -1,0 +1,28 @@
+Greenband Downmixer RF input match, LO pins at DC so the switches sit balanced
+.include netlist/downmixer.spice
+
+vsupply vdd 0 {vdd}
+
+vrf emf 0 dc 0 ac 1
+rrf emf rf 50
+rlop lo_p 0 50
+rlon lo_n 0 50
+
+xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer
+
+rload_p if_p 0 10k
+cload_p if_p 0 200f
+rload_n if_n 0 10k
+cload_n if_n 0 200f
+
+.control
+op
+let idd_ma = -1000*vsupply#branch
+print idd_ma
+
+* a unit EMF behind 50 ohm gives s11 = 2 v(rf) - 1
+ac lin 21 2.40e9 2.4835e9
+let s11_mag_db = db(2*v(rf) - 1)
+meas ac s11_db max s11_mag_db
+.endc
+.end

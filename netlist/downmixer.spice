@@ -1,0 +1,14 @@
+* Greenband Downmixer
+.include coil.spice
+.include core.spice
+
+.subckt downmixer vdd vss rf lo_p lo_n if_p if_n trim0 trim1
+xbias vdd vss trim0 trim1 vgm vbp vbn bias
+xcore vdd vss rf rfb gate src lo_p lo_n out_p out_n vgm vbp x gate_p gate_n core
+
+* input match, Lg also cancels the DC block
+xlg rfb gate coil l=4.0n
+xls src vss coil l=1.55n
+
+xbuffer vdd vss out_p out_n if_p if_n vbn buffer
+.ends downmixer
