@@ -2,7 +2,7 @@ CELLS := bias gm bleed switch buffer
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test tt check clean
+.PHONY: all netlists test tt check plots clean
 
 all: netlists
 
@@ -30,6 +30,10 @@ check: test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# after a sign-off run
+plots:
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

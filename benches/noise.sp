@@ -36,6 +36,7 @@ print nf_frozen_db
 * gain, and a DSB measurement collects both sidebands, so the excess factor grows by pi^2/8.
 let nf_dsb = 10*log10(1 + (noise_factor_frozen - 1)*pi^2/8)
 let nf_dsb_db = nf_dsb[1]
+echo "estimate from .noise with the switches frozen, buffer noise left out"
 print nf_dsb_db
 .endc
 .end

@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.spectrum import (  # noqa: E402
-    MeasurementError, amplitude, check_periods, check_window, dbv_rms, decibels, if_frequency, mean, read_wave,
+    MeasurementError, amplitude, check_periods, check_window, dbv_rms, decibels, if_frequency, mean, read_text, read_wave,
 )
 
 SINGLE_KEYS = ("bench", "f_lo", "t_start", "t_stop")
@@ -19,12 +19,7 @@ RF_TONES = {"conversion": 1, "if_response": 2, "quiescent": 0}
 
 
 def read_params(path: Path) -> dict:
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: unreadable ({error})") from None
+    text = read_text(path)
 
     params: dict = {"f_rf": []}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -141,7 +136,7 @@ def main() -> int:
         print(f"post.py: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

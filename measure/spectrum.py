@@ -74,15 +74,18 @@ def parse_wave(text: str, source: str = "waveform") -> Waveform:
     return waveform
 
 
-def read_wave(path: str | Path) -> Waveform:
+def read_text(path: str | Path) -> str:
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise MeasurementError(f"{path}: missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: unreadable ({error})") from None
-    return parse_wave(text, str(path))
+
+
+def read_wave(path: str | Path) -> Waveform:
+    return parse_wave(read_text(path), str(path))
 
 
 def check_trace(time, values, source: str = "waveform") -> None:

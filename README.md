@@ -1,0 +1,89 @@
+# Greenband Downmixer
+
+Greenband Downmixer is a 2.4 GHz receive mixer IP for a ZigBee and Bluetooth low-energy radio in IHP SG13G2. It is a single-balanced active down-converter from the 2.400 to 2.4835 GHz band to a 100 MHz IF, driven by a 2.30 GHz low-side LO, and runs from 1.08 to 1.32 V over -40 to 85 C.
+
+A common-source NMOS with inductive degeneration turns the RF pin voltage into current at node X. A PMOS bleed source feeds about half of that current into X, so the switching pair and its rsil loads carry only 1.7 mA of the transconductor's 3.5 mA. This keeps the LO fundamental at the IF output low and leaves headroom at 1.08 V. The pair biases itself from a replica, and a differential long-channel source follower drives the next stage's 10 kOhm in parallel with 200 fF per side. A beta-multiplier reference with start-up sets every current. Its two trim pins are static levels and every figure below holds at the default code (both low).
+
+```
+        vdd ─┬──────────────────┬───────────────────┬─────────────────────────
+             │               Rd (rsil) ×2        bleed PMOS (vbp)
+ trim0/1 ─ bias ─ vgm ─┐        │ out_p/out_n       │
+             │ vbp vbn │     switch pair ◄── lo_p/lo_n (MIM coupled, replica-biased gates)
+  rf ─ 6 pF ─ rfb ─ Lg ─ gate ─ gm NMOS ─ x ────────┘
+                              │
+                          src ─ Ls ─ vss      out_p/out_n ─ R2/C2 ─ follower ─ C3 ─ if_p/if_n
+```
+
+## Results
+
+All figures below are from the schematic (transistors with estimated wire loads, no layout), from the run `signoff run signoff/downmixer.toml`. The core is not drawn yet, so no figure here is extracted.
+
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| Conversion gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 15.3 | 15.4 | 13.8 | schematic |
+| IF droop, 10 to 150 MHz (dB) | at most 3 | 1.24 | 1.39 | 0.89 | schematic |
+| S11, worst over the band (dB) | at most -8 | -16.8 | -17.3 | -12.8 | schematic |
+| LO leakage at the IF output (dBV rms) | at most -25 | -48.2 | -48.8 | -46.0 | schematic |
+| IF offset, worst of 30 mismatch samples (mV) | at most 30 | 11.8 | | | schematic |
+| Supply current (mA) | at most 6 | 4.99 | | | schematic |
+| Supply current after a 10 us ramp (mA) | at least 1 | 4.90 | 4.22 | 5.95 | schematic |
+| DSB noise figure, estimate (dB) | at most 12 (stretch) | 6.8 | 5.3 | 8.2 | schematic |
+| Input 1 dB compression (dBm) | at least -20 (stretch) | -16.8 | -16.7 | -14.2 | schematic |
+| Two-tone IIP3 from the model (dBm) | at least -10 | not built | | | model, not built |
+| Model against transistors (dB) | at most 1 | not built | | | model, not built |
+
+The noise figure is an estimate from .noise with the pair frozen at the LO peak. The output is taken at the pair's drains, the excess noise is scaled by pi squared over 8 for commutation and double-sideband detection, and the buffer's own noise is left out. The compression sweep also fits a third-order coefficient a3/a1 of -86, -89 and -48 per volt squared at the pin (tt, ss_cold, ff_hot), which the model will take for the two-tone run.
+
+![Conversion gain against RF level at the three corners, schematic, from the same sign-off run](doc/compression.png)
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| rf | input | RF from a 50 Ohm source, DC blocked on chip |
+| lo_p, lo_n | input | 2.30 GHz differential LO, 400 mV peak EMF from 100 Ohm, AC coupled |
+| if_p, if_n | output | Differential IF at about 0.38 V DC, for 10 kOhm in parallel with 200 fF per side |
+| trim0, trim1 | input | Static bias trim, default both at vss. trim0 raises the transconductor current by about 3% and trim1 by about 6% |
+
+## Operating point
+
+The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the same sign-off run, beside the plan's headroom and switch-current budget.
+
+| Quantity | ss_cold | tt | ff_hot | Budget (ss_cold, tt, ff_hot) |
+|---|---|---|---|---|
+| Switch gates (V) | 0.97 | 0.88 | 0.76 | 1.05, 0.87, 0.67 |
+| X (V) | 0.34 | 0.32 | 0.28 | 0.35, 0.32, 0.25 |
+| Load outputs out_p (V) | 0.73 | 0.76 | 0.78 | |
+| IF DC (V) | 0.29 | 0.38 | 0.46 | 0.25, 0.40, 0.55 (follower output) |
+| Transconductor current (mA) | 3.04 | 3.50 | 4.28 | 3.4 at tt |
+| Bleed current (mA) | 1.53 | 1.80 | 2.23 | 1.8 at tt |
+| Switch current, both switches (mA) | 1.50 | 1.70 | 2.05 | at least 1.3 everywhere |
+| Supply current (mA) | 4.29 | 4.99 | 6.09 | 4.55 at tt |
+
+The supply row is stated at tt only. The ff_hot figure of 6.09 mA follows from the constant-gm reference, whose current rises with temperature as rsil does.
+
+## Using it
+
+Required tools are ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends in `SIGNOFF OPEN`, because the open items in `signoff/pending` (the model, the drawn core and the rows that need them) are still listed there.
+
+The main job simulates the whole circuit at the typical corner and prints its figures:
+
+    make tt
+
+The tests build the netlists from the xschem sources, run the pytest cases of the measurement code, run `signoff run` on every configuration in `signoff/` and print the pending list. `.ci/run` installs what they need and calls this:
+
+    make check
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | xschem leaf schematics: bias, gm, bleed, switch, buffer |
+| `netlist/` | hand-written SPICE above the leaves: core, downmixer, and the lumped Q = 8 coil |
+| `benches/` | ngspice decks, one a bench, and `post.py`, which turns their waveforms into figures |
+| `measure/` | tone, two-tone and compression measurement code |
+| `model/sweep.py` | the transistor compression sweep run by the model bench |
+| `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
+| `tests/` | pytest cases and the planted faults |
+| `doc/` | the design review table and the design failures met so far |
