@@ -50,7 +50,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 720 30 0 1 {name=l19 lab=vreplica}
 C {lab_pin.sym} 720 0 0 1 {name=l20 lab=vdd}
-T {54 uA feed} 730 50 0 0 0.2 0.2 {}
+T {about 45 uA from vbp} 730 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l21 lab=vreplica}
 C {lab_pin.sym} 680 200 0 0 {name=l22 lab=vreplica}
