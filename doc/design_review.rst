@@ -122,5 +122,6 @@ signoff/downmixer.toml`` unless another run is named.
      - The buffer tail keeps only 65 mV above its Vdsat at ss_cold, because its overdrive at
        10 uA/um and l = 1 um is 0.21 to 0.28 V, not the 0.12 V of the headroom budget.
      - minor
-     - None yet. The gain and droop rows hold at ss_cold.
+     - Not changed, because the gain and droop rows hold at ss_cold. The crossing runs will show
+       whether the tail needs a lower overdrive.
      - if_dc_v at ss_cold in the quiescent bench (0.29 V).
