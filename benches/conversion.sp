@@ -1,7 +1,7 @@
 Greenband Downmixer conversion gain, -40 dBm at 2.40 GHz, 100 MHz IF
 .include netlist/downmixer.spice
 
-.param f_lo=2.3e9 f_rf=2.4e9 p_rf=-40
+.param f_lo=2.3e9 f_rf=2.4e9 p_rf=-40 t_start=200n t_stop=210n
 .param a_rf={sqrt(8*50*1e-3*10**(p_rf/10))}
 
 * supply ramp with RF and LO running
@@ -22,20 +22,26 @@ cload_p if_p 0 200f
 rload_n if_n 0 10k
 cload_n if_n 0 200f
 
+* the same values reach the control block and post.py
+.csparam f_lo={f_lo}
+.csparam f_rf={f_rf}
+.csparam t_start={t_start}
+.csparam t_stop={t_stop}
+
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(if_p) v(if_n) vsupply#branch
-tran 5p 210n 0 5p
-meas tran idd_avg avg vsupply#branch from=200n to=210n
+tran 5p $&t_stop 0 5p
+meas tran idd_avg avg vsupply#branch from=$&t_start to=$&t_stop
 let idd_ma = -1000*idd_avg
 print idd_ma
 wrdata wave.txt v(rf) v(if_p) v(if_n)
 echo "bench conversion" > params.txt
-echo "f_lo 2.3e9" >> params.txt
-echo "f_rf 2.4e9" >> params.txt
-echo "t_start 200e-9" >> params.txt
-echo "t_stop 210e-9" >> params.txt
+echo "f_lo $&f_lo" >> params.txt
+echo "f_rf $&f_rf" >> params.txt
+echo "t_start $&t_start" >> params.txt
+echo "t_stop $&t_stop" >> params.txt
 .endc
 .end

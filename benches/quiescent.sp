@@ -1,7 +1,7 @@
 Greenband Downmixer quiescent point, LO only, RF terminated
 .include netlist/downmixer.spice
 
-.param f_lo=2.3e9
+.param f_lo=2.3e9 t_start=200n t_stop=210n
 
 vsupply vdd 0 pwl(0 0 20n {vdd})
 
@@ -18,6 +18,11 @@ cload_p if_p 0 200f
 rload_n if_n 0 10k
 cload_n if_n 0 200f
 
+* the same values reach the control block and post.py
+.csparam f_lo={f_lo}
+.csparam t_start={t_start}
+.csparam t_stop={t_stop}
+
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
@@ -25,26 +30,26 @@ set wr_vecnames
 save v(rf) v(if_p) v(if_n) vsupply#branch v(xdut.x) v(xdut.out_p) v(xdut.out_n) v(xdut.gate_p) v(xdut.vgm) v(xdut.vbp) v(xdut.vbn)
 + @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xbleed.xm1.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xswitch.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xswitch.xm2.nsg13_lv_nmos[ids]
-tran 5p 210n 0 5p
+tran 5p $&t_stop 0 5p
 
-meas tran idd_avg avg vsupply#branch from=200n to=210n
+meas tran idd_avg avg vsupply#branch from=$&t_start to=$&t_stop
 let idd_ma = -1000*idd_avg
 print idd_ma
 
 * operating levels for the headroom table
-meas tran x_dc_v avg v(xdut.x) from=200n to=210n
-meas tran out_dc_v avg v(xdut.out_p) from=200n to=210n
-meas tran if_dc_v avg v(if_p) from=200n to=210n
-meas tran gate_dc_v avg v(xdut.gate_p) from=200n to=210n
-meas tran vgm_v avg v(xdut.vgm) from=200n to=210n
-meas tran vbp_v avg v(xdut.vbp) from=200n to=210n
-meas tran vbn_v avg v(xdut.vbn) from=200n to=210n
+meas tran x_dc_v avg v(xdut.x) from=$&t_start to=$&t_stop
+meas tran out_dc_v avg v(xdut.out_p) from=$&t_start to=$&t_stop
+meas tran if_dc_v avg v(if_p) from=$&t_start to=$&t_stop
+meas tran gate_dc_v avg v(xdut.gate_p) from=$&t_start to=$&t_stop
+meas tran vgm_v avg v(xdut.vgm) from=$&t_start to=$&t_stop
+meas tran vbp_v avg v(xdut.vbp) from=$&t_start to=$&t_stop
+meas tran vbn_v avg v(xdut.vbn) from=$&t_start to=$&t_stop
 
 * operating currents for the switch-current budget
-meas tran gm_avg avg @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] from=200n to=210n
-meas tran bleed_avg avg @n.xdut.xcore.xbleed.xm1.nsg13_lv_pmos[ids] from=200n to=210n
-meas tran switch_p_avg avg @n.xdut.xcore.xswitch.xm1.nsg13_lv_nmos[ids] from=200n to=210n
-meas tran switch_n_avg avg @n.xdut.xcore.xswitch.xm2.nsg13_lv_nmos[ids] from=200n to=210n
+meas tran gm_avg avg @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
+meas tran bleed_avg avg @n.xdut.xcore.xbleed.xm1.nsg13_lv_pmos[ids] from=$&t_start to=$&t_stop
+meas tran switch_p_avg avg @n.xdut.xcore.xswitch.xm1.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
+meas tran switch_n_avg avg @n.xdut.xcore.xswitch.xm2.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
 let i_gm_ma = 1000*gm_avg
 let i_bleed_ma = 1000*abs(bleed_avg)
 let i_switch_ma = 1000*(switch_p_avg + switch_n_avg)
@@ -52,8 +57,8 @@ print i_gm_ma i_bleed_ma i_switch_ma
 
 wrdata wave.txt v(rf) v(if_p) v(if_n)
 echo "bench quiescent" > params.txt
-echo "f_lo 2.3e9" >> params.txt
-echo "t_start 200e-9" >> params.txt
-echo "t_stop 210e-9" >> params.txt
+echo "f_lo $&f_lo" >> params.txt
+echo "t_start $&t_start" >> params.txt
+echo "t_stop $&t_stop" >> params.txt
 .endc
 .end

@@ -44,11 +44,11 @@ T {trim} -200 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R2 w=2e-6 l=29.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l19 lab=segment1}
 C {lab_pin.sym} 0 430 0 0 {name=l20 lab=segment0}
-T {108 ohm, trim1 step +6.4%} -60 460 0 0 0.2 0.2 {}
+T {108 ohm, trim1 step +6%} -60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 700 400 0 0 {name=R3 w=2e-6 l=14.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l21 lab=segment0}
 C {lab_pin.sym} 700 430 0 0 {name=l22 lab=vss}
-T {54 ohm, trim0 step +3.1%} 640 460 0 0 0.2 0.2 {}
+T {54 ohm, trim0 step +3%} 640 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M5 w=32u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l23 lab=segment1}
 C {lab_pin.sym} 1380 400 0 0 {name=l24 lab=trim1}

@@ -14,7 +14,7 @@ C {iopin.sym} -400 -20 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=C1 model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l1 lab=rf}
 C {lab_pin.sym} -200 30 0 0 {name=l2 lab=rfb}
-T {6 pF DC block, 13 ohm at 2.44 GHz, cancelled by Lg} -190 50 0 0 0.2 0.2 {}
+T {6 pF DC block, 11 ohm at 2.44 GHz, cancelled by Lg} -190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=143e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=vgm}
 C {lab_pin.sym} 0 30 0 0 {name=l4 lab=rfb}

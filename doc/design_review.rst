@@ -7,7 +7,9 @@ design carries, and the test or run that covers it. Rows 10 and 11 come from a s
 the plan and the specification. Rows 12 to 15 were found in the first transistor runs.
 
 Figures quoted here are from the schematic, in the sign-off run ``signoff run
-signoff/downmixer.toml`` unless another run is named.
+signoff/downmixer.toml``, unless another run is named. The block runs named below simulated
+one netlisted leaf at the three corners outside CI, with ideal sources around it, and their decks
+are not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +44,7 @@ signoff/downmixer.toml`` unless another run is named.
      - serious
      - Three poles (Rd with C1, R2 with C2 where R2 is 5.2 Rd, C3 at the follower output). The
        buffer's two poles came out as a complex pair near 350 MHz with a Q of 0.63 and a real pole
-       near 630 MHz, because the follower's Cgs couples its gate to its output. Droop and LO
+       near 630 MHz in the buffer block run, because the follower's Cgs couples its gate to its output. Droop and LO
        rejection still meet their budget.
      - The if_response bench at every corner. The crossing runs are open in the pending list.
    * - 4
@@ -73,7 +75,8 @@ signoff/downmixer.toml`` unless another run is named.
      - The start-up fault is not caught at ff_hot, where leakage starts a dead loop.
      - minor
      - A weak pull-down (M10) holds the reference's NMOS gate at vss while start is high, so the
-       faulted loop stays dead at all three corners. Only tt and ss_cold are cited as evidence.
+       faulted loop stayed dead at all three corners in the bias block run. Only tt and ss_cold are
+       cited as evidence.
      - The [[fault]] with fails = "spec:startup".
    * - 9
      - The CI time estimate left out the sweep and the start-up deck.
@@ -107,7 +110,7 @@ signoff/downmixer.toml`` unless another run is named.
      - The conversion bench at every corner, 13.8 dB worst at ff_hot.
    * - 13
      - The bleed copied its 1 um-finger diode in 4 um fingers and gave 8% less current than
-       planned.
+       planned in the bias block run.
      - minor
      - The bleed is drawn in 80 fingers of 1 um.
      - i_bleed_ma in the quiescent bench, 1.80 mA at tt.
@@ -119,7 +122,7 @@ signoff/downmixer.toml`` unless another run is named.
        twice. The sigma fell to 0.27 mA.
      - The quiescent mismatch samples, printed by signoff sim.
    * - 15
-     - The buffer tail keeps only 65 mV above its Vdsat at ss_cold, because its overdrive at
+     - In the buffer block run the tail keeps only 65 mV above its Vdsat at ss_cold, because its overdrive at
        10 uA/um and l = 1 um is 0.21 to 0.28 V, not the 0.12 V of the headroom budget.
      - minor
      - Not changed, because the gain and droop rows hold at ss_cold. The crossing runs will show
