@@ -4,7 +4,7 @@
 
 .subckt downmixer vdd vss rf lo_p lo_n if_p if_n trim0 trim1
 xbias vdd vss trim0 trim1 vgm vbp vbn bias
-xcore vdd vss rf rfb gate src lo_p lo_n out_p out_n vgm vbp x gate_p gate_n core
+xcore vdd vss vdd rf rfb gate src lo_p lo_n out_p out_n vgm vbp x gate_p gate_n core
 
 * input match, Lg also cancels the DC block
 xlg rfb gate coil l=4.0n
