@@ -11,9 +11,9 @@ rlon lo_n 0 50
 xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer
 
 * Freeze the pair at the LO peak by forcing its gates through the internal nets, which the
-* flattened netlist names xdut.gate_p and xdut.gate_n.
-vfreeze_p xdut.gate_p 0 {vdd}
-vfreeze_n xdut.gate_n 0 0
+* flattened netlist names xdut.xmixer.gate_p and xdut.xmixer.gate_n.
+vfreeze_p xdut.xmixer.gate_p 0 {vdd}
+vfreeze_n xdut.xmixer.gate_n 0 0
 
 rload_p if_p 0 10k
 cload_p if_p 0 200f
@@ -24,10 +24,16 @@ cload_n if_n 0 200f
 op
 let idd_ma = -1000*vsupply#branch
 print idd_ma
+* A failed operating point falls back to a transient one, which can leave the reference dead
+* and still give a figure. A live mixer draws 4.3 to 6.1 mA and a dead one about 0.17 mA at tt.
+if idd_ma < 1
+  echo "Error: the operating point draws $&idd_ma mA, so the bias reference is dead and no noise figure is given"
+  quit 1
+end
 
 * Output at the pair's drains, ahead of the IF poles, so that the RF-side sources are weighed
 * against the signal at the same node. The buffer's own noise is left out of this estimate.
-noise v(xdut.out_p, xdut.out_n) vrf lin 3 2.39e9 2.41e9
+noise v(xdut.xmixer.out_p, xdut.xmixer.out_n) vrf lin 3 2.39e9 2.41e9
 setplot noise1
 let noise_factor_frozen = inoise_spectrum^2/(4*1.380649e-23*290*50)
 let nf_frozen_db = 10*log10(noise_factor_frozen[1])

@@ -5,13 +5,17 @@ Greenband Downmixer quiescent point, LO only, RF terminated
 
 vsupply vdd 0 pwl(0 0 20n {vdd})
 
+* The bleed source's supply is fed from vdd through a sense source, so vsupply still carries
+* every current and I_bleed is read the same way on the schematic and on the extracted core.
+vbleed vdd vdd_bleed 0
+
 rrf rf 0 50
 vlop elo_p 0 sin(0 0.2 {f_lo})
 vlon elo_n 0 sin(0 -0.2 {f_lo})
 rlop elo_p lo_p 50
 rlon elo_n lo_n 50
 
-xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer
+xdut vdd 0 vdd_bleed rf lo_p lo_n if_p if_n 0 0 mixer
 
 rload_p if_p 0 10k
 cload_p if_p 0 200f
@@ -27,9 +31,8 @@ cload_n if_n 0 200f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf) v(if_p) v(if_n) vsupply#branch v(xdut.x) v(xdut.out_p) v(xdut.out_n) v(xdut.gate_p) v(xdut.vgm) v(xdut.vbp) v(xdut.vbn)
-+ @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xbleed.xm1.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xswitch.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xswitch.xm2.nsg13_lv_nmos[ids]
+save v(rf) v(if_p) v(if_n) vsupply#branch vbleed#branch l.xdut.xls.l1#branch
++ v(xdut.x) v(xdut.out_p) v(xdut.gate_p) v(xdut.vgm) v(xdut.vbp) v(xdut.vbn)
 tran 5p $&t_stop 0 5p
 
 meas tran idd_avg avg vsupply#branch from=$&t_start to=$&t_stop
@@ -45,14 +48,13 @@ meas tran vgm_v avg v(xdut.vgm) from=$&t_start to=$&t_stop
 meas tran vbp_v avg v(xdut.vbp) from=$&t_start to=$&t_stop
 meas tran vbn_v avg v(xdut.vbn) from=$&t_start to=$&t_stop
 
-* operating currents for the switch-current budget
-meas tran gm_avg avg @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
-meas tran bleed_avg avg @n.xdut.xcore.xbleed.xm1.nsg13_lv_pmos[ids] from=$&t_start to=$&t_stop
-meas tran switch_p_avg avg @n.xdut.xcore.xswitch.xm1.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
-meas tran switch_n_avg avg @n.xdut.xcore.xswitch.xm2.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
+* Currents for the switch-current budget. The source coil lies outside the core and carries the
+* transconductor's current, so I_sw = I_gm - I_bleed holds on any netlist of the core.
+meas tran gm_avg avg l.xdut.xls.l1#branch from=$&t_start to=$&t_stop
+meas tran bleed_avg avg vbleed#branch from=$&t_start to=$&t_stop
 let i_gm_ma = 1000*gm_avg
-let i_bleed_ma = 1000*abs(bleed_avg)
-let i_switch_ma = 1000*(switch_p_avg + switch_n_avg)
+let i_bleed_ma = 1000*bleed_avg
+let i_switch_ma = 1000*(gm_avg - bleed_avg)
 print i_gm_ma i_bleed_ma i_switch_ma
 
 wrdata wave.txt v(rf) v(if_p) v(if_n)

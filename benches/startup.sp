@@ -16,11 +16,11 @@ cload_n if_n 0 200f
 
 .option method=gear reltol=1e-4
 .control
-save vsupply#branch v(xdut.vbp) v(xdut.vgm)
+save vsupply#branch v(xdut.xmixer.vbp) v(xdut.xmixer.vgm)
 tran 1n 12u 0 1n
 meas tran idd_avg avg vsupply#branch from=11.5u to=12u
 let idd_ma = -1000*idd_avg
 print idd_ma
-meas tran vgm_v avg v(xdut.vgm) from=11.5u to=12u
+meas tran vgm_v avg v(xdut.xmixer.vgm) from=11.5u to=12u
 .endc
 .end
