@@ -10,18 +10,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.lo_drive import drive_gains, drive_loss_db, staircase_windows  # noqa: E402
 from measure.spectrum import (  # noqa: E402
     MeasurementError, amplitude, check_periods, check_window, dbv_rms, decibels, if_frequency, mean, read_text, read_wave,
 )
 
 SINGLE_KEYS = ("bench", "f_lo", "t_start", "t_stop")
-RF_TONES = {"conversion": 1, "if_response": 2, "quiescent": 0}
+STAIRCASE_KEYS = ("t_step", "lo_emf")
+LIST_KEYS = ("f_rf", "lo_emf")
+RF_TONES = {"conversion": 1, "if_response": 2, "quiescent": 0, "lo_drive": 1}
+STAIRCASES = ("lo_drive",)
+
+# The specification's LO, peak differential EMF
+NOMINAL_LO_EMF = 0.4
 
 
 def read_params(path: Path) -> dict:
     text = read_text(path)
 
-    params: dict = {"f_rf": []}
+    params: dict = {key: [] for key in LIST_KEYS}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -40,12 +47,14 @@ def read_params(path: Path) -> dict:
             raise MeasurementError(f"{path}: line {number}, {key} is not a number: '{value}'") from None
         if not math.isfinite(number_value):
             raise MeasurementError(f"{path}: line {number}, {key} is not finite")
-        if key == "f_rf":
-            params["f_rf"].append(number_value)
-        elif key in SINGLE_KEYS:
+        if key in LIST_KEYS:
+            params[key].append(number_value)
+        elif key in SINGLE_KEYS + STAIRCASE_KEYS:
             if key in params:
                 raise MeasurementError(f"{path}: {key} given twice")
             params[key] = number_value
+        else:
+            raise MeasurementError(f"{path}: line {number}, unknown key '{key}'")
 
     missing = [key for key in SINGLE_KEYS if key not in params]
     if missing:
@@ -58,6 +67,14 @@ def read_params(path: Path) -> dict:
             f"{path}: bench {params['bench']} needs {tones} f_rf lines, found {len(params['f_rf'])}")
     if params["f_lo"] <= 0 or any(frequency <= 0 for frequency in params["f_rf"]):
         raise MeasurementError(f"{path}: frequencies must be positive")
+
+    staircase = params["bench"] in STAIRCASES
+    given = [key for key in STAIRCASE_KEYS if params.get(key)]
+    if staircase and len(given) != len(STAIRCASE_KEYS):
+        missing = [key for key in STAIRCASE_KEYS if key not in given]
+        raise MeasurementError(f"{path}: bench {params['bench']} needs {', '.join(missing)}")
+    if not staircase and given:
+        raise MeasurementError(f"{path}: bench {params['bench']} takes no {', '.join(given)}")
     return params
 
 
@@ -105,7 +122,21 @@ def quiescent(wave, params) -> list[tuple[str, float]]:
     ]
 
 
-BENCHES = {"conversion": conversion, "if_response": if_response, "quiescent": quiescent}
+def lo_drive(wave, params) -> list[tuple[str, float]]:
+    emfs = params["lo_emf"]
+    windows = staircase_windows(params["t_start"], params["t_stop"], params["t_step"], len(emfs))
+    # The run ends with the last window, so a run that goes on has lost a level line
+    slack = 0.01 * (params["t_stop"] - params["t_start"])
+    if wave.time[-1] > windows[-1][1] + slack:
+        raise MeasurementError(
+            f"the run goes on to {wave.time[-1]:.6e} s, past the last of {len(emfs)} windows at {windows[-1][1]:.6e} s")
+    output = wave.differential("v(if_p)", "v(if_n)")
+    levels = drive_gains(wave.time, wave["v(rf)"], output, params["f_rf"][0], params["f_lo"], emfs, windows)
+    figures = [(f"gain_{round(level.emf * 1e3)}_db", level.gain_db) for level in levels]
+    return figures + [("lo_loss_db", drive_loss_db(levels, NOMINAL_LO_EMF))]
+
+
+BENCHES = {"conversion": conversion, "if_response": if_response, "quiescent": quiescent, "lo_drive": lo_drive}
 
 
 def measure(folder: Path) -> list[tuple[str, float]]:
