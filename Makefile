@@ -1,8 +1,10 @@
 CELLS := bias gm bleed switch buffer
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PACKAGES := build/packages.stamp
+SAMPLES ?= 300
 
-.PHONY: all netlists test tt check plots clean
+.PHONY: all netlists packages test tt check mismatch plots clean
 
 all: netlists
 
@@ -18,11 +20,18 @@ build/xschem/%.spice: cells/%.sch
 	  build/xschem/raw/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-test: netlists
+# Python packages of requirements.txt, installed again when it changes
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+test: netlists $(PACKAGES)
 	python3 -m pytest -q tests
 
-tt: netlists
-	for bench in conversion if_response s11 quiescent startup noise model; do \
+tt: netlists $(PACKAGES)
+	for bench in conversion if_response s11 quiescent startup noise lo_drive model; do \
 	  signoff sim signoff/downmixer.toml $$bench --corner tt || exit 1; done
 
 # the test command: unit tests, then sign-off of every configuration
@@ -31,8 +40,14 @@ check: test
 	  signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# Offset and supply current over fixed-seed mismatch samples at tt, too long for CI. The summary
+# is printed even when a sample misses its row, so that the record keeps the failures too.
+mismatch: netlists $(PACKAGES)
+	signoff sim signoff/downmixer.toml quiescent --corner tt --samples $(SAMPLES) --out build/mismatch; \
+	  status=$$?; python3 benches/mismatch.py build/mismatch/spec/quiescent $(SAMPLES) && exit $$status
+
 # after a sign-off run
-plots:
+plots: $(PACKAGES)
 	python3 doc/plots.py
 
 clean:

@@ -65,15 +65,25 @@ The supply row is stated at tt only. The ff_hot figure of 6.09 mA follows from t
 
 ## Using it
 
-Required tools are ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends in `SIGNOFF OPEN`, because the open items in `signoff/pending` (the model, the drawn core and the rows that need them) are still listed there.
+Required tools are GNU make, ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. The Python packages (numpy, pytest and matplotlib) are listed in `requirements.txt`. Each make target that runs Python installs them first with `python3 -m pip install -r requirements.txt`, and again after that file changes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends in `SIGNOFF OPEN`, because the open items in `signoff/pending` (the model, the drawn core and the rows that need them) are still listed there.
 
 The main job simulates the whole circuit at the typical corner and prints its figures:
 
     make tt
 
-The tests build the netlists from the xschem sources, run the pytest cases of the measurement code, run `signoff run` on every configuration in `signoff/` and print the pending list. `.ci/run` installs what they need and calls this:
+The tests build the netlists from the xschem sources, run the pytest cases of the measurement code, run `signoff run` on every configuration in `signoff/` and print the pending list. `.ci/run` installs make, patch, gawk and git with apt where they are missing, then the Python packages, and calls this:
 
     make check
+
+The offset record runs the quiescent bench over 300 fixed-seed mismatch samples at tt, which is too long for CI, and prints the worst, mean and sigma of the IF offset and of the supply current:
+
+    make mismatch
+
+A shorter draw, for trying the target, is `make mismatch SAMPLES=10`.
+
+The bench `operating` prints the currents of the transconductor, bleed and switch devices by their instance names. It carries no row, and its probes exist only in the schematic:
+
+    signoff sim signoff/downmixer.toml operating --corner tt --schematic
 
 ## Files
 
