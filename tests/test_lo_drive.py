@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,21 +10,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure.lo_drive import DriveLevel, drive_gains, drive_loss_db, staircase_windows  # noqa: E402
 from measure.spectrum import MeasurementError  # noqa: E402
-
-POST = ROOT / "benches" / "post.py"
+from tests.runs import figures, ragged_time, run_post  # noqa: E402
 
 EMFS = [0.2, 0.283, 0.4, 0.566]
 # IF peak over RF pin peak in each window, unequal so that a swapped window shows
 RATIOS = [2.0, 4.5, 5.6, 6.0]
 PIN_PEAK = 5e-3
 WINDOWS = staircase_windows(200e-9, 210e-9, 30e-9, 4)
-
-
-def ragged_time(t_start, t_stop, seed=11):
-    """Uneven steps of 1 to 5 ps, as ngspice takes them."""
-    steps = np.random.default_rng(seed).uniform(1e-12, 5e-12, int((t_stop - t_start) / 1e-12))
-    time = t_start + np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < t_stop], t_stop)
 
 
 def staircase(stop=300e-9, ratios=RATIOS):
@@ -118,20 +108,6 @@ def lo_drive_folder(folder, stop=300e-9):
     body = "\n".join(" ".join(f"{value: .10e}" for value in row) for row in rows)
     (folder / "wave.txt").write_text(" time v(rf) v(if_p) v(if_n)\n" + body + "\n")
     (folder / "params.txt").write_text(PARAMS)
-
-
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def test_post_lo_drive(tmp_path):

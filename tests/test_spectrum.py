@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,15 +12,7 @@ from measure.spectrum import (  # noqa: E402
     MeasurementError, amplitude, dbm_to_emf, dbv_rms, emf_to_dbm, if_frequency, iip3_dbm, mean, parse_wave,
     phasor, read_wave, two_tone, worst,
 )
-
-POST = ROOT / "benches" / "post.py"
-
-
-def ragged_time(t_start, t_stop, seed=1):
-    """Uneven steps of 1 to 5 ps, as ngspice takes them."""
-    steps = np.random.default_rng(seed).uniform(1e-12, 5e-12, int((t_stop - t_start) / 1e-12))
-    time = t_start + np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < t_stop], t_stop)
+from tests.runs import figures, ragged_time, run_post  # noqa: E402
 
 
 def tones(time, parts):
@@ -196,20 +186,6 @@ def quiescent_folder(folder):
     columns = {"v(rf)": 0 * time, "v(if_p)": 0.78 + differential / 2, "v(if_n)": 0.78 - differential / 2}
     (folder / "wave.txt").write_text(wave_text(time, columns))
     (folder / "params.txt").write_text("bench quiescent\nf_lo 2.3e9\nt_start 200e-9\nt_stop 210e-9\n")
-
-
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 @pytest.mark.parametrize("bench, expected", [
