@@ -30,9 +30,11 @@ $(PACKAGES): requirements.txt
 test: netlists $(PACKAGES)
 	python3 -m pytest -q tests
 
+# every bench runs, and those with a missed or unmeasured row are named at the end
 tt: netlists $(PACKAGES)
-	for bench in conversion if_response s11 quiescent startup noise lo_drive model; do \
-	  signoff sim signoff/downmixer.toml $$bench --corner tt || exit 1; done
+	@failed=""; for bench in conversion if_response s11 quiescent startup noise lo_drive model; do \
+	  signoff sim signoff/downmixer.toml $$bench --corner tt || failed="$$failed $$bench"; done; \
+	if [ -n "$$failed" ]; then echo "benches with a missed or unmeasured row:$$failed"; exit 1; fi
 
 # the test command: unit tests, then sign-off of every configuration
 check: test

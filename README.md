@@ -71,6 +71,8 @@ The main job simulates the whole circuit at the typical corner and prints its fi
 
     make tt
 
+It runs every bench and then names those with a missed or unmeasured row, and exits with an error if there are any. Today that is the model bench, whose two rows are open in `signoff/pending`.
+
 The tests build the netlists from the xschem sources, run the pytest cases of the measurement code, run `signoff run` on every configuration in `signoff/` and print the pending list. `.ci/run` installs make, patch, gawk and git with apt where they are missing, then the Python packages, and calls this:
 
     make check
