@@ -24,8 +24,8 @@ cload_n if_n 0 200f
 op
 let idd_ma = -1000*vsupply#branch
 print idd_ma
-* A failed operating point falls back to a transient one, which can leave the reference dead
-* and still give a figure. A live mixer draws 4.3 to 6.1 mA and a dead one about 0.17 mA at tt.
+* Stop when the supply current shows the reference dead (0.17 mA at tt, against 4 to 6 mA live),
+* because a failed operating point falls back to a transient one that can stay dead and still give a figure.
 if idd_ma < 1
   echo "Error: the operating point draws $&idd_ma mA, so the bias reference is dead and no noise figure is given"
   quit 1
