@@ -19,6 +19,12 @@ cload_n if_n 0 200f
 op
 let idd_ma = -1000*vsupply#branch
 print idd_ma
+* Stop when the supply current shows the reference dead (0.17 mA at tt, against 4 to 6 mA live),
+* because a failed operating point falls back to a transient one that can stay dead and still give a figure.
+if idd_ma < 1
+  echo "Error: the operating point draws $&idd_ma mA, so the bias reference is dead and no S11 is given"
+  quit 1
+end
 
 * a unit EMF behind 50 ohm gives s11 = 2 v(rf) - 1
 ac lin 21 2.40e9 2.4835e9
