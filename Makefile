@@ -2,7 +2,7 @@ CELLS := bias gm bleed switch buffer
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test tt check plots clean
+.PHONY: all netlists test tt check crossings plots clean
 
 all: netlists
 
@@ -30,6 +30,20 @@ check: test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Crossings of the specification's ranges that the locked corners miss, outside CI.
+# Figures go to build/crossings/figures.txt as each run ends.
+CROSSINGS := ss_hivdd_cold ff_lovdd_hot_bcs ff_lovdd_hot_wcs ss_lovdd_cold_bcs ss_lovdd_hot_wcs
+CROSSING_BENCHES := conversion if_response s11 quiescent startup
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@rm -f build/crossings/figures.txt
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/downmixer.toml $$bench --corner $$corner --samples 0 > build/crossings/run.log 2>&1 \
+	    || { cat build/crossings/run.log; echo "$$bench $$corner: run failed" | tee -a build/crossings/figures.txt; exit 1; }; \
+	  grep "^$$bench $$corner:" build/crossings/run.log | tee -a build/crossings/figures.txt; \
+	done; done
 
 # after a sign-off run
 plots:
