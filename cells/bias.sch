@@ -80,12 +80,6 @@ C {lab_pin.sym} 1380 800 0 0 {name=l40 lab=ngate}
 C {lab_pin.sym} 1420 830 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1420 800 0 1 {name=l42 lab=vss}
 T {short channel, trips only near the live ngate level} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=M10 w=0.15u l=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 1 {name=l43 lab=ngate}
-C {lab_pin.sym} 2080 800 0 0 {name=l44 lab=start}
-C {lab_pin.sym} 2120 830 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 2120 800 0 1 {name=l46 lab=vss}
-T {holds ngate low while dead against ramp coupling, far weaker than M7} 2040 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 800 0 0 {name=C7 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 770 0 0 {name=l47 lab=start}
 C {lab_pin.sym} 2800 830 0 0 {name=l48 lab=vdd}
@@ -122,7 +116,7 @@ C {lab_pin.sym} -20 1600 0 0 {name=l66 lab=pgate}
 C {lab_pin.sym} 20 1570 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 1600 0 1 {name=l68 lab=vdd}
 T {272 uA, twice a 25th of the transconductor} -60 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=M16 w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=M16 w=100u l=0.13u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 1 {name=l69 lab=vgm}
 C {lab_pin.sym} 680 1600 0 0 {name=l70 lab=swgate}
 C {lab_pin.sym} 720 1630 0 1 {name=l71 lab=xcopy}
@@ -149,7 +143,7 @@ C {lab_pin.sym} -20 2000 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 20 1970 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 20 2000 0 1 {name=l84 lab=vdd}
 T {same feed as the switch cell replica} -60 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2000 0 0 {name=M19 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2000 0 0 {name=M19 w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1970 0 1 {name=l85 lab=swgate}
 C {lab_pin.sym} 680 2000 0 0 {name=l86 lab=swgate}
 C {lab_pin.sym} 720 2030 0 1 {name=l87 lab=xdiode}

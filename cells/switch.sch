@@ -15,32 +15,32 @@ C {iopin.sym} -400 -90 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=gate_p}
 C {iopin.sym} -400 -30 0 0 {name=p10 lab=gate_n}
 T {pair} -200 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1 l=0.13u w=300u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l1 lab=out_p}
 C {lab_pin.sym} -220 0 0 0 {name=l2 lab=gate_p}
 C {lab_pin.sym} -180 30 0 1 {name=l3 lab=x}
 C {lab_pin.sym} -180 0 0 1 {name=l4 lab=vss}
-T {0.8 mA each at balance, wide for low Vgs under the 1.08 V supply} -190 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.85 mA each at balance, 300 um for low overdrive so a weaker LO still switches it} -190 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.13u w=300u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=out_n}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=gate_n}
 C {lab_pin.sym} 120 30 0 1 {name=l7 lab=x}
 C {lab_pin.sym} 120 0 0 1 {name=l8 lab=vss}
 T {matched to M1} 110 50 0 0 0.2 0.2 {}
 T {LO coupling} -200 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -200 250 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 250 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 220 0 0 {name=l9 lab=lo_p}
 C {lab_pin.sym} -200 280 0 0 {name=l10 lab=gate_p}
-T {0.6 pF, 7x the gate capacitance} -190 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {3 pF, scaled with the pair so the gates keep the LO swing} -190 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=C2 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 220 0 0 {name=l11 lab=lo_n}
 C {lab_pin.sym} 100 280 0 0 {name=l12 lab=gate_n}
 T {matched to C1} 110 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 250 0 0 {name=R1 w=0.5e-6 l=143e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 250 0 0 {name=R1 w=0.5e-6 l=715e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 220 0 0 {name=l13 lab=vreplica}
 C {lab_pin.sym} 300 280 0 0 {name=l14 lab=gate_p}
-T {2 kohm, light load on the 100 ohm LO} 310 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 500 250 0 0 {name=R2 w=0.5e-6 l=143e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {10 kohm, puts the corner with C1 below the 10 MHz IF edge} 310 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 500 250 0 0 {name=R2 w=0.5e-6 l=715e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 220 0 0 {name=l15 lab=vreplica}
 C {lab_pin.sym} 500 280 0 0 {name=l16 lab=gate_n}
 T {matched to R1} 510 300 0 0 0.2 0.2 {}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 720 30 0 1 {name=l19 lab=vreplica}
 C {lab_pin.sym} 720 0 0 1 {name=l20 lab=vdd}
 T {about 45 uA from vbp} 730 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M4 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l21 lab=vreplica}
 C {lab_pin.sym} 680 200 0 0 {name=l22 lab=vreplica}
 C {lab_pin.sym} 720 230 0 1 {name=l23 lab=xcopy}
@@ -72,10 +72,10 @@ C {sg13g2_pr/rsil.sym} 100 550 0 0 {name=R4 w=2e-6 l=147e-6 model=rsil body=vss 
 C {lab_pin.sym} 100 520 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 100 580 0 0 {name=l32 lab=out_n}
 T {matched to R3} 110 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 550 0 0 {name=C3 model=cap_cmim w=13.4e-6 l=13.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 550 0 0 {name=C3 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 520 0 0 {name=l33 lab=out_p}
 C {lab_pin.sym} 300 580 0 0 {name=l34 lab=out_n}
-T {C1, 0.27 pF across the outputs, pole near 560 MHz with Rd} 310 600 0 0 0.2 0.2 {}
+T {C1, 0.1 pF across the outputs, the pair drains add the rest of the first pole} 310 600 0 0 0.2 0.2 {}
 T {wire loads} 700 550 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 700 650 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 700 620 0 0 {name=l35 lab=x}
