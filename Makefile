@@ -44,6 +44,7 @@ crossings: netlists
 	    || { cat build/crossings/run.log; echo "$$bench $$corner: run failed" | tee -a build/crossings/figures.txt; exit 1; }; \
 	  grep "^$$bench $$corner:" build/crossings/run.log | tee -a build/crossings/figures.txt; \
 	done; done
+	@python3 crossings/table.py build/crossings/figures.txt
 
 # after a sign-off run
 plots:

@@ -137,19 +137,19 @@ C {lab_pin.sym} 2800 1570 0 0 {name=l79 lab=vgm}
 C {lab_pin.sym} 2800 1630 0 0 {name=l80 lab=vss}
 T {1 pF, RF ground for the gate feed and loop pole} 2740 1660 0 0 0.2 0.2 {}
 T {switch replica copy} -200 1890 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M18 w=2.4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M18 w=7.2u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 1 {name=l81 lab=swgate}
 C {lab_pin.sym} -20 2000 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 20 1970 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 20 2000 0 1 {name=l84 lab=vdd}
 T {same feed as the switch cell replica} -60 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2000 0 0 {name=M19 w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2000 0 0 {name=M19 w=60u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1970 0 1 {name=l85 lab=swgate}
 C {lab_pin.sym} 680 2000 0 0 {name=l86 lab=swgate}
 C {lab_pin.sym} 720 2030 0 1 {name=l87 lab=xdiode}
 C {lab_pin.sym} 720 2000 0 1 {name=l88 lab=vss}
 T {same scaled switch} 640 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=M20 w=36u l=1u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=M20 w=108u l=1u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1970 0 1 {name=l89 lab=xdiode}
 C {lab_pin.sym} 1380 2000 0 0 {name=l90 lab=xdiode}
 C {lab_pin.sym} 1420 2030 0 1 {name=l91 lab=vss}

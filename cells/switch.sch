@@ -36,28 +36,28 @@ C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=C2 model=cap_cmim w=44.7e-6 l=44.7e
 C {lab_pin.sym} 100 220 0 0 {name=l11 lab=lo_n}
 C {lab_pin.sym} 100 280 0 0 {name=l12 lab=gate_n}
 T {matched to C1} 110 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 250 0 0 {name=R1 w=0.5e-6 l=715e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 250 0 0 {name=R1 w=0.5e-6 l=358e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 220 0 0 {name=l13 lab=vreplica}
 C {lab_pin.sym} 300 280 0 0 {name=l14 lab=gate_p}
-T {10 kohm, puts the corner with C1 below the 10 MHz IF edge} 310 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 500 250 0 0 {name=R2 w=0.5e-6 l=715e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {5 kohm, puts the corner with C1 near the 10 MHz IF edge} 310 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 500 250 0 0 {name=R2 w=0.5e-6 l=358e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 220 0 0 {name=l15 lab=vreplica}
 C {lab_pin.sym} 500 280 0 0 {name=l16 lab=gate_n}
 T {matched to R1} 510 300 0 0 0.2 0.2 {}
 T {replica bias} 700 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3 l=0.5u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 720 30 0 1 {name=l19 lab=vreplica}
 C {lab_pin.sym} 720 0 0 1 {name=l20 lab=vdd}
-T {about 45 uA from vbp} 730 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M4 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 135 uA from vbp, charges C1 and C2 before 200 ns at ss, 85 C} 730 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M4 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l21 lab=vreplica}
 C {lab_pin.sym} 680 200 0 0 {name=l22 lab=vreplica}
 C {lab_pin.sym} 720 230 0 1 {name=l23 lab=xcopy}
 C {lab_pin.sym} 720 200 0 1 {name=l24 lab=vss}
 T {scaled switch, same density as M1 at balance} 730 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=M5 l=1u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=M5 l=1u w=108u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l25 lab=xcopy}
 C {lab_pin.sym} 680 400 0 0 {name=l26 lab=xcopy}
 C {lab_pin.sym} 720 430 0 1 {name=l27 lab=vss}

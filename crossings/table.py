@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Markdown table of the figures that `make crossings` collected, one column per corner."""
+
+import re
+import sys
+
+ROWS = (
+    ("conversion", "gain_db", "Conversion gain (dB)", "{:.2f}"),
+    ("if_response", "droop_db", "IF droop, 10 to 150 MHz (dB)", "{:.2f}"),
+    ("s11", "s11_db", "S11, worst in band (dB)", "{:.1f}"),
+    ("quiescent", "lo_leak_dbv", "LO leakage (dBV rms)", "{:.1f}"),
+    ("quiescent", "idd_ma", "Supply current (mA)", "{:.2f}"),
+    ("startup", "idd_ma", "Supply current after the 10 us ramp (mA)", "{:.2f}"),
+    ("quiescent", "x_dc_v", "X (V)", "{:.3f}"),
+    ("quiescent", "if_dc_v", "IF DC (V)", "{:.3f}"),
+    ("quiescent", "i_gm_ma", "I_gm (mA)", "{:.2f}"),
+    ("quiescent", "i_bleed_ma", "I_bleed (mA)", "{:.2f}"),
+    ("quiescent", "i_switch_ma", "I_sw (mA)", "{:.2f}"),
+)
+
+LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+
+
+def main(path: str) -> int:
+    figures: dict[tuple[str, str], dict[str, float]] = {}
+    corners: list[str] = []
+    for line in open(path):
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        bench, corner, rest = match.groups()
+        if "run failed" in rest:
+            print(f"{path}: {bench} failed at {corner}", file=sys.stderr)
+            return 1
+        if corner not in corners:
+            corners.append(corner)
+        figures[(bench, corner)] = {key: float(value) for key, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", rest)}
+    if not corners:
+        print(f"{path}: no figures", file=sys.stderr)
+        return 1
+
+    print("| Figure | " + " | ".join(corners) + " |")
+    print("|---|" + "---|" * len(corners))
+    missing = False
+    for bench, key, label, form in ROWS:
+        cells = []
+        for corner in corners:
+            value = figures.get((bench, corner), {}).get(key)
+            missing |= value is None
+            cells.append("missing" if value is None else form.format(value))
+        print(f"| {label} | " + " | ".join(cells) + " |")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: table.py FIGURES", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(sys.argv[1]))

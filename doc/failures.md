@@ -21,3 +21,19 @@ The first bias cell used a beta multiplier with a unit NMOS of 0.5 um by 0.13 um
 ## Buffer poles came out complex
 
 The plan asked for three real IF poles near 560 MHz. In the buffer the follower's gate-source capacitance couples the R2-C2 node to the output, so in a block run of the buffer alone the two buffer poles formed a complex pair near 350 MHz with a Q of about 0.63, and the third was real near 630 MHz. A larger C2 only adds droop. The response still meets its budget (droop 1.24 dB and LO leakage -48 dBV at tt on the whole mixer), so the pole plan was kept and the difference is recorded here.
+
+## Gain fell steeply with a weaker LO
+
+With the LO 3 dB below its nominal 400 mV peak EMF, the first pair (60 um per side) lost 2.5 dB of gain at tt and 3.0 dB at ff_hot. A DC sweep of the pair alone showed the cause. The RF current splits between the switches as their small-signal gm do, and at 14 uA/um the pair sits in moderate inversion, so that split needs about 0.3 V of gate difference to reach 90%, close to the gate swing itself. The pair is now 300 um per side at the same switch current, with the coupling MIMs and both switch replicas scaled by the same factor. Wider pairs help less and less, because the pair's own gate capacitance takes over at 2.4 GHz (480 um gave 0.3 dB more at ff_hot), and 3 dB less LO still costs more than the 1 dB aimed at, most at ff_hot. The crossing record lists every corner.
+
+## IF droop came from the gate feed, not the load pole
+
+An AC run of the IF chain with the switches balanced showed the load impedance falling by about 1 dB between 1 and 50 MHz, well below the load pole. The 2 kOhm gate feeds and the LO coupling MIMs form a corner near 26 MHz, and through the pair's gate-drain capacitance the load sees a different impedance on either side of it. Shrinking C1 moved the droop very little. The gate feeds are now 5 kOhm, which puts that corner near the 10 MHz edge of the IF response. In the same AC run the load-node droop at ff, 1.08 V, 85 C with wcs passives fell from 1.6 to about 0.7 dB, and C1 and the buffer's R2 and C3 were then reduced to leave room for the wiring of the drawn core.
+
+## Switch gates still settling at 200 ns
+
+With 10 kOhm feeds the crossing ss, 1.08 V, 85 C with wcs passives showed the switch gates 0.13 V low at 200 ns, X at 0.24 V and I_sw at 0.97 mA. The time constant of the feeds was not the cause. The replica's 45 uA had to charge both 3 pF coupling MIMs by about 0.77 V, which takes about 100 ns after the reference itself has settled. The replica now runs three times the current in three times the width (switch and bias cells alike), so its density and X are unchanged, and the gates are within 6 mV of their settled level at 200 ns.
+
+## Start-up pull-down removed
+
+The weak pull-down M10 from "Faulted start-up still started at tt" fought the start-up device in the correct circuit and existed only to keep a planted fault dead, so it was removed. The correct circuit starts at tt, ss_cold and ff_hot without it. Without M10 the start-up device with its gate on vss no longer stays dead, since ramp coupling starts the reference. The planted start-up fault now wires that device's drain to ngate instead of pgate, which holds the reference dead at all three corners.
