@@ -25,7 +25,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=gate_p}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=if_p}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {L 0.5 um for low Vth, 120 um sets the output near 0.40 V} 410 50 0 0 0.2 0.2 {}
+T {L 0.5 um for low Vth, 120 um sets the output near 0.38 V} 410 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2P l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l9 lab=if_p}
 C {lab_pin.sym} 680 0 0 0 {name=l10 lab=vbn}

@@ -62,7 +62,7 @@ C {lab_pin.sym} 720 370 0 1 {name=l25 lab=xcopy}
 C {lab_pin.sym} 680 400 0 0 {name=l26 lab=xcopy}
 C {lab_pin.sym} 720 430 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 720 400 0 1 {name=l28 lab=vss}
-T {long-channel diode sets X near 0.33 V} 730 450 0 0 0.2 0.2 {}
+T {long-channel diode sets X near 0.35 V} 730 450 0 0 0.2 0.2 {}
 T {loads and first IF pole} -200 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} -200 550 0 0 {name=R3 w=2e-6 l=147e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 520 0 0 {name=l29 lab=vdd}
