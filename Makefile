@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PACKAGES := build/packages.stamp
 SAMPLES ?= 300
 
-.PHONY: all netlists packages test tt check mismatch plots clean
+.PHONY: all netlists packages test tt check mismatch crossings plots clean
 
 all: netlists
 
@@ -47,6 +47,21 @@ check: test
 mismatch: netlists $(PACKAGES)
 	signoff sim signoff/downmixer.toml quiescent --corner tt --samples $(SAMPLES) --out build/mismatch; \
 	  status=$$?; python3 benches/mismatch.py build/mismatch/spec/quiescent $(SAMPLES) && exit $$status
+
+# Crossings of the specification's ranges that the locked corners miss, outside CI.
+# Figures go to build/crossings/figures.txt as each run ends.
+CROSSINGS := ss_hivdd_cold ff_lovdd_hot_bcs ff_lovdd_hot_wcs ss_lovdd_cold_bcs ss_lovdd_hot_wcs
+CROSSING_BENCHES := conversion if_response s11 quiescent startup
+
+crossings: netlists $(PACKAGES)
+	@mkdir -p build/crossings
+	@rm -f build/crossings/figures.txt
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/downmixer.toml $$bench --corner $$corner --samples 0 > build/crossings/run.log 2>&1 \
+	    || { cat build/crossings/run.log; echo "$$bench $$corner: run failed" | tee -a build/crossings/figures.txt; exit 1; }; \
+	  grep "^$$bench $$corner:" build/crossings/run.log | tee -a build/crossings/figures.txt; \
+	done; done
+	@python3 crossings/table.py build/crossings/figures.txt
 
 # after a sign-off run
 plots: $(PACKAGES)
