@@ -1,0 +1,569 @@
+# Drawn core of Greenband Downmixer (gm, bleed, switch) for Magic with the IHP SG13G2 kit.
+# Run by make layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
+
+# Sizes, from cells/gm.sch, cells/bleed.sch and cells/switch.sch
+array set size {
+    gm_w 50     gm_l 0.13  gm_ng 25
+    bleed_w 80  bleed_l 0.5  bleed_ng 80
+    pair_w 60   pair_l 0.13  pair_ng 30
+    feed_w 2.4  feed_l 0.5
+    copy_w 4    copy_l 0.13  copy_ng 2
+    diode_w 36  diode_l 1    diode_ng 9
+    dummy_ng 2
+    bias_w 0.5  bias_l 143
+    gatebias_w 0.5  gatebias_l 143
+    load_w 2    load_l 147
+    block_c 63  block_units 3
+    degen_c 23.5
+    lo_c 20
+    pole_c 13.4
+    segments 3
+}
+
+# Load chains, in order of position (interdigitated), and the output bus each chain ends on
+set load_sides {p n p n p n}
+array set load_end {p out_p n out_n}
+
+# Current per um of width assumed for Metal1 to Metal4 wires, with margin
+set metal_ma_per_um 1.0
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+
+# Helpers
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+        [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
+
+# Via stack between two metal levels (1 to 6) over an area
+proc stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+        rect via$level $x1 $y1 $x2 $y2
+        if {$level == 5} {
+            rect metal6 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+        }
+    }
+    rect metal$to $x1 $y1 $x2 $y2
+}
+
+proc spot {from to x y {half 0.3}} {
+    stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $name c $layer
+}
+
+set wide_lines {}
+proc wide {name layer width space} {
+    global wide_lines
+    lappend wide_lines [list $name $layer $width $space]
+}
+
+set ndiff {}
+set ties {}
+
+# MOS instance by its origin: the generator places the bounding box at the box corner,
+# so the corner is worked out from the finger pitch and the contact on one side.
+proc mos {name type w_finger l nf ox oy gate_side} {
+    global ndiff
+    set pitch [expr {$l + 0.38}]
+    if {$type eq "nmos"} {
+        set half_x [expr {($nf * $pitch + 0.3) / 2.0}]
+        set below [expr {$w_finger / 2.0 + 0.275}]
+    } else {
+        set half_x [expr {($nf * $pitch + 0.92) / 2.0}]
+        set below [expr {$w_finger / 2.0 + 0.405}]
+    }
+    box values [snap [expr {$ox - $half_x}]] [snap [expr {$oy - $below}]] \
+        [snap [expr {$ox - $half_x}]] [snap [expr {$oy - $below}]]
+    set topc [expr {$gate_side eq "top"}]
+    magic::gencell sg13g2::sg13_lv_$type $name w $w_finger l $l nf $nf guard 0 \
+        conn_gates 1 topc $topc botc [expr {1 - $topc}] viagate 0
+    set shift [expr {$gate_side eq "top" ? -0.095 : 0.095}]
+    set bottom [expr {$oy - $w_finger / 2.0 + $shift}]
+    if {$type eq "nmos"} {
+        lappend ndiff [list $name [expr {$ox - $nf * $pitch / 2.0 - 0.15}] $bottom \
+            [expr {$ox + $nf * $pitch / 2.0 + 0.15}] [expr {$bottom + $w_finger}]]
+    }
+    return [dict create ox $ox oy $oy pitch $pitch nf $nf w $w_finger side $gate_side \
+        left [expr {$ox - $half_x}] right [expr {$ox + $half_x}] \
+        dtop [expr {$bottom + $w_finger}] dbottom $bottom]
+}
+
+proc strip_x {dev k} {
+    return [expr {[dict get $dev ox] + ($k - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}]
+}
+
+# Gate bar (Metal1) y range of a device
+proc bar {dev} {
+    set oy [dict get $dev oy]; set w [dict get $dev w]
+    if {[dict get $dev side] eq "top"} {
+        return [list [expr {$oy + $w/2.0 + 0.045}] [expr {$oy + $w/2.0 + 0.205}]]
+    }
+    return [list [expr {$oy - $w/2.0 - 0.205}] [expr {$oy - $w/2.0 - 0.045}]]
+}
+
+# Source and drain strips of one parity run on Metal2 to a bus, with via2 where they cross it
+proc strips_to {dev parity y_end bus_y1 bus_y2 {via via2}} {
+    set nf [dict get $dev nf]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set x [strip_x $dev $k]
+        if {$y_end > [dict get $dev dtop]} {
+            rect metal2 [expr {$x - 0.14}] [expr {[dict get $dev dtop] - 0.5}] [expr {$x + 0.14}] $y_end
+        } else {
+            rect metal2 [expr {$x - 0.14}] $y_end [expr {$x + 0.14}] [expr {[dict get $dev dbottom] + 0.5}]
+        }
+        rect $via [expr {$x - 0.14}] [expr {$bus_y1 + 0.1}] [expr {$x + 0.14}] [expr {$bus_y2 - 0.1}]
+    }
+}
+
+# Diode connection: Metal1 from the strips of one parity up to the gate bar
+proc diode {dev parity} {
+    lassign [bar $dev] b1 b2
+    for {set k $parity} {$k <= [dict get $dev nf]} {incr k 2} {
+        set x [strip_x $dev $k]
+        rect metal1 [expr {$x - 0.15}] [expr {[dict get $dev dtop] - 0.2}] [expr {$x + 0.15}] $b2
+    }
+}
+
+proc ptap {x1 y1 x2 y2} {
+    global ties
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+    lappend ties [list $x1 $y1 $x2 $y2]
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect nsubdiff $x1 $y1 $x2 $y2
+    rect nsubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# rsil segment centred at x with its lower end at y0; returns the Metal2 pads of both ends
+proc rsil {name w l x y0} {
+    set cy [expr {$y0 + $l / 2.0 + 0.53}]
+    box values [snap [expr {$x - $w/2.0 - 0.18}]] [snap $y0] [snap [expr {$x - $w/2.0 - 0.18}]] [snap $y0]
+    magic::gencell sg13g2::rsil $name w $w l $l bar 0 guard 0
+    set half [expr {$w / 2.0 - 0.07}]
+    return [dict create x $x half $half \
+        top [list [expr {$cy + $l/2.0 + 0.055}] [expr {$cy + $l/2.0 + 0.345}]] \
+        bottom [list [expr {$cy - $l/2.0 - 0.345}] [expr {$cy - $l/2.0 - 0.055}]]]
+}
+
+# Metal2 from a resistor end to a Metal3 track, with via2 on the track
+proc res_to_track {res end track_y track_w {width 0}} {
+    set x [dict get $res x]
+    set half [expr {$width > 0 ? $width / 2.0 : [dict get $res half]}]
+    lassign [dict get $res $end] p1 p2
+    rect metal2 [expr {$x - $half}] $p1 [expr {$x + $half}] $track_y
+    set t1 [expr {$track_y - $track_w / 2.0}]
+    set t2 [expr {$track_y + $track_w / 2.0}]
+    rect metal2 [expr {$x - $half}] $t1 [expr {$x + $half}] $t2
+    rect via2 [expr {$x - $half}] $t1 [expr {$x + $half}] $t2
+}
+
+# cap_cmim square of side c centred at (cx, cy)
+proc mim {name c cx cy} {
+    set plate [expr {$c / 2.0 + 0.6}]
+    box values [snap [expr {$cx - $plate}]] [snap [expr {$cy - $plate}]] \
+        [snap [expr {$cx - $plate}]] [snap [expr {$cy - $plate}]]
+    magic::gencell sg13g2::cap_cmim $name w $c l $c
+    return [dict create cx $cx cy $cy plate $plate top [expr {$c / 2.0 - 0.2}]]
+}
+
+load core -silent
+box values 0 0 0 0
+
+# Devices and sizes derived from the table
+set gm_nf $size(gm_ng)
+set gm_wf [expr {double($size(gm_w)) / $size(gm_ng)}]
+set bleed_units 2
+set bleed_nf [expr {$size(bleed_ng) / $bleed_units}]
+set bleed_wf [expr {double($size(bleed_w)) / $size(bleed_ng)}]
+set half_nf [expr {$size(pair_ng) / 2}]
+set pair_wf [expr {double($size(pair_w)) / $size(pair_ng)}]
+set copy_wf [expr {double($size(copy_w)) / $size(copy_ng)}]
+set diode_wf [expr {double($size(diode_w)) / $size(diode_ng)}]
+set seg_bias [snap [expr {double($size(bias_l)) / $size(segments)}]]
+set seg_gate [snap [expr {double($size(gatebias_l)) / $size(segments)}]]
+set seg_load [snap [expr {double($size(load_l)) / $size(segments)}]]
+
+# Floorplan levels
+set y_rail_a 0.0
+set y_bus_low 1.8
+set y_tap 5.0
+set y_bar 9.045
+set y_x 10.0
+set y_upper 16.5
+set gap 2.0
+
+# Lower row: transconductor, bleed source and the gate feed of the pair's replica
+set x_gm 5.5
+set pitch_gm [expr {$size(gm_l) + 0.38}]
+set gm_oy [expr {$y_bar - $gm_wf / 2.0 - 0.045}]
+set gm [mos gm nmos $gm_wf $size(gm_l) $gm_nf [expr {$x_gm + ($gm_nf * $pitch_gm + 0.3) / 2.0}] $gm_oy top]
+set gm_right [dict get $gm right]
+
+set pitch_bleed [expr {$size(bleed_l) + 0.38}]
+set bleed_width [expr {$bleed_nf * $pitch_bleed + 0.92}]
+set bleed_oy [expr {$y_bar - $bleed_wf / 2.0 - 0.045}]
+set bleed {}
+set x_well [expr {$gm_right + 4.0}]
+set x_next $x_well
+for {set unit 0} {$unit < $bleed_units} {incr unit} {
+    lappend bleed [mos bleed$unit pmos $bleed_wf $size(bleed_l) $bleed_nf \
+        [expr {$x_next + $bleed_width / 2.0}] $bleed_oy top]
+    set x_next [expr {$x_next + $bleed_width + 1.0}]
+}
+set well_right [expr {$x_next - 1.0}]
+
+set feed_oy [expr {$y_bar - $size(feed_w) / 2.0 - 0.045}]
+set feed_left [expr {$well_right + 3.5}]
+set feed [mos feed pmos $size(feed_w) $size(feed_l) 1 [expr {$feed_left + (0.88 + 0.92) / 2.0 + ($size(feed_l) - 0.5) / 2.0}] $feed_oy top]
+
+# Upper row: pair as D A B B A D, then its replica and the long diode
+set pair_oy $y_upper
+set x_next [expr {$x_well + 2.0}]
+set upper {}
+foreach {name side nf} [list dummy0 top $size(dummy_ng) swa0 top $half_nf swb0 bottom $half_nf \
+        swb1 bottom $half_nf swa1 top $half_nf dummy1 top $size(dummy_ng)] {
+    set width [expr {$nf * ($size(pair_l) + 0.38) + 0.3}]
+    set dev [mos $name nmos $pair_wf $size(pair_l) $nf [expr {$x_next + $width / 2.0}] $pair_oy $side]
+    set device($name) $dev
+    set x_next [expr {$x_next + $width + $gap}]
+}
+set pair_right [dict get $device(dummy1) right]
+set copy_width [expr {$size(copy_ng) * ($size(copy_l) + 0.38) + 0.3}]
+set copy_oy [expr {$y_upper + 1.0 - $copy_wf / 2.0}]
+set copy [mos copy nmos $copy_wf $size(copy_l) $size(copy_ng) [expr {$pair_right + 4.0 + $copy_width / 2.0}] $copy_oy top]
+set diode_width [expr {$size(diode_ng) * ($size(diode_l) + 0.38) + 0.3}]
+set diode_oy [expr {$y_upper + 1.0 - $diode_wf / 2.0}]
+set diode [mos diode nmos $diode_wf $size(diode_l) $size(diode_ng) [expr {[dict get $copy right] + 3.0 + $diode_width / 2.0}] $diode_oy top]
+set upper_right [dict get $diode right]
+
+# Substrate ties: under the transconductor, and above the upper row
+set x_vss [expr {$gm_right + 1.4}]
+ptap [expr {$x_gm - 1.5}] $y_rail_a [expr {$x_vss + 0.8}] [expr {$y_rail_a + 1.0}]
+set y_rail_b [expr {$y_upper + 7.0}]
+ptap $x_vss $y_rail_b [expr {$upper_right + 1.0}] [expr {$y_rail_b + 1.0}]
+vwire metal1 [expr {$x_vss + 0.4}] $y_rail_a [expr {$y_rail_b + 1.0}] 0.8
+port_label vss metal1 $x_vss $y_rail_b [expr {$x_vss + 3.0}] [expr {$y_rail_b + 1.0}]
+
+# x: transconductor and bleed drains from below, pair sources from above
+set x_bus_w 4.0
+hwire metal3 $x_gm $well_right [expr {$y_x + $x_bus_w / 2.0}] $x_bus_w
+wide x metal3 $x_bus_w 0.6
+port_label x metal3 $x_gm $y_x [expr {$x_gm + 3.0}] [expr {$y_x + $x_bus_w}]
+strips_to $gm 0 [expr {$y_x + 1.7}] $y_x [expr {$y_x + 1.7}]
+foreach unit $bleed { strips_to $unit 1 [expr {$y_x + 1.7}] $y_x [expr {$y_x + 1.7}] }
+foreach name {swa0 swb0 swb1 swa1} {
+    strips_to $device($name) 0 [expr {$y_x + 2.3}] [expr {$y_x + 2.3}] [expr {$y_x + $x_bus_w}]
+}
+
+# src: transconductor sources down to their bus
+set src_w 4.0
+hwire metal3 $x_gm $gm_right [expr {$y_bus_low + $src_w / 2.0}] $src_w
+wide src metal3 $src_w 0.6
+port_label src metal3 $x_gm $y_bus_low [expr {$x_gm + 3.0}] [expr {$y_bus_low + $src_w}]
+strips_to $gm 1 $y_bus_low $y_bus_low [expr {$y_bus_low + $src_w}]
+
+# vdd_bleed: bleed sources to their bus and to the well tap
+set bleed_bus_w 2.0
+hwire metal3 $x_well $well_right [expr {$y_bus_low + $bleed_bus_w / 2.0}] $bleed_bus_w
+wide vdd_bleed metal3 $bleed_bus_w 0.6
+port_label vdd_bleed metal3 $x_well $y_bus_low [expr {$x_well + 3.0}] [expr {$y_bus_low + $bleed_bus_w}]
+rect nwell $x_well [expr {$y_tap - 0.5}] $well_right [expr {$y_bar + 0.6}]
+ntap [expr {$x_well + 0.5}] $y_tap [expr {$well_right - 0.5}] [expr {$y_tap + 1.0}]
+foreach unit $bleed {
+    strips_to $unit 0 $y_bus_low $y_bus_low [expr {$y_bus_low + $bleed_bus_w}]
+    for {set k 0} {$k <= $bleed_nf} {incr k 2} {
+        set xs [strip_x $unit $k]
+        rect via1 [expr {$xs - 0.14}] [expr {$y_tap + 0.1}] [expr {$xs + 0.14}] [expr {$y_tap + 0.9}]
+    }
+}
+
+# vbp: bleed gates and the feed gate on one Metal1 line
+rect metal1 [dict get [lindex $bleed 0] left] $y_bar [expr {[dict get $feed right] + 2.0}] [expr {$y_bar + 0.75}]
+port_label vbp metal1 [expr {[dict get $feed right] + 0.5}] $y_bar [expr {[dict get $feed right] + 2.0}] [expr {$y_bar + 0.75}]
+
+# Feed: its own well on vdd, drain up to the replica node, source down to vdd
+set feed_d [strip_x $feed 0]
+set feed_s [strip_x $feed 1]
+rect nwell [expr {[dict get $feed left] - 0.5}] [expr {$y_tap - 0.5}] [expr {[dict get $feed right] + 0.5}] [expr {$y_bar + 0.6}]
+ntap [dict get $feed left] $y_tap [dict get $feed right] [expr {$y_tap + 1.0}]
+rect metal2 [expr {$feed_s - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$feed_s + 0.14}] [expr {[dict get $feed dbottom] + 0.5}]
+rect via1 [expr {$feed_s - 0.14}] [expr {$y_tap + 0.1}] [expr {$feed_s + 0.14}] [expr {$y_tap + 0.9}]
+set vdd_x [expr {$feed_s + 0.5}]
+rect metal2 [expr {$feed_s - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 0.75}] [expr {$y_bus_low + 1.7}]
+stack 2 4 [expr {$vdd_x - 0.75}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 0.75}] [expr {$y_bus_low + 1.7}]
+
+# Pair gates: A bars on top join over the B devices, B bars below join between them
+set ga0 $device(swa0); set ga1 $device(swa1); set gb0 $device(swb0); set gb1 $device(swb1)
+lassign [bar $ga0] a1 a2
+foreach dev [list $ga0 $ga1] {
+    rect metal1 [expr {[strip_x $dev 0] + 0.15}] $a1 [expr {[strip_x $dev [dict get $dev nf]] - 0.15}] [expr {$pair_oy + 1.9}]
+}
+set gp_x [expr {[dict get $ga0 left] - $gap / 2.0}]
+rect metal1 [expr {$gp_x - 0.35}] [expr {$pair_oy + 1.6}] [expr {[strip_x $ga1 [dict get $ga1 nf]] - 0.15}] [expr {$pair_oy + 1.9}]
+rect metal1 [expr {$gp_x - 0.35}] [expr {$pair_oy + 1.5}] [expr {$gp_x + 0.35}] [expr {$pair_oy + 2.0}]
+stack 1 4 [expr {$gp_x - 0.25}] [expr {$pair_oy + 1.5}] [expr {$gp_x + 0.25}] [expr {$pair_oy + 2.0}]
+
+lassign [bar $gb0] b1 b2
+set gn_x [expr {[dict get $gb0 left] - $gap / 2.0}]
+rect metal1 [expr {$gn_x - 0.35}] [expr {$pair_oy - 1.9}] [expr {[strip_x $gb1 [dict get $gb1 nf]] - 0.15}] $b2
+stack 1 4 [expr {$gn_x - 0.25}] [expr {$pair_oy - 1.85}] [expr {$gn_x + 0.25}] [expr {$pair_oy - 1.35}]
+
+# Dummies: every terminal on vss, up to the upper tie
+foreach name {dummy0 dummy1} {
+    set dev $device($name)
+    lassign [bar $dev] d1 d2
+    rect metal1 [expr {[strip_x $dev 0] - 0.15}] [expr {[dict get $dev dtop] - 0.2}] \
+        [expr {[strip_x $dev [dict get $dev nf]] + 0.15}] $d2
+    vwire metal1 [dict get $dev ox] $d1 [expr {$y_rail_b + 0.5}] 0.6
+}
+
+# Outputs: A drains to out_p, B drains to out_n
+set out_w 1.5
+set y_outp [expr {$pair_oy + 2.6}]
+set y_outn [expr {$pair_oy + 4.7}]
+set x_out_left [expr {$x_gm + 13.6}]
+hwire metal3 $x_out_left $pair_right [expr {$y_outp + $out_w / 2.0}] $out_w
+hwire metal3 [expr {$x_out_left - 0.2}] $pair_right [expr {$y_outn + $out_w / 2.0}] $out_w
+wide out_p metal3 $out_w 0.6
+wide out_n metal3 $out_w 0.6
+port_label out_p metal3 [expr {$pair_right - 3.0}] $y_outp $pair_right [expr {$y_outp + $out_w}]
+port_label out_n metal3 [expr {$pair_right - 3.0}] $y_outn $pair_right [expr {$y_outn + $out_w}]
+foreach name {swa0 swa1} { strips_to $device($name) 1 [expr {$y_outp + $out_w}] $y_outp [expr {$y_outp + $out_w}] }
+foreach name {swb0 swb1} { strips_to $device($name) 1 [expr {$y_outn + $out_w}] $y_outn [expr {$y_outn + $out_w}] }
+
+# Replica: copy (vreplica diode over xcopy) and the long diode (xcopy over vss)
+set y_xcopy $y_outp
+set y_vrep [expr {$y_outn}]
+set track_w 1.0
+hwire metal3 [dict get $copy left] [dict get $diode right] [expr {$y_xcopy + $track_w / 2.0}] $track_w
+hwire metal3 [dict get $copy left] [expr {$feed_d + 0.5}] [expr {$y_vrep + $track_w / 2.0}] $track_w
+diode $copy 0
+strips_to $copy 0 [expr {$y_vrep + $track_w}] $y_vrep [expr {$y_vrep + $track_w}]
+strips_to $copy 1 [expr {$y_xcopy + $track_w}] $y_xcopy [expr {$y_xcopy + $track_w}]
+diode $diode 0
+strips_to $diode 0 [expr {$y_xcopy + $track_w}] $y_xcopy [expr {$y_xcopy + $track_w}]
+strips_to $diode 1 [expr {$y_rail_b + 1.0}] $y_rail_b [expr {$y_rail_b + 1.0}] via1
+rect metal2 [expr {$feed_d - 0.14}] [expr {[dict get $feed dtop] - 0.5}] [expr {$feed_d + 0.14}] [expr {$y_vrep + $track_w}]
+rect via2 [expr {$feed_d - 0.14}] [expr {$y_vrep + 0.1}] [expr {$feed_d + 0.14}] [expr {$y_vrep + $track_w - 0.1}]
+set vrep_x [expr {$feed_d - 3.0}]
+spot 3 4 $vrep_x [expr {$y_vrep + $track_w / 2.0}]
+
+# Transconductor gate, out to the left for the degeneration capacitor
+set gate_x [expr {$x_gm - 2.4}]
+rect metal1 [expr {$gate_x - 0.3}] [expr {$y_bar - 0.15}] [expr {$x_gm - 0.4}] [expr {$y_bar + 0.45}]
+rect metal1 [expr {$x_gm - 0.5}] $y_bar [expr {[strip_x $gm 0] + 0.15}] [expr {$y_bar + 0.16}]
+spot 1 4 $gate_x [expr {$y_bar + 0.15}]
+
+# Resistor row
+set y_res [expr {$y_rail_b + 10.0}]
+set y_b1 [expr {$y_res - 1.6}]
+set y_b2 [expr {$y_res - 3.4}]
+set y_b3 [expr {$y_res - 4.9}]
+set res_top [expr {$y_res + $seg_load + 1.06}]
+set y_t1 [expr {$res_top + 1.2}]
+set y_t2 [expr {$res_top + 3.0}]
+set y_t3 [expr {$res_top + 5.2}]
+set y_t4 [expr {$res_top + 7.0}]
+
+# Three-segment chain: first top, bottom jumper, top jumper, last bottom
+proc chain {name w l xs} {
+    global y_res y_b1 y_t1
+    set parts {}
+    set i 0
+    foreach x $xs { lappend parts [rsil $name$i $w $l $x $y_res]; incr i }
+    return $parts
+}
+proc jumper {a b end y width} {
+    res_to_track $a $end $y $width
+    res_to_track $b $end $y $width
+    hwire metal3 [dict get $a x] [dict get $b x] $y $width
+}
+
+set narrow 0.6
+set rgp [chain rgatep $size(gatebias_w) $seg_gate {4 7 10}]
+set rgn [chain rgaten $size(gatebias_w) $seg_gate {13 16 19}]
+set rbias [chain rbias $size(bias_w) $seg_bias {60 63 66}]
+foreach parts [list $rgp $rgn $rbias] {
+    jumper [lindex $parts 0] [lindex $parts 1] bottom $y_b1 $narrow
+    jumper [lindex $parts 1] [lindex $parts 2] top $y_t1 $narrow
+}
+
+set load_x0 28.0
+set load_pitch 5.0
+set loads {}
+set i 0
+foreach side $load_sides {
+    lappend loads [list $side [rsil load$i $size(load_w) $seg_load [expr {$load_x0 + $i * $load_pitch}] $y_res]]
+    incr i
+}
+array set load_track {p {b1 t1} n {b2 t2}}
+set jump_w 1.2
+foreach side {p n} {
+    set parts {}
+    foreach entry $loads { if {[lindex $entry 0] eq $side} { lappend parts [lindex $entry 1] } }
+    lassign $load_track($side) bottom_track top_track
+    jumper [lindex $parts 0] [lindex $parts 1] bottom [set y_$bottom_track] $jump_w
+    jumper [lindex $parts 1] [lindex $parts 2] top [set y_$top_track] $jump_w
+    set first($side) [lindex $parts 0]
+    set last($side) [lindex $parts 2]
+}
+
+# vdd rail over the load tops, down to the feed source
+set vdd_w 2.0
+wide vdd metal3 $vdd_w 0.6
+hwire metal3 [expr {$load_x0 - 1.0}] [expr {$vdd_x + 0.75}] $y_t3 $vdd_w
+foreach side {p n} { res_to_track $first($side) top $y_t3 $vdd_w 1.2 }
+vwire metal4 $vdd_x [expr {$y_bus_low + 0.2}] [expr {$y_t3 + $vdd_w / 2.0}] 1.5
+spot 3 4 $vdd_x $y_t3 0.75
+port_label vdd metal3 [expr {$load_x0 - 1.0}] [expr {$y_t3 - 1.0}] [expr {$load_x0 + 2.0}] [expr {$y_t3 + 1.0}]
+
+# Chain ends onto the output buses
+foreach side {p n} {
+    set res $last($side)
+    set x [dict get $res x]
+    res_to_track $res bottom $y_b2 $jump_w 1.2
+    spot 3 4 $x $y_b2 0.6
+    set bus_y [expr {$load_end($side) eq "out_p" ? $y_outp : $y_outn}]
+    vwire metal4 $x [expr {$bus_y}] [expr {$y_b2 + 0.6}] 1.2
+    stack 3 4 [expr {$x - 0.6}] [expr {$bus_y + 0.15}] [expr {$x + 0.6}] [expr {$bus_y + $out_w - 0.15}]
+}
+
+# vreplica: top track over the gate resistors, down to the replica
+hwire metal3 [dict get [lindex $rgp 0] x] $vrep_x $y_t4 $narrow
+res_to_track [lindex $rgp 0] top $y_t4 $narrow
+res_to_track [lindex $rgn 0] top $y_t4 $narrow
+vwire metal4 $vrep_x [expr {$y_vrep + 0.2}] [expr {$y_t4 + 0.3}] $narrow
+spot 3 4 $vrep_x $y_t4
+
+# gate_p and gate_n: up to their resistors, down to the LO capacitors
+res_to_track [lindex $rgp 2] bottom $y_b2 $narrow
+hwire metal3 [dict get [lindex $rgp 2] x] $gp_x $y_b2 $narrow
+spot 3 4 $gp_x $y_b2
+res_to_track [lindex $rgn 2] bottom $y_b3 $narrow
+hwire metal3 [dict get [lindex $rgn 2] x] $gn_x $y_b3 $narrow
+spot 3 4 $gn_x $y_b3
+
+# vgm and rfb ends of the bias resistor
+set vgm_res [lindex $rbias 0]
+lassign [dict get $vgm_res top] p1 p2
+rect metal2 [expr {[dict get $vgm_res x] - 0.18}] $p1 [expr {[dict get $vgm_res x] + 0.18}] [expr {$p2 + 1.0}]
+port_label vgm metal2 [expr {[dict get $vgm_res x] - 0.18}] $p2 [expr {[dict get $vgm_res x] + 0.18}] [expr {$p2 + 1.0}]
+res_to_track [lindex $rbias 2] bottom $y_b2 $narrow
+
+# Capacitors below the lower row: degeneration, then the two LO couplings
+set y_cap_top -3.0
+set degen [mim cdegen $size(degen_c) [expr {0.5 + $size(degen_c) / 2.0 + 0.6}] [expr {$y_cap_top - $size(degen_c) / 2.0 - 0.6}]]
+set lo_x0 [expr {[dict get $degen cx] + [dict get $degen plate] + 2.0}]
+set lop [mim clop $size(lo_c) [expr {$lo_x0 + $size(lo_c) / 2.0 + 0.6}] [expr {$y_cap_top - $size(lo_c) / 2.0 - 0.6}]]
+set lon [mim clon $size(lo_c) [expr {[dict get $lop cx] + 2.0 * [dict get $lop plate] + 2.0}] [expr {$y_cap_top - $size(lo_c) / 2.0 - 0.6}]]
+
+# Degeneration capacitor: top plate to the gate, bottom plate to src
+set pad_y1 [expr {$y_cap_top + 0.8}]
+rect metal6 [expr {$gate_x - 1.45}] [expr {[dict get $degen cy] + [dict get $degen top] - 1.0}] [expr {$gate_x + 1.45}] [expr {$pad_y1 + 2.0}]
+stack 4 6 [expr {$gate_x - 1.0}] $pad_y1 [expr {$gate_x + 1.0}] [expr {$pad_y1 + 2.0}]
+vwire metal4 $gate_x $pad_y1 [expr {$y_bar + 0.45}] 0.6
+port_label gate metal4 [expr {$gate_x - 0.3}] [expr {$y_bar - 3.0}] [expr {$gate_x + 0.3}] [expr {$y_bar - 1.0}]
+set src_x [expr {$x_gm + 5.0}]
+rect metal5 [expr {$src_x - 1.0}] [expr {$y_cap_top - 1.0}] [expr {$src_x + 1.0}] [expr {$y_bus_low + $src_w}]
+stack 3 5 [expr {$src_x - 1.0}] [expr {$y_bus_low + 0.3}] [expr {$src_x + 1.0}] [expr {$y_bus_low + $src_w - 0.3}]
+
+# LO capacitors: bottom plates to gate_p and gate_n through tabs, top plates are the LO pins
+set y_gp_low 0.0
+set y_gn_low -1.5
+foreach {cap gx y_low net} [list $lop $gp_x $y_gp_low gate_p $lon $gn_x $y_gn_low gate_n] {
+    set cx [dict get $cap cx]
+    rect metal5 [expr {$cx - 0.6}] [expr {$y_cap_top - 1.0}] [expr {$cx + 0.6}] [expr {$y_low + 0.3}]
+    spot 3 5 $cx $y_low
+    hwire metal3 $gx $cx $y_low $narrow
+    spot 3 4 $gx $y_low
+    port_label $net metal3 [expr {$gx + 1.0}] [expr {$y_low - 0.3}] [expr {$gx + 3.0}] [expr {$y_low + 0.3}]
+}
+vwire metal4 $gp_x $y_gp_low $y_b2 $narrow
+vwire metal4 $gn_x $y_gn_low $y_b3 $narrow
+foreach {cap net} [list $lop lo_p $lon lo_n] {
+    set cx [dict get $cap cx]; set cy [dict get $cap cy]
+    port_label $net metal6 [expr {$cx - 2.0}] [expr {$cy - 2.0}] [expr {$cx + 2.0}] [expr {$cy + 2.0}]
+}
+
+# IF pole capacitor left of the pair: top plate to out_p, bottom plate to out_n
+set pole [mim cpole $size(pole_c) [expr {1.0 + $size(pole_c) / 2.0 + 0.6}] [expr {$y_x + $x_bus_w + 1.0 + $size(pole_c) / 2.0 + 0.6}]]
+set pole_edge [expr {[dict get $pole cx] + [dict get $pole plate]}]
+set stack_x1 [expr {$pole_edge + 1.0}]
+set stack_x2 [expr {$x_out_left + 1.5}]
+rect metal5 [expr {$pole_edge - 0.5}] [expr {$y_outn + 0.15}] $stack_x2 [expr {$y_outn + $out_w - 0.15}]
+stack 3 5 [expr {$x_out_left - 0.2}] [expr {$y_outn + 0.15}] $stack_x2 [expr {$y_outn + $out_w - 0.15}]
+rect metal6 [expr {[dict get $pole cx] + [dict get $pole top] - 1.0}] [expr {$y_outp - 0.45}] [expr {$stack_x2 + 0.45}] [expr {$y_outp + $out_w + 0.45}]
+stack 3 6 [expr {$pole_edge + 0.7}] $y_outp $stack_x2 [expr {$y_outp + $out_w}]
+
+# DC block: units of equal size in parallel, right of the rows
+set unit [expr {double($size(block_c)) / $size(block_units)}]
+set unit_plate [expr {$unit + 1.2}]
+set block_x0 [expr {$vdd_x + 6.0}]
+for {set i 0} {$i < $size(block_units)} {incr i} {
+    for {set j 0} {$j < $size(block_units)} {incr j} {
+        set cx [expr {$block_x0 + ($i + 0.5) * $unit_plate}]
+        set cy [expr {($j + 0.5) * $unit_plate}]
+        mim cblock${i}_$j $unit $cx $cy
+    }
+}
+set block_size [expr {$size(block_units) * $unit_plate}]
+set top_half [expr {$unit / 2.0 - 0.2}]
+# One TopMetal1 sheet joins the top plates, so no narrow gaps are left between units
+rect metal6 [expr {$block_x0 + 0.6 + 0.2}] 0.8 [expr {$block_x0 + $block_size - 0.8}] [expr {$block_size - 0.8}]
+port_label rf metal6 [expr {$block_x0 + 0.5 * $unit_plate - 2.0}] [expr {0.5 * $unit_plate - 2.0}] \
+    [expr {$block_x0 + 0.5 * $unit_plate + 2.0}] [expr {0.5 * $unit_plate + 2.0}]
+set rfb_x [expr {$block_x0 - 1.5}]
+hwire metal3 [dict get [lindex $rbias 2] x] $rfb_x $y_b2 $narrow
+rect metal5 [expr {$rfb_x - 0.6}] [expr {$y_b2 - 0.6}] $block_x0 [expr {$y_b2 + 0.6}]
+spot 3 5 $rfb_x $y_b2 0.6
+port_label rfb metal3 [expr {$rfb_x - 4.0}] [expr {$y_b2 - 0.3}] [expr {$rfb_x - 2.0}] [expr {$y_b2 + 0.3}]
+port_label gate_p metal4 [expr {$gp_x - 0.3}] [expr {$y_b2 - 2.0}] [expr {$gp_x + 0.3}] [expr {$y_b2 - 1.0}]
+
+# Report
+select top cell
+set bb [box values]
+set area [expr {([lindex $bb 2] - [lindex $bb 0]) * ([lindex $bb 3] - [lindex $bb 1])}]
+puts [format "core: %.1f um x %.1f um, %.0f um2" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}] $area]
+
+# Planned largest distance from N+ active (the MOS diffusions) to a tie: the farthest corner
+proc rect_distance {x y r} {
+    lassign $r x1 y1 x2 y2
+    set dx [expr {max(0.0, max($x1 - $x, $x - $x2))}]
+    set dy [expr {max(0.0, max($y1 - $y, $y - $y2))}]
+    return [expr {hypot($dx, $dy)}]
+}
+set worst 0.0
+set worst_name ""
+foreach entry $ndiff {
+    lassign $entry name x1 y1 x2 y2
+    foreach corner [list [list $x1 $y1] [list $x1 $y2] [list $x2 $y1] [list $x2 $y2]] {
+        set nearest 1e9
+        foreach tie $ties { set nearest [expr {min($nearest, [rect_distance {*}$corner $tie])}] }
+        if {$nearest > $worst} { set worst $nearest; set worst_name $name }
+    }
+}
+puts [format "planned N+ to tie, largest: %.2f um (%s)" $worst $worst_name]
+foreach line $wide_lines {
+    lassign $line name layer width space
+    puts [format "wide line %s on %s: %.1f um wide for %.1f mA allowed, %.2f um kept beside it" \
+        $name $layer $width [expr {$width * $metal_ma_per_um}] $space]
+}
+
+gds write $out/core.gds
+quit -noprompt
