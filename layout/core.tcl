@@ -379,7 +379,7 @@ set res_top [expr {$y_res + $seg_load + 1.06}]
 set y_t1 [expr {$res_top + 1.2}]
 set y_t2 [expr {$res_top + 3.0}]
 set y_t3 [expr {$res_top + 5.2}]
-set y_t4 [expr {$res_top + 7.0}]
+set y_t4 [expr {$res_top + 7.1}]
 
 # Three-segment chain: first top, bottom jumper, top jumper, last bottom
 proc chain {name w l xs} {
