@@ -2,9 +2,9 @@ CELLS := bias gm bleed switch buffer
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout test tt check plots clean
+.PHONY: all netlists layout layout-picture test tt check plots clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -32,7 +32,9 @@ layout: build/layout/core.gds build/lvs/core.spice
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 test: netlists
 	python3 -m pytest -q tests
@@ -42,7 +44,7 @@ tt: netlists
 	  signoff sim signoff/downmixer.toml $$bench --corner tt || exit 1; done
 
 # the test command: unit tests, then sign-off of every configuration
-check: test
+check: test layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -50,6 +52,9 @@ check: test
 # after a sign-off run
 plots:
 	python3 doc/plots.py
+
+layout-picture: build/layout/core.gds
+	python3 doc/layout_png.py
 
 clean:
 	rm -rf build

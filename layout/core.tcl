@@ -64,9 +64,9 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 
 set wide_lines {}
-proc wide {name layer width space} {
+proc wide {name layer width current space} {
     global wide_lines
-    lappend wide_lines [list $name $layer $width $space]
+    lappend wide_lines [list $name $layer $width $current $space]
 }
 
 set ndiff {}
@@ -205,7 +205,8 @@ set y_bus_low 1.8
 set y_tap 5.0
 set y_bar 9.045
 set y_x 10.0
-set y_upper 16.5
+set x_bus_w 5.0
+set y_upper [expr {$y_x + $x_bus_w + 2.5}]
 set gap 2.0
 
 # Lower row: transconductor, bleed source and the gate feed of the pair's replica
@@ -261,27 +262,28 @@ vwire metal1 [expr {$x_vss + 0.4}] $y_rail_a [expr {$y_rail_b + 1.0}] 0.8
 port_label vss metal1 $x_vss $y_rail_b [expr {$x_vss + 3.0}] [expr {$y_rail_b + 1.0}]
 
 # x: transconductor and bleed drains from below, pair sources from above
-set x_bus_w 4.0
 hwire metal3 $x_gm $well_right [expr {$y_x + $x_bus_w / 2.0}] $x_bus_w
-wide x metal3 $x_bus_w 0.6
+wide x metal3 $x_bus_w 3.5 0.6
 port_label x metal3 $x_gm $y_x [expr {$x_gm + 3.0}] [expr {$y_x + $x_bus_w}]
-strips_to $gm 0 [expr {$y_x + 1.7}] $y_x [expr {$y_x + 1.7}]
-foreach unit $bleed { strips_to $unit 1 [expr {$y_x + 1.7}] $y_x [expr {$y_x + 1.7}] }
+# Strips from below end in the bus's lower half, strips from above in its upper half
+set x_mid [expr {$y_x + $x_bus_w / 2.0}]
+strips_to $gm 0 [expr {$x_mid - 0.3}] $y_x [expr {$x_mid - 0.3}]
+foreach unit $bleed { strips_to $unit 1 [expr {$x_mid - 0.3}] $y_x [expr {$x_mid - 0.3}] }
 foreach name {swa0 swb0 swb1 swa1} {
-    strips_to $device($name) 0 [expr {$y_x + 2.3}] [expr {$y_x + 2.3}] [expr {$y_x + $x_bus_w}]
+    strips_to $device($name) 0 [expr {$x_mid + 0.3}] [expr {$x_mid + 0.3}] [expr {$y_x + $x_bus_w}]
 }
 
 # src: transconductor sources down to their bus
-set src_w 4.0
+set src_w 5.0
 hwire metal3 $x_gm $gm_right [expr {$y_bus_low + $src_w / 2.0}] $src_w
-wide src metal3 $src_w 0.6
+wide src metal3 $src_w 3.5 0.6
 port_label src metal3 $x_gm $y_bus_low [expr {$x_gm + 3.0}] [expr {$y_bus_low + $src_w}]
 strips_to $gm 1 $y_bus_low $y_bus_low [expr {$y_bus_low + $src_w}]
 
 # vdd_bleed: bleed sources to their bus and to the well tap
-set bleed_bus_w 2.0
+set bleed_bus_w 3.0
 hwire metal3 $x_well $well_right [expr {$y_bus_low + $bleed_bus_w / 2.0}] $bleed_bus_w
-wide vdd_bleed metal3 $bleed_bus_w 0.6
+wide vdd_bleed metal3 $bleed_bus_w 1.8 0.6
 port_label vdd_bleed metal3 $x_well $y_bus_low [expr {$x_well + 3.0}] [expr {$y_bus_low + $bleed_bus_w}]
 rect nwell $x_well [expr {$y_tap - 0.5}] $well_right [expr {$y_bar + 0.6}]
 ntap [expr {$x_well + 0.5}] $y_tap [expr {$well_right - 0.5}] [expr {$y_tap + 1.0}]
@@ -304,9 +306,9 @@ rect nwell [expr {[dict get $feed left] - 0.5}] [expr {$y_tap - 0.5}] [expr {[di
 ntap [dict get $feed left] $y_tap [dict get $feed right] [expr {$y_tap + 1.0}]
 rect metal2 [expr {$feed_s - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$feed_s + 0.14}] [expr {[dict get $feed dbottom] + 0.5}]
 rect via1 [expr {$feed_s - 0.14}] [expr {$y_tap + 0.1}] [expr {$feed_s + 0.14}] [expr {$y_tap + 0.9}]
-set vdd_x [expr {$feed_s + 0.5}]
-rect metal2 [expr {$feed_s - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 0.75}] [expr {$y_bus_low + 1.7}]
-stack 2 4 [expr {$vdd_x - 0.75}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 0.75}] [expr {$y_bus_low + 1.7}]
+set vdd_x [expr {$feed_s + 1.2}]
+rect metal2 [expr {$feed_s - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 1.2}] [expr {$y_bus_low + 1.7}]
+stack 2 4 [expr {$vdd_x - 1.0}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 1.2}] [expr {$y_bus_low + 1.7}]
 
 # Pair gates: A bars on top join over the B devices, B bars below join between them
 set ga0 $device(swa0); set ga1 $device(swa1); set gb0 $device(swb0); set gb1 $device(swb1)
@@ -340,8 +342,8 @@ set y_outn [expr {$pair_oy + 4.7}]
 set x_out_left [expr {$x_gm + 13.6}]
 hwire metal3 $x_out_left $pair_right [expr {$y_outp + $out_w / 2.0}] $out_w
 hwire metal3 [expr {$x_out_left - 0.2}] $pair_right [expr {$y_outn + $out_w / 2.0}] $out_w
-wide out_p metal3 $out_w 0.6
-wide out_n metal3 $out_w 0.6
+wide out_p metal3 $out_w 0.9 0.6
+wide out_n metal3 $out_w 0.9 0.6
 port_label out_p metal3 [expr {$pair_right - 3.0}] $y_outp $pair_right [expr {$y_outp + $out_w}]
 port_label out_n metal3 [expr {$pair_right - 3.0}] $y_outn $pair_right [expr {$y_outn + $out_w}]
 foreach name {swa0 swa1} { strips_to $device($name) 1 [expr {$y_outp + $out_w}] $y_outp [expr {$y_outp + $out_w}] }
@@ -378,8 +380,8 @@ set y_b3 [expr {$y_res - 4.9}]
 set res_top [expr {$y_res + $seg_load + 1.06}]
 set y_t1 [expr {$res_top + 1.2}]
 set y_t2 [expr {$res_top + 3.0}]
-set y_t3 [expr {$res_top + 5.2}]
-set y_t4 [expr {$res_top + 7.1}]
+set y_t3 [expr {$res_top + 5.8}]
+set y_t4 [expr {$res_top + 8.2}]
 
 # Three-segment chain: first top, bottom jumper, top jumper, last bottom
 proc chain {name w l xs} {
@@ -425,12 +427,13 @@ foreach side {p n} {
 }
 
 # vdd rail over the load tops, down to the feed source
-set vdd_w 2.0
-wide vdd metal3 $vdd_w 0.6
-hwire metal3 [expr {$load_x0 - 1.0}] [expr {$vdd_x + 0.75}] $y_t3 $vdd_w
+set vdd_w 3.0
+wide vdd metal3 $vdd_w 1.8 0.6
+wide vdd metal4 2.4 1.8 0.6
+hwire metal3 [expr {$load_x0 - 1.0}] [expr {$vdd_x + 1.2}] $y_t3 $vdd_w
 foreach side {p n} { res_to_track $first($side) top $y_t3 $vdd_w 1.2 }
-vwire metal4 $vdd_x [expr {$y_bus_low + 0.2}] [expr {$y_t3 + $vdd_w / 2.0}] 1.5
-spot 3 4 $vdd_x $y_t3 0.75
+vwire metal4 $vdd_x [expr {$y_bus_low + 0.2}] [expr {$y_t3 + $vdd_w / 2.0}] 2.4
+spot 3 4 $vdd_x $y_t3 1.2
 port_label vdd metal3 [expr {$load_x0 - 1.0}] [expr {$y_t3 - 1.0}] [expr {$load_x0 + 2.0}] [expr {$y_t3 + 1.0}]
 
 # Chain ends onto the output buses
@@ -560,9 +563,9 @@ foreach entry $ndiff {
 }
 puts [format "planned N+ to tie, largest: %.2f um (%s)" $worst $worst_name]
 foreach line $wide_lines {
-    lassign $line name layer width space
-    puts [format "wide line %s on %s: %.1f um wide for %.1f mA allowed, %.2f um kept beside it" \
-        $name $layer $width [expr {$width * $metal_ma_per_um}] $space]
+    lassign $line name layer width current space
+    puts [format "wide line %s on %s: %.1f um for %.1f mA (%.1f mA allowed), %.2f um kept beside it" \
+        $name $layer $width $current [expr {$width * $metal_ma_per_um}] $space]
 }
 
 gds write $out/core.gds
