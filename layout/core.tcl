@@ -17,8 +17,10 @@ array set size {
     degen_c 23.5
     lo_c 20
     pole_c 13.4
-    segments 3
 }
+
+# Every resistor is drawn as three series segments, which LVS merges
+set segments 3
 
 # Load chains, in order of position (interdigitated), and the output bus each chain ends on
 set load_sides {p n p n p n}
@@ -189,15 +191,18 @@ box values 0 0 0 0
 set gm_nf $size(gm_ng)
 set gm_wf [expr {double($size(gm_w)) / $size(gm_ng)}]
 set bleed_units 2
+if {$size(bleed_ng) % $bleed_units || $size(pair_ng) % 2} {
+    error "bleed fingers must split into $bleed_units units and pair fingers into two halves"
+}
 set bleed_nf [expr {$size(bleed_ng) / $bleed_units}]
 set bleed_wf [expr {double($size(bleed_w)) / $size(bleed_ng)}]
 set half_nf [expr {$size(pair_ng) / 2}]
 set pair_wf [expr {double($size(pair_w)) / $size(pair_ng)}]
 set copy_wf [expr {double($size(copy_w)) / $size(copy_ng)}]
 set diode_wf [expr {double($size(diode_w)) / $size(diode_ng)}]
-set seg_bias [snap [expr {double($size(bias_l)) / $size(segments)}]]
-set seg_gate [snap [expr {double($size(gatebias_l)) / $size(segments)}]]
-set seg_load [snap [expr {double($size(load_l)) / $size(segments)}]]
+set seg_bias [snap [expr {double($size(bias_l)) / $segments}]]
+set seg_gate [snap [expr {double($size(gatebias_l)) / $segments}]]
+set seg_load [snap [expr {double($size(load_l)) / $segments}]]
 
 # Floorplan levels
 set y_rail_a 0.0
@@ -209,7 +214,7 @@ set x_bus_w 5.0
 set y_upper [expr {$y_x + $x_bus_w + 2.5}]
 set gap 2.0
 
-# Lower row: transconductor, bleed source and the gate feed of the pair's replica
+# Lower row: transconductor and bleed source
 set x_gm 5.5
 set pitch_gm [expr {$size(gm_l) + 0.38}]
 set gm_oy [expr {$y_bar - $gm_wf / 2.0 - 0.045}]
@@ -229,14 +234,10 @@ for {set unit 0} {$unit < $bleed_units} {incr unit} {
 }
 set well_right [expr {$x_next - 1.0}]
 
-set feed_oy [expr {$y_bar - $size(feed_w) / 2.0 - 0.045}]
-set feed_left [expr {$well_right + 3.5}]
-set feed [mos feed pmos $size(feed_w) $size(feed_l) 1 [expr {$feed_left + (0.88 + 0.92) / 2.0 + ($size(feed_l) - 0.5) / 2.0}] $feed_oy top]
 
 # Upper row: pair as D A B B A D, then its replica and the long diode
 set pair_oy $y_upper
 set x_next [expr {$x_well + 2.0}]
-set upper {}
 foreach {name side nf} [list dummy0 top $size(dummy_ng) swa0 top $half_nf swb0 bottom $half_nf \
         swb1 bottom $half_nf swa1 top $half_nf dummy1 top $size(dummy_ng)] {
     set width [expr {$nf * ($size(pair_l) + 0.38) + 0.3}]
@@ -253,6 +254,11 @@ set diode_oy [expr {$y_upper + 1.0 - $diode_wf / 2.0}]
 set diode [mos diode nmos $diode_wf $size(diode_l) $size(diode_ng) [expr {[dict get $copy right] + 3.0 + $diode_width / 2.0}] $diode_oy top]
 set upper_right [dict get $diode right]
 
+# Feed of the replica, right of both rows so that its drain can run straight up
+set feed_oy [expr {$y_bar - $size(feed_w) / 2.0 - 0.045}]
+set feed_left [expr {max($well_right, $upper_right) + 3.5}]
+set feed [mos feed pmos $size(feed_w) $size(feed_l) 1 [expr {$feed_left + (0.88 + 0.92) / 2.0 + ($size(feed_l) - 0.5) / 2.0}] $feed_oy top]
+
 # Substrate ties: under the transconductor, and above the upper row
 set x_vss [expr {$gm_right + 1.4}]
 ptap [expr {$x_gm - 1.5}] $y_rail_a [expr {$x_vss + 0.8}] [expr {$y_rail_a + 1.0}]
@@ -262,7 +268,7 @@ vwire metal1 [expr {$x_vss + 0.4}] $y_rail_a [expr {$y_rail_b + 1.0}] 0.8
 port_label vss metal1 $x_vss $y_rail_b [expr {$x_vss + 3.0}] [expr {$y_rail_b + 1.0}]
 
 # x: transconductor and bleed drains from below, pair sources from above
-hwire metal3 $x_gm $well_right [expr {$y_x + $x_bus_w / 2.0}] $x_bus_w
+hwire metal3 $x_gm [expr {max($well_right, $pair_right)}] [expr {$y_x + $x_bus_w / 2.0}] $x_bus_w
 wide x metal3 $x_bus_w 3.5 0.6
 port_label x metal3 $x_gm $y_x [expr {$x_gm + 3.0}] [expr {$y_x + $x_bus_w}]
 # Strips from below end in the bus's lower half, strips from above in its upper half
@@ -383,9 +389,9 @@ set y_t2 [expr {$res_top + 3.0}]
 set y_t3 [expr {$res_top + 5.8}]
 set y_t4 [expr {$res_top + 8.2}]
 
-# Three-segment chain: first top, bottom jumper, top jumper, last bottom
+# Segments of one resistor side by side: first end on top, last end at the bottom
 proc chain {name w l xs} {
-    global y_res y_b1 y_t1
+    global y_res
     set parts {}
     set i 0
     foreach x $xs { lappend parts [rsil $name$i $w $l $x $y_res]; incr i }
@@ -526,7 +532,6 @@ for {set i 0} {$i < $size(block_units)} {incr i} {
     }
 }
 set block_size [expr {$size(block_units) * $unit_plate}]
-set top_half [expr {$unit / 2.0 - 0.2}]
 # One TopMetal1 sheet joins the top plates, so no narrow gaps are left between units
 rect metal6 [expr {$block_x0 + 0.6 + 0.2}] 0.8 [expr {$block_x0 + $block_size - 0.8}] [expr {$block_size - 0.8}]
 port_label rf metal6 [expr {$block_x0 + 0.5 * $unit_plate - 2.0}] [expr {0.5 * $unit_plate - 2.0}] \
@@ -536,7 +541,6 @@ hwire metal3 [dict get [lindex $rbias 2] x] $rfb_x $y_b2 $narrow
 rect metal5 [expr {$rfb_x - 0.6}] [expr {$y_b2 - 0.6}] $block_x0 [expr {$y_b2 + 0.6}]
 spot 3 5 $rfb_x $y_b2 0.6
 port_label rfb metal3 [expr {$rfb_x - 4.0}] [expr {$y_b2 - 0.3}] [expr {$rfb_x - 2.0}] [expr {$y_b2 + 0.3}]
-port_label gate_p metal4 [expr {$gp_x - 0.3}] [expr {$y_b2 - 2.0}] [expr {$gp_x + 0.3}] [expr {$y_b2 - 1.0}]
 
 # Report
 select top cell
