@@ -16,7 +16,7 @@ A common-source NMOS with inductive degeneration turns the RF pin voltage into c
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads, no layout), from the run `signoff run signoff/downmixer.toml`. The core is not drawn yet, so no figure here is extracted.
+All figures below are from the schematic (transistors with estimated wire loads, no layout), from the run `signoff run signoff/downmixer.toml` made before the core was drawn. The extracted core's figures are in the Layout section below.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -35,6 +35,26 @@ All figures below are from the schematic (transistors with estimated wire loads,
 The noise figure is an estimate from .noise with the pair frozen at the LO peak. The output is taken at the pair's drains, the excess noise is scaled by pi squared over 8 for commutation and double-sideband detection, and the buffer's own noise is left out. The compression sweep also fits a third-order coefficient a3/a1 of -86, -89 and -48 per volt squared at the pin (tt, ss_cold, ff_hot), which the model will take for the two-tone run.
 
 ![Conversion gain against RF level at the three corners, schematic, from the same sign-off run](doc/compression.png)
+
+## Layout
+
+The core (transconductor, bleed source, switching pair, loads and their capacitors) is drawn by `layout/core.tcl` in Magic with the kit's device generators, and `make layout` writes `build/layout/core.gds`. All device sizes sit in one table at the top of the script.
+
+![The drawn core, from build/layout/core.gds](doc/layout.png)
+
+The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into two halves of 15 fingers, with its replica and the long diode at the row's end. The transconductor and the bleed source sit in the row below, and node X is a 5 um Metal3 bus between the two rows. The loads are three rsil segments each, interdigitated as p, n, p, n, p, n, and the gate-bias and bias resistors are three segments each beside them. The 63 um DC block is nine 21 um units in parallel, because the kit's MIM generator stops at 30 um. No MIM lies over active area, and every resistor has `bar 0`.
+
+| Figure | Value | From |
+|---|---|---|
+| Size | 173.9 um by 120.8 um (21,004 um2) | `make layout` |
+| Largest distance from N+ active to a substrate tie | 10.1 um (limit 20 um) | `tie_distance` bench |
+| DRC (kit deck, recommended rules) and LVS | clean, match | `signoff run signoff/core.toml` |
+| Conversion gain at tt, extracted core | 15.42 dB | `signoff sim signoff/downmixer.toml conversion --corner tt` |
+| Conversion gain at tt, schematic with wire loads | 15.28 dB | the same bench on the leaf cells |
+
+Wires that carry DC are drawn at 1 mA per um of width or less (X 3.5 mA on 5 um, vdd_bleed 1.8 mA on 3 um, each load 0.9 mA on 1.2 to 1.5 um), and 0.6 um is kept beside every line wider than 1 um. The kit's LU.b rule flags only an N+ area with no part within 20 um of a tie, while the specification asks it of every part, so `layout/tie_distance.py` measures the largest distance from any point of N+ active outside NWell to contacted P+ active outside NWell on the built GDS. It runs as the `tie_distance` bench of `signoff/core.toml` and has its own pytest cases. The wide-metal spacing rules are judged by the kit's deck.
+
+`signoff/core.toml` checks the core alone (DRC, LVS, extraction and the conversion gain with the extracted core at every corner). Its LVS schematic, `build/lvs/core.spice`, is the three leaves without their estimated wire loads (`cparasitic`, which signoff would take as ideal capacitors), and `signoff/downmixer.toml` simulates every row with that extracted core in place of gm, bleed and switch.
 
 ## Ports
 
@@ -65,7 +85,7 @@ The supply row is stated at tt only. The ff_hot figure of 6.09 mA follows from t
 
 ## Using it
 
-Required tools are ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends in `SIGNOFF OPEN`, because the open items in `signoff/pending` (the model, the drawn core and the rows that need them) are still listed there.
+Required tools are ngspice, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends in `SIGNOFF OPEN`, because the open items in `signoff/pending` (the model and the rows that need it) are still listed there.
 
 The main job simulates the whole circuit at the typical corner and prints its figures:
 
@@ -85,5 +105,6 @@ The tests build the netlists from the xschem sources, run the pytest cases of th
 | `measure/` | tone, two-tone and compression measurement code |
 | `model/sweep.py` | the transistor compression sweep run by the model bench |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
+| `layout/` | the Magic script that draws the core, and the tie-distance measurement |
 | `tests/` | pytest cases and the planted faults |
 | `doc/` | the design review table and the design failures met so far |
