@@ -29,6 +29,9 @@ array set load_end {p out_p n out_n}
 # Current per um of width assumed for Metal1 to Metal4 wires, with margin
 set metal_ma_per_um 1.0
 
+# Metal2 width of a finger's strip outside the device (at most 0.27 mA a strip)
+set strip_w 0.7
+
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 
@@ -115,15 +118,19 @@ proc bar {dev} {
     return [list [expr {$oy - $w/2.0 - 0.205}] [expr {$oy - $w/2.0 - 0.045}]]
 }
 
-# Source and drain strips of one parity run on Metal2 to a bus, with via2 where they cross it
-proc strips_to {dev parity y_end bus_y1 bus_y2 {via via2}} {
+# Source and drain strips of one parity run on Metal2 to a bus, with via2 where they cross it.
+# Where the other parity leaves on the other side, a strip widens once clear of the device.
+proc strips_to {dev parity y_end bus_y1 bus_y2 {via via2} {width 0.28}} {
     set nf [dict get $dev nf]
+    set half [expr {$width / 2.0}]
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set x [strip_x $dev $k]
         if {$y_end > [dict get $dev dtop]} {
             rect metal2 [expr {$x - 0.14}] [expr {[dict get $dev dtop] - 0.5}] [expr {$x + 0.14}] $y_end
+            rect metal2 [expr {$x - $half}] [expr {[dict get $dev dtop] + 0.2}] [expr {$x + $half}] $y_end
         } else {
             rect metal2 [expr {$x - 0.14}] $y_end [expr {$x + 0.14}] [expr {[dict get $dev dbottom] + 0.5}]
+            rect metal2 [expr {$x - $half}] $y_end [expr {$x + $half}] [expr {[dict get $dev dbottom] - 0.2}]
         }
         rect $via [expr {$x - 0.14}] [expr {$bus_y1 + 0.1}] [expr {$x + 0.14}] [expr {$bus_y2 - 0.1}]
     }
@@ -273,10 +280,10 @@ wide x metal3 $x_bus_w 3.5 0.6
 port_label x metal3 $x_gm $y_x [expr {$x_gm + 3.0}] [expr {$y_x + $x_bus_w}]
 # Strips from below end in the bus's lower half, strips from above in its upper half
 set x_mid [expr {$y_x + $x_bus_w / 2.0}]
-strips_to $gm 0 [expr {$x_mid - 0.3}] $y_x [expr {$x_mid - 0.3}]
-foreach unit $bleed { strips_to $unit 1 [expr {$x_mid - 0.3}] $y_x [expr {$x_mid - 0.3}] }
+strips_to $gm 0 [expr {$x_mid - 0.3}] $y_x [expr {$x_mid - 0.3}] via2 $strip_w
+foreach unit $bleed { strips_to $unit 1 [expr {$x_mid - 0.3}] $y_x [expr {$x_mid - 0.3}] via2 $strip_w }
 foreach name {swa0 swb0 swb1 swa1} {
-    strips_to $device($name) 0 [expr {$x_mid + 0.3}] [expr {$x_mid + 0.3}] [expr {$y_x + $x_bus_w}]
+    strips_to $device($name) 0 [expr {$x_mid + 0.3}] [expr {$x_mid + 0.3}] [expr {$y_x + $x_bus_w}] via2 $strip_w
 }
 
 # src: transconductor sources down to their bus
@@ -284,7 +291,7 @@ set src_w 5.0
 hwire metal3 $x_gm $gm_right [expr {$y_bus_low + $src_w / 2.0}] $src_w
 wide src metal3 $src_w 3.5 0.6
 port_label src metal3 $x_gm $y_bus_low [expr {$x_gm + 3.0}] [expr {$y_bus_low + $src_w}]
-strips_to $gm 1 $y_bus_low $y_bus_low [expr {$y_bus_low + $src_w}]
+strips_to $gm 1 $y_bus_low $y_bus_low [expr {$y_bus_low + $src_w}] via2 $strip_w
 
 # vdd_bleed: bleed sources to their bus and to the well tap
 set bleed_bus_w 3.0
@@ -294,7 +301,7 @@ port_label vdd_bleed metal3 $x_well $y_bus_low [expr {$x_well + 3.0}] [expr {$y_
 rect nwell $x_well [expr {$y_tap - 0.5}] $well_right [expr {$y_bar + 0.6}]
 ntap [expr {$x_well + 0.5}] $y_tap [expr {$well_right - 0.5}] [expr {$y_tap + 1.0}]
 foreach unit $bleed {
-    strips_to $unit 0 $y_bus_low $y_bus_low [expr {$y_bus_low + $bleed_bus_w}]
+    strips_to $unit 0 $y_bus_low $y_bus_low [expr {$y_bus_low + $bleed_bus_w}] via2 $strip_w
     for {set k 0} {$k <= $bleed_nf} {incr k 2} {
         set xs [strip_x $unit $k]
         rect via1 [expr {$xs - 0.14}] [expr {$y_tap + 0.1}] [expr {$xs + 0.14}] [expr {$y_tap + 0.9}]
@@ -352,8 +359,8 @@ wide out_p metal3 $out_w 0.9 0.6
 wide out_n metal3 $out_w 0.9 0.6
 port_label out_p metal3 [expr {$pair_right - 3.0}] $y_outp $pair_right [expr {$y_outp + $out_w}]
 port_label out_n metal3 [expr {$pair_right - 3.0}] $y_outn $pair_right [expr {$y_outn + $out_w}]
-foreach name {swa0 swa1} { strips_to $device($name) 1 [expr {$y_outp + $out_w}] $y_outp [expr {$y_outp + $out_w}] }
-foreach name {swb0 swb1} { strips_to $device($name) 1 [expr {$y_outn + $out_w}] $y_outn [expr {$y_outn + $out_w}] }
+foreach name {swa0 swa1} { strips_to $device($name) 1 [expr {$y_outp + $out_w}] $y_outp [expr {$y_outp + $out_w}] via2 $strip_w }
+foreach name {swb0 swb1} { strips_to $device($name) 1 [expr {$y_outn + $out_w}] $y_outn [expr {$y_outn + $out_w}] via2 $strip_w }
 
 # Replica: copy (vreplica diode over xcopy) and the long diode (xcopy over vss)
 set y_xcopy $y_outp

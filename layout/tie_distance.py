@@ -86,19 +86,32 @@ def largest_distance(ndiff, ties, dbu, resolution_um=0.01):
     return high * dbu / INNER, far
 
 
-def measure(path):
+def netlist_cells(path):
+    """Names of the subcircuits that a SPICE netlist defines."""
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise TieError(f"{path} can't be read: {error.strerror}") from None
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def measure(path, netlist=None):
     layout, cell = read(path)
+    # With the extracted netlist given, the layout must be the cell that it describes
+    if netlist is not None and cell.name.lower() not in netlist_cells(netlist):
+        raise TieError(f"{path} holds cell {cell.name}, which {netlist} does not define")
     ndiff, ties = regions(layout, cell)
     distance, far = largest_distance(ndiff, ties, layout.dbu)
     return distance, (far.x * layout.dbu, far.y * layout.dbu)
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: tie_distance.py LAYOUT.gds", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: tie_distance.py LAYOUT.gds [EXTRACTED.spice]", file=sys.stderr)
         return 2
     try:
-        distance, (x, y) = measure(argv[1])
+        distance, (x, y) = measure(argv[1], argv[2] if len(argv) == 3 else None)
     except TieError as error:
         print(f"tie_distance: {error}", file=sys.stderr)
         return 1

@@ -133,3 +133,16 @@ def test_main_prints_the_figure(tmp_path, capsys):
     path = write(tmp_path, build(ndiff=[(0, 0, 1, 1)], ties=[(7, 0, 8, 1)])[0])
     assert tie_distance.main(["tie_distance.py", str(path)]) == 0
     assert "largest_um = 7.00" in capsys.readouterr().out
+
+
+def test_layout_must_be_the_netlist_cell(tmp_path):
+    path = write(tmp_path, build(ndiff=[(0, 0, 1, 1)], ties=[(7, 0, 8, 1)])[0])
+    right = tmp_path / "right.spice"
+    right.write_text("* extracted\n.subckt case a b\n.ends\n")
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text("* extracted\n.subckt other a b\n.ends\n")
+    assert tie_distance.measure(path, right)[0] == pytest.approx(7.0, abs=0.02)
+    with pytest.raises(tie_distance.TieError, match="does not define"):
+        tie_distance.measure(path, wrong)
+    with pytest.raises(tie_distance.TieError, match="can't be read"):
+        tie_distance.measure(path, tmp_path / "absent.spice")

@@ -52,7 +52,7 @@ The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into
 | Conversion gain at tt, extracted core | 15.42 dB | `signoff sim signoff/downmixer.toml conversion --corner tt` |
 | Conversion gain at tt, schematic with wire loads | 15.28 dB | the same bench on the leaf cells |
 
-Wires that carry DC are drawn at 1 mA per um of width or less (X 3.5 mA on 5 um, vdd_bleed 1.8 mA on 3 um, each load 0.9 mA on 1.2 to 1.5 um), and 0.6 um is kept beside every line wider than 1 um. The kit's LU.b rule flags only an N+ area with no part within 20 um of a tie, while the specification asks it of every part, so `layout/tie_distance.py` measures the largest distance from any point of N+ active outside NWell to contacted P+ active outside NWell on the built GDS. It runs as the `tie_distance` bench of `signoff/core.toml` and has its own pytest cases. The wide-metal spacing rules are judged by the kit's deck.
+Wires that carry DC are drawn at 1 mA per um of width or less (X 3.5 mA on 5 um, vdd_bleed 1.8 mA on 3 um, each load 0.9 mA on 1.2 to 1.5 um, and each finger's Metal2 strip 0.7 um wide outside the device), and 0.6 um is kept beside every line wider than 1 um. The kit's LU.b rule flags only an N+ area with no part within 20 um of a tie, while the specification asks it of every part, so `layout/tie_distance.py` measures the largest distance from any point of N+ active outside NWell to contacted P+ active outside NWell on the built GDS. It runs as the `tie_distance` bench of `signoff/core.toml`, where it also checks that the GDS holds the cell of the extracted netlist, and has its own pytest cases. The wide-metal spacing rules are judged by the kit's deck.
 
 `signoff/core.toml` checks the core alone (DRC, LVS, extraction and the conversion gain with the extracted core at every corner). Its LVS schematic, `build/lvs/core.spice`, is the three leaves without their estimated wire loads (`cparasitic`, which signoff would take as ideal capacitors), and `signoff/downmixer.toml` simulates every row with that extracted core in place of gm, bleed and switch.
 
