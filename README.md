@@ -49,8 +49,9 @@ The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into
 | Size | 173.9 um by 120.8 um (21,004 um2) | `make layout` |
 | Largest distance from N+ active to a substrate tie | 10.1 um (limit 20 um) | `tie_distance` bench |
 | DRC (kit deck, recommended rules) and LVS | clean, match | `signoff run signoff/core.toml` |
-| Conversion gain at tt, extracted core | 15.42 dB | `signoff sim signoff/downmixer.toml conversion --corner tt` |
-| Conversion gain at tt, schematic with wire loads | 15.28 dB | the same bench on the leaf cells |
+| Wiring capacitance of the extracted core | 492 fF | the same run |
+| Conversion gain, extracted core (tt, ss_cold, ff_hot) | 15.40, 15.54, 13.78 dB | the same run |
+| Conversion gain at tt, schematic with wire loads | 15.28 dB | `signoff sim` of the conversion bench with gm, bleed and switch as cells |
 
 Wires that carry DC are drawn at 1 mA per um of width or less (X 3.5 mA on 5 um, vdd_bleed 1.8 mA on 3 um, each load 0.9 mA on 1.2 to 1.5 um, and each finger's Metal2 strip 0.7 um wide outside the device), and 0.6 um is kept beside every line wider than 1 um. The kit's LU.b rule flags only an N+ area with no part within 20 um of a tie, while the specification asks it of every part, so `layout/tie_distance.py` measures the largest distance from any point of N+ active outside NWell to contacted P+ active outside NWell on the built GDS. It runs as the `tie_distance` bench of `signoff/core.toml`, where it also checks that the GDS holds the cell of the extracted netlist, and has its own pytest cases. The wide-metal spacing rules are judged by the kit's deck.
 
