@@ -13,7 +13,7 @@ array set size {
     bias_w 0.5  bias_l 143
     gatebias_w 0.5  gatebias_l 143
     load_w 2    load_l 147
-    block_c 63  block_units 3
+    block_c 63  block_columns 2  block_rows 5
     degen_c 23.5
     lo_c 20
     pole_c 13.4
@@ -527,22 +527,26 @@ stack 3 5 [expr {$x_out_left - 0.2}] [expr {$y_outn + 0.15}] $stack_x2 [expr {$y
 rect metal6 [expr {[dict get $pole cx] + [dict get $pole top] - 1.0}] [expr {$y_outp - 0.45}] [expr {$stack_x2 + 0.45}] [expr {$y_outp + $out_w + 0.45}]
 stack 3 6 [expr {$pole_edge + 0.7}] $y_outp $stack_x2 [expr {$y_outp + $out_w}]
 
-# DC block: units of equal size in parallel, right of the rows
-set unit [expr {double($size(block_c)) / $size(block_units)}]
+# DC block: units of equal size in parallel, in columns as tall as the rows beside them
+set units [expr {$size(block_columns) * $size(block_rows)}]
+set unit [snap [expr {sqrt(double($size(block_c)) ** 2 / $units)}]]
 set unit_plate [expr {$unit + 1.2}]
 set block_x0 [expr {$vdd_x + 6.0}]
-for {set i 0} {$i < $size(block_units)} {incr i} {
-    for {set j 0} {$j < $size(block_units)} {incr j} {
+set block_y0 [expr {$y_cap_top - max($size(degen_c), $size(lo_c)) - 1.2}]
+for {set i 0} {$i < $size(block_columns)} {incr i} {
+    for {set j 0} {$j < $size(block_rows)} {incr j} {
         set cx [expr {$block_x0 + ($i + 0.5) * $unit_plate}]
-        set cy [expr {($j + 0.5) * $unit_plate}]
+        set cy [expr {$block_y0 + ($j + 0.5) * $unit_plate}]
         mim cblock${i}_$j $unit $cx $cy
     }
 }
-set block_size [expr {$size(block_units) * $unit_plate}]
+
 # One TopMetal1 sheet joins the top plates, so no narrow gaps are left between units
-rect metal6 [expr {$block_x0 + 0.6 + 0.2}] 0.8 [expr {$block_x0 + $block_size - 0.8}] [expr {$block_size - 0.8}]
-port_label rf metal6 [expr {$block_x0 + 0.5 * $unit_plate - 2.0}] [expr {0.5 * $unit_plate - 2.0}] \
-    [expr {$block_x0 + 0.5 * $unit_plate + 2.0}] [expr {0.5 * $unit_plate + 2.0}]
+set block_x1 [expr {$block_x0 + $size(block_columns) * $unit_plate}]
+set block_y1 [expr {$block_y0 + $size(block_rows) * $unit_plate}]
+rect metal6 [expr {$block_x0 + 0.8}] [expr {$block_y0 + 0.8}] [expr {$block_x1 - 0.8}] [expr {$block_y1 - 0.8}]
+port_label rf metal6 [expr {$block_x0 + 0.5 * $unit_plate - 2.0}] [expr {$block_y0 + 0.5 * $unit_plate - 2.0}] \
+    [expr {$block_x0 + 0.5 * $unit_plate + 2.0}] [expr {$block_y0 + 0.5 * $unit_plate + 2.0}]
 set rfb_x [expr {$block_x0 - 1.5}]
 hwire metal3 [dict get [lindex $rbias 2] x] $rfb_x $y_b2 $narrow
 rect metal5 [expr {$rfb_x - 0.6}] [expr {$y_b2 - 0.6}] $block_x0 [expr {$y_b2 + 0.6}]

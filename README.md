@@ -42,11 +42,11 @@ The core (transconductor, bleed source, switching pair, loads and their capacito
 
 ![The drawn core, from build/layout/core.gds](doc/layout.png)
 
-The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into two halves of 15 fingers, with its replica and the long diode at the row's end. The transconductor and the bleed source sit in the row below, and node X is a 5 um Metal3 bus between the two rows. The loads are three rsil segments each, interdigitated as p, n, p, n, p, n, and the gate-bias and bias resistors are three segments each beside them. The 63 um DC block is nine 21 um units in parallel, because the kit's MIM generator stops at 30 um. No MIM lies over active area, and every resistor has `bar 0`.
+The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into two halves of 15 fingers, with its replica and the long diode at the row's end. The transconductor and the bleed source sit in the row below, and node X is a 5 um Metal3 bus between the two rows. The loads are three rsil segments each, interdigitated as p, n, p, n, p, n, and the gate-bias and bias resistors are three segments each beside them. The 63 um DC block is ten 19.92 um units in parallel, in two columns beside the rows, because the kit's MIM generator stops at 30 um. No MIM lies over active area, and every resistor has `bar 0`.
 
 | Figure | Value | From |
 |---|---|---|
-| Size | 173.9 um by 120.8 um (21,004 um2) | `make layout` |
+| Size | 149.6 um by 120.8 um (18,062 um2) | `make layout` |
 | Largest distance from N+ active to a substrate tie | 10.1 um (limit 20 um) | `tie_distance` bench |
 | DRC (kit deck, recommended rules) and LVS | clean, match | `signoff run signoff/core.toml` |
 | Wiring capacitance of the extracted core | 492 fF | the same run |
