@@ -241,7 +241,6 @@ for {set unit 0} {$unit < $bleed_units} {incr unit} {
 }
 set well_right [expr {$x_next - 1.0}]
 
-
 # Upper row: pair as D A B B A D, then its replica and the long diode
 set pair_oy $y_upper
 set x_next [expr {$x_well + 2.0}]
