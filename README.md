@@ -49,7 +49,7 @@ The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into
 | Size | 149.6 um by 120.8 um (18,062 um2) | `make layout` |
 | Largest distance from N+ active to a substrate tie | 10.1 um (limit 20 um) | `tie_distance` bench |
 | DRC (kit deck, recommended rules) and LVS | clean, match | `signoff run signoff/core.toml` |
-| Wiring capacitance of the extracted core | 492 fF | the same run |
+| Wiring capacitance of the extracted core | 494 fF | the same run |
 | Conversion gain, extracted core (tt, ss_cold, ff_hot) | 15.40, 15.54, 13.78 dB | the same run |
 | Conversion gain at tt, schematic with wire loads | 15.28 dB | `signoff sim` of the conversion bench with gm, bleed and switch as cells |
 
