@@ -51,6 +51,7 @@ def main(gds="build/layout/core.gds", png="doc/layout.png", width=900):
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
     box = layout.top_cell().dbbox()
+    width = int(width)
     height = int(width * box.height() / box.width())
     view.save_image(png, width, height)
 

@@ -19,7 +19,8 @@ array set size {
     pole_c 13.4
 }
 
-# Every resistor is drawn as three series segments, which LVS merges
+# Each load is three series segments, and every other resistor an odd number of segments
+# no longer than a load's; LVS merges series segments
 set segments 3
 
 # Load chains, in order of position (interdigitated), and the output bus each chain ends on
@@ -182,13 +183,30 @@ proc res_to_track {res end track_y track_w {width 0}} {
     rect via2 [expr {$x - $half}] $t1 [expr {$x + $half}] $t2
 }
 
-# cap_cmim square of side c centred at (cx, cy)
+# cap_cmim square of side c centred at (cx, cy). Above the generator's 30 um it becomes an
+# n by n array of equal units whose bottom plates abut and whose top plates share one sheet.
+proc mim_count {c} { return [expr {int(ceil($c / 30.0))}] }
+proc mim_half {c} {
+    set n [mim_count $c]
+    return [expr {$n * ([snap [expr {double($c) / $n}]] + 1.2) / 2.0}]
+}
 proc mim {name c cx cy} {
-    set plate [expr {$c / 2.0 + 0.6}]
-    box values [snap [expr {$cx - $plate}]] [snap [expr {$cy - $plate}]] \
-        [snap [expr {$cx - $plate}]] [snap [expr {$cy - $plate}]]
-    magic::gencell sg13g2::cap_cmim $name w $c l $c
-    return [dict create cx $cx cy $cy plate $plate top [expr {$c / 2.0 - 0.2}]]
+    set n [mim_count $c]
+    set unit [snap [expr {double($c) / $n}]]
+    set pitch [expr {$unit + 1.2}]
+    set half [mim_half $c]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} {
+            set x [expr {$cx - $half + $i * $pitch}]
+            set y [expr {$cy - $half + $j * $pitch}]
+            box values [snap $x] [snap $y] [snap $x] [snap $y]
+            magic::gencell sg13g2::cap_cmim ${name}_${i}_$j w $unit l $unit
+        }
+    }
+    if {$n > 1} {
+        rect metal6 [expr {$cx - $half + 0.8}] [expr {$cy - $half + 0.8}] [expr {$cx + $half - 0.8}] [expr {$cy + $half - 0.8}]
+    }
+    return [dict create cx $cx cy $cy plate $half top [expr {$half - 0.8}]]
 }
 
 load core -silent
@@ -207,8 +225,6 @@ set half_nf [expr {$size(pair_ng) / 2}]
 set pair_wf [expr {double($size(pair_w)) / $size(pair_ng)}]
 set copy_wf [expr {double($size(copy_w)) / $size(copy_ng)}]
 set diode_wf [expr {double($size(diode_w)) / $size(diode_ng)}]
-set seg_bias [snap [expr {double($size(bias_l)) / $segments}]]
-set seg_gate [snap [expr {double($size(gatebias_l)) / $segments}]]
 set seg_load [snap [expr {double($size(load_l)) / $segments}]]
 
 # Floorplan levels
@@ -395,12 +411,24 @@ set y_t2 [expr {$res_top + 3.0}]
 set y_t3 [expr {$res_top + 5.8}]
 set y_t4 [expr {$res_top + 8.2}]
 
-# Segments of one resistor side by side: first end on top, last end at the bottom
-proc chain {name w l xs} {
-    global y_res
+# Segments of one resistor side by side, an odd number so that the first end is on top and
+# the last at the bottom, joined alternately at the bottom and the top
+proc chain {name w l x0 pitch} {
+    global y_res y_b1 y_t1 seg_load narrow
+    set n [expr {int(ceil($l / $seg_load))}]
+    if {$n % 2 == 0} { incr n }
+    set length [snap [expr {double($l) / $n}]]
     set parts {}
-    set i 0
-    foreach x $xs { lappend parts [rsil $name$i $w $l $x $y_res]; incr i }
+    for {set i 0} {$i < $n} {incr i} {
+        lappend parts [rsil $name$i $w $length [expr {$x0 + $i * $pitch}] $y_res]
+    }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        if {$i % 2 == 0} {
+            jumper [lindex $parts $i] [lindex $parts $i+1] bottom $y_b1 $narrow
+        } else {
+            jumper [lindex $parts $i] [lindex $parts $i+1] top $y_t1 $narrow
+        }
+    }
     return $parts
 }
 proc jumper {a b end y width} {
@@ -410,15 +438,11 @@ proc jumper {a b end y width} {
 }
 
 set narrow 0.6
-set rgp [chain rgatep $size(gatebias_w) $seg_gate {4 7 10}]
-set rgn [chain rgaten $size(gatebias_w) $seg_gate {13 16 19}]
-set rbias [chain rbias $size(bias_w) $seg_bias {60 63 66}]
-foreach parts [list $rgp $rgn $rbias] {
-    jumper [lindex $parts 0] [lindex $parts 1] bottom $y_b1 $narrow
-    jumper [lindex $parts 1] [lindex $parts 2] top $y_t1 $narrow
-}
+set narrow_pitch 3.0
+set rgp [chain rgatep $size(gatebias_w) $size(gatebias_l) 4.0 $narrow_pitch]
+set rgn [chain rgaten $size(gatebias_w) $size(gatebias_l) [expr {[dict get [lindex $rgp end] x] + $narrow_pitch}] $narrow_pitch]
 
-set load_x0 28.0
+set load_x0 [expr {max(28.0, [dict get [lindex $rgn end] x] + 9.0)}]
 set load_pitch 5.0
 set loads {}
 set i 0
@@ -437,6 +461,8 @@ foreach side {p n} {
     set first($side) [lindex $parts 0]
     set last($side) [lindex $parts 2]
 }
+
+set rbias [chain rbias $size(bias_w) $size(bias_l) [expr {[dict get $last(n) x] + 7.0}] $narrow_pitch]
 
 # vdd rail over the load tops, down to the feed source
 set vdd_w 3.0
@@ -467,11 +493,11 @@ vwire metal4 $vrep_x [expr {$y_vrep + 0.2}] [expr {$y_t4 + 0.3}] $narrow
 spot 3 4 $vrep_x $y_t4
 
 # gate_p and gate_n: up to their resistors, down to the LO capacitors
-res_to_track [lindex $rgp 2] bottom $y_b2 $narrow
-hwire metal3 [dict get [lindex $rgp 2] x] $gp_x $y_b2 $narrow
+res_to_track [lindex $rgp end] bottom $y_b2 $narrow
+hwire metal3 [dict get [lindex $rgp end] x] $gp_x $y_b2 $narrow
 spot 3 4 $gp_x $y_b2
-res_to_track [lindex $rgn 2] bottom $y_b3 $narrow
-hwire metal3 [dict get [lindex $rgn 2] x] $gn_x $y_b3 $narrow
+res_to_track [lindex $rgn end] bottom $y_b3 $narrow
+hwire metal3 [dict get [lindex $rgn end] x] $gn_x $y_b3 $narrow
 spot 3 4 $gn_x $y_b3
 
 # vgm and rfb ends of the bias resistor
@@ -479,14 +505,16 @@ set vgm_res [lindex $rbias 0]
 lassign [dict get $vgm_res top] p1 p2
 rect metal2 [expr {[dict get $vgm_res x] - 0.18}] $p1 [expr {[dict get $vgm_res x] + 0.18}] [expr {$p2 + 1.0}]
 port_label vgm metal2 [expr {[dict get $vgm_res x] - 0.18}] $p2 [expr {[dict get $vgm_res x] + 0.18}] [expr {$p2 + 1.0}]
-res_to_track [lindex $rbias 2] bottom $y_b2 $narrow
+res_to_track [lindex $rbias end] bottom $y_b2 $narrow
 
 # Capacitors below the lower row: degeneration, then the two LO couplings
 set y_cap_top -3.0
-set degen [mim cdegen $size(degen_c) [expr {0.5 + $size(degen_c) / 2.0 + 0.6}] [expr {$y_cap_top - $size(degen_c) / 2.0 - 0.6}]]
+set degen_half [mim_half $size(degen_c)]
+set degen [mim cdegen $size(degen_c) [expr {0.5 + $degen_half}] [expr {$y_cap_top - $degen_half}]]
 set lo_x0 [expr {[dict get $degen cx] + [dict get $degen plate] + 2.0}]
-set lop [mim clop $size(lo_c) [expr {$lo_x0 + $size(lo_c) / 2.0 + 0.6}] [expr {$y_cap_top - $size(lo_c) / 2.0 - 0.6}]]
-set lon [mim clon $size(lo_c) [expr {[dict get $lop cx] + 2.0 * [dict get $lop plate] + 2.0}] [expr {$y_cap_top - $size(lo_c) / 2.0 - 0.6}]]
+set lo_half [mim_half $size(lo_c)]
+set lop [mim clop $size(lo_c) [expr {$lo_x0 + $lo_half}] [expr {$y_cap_top - $lo_half}]]
+set lon [mim clon $size(lo_c) [expr {[dict get $lop cx] + 2.0 * $lo_half + 2.0}] [expr {$y_cap_top - $lo_half}]]
 
 # Degeneration capacitor: top plate to the gate, bottom plate to src
 set pad_y1 [expr {$y_cap_top + 0.8}]
@@ -517,7 +545,8 @@ foreach {cap net} [list $lop lo_p $lon lo_n] {
 }
 
 # IF pole capacitor left of the pair: top plate to out_p, bottom plate to out_n
-set pole [mim cpole $size(pole_c) [expr {1.0 + $size(pole_c) / 2.0 + 0.6}] [expr {$y_x + $x_bus_w + 1.0 + $size(pole_c) / 2.0 + 0.6}]]
+set pole_half [mim_half $size(pole_c)]
+set pole [mim cpole $size(pole_c) [expr {1.0 + $pole_half}] [expr {$y_x + $x_bus_w + 1.0 + $pole_half}]]
 set pole_edge [expr {[dict get $pole cx] + [dict get $pole plate]}]
 set stack_x1 [expr {$pole_edge + 1.0}]
 set stack_x2 [expr {$x_out_left + 1.5}]
@@ -531,7 +560,7 @@ set units [expr {$size(block_columns) * $size(block_rows)}]
 set unit [snap [expr {sqrt(double($size(block_c)) ** 2 / $units)}]]
 set unit_plate [expr {$unit + 1.2}]
 set block_x0 [expr {$vdd_x + 6.0}]
-set block_y0 [expr {$y_cap_top - max($size(degen_c), $size(lo_c)) - 1.2}]
+set block_y0 [expr {$y_cap_top - 2.0 * max($degen_half, $lo_half)}]
 for {set i 0} {$i < $size(block_columns)} {incr i} {
     for {set j 0} {$j < $size(block_rows)} {incr j} {
         set cx [expr {$block_x0 + ($i + 0.5) * $unit_plate}]
@@ -547,7 +576,7 @@ rect metal6 [expr {$block_x0 + 0.8}] [expr {$block_y0 + 0.8}] [expr {$block_x1 -
 port_label rf metal6 [expr {$block_x0 + 0.5 * $unit_plate - 2.0}] [expr {$block_y0 + 0.5 * $unit_plate - 2.0}] \
     [expr {$block_x0 + 0.5 * $unit_plate + 2.0}] [expr {$block_y0 + 0.5 * $unit_plate + 2.0}]
 set rfb_x [expr {$block_x0 - 1.5}]
-hwire metal3 [dict get [lindex $rbias 2] x] $rfb_x $y_b2 $narrow
+hwire metal3 [dict get [lindex $rbias end] x] $rfb_x $y_b2 $narrow
 rect metal5 [expr {$rfb_x - 0.6}] [expr {$y_b2 - 0.6}] $block_x0 [expr {$y_b2 + 0.6}]
 spot 3 5 $rfb_x $y_b2 0.6
 port_label rfb metal3 [expr {$rfb_x - 4.0}] [expr {$y_b2 - 0.3}] [expr {$rfb_x - 2.0}] [expr {$y_b2 + 0.3}]
