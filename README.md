@@ -42,7 +42,7 @@ The core (transconductor, bleed source, switching pair, loads and their capacito
 
 ![The drawn core, from build/layout/core.gds](doc/layout.png)
 
-The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into two halves of 15 fingers, with its replica and the long diode at the row's end. The transconductor and the bleed source sit in the row below, and node X is a 5 um Metal3 bus between the two rows. The loads are three rsil segments each, interdigitated as p, n, p, n, p, n, and the gate-bias and bias resistors are three segments each beside them. The 63 um DC block is ten 19.92 um units in parallel, in two columns beside the rows, because the kit's MIM generator stops at 30 um. No MIM lies over active area, and every resistor has `bar 0`.
+The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into two halves of 15 fingers, with its replica and the long diode at the row's end. The transconductor and the bleed source sit in the row below, and node X is a 5 um Metal3 bus between the two rows. The loads are three rsil segments each, interdigitated as p, n, p, n, p, n, and the gate-bias and bias resistors beside them take an odd number of segments no longer than a load's (three each at today's sizes). The 63 um DC block is ten 19.92 um units in parallel, in two columns beside the rows, because the kit's MIM generator stops at 30 um, and any other capacitor above 30 um is drawn as a square array of equal units. No MIM lies over active area, and every resistor has `bar 0`.
 
 | Figure | Value | From |
 |---|---|---|
