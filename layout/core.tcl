@@ -6,7 +6,7 @@ array set size {
     gm_w 50     gm_l 0.13  gm_ng 25
     bleed_w 80  bleed_l 0.5  bleed_ng 80
     pair_w 60   pair_l 0.13  pair_ng 30
-    feed_w 2.4  feed_l 0.5
+    feed_w 2.4  feed_l 0.5   feed_ng 1
     copy_w 4    copy_l 0.13  copy_ng 2
     diode_w 36  diode_l 1    diode_ng 9
     dummy_ng 2
@@ -277,9 +277,10 @@ set diode [mos diode nmos $diode_wf $size(diode_l) $size(diode_ng) [expr {[dict 
 set upper_right [dict get $diode right]
 
 # Feed of the replica, right of both rows so that its drain can run straight up
-set feed_oy [expr {$y_bar - $size(feed_w) / 2.0 - 0.045}]
 set feed_left [expr {max($well_right, $upper_right) + 3.5}]
-set feed [mos feed pmos $size(feed_w) $size(feed_l) 1 [expr {$feed_left + (0.88 + 0.92) / 2.0 + ($size(feed_l) - 0.5) / 2.0}] $feed_oy top]
+set feed_wf [expr {double($size(feed_w)) / $size(feed_ng)}]
+set feed_oy [expr {$y_bar - $feed_wf / 2.0 - 0.045}]
+set feed [mos feed pmos $feed_wf $size(feed_l) $size(feed_ng) [expr {$feed_left + ($size(feed_ng) * ($size(feed_l) + 0.38) + 0.92) / 2.0}] $feed_oy top]
 
 # Substrate ties: under the transconductor, and above the upper row
 set x_vss [expr {$gm_right + 1.4}]
@@ -329,13 +330,13 @@ port_label vbp metal1 [expr {[dict get $feed right] + 0.5}] $y_bar [expr {[dict 
 
 # Feed: its own well on vdd, drain up to the replica node, source down to vdd
 set feed_d [strip_x $feed 0]
-set feed_s [strip_x $feed 1]
+set feed_nf $size(feed_ng)
+set feed_s [strip_x $feed [expr {$feed_nf % 2 ? $feed_nf : $feed_nf - 1}]]
 rect nwell [expr {[dict get $feed left] - 0.5}] [expr {$y_tap - 0.5}] [expr {[dict get $feed right] + 0.5}] [expr {$y_bar + 0.6}]
 ntap [dict get $feed left] $y_tap [dict get $feed right] [expr {$y_tap + 1.0}]
-rect metal2 [expr {$feed_s - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$feed_s + 0.14}] [expr {[dict get $feed dbottom] + 0.5}]
-rect via1 [expr {$feed_s - 0.14}] [expr {$y_tap + 0.1}] [expr {$feed_s + 0.14}] [expr {$y_tap + 0.9}]
+strips_to $feed 1 [expr {$y_bus_low + 0.2}] $y_tap [expr {$y_tap + 1.0}] via1
 set vdd_x [expr {$feed_s + 1.2}]
-rect metal2 [expr {$feed_s - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 1.2}] [expr {$y_bus_low + 1.7}]
+rect metal2 [expr {[strip_x $feed 1] - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 1.2}] [expr {$y_bus_low + 1.7}]
 stack 2 4 [expr {$vdd_x - 1.0}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 1.2}] [expr {$y_bus_low + 1.7}]
 
 # Pair gates: A bars on top join over the B devices, B bars below join between them
@@ -382,15 +383,14 @@ set y_xcopy $y_outp
 set y_vrep [expr {$y_outn}]
 set track_w 1.0
 hwire metal3 [dict get $copy left] [dict get $diode right] [expr {$y_xcopy + $track_w / 2.0}] $track_w
-hwire metal3 [dict get $copy left] [expr {$feed_d + 0.5}] [expr {$y_vrep + $track_w / 2.0}] $track_w
+hwire metal3 [dict get $copy left] [expr {[strip_x $feed [expr {$feed_nf - $feed_nf % 2}]] + 0.5}] [expr {$y_vrep + $track_w / 2.0}] $track_w
 diode $copy 0
 strips_to $copy 0 [expr {$y_vrep + $track_w}] $y_vrep [expr {$y_vrep + $track_w}]
 strips_to $copy 1 [expr {$y_xcopy + $track_w}] $y_xcopy [expr {$y_xcopy + $track_w}]
 diode $diode 0
 strips_to $diode 0 [expr {$y_xcopy + $track_w}] $y_xcopy [expr {$y_xcopy + $track_w}]
 strips_to $diode 1 [expr {$y_rail_b + 1.0}] $y_rail_b [expr {$y_rail_b + 1.0}] via1
-rect metal2 [expr {$feed_d - 0.14}] [expr {[dict get $feed dtop] - 0.5}] [expr {$feed_d + 0.14}] [expr {$y_vrep + $track_w}]
-rect via2 [expr {$feed_d - 0.14}] [expr {$y_vrep + 0.1}] [expr {$feed_d + 0.14}] [expr {$y_vrep + $track_w - 0.1}]
+strips_to $feed 0 [expr {$y_vrep + $track_w}] $y_vrep [expr {$y_vrep + $track_w}]
 set vrep_x [expr {$feed_d - 3.0}]
 spot 3 4 $vrep_x [expr {$y_vrep + $track_w / 2.0}]
 
