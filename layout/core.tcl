@@ -5,18 +5,18 @@
 array set size {
     gm_w 50     gm_l 0.13  gm_ng 25
     bleed_w 80  bleed_l 0.5  bleed_ng 80
-    pair_w 60   pair_l 0.13  pair_ng 30
-    feed_w 2.4  feed_l 0.5   feed_ng 1
-    copy_w 4    copy_l 0.13  copy_ng 2
-    diode_w 36  diode_l 1    diode_ng 9
+    pair_w 300  pair_l 0.13  pair_ng 150
+    feed_w 7.2  feed_l 0.5   feed_ng 3
+    copy_w 60   copy_l 0.13  copy_ng 30
+    diode_w 108 diode_l 1    diode_ng 27
     dummy_ng 2
     bias_w 0.5  bias_l 143
-    gatebias_w 0.5  gatebias_l 143
+    gatebias_w 0.5  gatebias_l 358
     load_w 2    load_l 147
     block_c 63  block_columns 2  block_rows 5
     degen_c 23.5
-    lo_c 20
-    pole_c 13.4
+    lo_c 44.7
+    pole_c 8.2
 }
 
 # Each load is three series segments, and every other resistor an odd number of segments
