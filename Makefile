@@ -5,6 +5,7 @@ PACKAGES := build/packages.stamp
 SAMPLES ?= 300
 
 .PHONY: all netlists packages layout layout-picture test tt check mismatch crossings plots clean
+.PRECIOUS: build/crossings/%.txt
 
 all: netlists layout
 
@@ -38,7 +39,16 @@ build/lvs/core.spice: $(NETLISTS) netlist/core.spice
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/core.gds build/lvs/core.spice
+layout: build/layout/core.gds build/lvs/core.spice build/extracted/core_merged.spice
+
+# Magic's extraction through signoff, then its fingers merged into the devices that the
+# configurations simulate (layout/merge_fingers.py says why)
+build/magic/core.spice: build/layout/core.gds build/lvs/core.spice
+	signoff extract signoff/core.toml core -D core_extracted= --to build/magic --out build/magic/log
+
+build/extracted/core_merged.spice: build/magic/core.spice layout/merge_fingers.py
+	@mkdir -p build/extracted
+	python3 layout/merge_fingers.py $< $@
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
@@ -67,20 +77,24 @@ mismatch: netlists $(PACKAGES)
 	signoff sim signoff/downmixer.toml quiescent --corner tt --samples $(SAMPLES) --out build/mismatch; \
 	  status=$$?; python3 benches/mismatch.py build/mismatch/spec/quiescent $(SAMPLES) && exit $$status
 
-# Crossings of the specification's ranges that the locked corners miss, outside CI.
-# Figures go to build/crossings/figures.txt as each run ends.
+# Crossings of the specification's ranges that the locked corners miss, outside CI. Each
+# crossing runs in its own folder, so `make -j5 crossings` runs them side by side.
 CROSSINGS := ss_hivdd_cold ff_lovdd_hot_bcs ff_lovdd_hot_wcs ss_lovdd_cold_bcs ss_lovdd_hot_wcs
 CROSSING_BENCHES := conversion if_response s11 quiescent startup
 
-crossings: netlists $(PACKAGES)
-	@mkdir -p build/crossings
-	@rm -f build/crossings/figures.txt
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/downmixer.toml $$bench --corner $$corner --samples 0 > build/crossings/run.log 2>&1 \
-	    || { cat build/crossings/run.log; echo "$$bench $$corner: run failed" | tee -a build/crossings/figures.txt; exit 1; }; \
-	  grep "^$$bench $$corner:" build/crossings/run.log | tee -a build/crossings/figures.txt; \
-	done; done
+crossings: $(CROSSINGS:%=build/crossings/%.txt)
+	@cat $^ > build/crossings/figures.txt
 	@python3 crossings/table.py build/crossings/figures.txt
+
+build/crossings/%.txt: netlists layout $(PACKAGES)
+	@mkdir -p build/crossings/$*
+	@rm -f $@.part
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/downmixer.toml $$bench --corner $* --samples 0 --out build/crossings/$*/$$bench \
+	    > build/crossings/$*/$$bench.log 2>&1 \
+	    || { cat build/crossings/$*/$$bench.log; echo "$$bench $*: run failed" >> $@.part; }; \
+	  grep "^$$bench $*:" build/crossings/$*/$$bench.log >> $@.part; \
+	done; mv $@.part $@
 
 # after a sign-off run
 plots: $(PACKAGES)

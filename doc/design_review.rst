@@ -4,10 +4,12 @@ Design review
 The plan was reviewed before any circuit existed, and the table below keeps what came of it. Each
 row is a failing case that the review worked through the plan, with its severity, the fix that the
 design carries, and the test or run that covers it. Rows 10 and 11 come from a second reading of
-the plan and the specification. Rows 12 to 15 were found in the first transistor runs.
+the plan and the specification. Rows 12 to 15 were found in the first transistor runs. Rows 16 to
+22 come from a review of the first circuit's netlists and benches and its runs at the crossings,
+and rows 23 to 27 from a review of the corner, layout and model steps.
 
-Figures quoted here are from the schematic, in the sign-off run ``signoff run
-signoff/downmixer.toml``, unless another run is named. The block runs named below simulated
+Figures in rows 1 to 15 are from the first circuit's schematic, in the sign-off run ``signoff run
+signoff/downmixer.toml`` of that circuit, unless another run is named. Later rows name their run. The block runs named below simulated
 one netlisted leaf at the three corners outside CI, with ideal sources around it, and their decks
 are not kept in the project.
 
@@ -74,8 +76,9 @@ are not kept in the project.
    * - 8
      - The start-up fault is not caught at ff_hot, where leakage starts a dead loop.
      - minor
-     - A weak pull-down (M10) holds the reference's NMOS gate at vss while start is high, so the
-       faulted loop stayed dead at all three corners in the bias block run. Only tt and ss_cold are
+     - The first circuit held the reference's NMOS gate low with a weak pull-down (M10) so that the
+       faulted loop stayed dead. M10 was removed (row 19), and the planted slip is now the start-up
+       device's drain on the wrong net, which stays dead without help. Only tt and ss_cold are
        cited as evidence.
      - The [[fault]] with fails = "spec:startup".
    * - 9

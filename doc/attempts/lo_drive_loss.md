@@ -1,0 +1,13 @@
+# Attempts at the LO drive row
+
+The project's stretch row `lo_drive_loss` asks that 3 dB less LO (283 instead of 400 mV peak differential EMF) cost at most 1 dB of conversion gain. Every attempt below was simulated on the schematic. The gains at 400 and 283 mV come from `signoff sim signoff/downmixer.toml conversion` and a copy of that deck with the LO at 283 mV, at the corner named.
+
+| Attempt | Pair per side | Coupling MIM | tt loss (dB) | ss_cold loss (dB) | ff_hot loss (dB) |
+|---|---|---|---|---|---|
+| 1, first circuit | 60 um, ng 30 | 0.6 pF | 2.49 | 1.85 | 2.99 |
+| 2, wider pair at the same switch current, 5 kOhm gate feeds, replica at three times its current (now in the cells) | 300 um, ng 150 | 3 pF | 1.38 | 0.78 | 2.04 |
+| 3, wider still | 480 um | scaled with the pair | | | about 1.7 |
+
+Attempt 3 was run at ff_hot only. It took about 0.3 dB off the loss of attempt 2 there and lowered the gain at the full LO, so it was not kept.
+
+The loss is set by how the RF current splits between the two switches. The split follows their small-signal gm, and even at 300 um the pair sits in moderate inversion at balance, so about 0.3 V of gate difference is needed to steer 90% of the current. The gate swing is at most the LO EMF less the divider of the coupling MIM against the pair's gate capacitance, and a wider pair loads that divider and the X node at 2.4 GHz. Without an inductor at the gates, which the specification's device list does not allow, the gate swing cannot rise above the EMF. The row stays in the pending list with its best figure, 1.38, 0.78 and 2.04 dB at tt, ss_cold and ff_hot (attempt 2).
