@@ -131,3 +131,105 @@ are not kept in the project.
      - Not changed, because the gain and droop rows hold at ss_cold. The crossing runs will show
        whether the tail needs a lower overdrive.
      - if_dc_v at ss_cold in the quiescent bench (0.29 V).
+   * - 16
+     - IF droop reached 2.78 dB against 3 dB at the crossing of ff, 1.08 V, 85 C and wcs
+       passives, before any wiring of the drawn core.
+     - serious
+     - Most of the droop came from the 2 kOhm gate feeds against the LO coupling MIMs, not from
+       the load pole. The feeds are 5 kOhm, C1 fell from 0.27 to 0.1 pF, and the buffer's R2 and
+       C3 were reduced. Worst droop at the crossings is now 1.58 dB on the schematic and 1.70 dB
+       with the extracted core.
+     - The if_response bench at every corner on the extracted core, and ``make crossings``
+       (doc/crossings.md) before and after extraction.
+   * - 17
+     - The pair did not switch hard. 3 dB less LO cost 2.5 dB of gain at tt and 3.0 dB at ff_hot.
+     - serious
+     - The pair is 300 um a side at the same switch current, with 3 pF coupling MIMs and the
+       replicas scaled with it. The loss fell to 1.38, 0.78 and 2.04 dB at tt, ss_cold and ff_hot
+       on the schematic and 1.02, 0.50 and 1.59 dB with the extracted core, still above the 1 dB
+       aimed at at tt and ff_hot. The a3-implied intercept stayed at -6.6 dBm
+       or better at tt and -7.4 dBm at ss_cold. Three attempts are kept in the attempts record for
+       the LO drive row, which stays in the pending list.
+     - The lo_drive bench and its stretch row at every corner, and the model bench's a3 at every
+       corner.
+   * - 18
+     - I_sw fell to 1.14 mA at ss, 1.08 V, 85 C with wcs passives, under the plan's 1.3 mA.
+     - serious
+     - Not changed, with a reason. I_bleed over I_gm stays between 0.49 and 0.53 at every corner
+       and crossing, so the bleed already tracks the transconductor. I_gm falls there because the
+       constant-gm reference follows rsil, and Gm falls with it, so Gm times 40 mV is about
+       1.0 mA at that crossing and the 1.3 mA floor is its tt value. The model bench at that
+       crossing gave an intercept of -6.8 dBm and P1dB of -16.5 dBm, both better than ss_cold.
+     - i_switch_ma of the quiescent bench in ``make crossings``, and the model bench at that
+       crossing, recorded in doc/crossings.md.
+   * - 19
+     - The start-up pull-down M10 existed only to keep the planted start-up fault dead, and it
+       fought the start-up device in the correct circuit.
+     - serious
+     - M10 was removed, and the correct circuit starts at every corner and crossing. Without it the
+       old slip (start-up gate on vss) started anyway, so the planted slip is now the start-up
+       device's drain on ngate instead of pgate.
+     - The [[fault]] with fails = "spec:startup" in the sign-off run, which left 0.13 to 0.21 mA after the ramp at all three corners in the CI run.
+   * - 20
+     - A reference left dead by the operating point still gave an S11 and a noise figure.
+     - serious
+     - The s11 and noise decks stop with an error when the operating point draws under 1 mA.
+     - Runs on a scratch copy outside CI. With the start-up slip the noise deck's operating point
+       landed dead at 0.17 mA and the run was voided with the message. The s11 deck's operating
+       point stayed live with that slip, so its check was shown with the reference forced dead.
+   * - 21
+     - The quiescent deck read currents from device names, which the extracted netlist renumbers,
+       so lo_leakage, supply_current and if_offset would fail once the core is drawn.
+     - serious
+     - The core has a vdd_bleed pin. The netlist's inner ``mixer`` level brings it out, ``downmixer``
+       joins it to vdd, and the quiescent deck feeds it through a 0 V source of its own. I_gm is
+       the source coil's current and I_sw = I_gm - I_bleed. Device probes moved to the operating
+       bench, which has no row and runs with ``--schematic``.
+     - The quiescent bench at every corner and mismatch sample on the extracted core.
+   * - 22
+     - doc/plots.py needed matplotlib, which requirements.txt lacked, and ``make tt`` needed numpy
+       before .ci/run had installed it.
+     - minor
+     - Every make target that runs Python installs requirements.txt first.
+     - .ci/run in a clean clone with an empty HOME.
+   * - 23
+     - The kit's LU.b flags only an N+ area with no part within 20 um of a tie, weaker than the
+       specification's every part.
+     - serious
+     - The tie_distance bench of the core's configuration measures the largest distance from any
+       point of N+ active outside NWell to a contacted P+ tie. A ``tool:`` row in the pending list
+       says what LU.b misses.
+     - The tie_distance row, 10.1 um on the drawn core, and its pytest cases.
+   * - 24
+     - More bleeding as a way to lower the pair's overdrive breaks the switch-current floor and
+       starves the pair.
+     - serious
+     - The pair was widened at the same switch current instead (row 17).
+     - The model bench's a3 at every corner, recorded before and after in doc/crossings.md.
+   * - 25
+     - signoff's values.csv writes schematic for every bench that reaches a cell with no layout, so
+       copying that column would mislabel extracted figures.
+     - serious
+     - The README marks each figure from the netlists its bench used. The downmixer run's note
+       names only bias and buffer as simulated from SPICE, so those figures are marked extracted
+       core with schematic bias and buffer.
+     - The downmixer sign-off run's note.
+   * - 26
+     - Two crossings (ff with wcs passives, ss with bcs passives) cannot be reached from the
+       locked corners, and ``at`` moves only supply and temperature.
+     - serious
+     - The crossings run from crossings/downmixer.toml, outside signoff/, which CI does not run.
+     - ``make crossings`` before and after extraction (doc/crossings.md).
+   * - 27
+     - The extracted core lists each of its 469 fingers as a transistor, and simulated about ten
+       times slower than the schematic (12 minutes for one quiescent run), so a sign-off run with
+       its 30 offset samples would take over 100 minutes on 8 cores.
+     - serious
+     - layout/merge_fingers.py merges the parallel fingers of Magic's extraction into the kit's
+       multi-finger devices, with ng set and the junction areas summed, and signoff takes that
+       netlist through its extracted key. The kit's model gives the merged pair less gate
+       capacitance than 150 single-finger devices (0.28 against 0.40 pF per side in a device run),
+       so gain is 17.48 dB at tt against 16.25 dB on the per-finger netlist. Both sets of figures
+       are in the README, and every row holds on either.
+     - The CI run's time, about 8 minutes for the whole of .ci/run, and the pytest cases of the
+       merge script.

@@ -10,7 +10,7 @@ The locked corners pair fast transistors with bcs passives and slow transistors 
 | ss_lovdd_cold_bcs | ss | 1.08 | -40 | bcs |
 | ss_lovdd_hot_wcs | ss | 1.08 | 85 | wcs |
 
-`make crossings` runs the conversion, if_response, s11, quiescent and startup benches at each crossing and prints the table below with `crossings/table.py`. Each block is reached by one of these short benches (bias by startup, gm by s11, bleed and switch by quiescent, buffer by if_response). Every figure on this page is from the schematic, with the leaves' estimated wire loads. The figures with the extracted core are not made yet.
+`make crossings` runs the conversion, if_response, s11, quiescent and startup benches at each crossing and prints the table below with `crossings/table.py`. Each block is reached by one of these short benches (bias by startup, gm by s11, bleed and switch by quiescent, buffer by if_response). The first two tables are from the schematic, with the leaves' estimated wire loads. The last is from the drawn core's extraction, with schematic bias and buffer.
 
 ## Results
 
@@ -63,6 +63,26 @@ For comparison, the first circuit at the crossings, schematic, the same target a
 | I_gm (mA) | 3.76 | 3.59 | 2.68 | 3.86 | 2.28 |
 | I_bleed (mA) | 1.98 | 1.79 | 1.36 | 1.99 | 1.13 |
 | I_sw (mA) | 1.77 | 1.79 | 1.32 | 1.87 | 1.14 |
+
+## With the extracted core
+
+Extracted core (Magic's extraction with its fingers merged, as in the sign-off configuration) with schematic bias and buffer, `make -j5 crossings` after the core was drawn. The configuration lists core with its layout, so the run's note names only bias and buffer as simulated from SPICE.
+
+| Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs |
+|---|---|---|---|---|---|
+| Conversion gain (dB) | 17.88 | 15.77 | 18.09 | 14.99 | 18.17 |
+| IF droop, 10 to 150 MHz (dB) | 0.93 | 0.48 | 1.70 | 0.34 | 1.69 |
+| S11, worst in band (dB) | -21.9 | -12.1 | -13.5 | -13.0 | -14.0 |
+| LO leakage (dBV rms) | -39.3 | -41.6 | -48.5 | -35.0 | -49.9 |
+| Supply current (mA) | 5.60 | 5.32 | 3.97 | 5.73 | 3.37 |
+| Supply current after the 10 us ramp (mA) | 5.51 | 5.14 | 3.84 | 5.63 | 3.30 |
+| X (V) | 0.441 | 0.273 | 0.270 | 0.389 | 0.333 |
+| IF DC (V) | 0.424 | 0.292 | 0.325 | 0.273 | 0.307 |
+| I_gm (mA) | 3.77 | 3.63 | 2.71 | 3.90 | 2.29 |
+| I_bleed (mA) | 1.98 | 1.79 | 1.36 | 1.98 | 1.13 |
+| I_sw (mA) | 1.80 | 1.84 | 1.35 | 1.92 | 1.16 |
+
+Every row of the specification holds at every crossing with the extracted core. The worst droop is 1.70 dB at ff, 1.08 V, 85 C with wcs passives, 0.12 dB above the schematic, because the extracted loads carry about 160 fF each against the 10 fF that the schematic estimated, and the worst LO leakage is -35.0 dBV at ss, 1.08 V, -40 C with bcs passives. Gain is 1.6 to 2.0 dB above the schematic (see the README on the merged fingers). The operating point moves by less than 10 mV and 0.02 mA, since the extraction adds only capacitance.
 
 ## Changes and what they moved
 

@@ -37,3 +37,8 @@ With 10 kOhm feeds the crossing ss, 1.08 V, 85 C with wcs passives showed the sw
 ## Start-up pull-down removed
 
 The weak pull-down M10 from "Faulted start-up still started at tt" fought the start-up device in the correct circuit and existed only to keep a planted fault dead, so it was removed. The correct circuit starts at tt, ss_cold and ff_hot without it. Without M10 the start-up device with its gate on vss no longer stays dead, since ramp coupling starts the reference. The planted start-up fault now wires that device's drain to ngate instead of pgate, which holds the reference dead at all three corners.
+
+## Extracted core too slow for CI
+
+The first sign-off run with the drawn core took 12 minutes for each quiescent run and 17 for each if_response run, so the whole run with its 30 offset samples would have passed 100 minutes on 8 cores. Magic lists each of the core's 469 fingers as a transistor of its own, and the simulator evaluates each one. `layout/merge_fingers.py` now merges the fingers that are in parallel into the kit's multi-finger devices before simulation, and the whole `.ci/run` takes about 8 minutes. The merged netlist gives 1.2 dB more gain at tt than the per-finger one, because the kit's model sets the gate capacitance by finger count, and the README records both.
+
