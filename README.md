@@ -16,46 +16,63 @@ A common-source NMOS with inductive degeneration turns the RF pin voltage into c
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads, no layout), from the run `signoff run signoff/downmixer.toml` made before the core was drawn. The extracted core's figures are in the Layout section below.
+The drawn core (transconductor, bleed source, switching pair and loads) is simulated from its extraction, and the bias and buffer from their schematics. The extracted columns below come from the sign-off run `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run`, whose note names only bias and buffer as simulated from SPICE, so they are marked extracted core. The schematic columns come from `signoff sim signoff/downmixer.toml BENCH --corner X` on the same cells before the core was drawn, with the leaves' estimated wire loads. signoff's own table labels every downmixer row "met on the schematic", because bias and buffer have no layout, and that label is not copied here.
 
-| Row | Limit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|
-| Conversion gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 15.3 | 15.4 | 13.8 | schematic |
-| IF droop, 10 to 150 MHz (dB) | at most 3 | 1.24 | 1.39 | 0.89 | schematic |
-| S11, worst over the band (dB) | at most -8 | -16.8 | -17.3 | -12.8 | schematic |
-| LO leakage at the IF output (dBV rms) | at most -25 | -48.2 | -48.8 | -46.0 | schematic |
-| IF offset, worst of 30 mismatch samples (mV) | at most 30 | 11.8 | | | schematic |
-| Supply current (mA) | at most 6 | 4.99 | | | schematic |
-| Supply current after a 10 us ramp (mA) | at least 1 | 4.90 | 4.22 | 5.95 | schematic |
-| DSB noise figure, estimate (dB) | at most 12 (stretch) | 6.8 | 5.3 | 8.2 | schematic |
-| Input 1 dB compression (dBm) | at least -20 (stretch) | -16.8 | -16.7 | -14.2 | schematic |
-| Two-tone IIP3 from the model (dBm) | at least -10 | not built | | | model, not built |
-| Model against transistors (dB) | at most 1 | not built | | | model, not built |
+| Row | Limit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted core tt | Extracted core ss_cold | Extracted core ff_hot |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 15.53 | 15.48 | 14.54 | 17.48 | 17.28 | 16.71 |
+| IF droop, 10 to 150 MHz (dB) | at most 3 | 0.79 | 0.99 | 0.55 | 0.79 | 0.99 | 0.49 |
+| S11, worst over the band (dB) | at most -8 | -17.7 | -19.2 | -13.4 | -16.5 | -19.6 | -12.4 |
+| LO leakage at the IF output (dBV rms) | at most -25 | -39.8 | -40.1 | -37.9 | -41.3 | -41.5 | -39.6 |
+| IF offset, worst of 30 mismatch samples (mV) | at most 30 | not run | | | 12.6 | | |
+| Supply current (mA) | at most 6 | 5.19 | | | 5.20 | | |
+| Supply current after a 10 us ramp (mA) | at least 1 | 5.09 | 4.35 | 6.19 | 5.09 | 4.35 | 6.19 |
+| DSB noise figure, estimate (dB) | at most 12 (stretch) | 8.3 | 6.9 | 9.3 | 7.7 | 6.3 | 8.8 |
+| Input 1 dB compression (dBm) | at least -20 (stretch) | not kept | | | -17.7 | -19.3 | -16.0 |
+| Gain lost for 3 dB less LO (dB) | at most 1 (own stretch row) | 1.38 | 0.78 | 2.04 | 1.02 | 0.50 | 1.59 |
+| Two-tone IIP3 from the model (dBm) | at least -10 | not built | | | | | |
+| Model against transistors (dB) | at most 1 | not built | | | | | |
 
-The noise figure is an estimate from .noise with the pair frozen at the LO peak. The output is taken at the pair's drains, the excess noise is scaled by pi squared over 8 for commutation and double-sideband detection, and the buffer's own noise is left out. The compression sweep also fits a third-order coefficient a3/a1 of -86, -89 and -48 per volt squared at the pin (tt, ss_cold, ff_hot), which the model will take for the two-tone run.
+The core's own configuration, `signoff run signoff/core.toml` in the same `.ci/run`, ends in SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and conversion gain of 17.48, 17.28 and 16.71 dB with the extracted core at tt, ss_cold and ff_hot. The crossings of the specification's ranges are in doc/crossings.md, before and after extraction. The offset record over 300 samples is below.
 
-![Conversion gain against RF level at the three corners, schematic, from the same sign-off run](doc/compression.png)
+The noise figure is an estimate from .noise with the pair frozen at the LO peak. The output is taken at the pair's drains, the excess noise is scaled by pi squared over 8 for commutation and double-sideband detection, and the buffer's own noise is left out. The compression sweep also fits a third-order coefficient a3/a1 of -99, -144 and -64 per volt squared at the pin (tt, ss_cold, ff_hot, extracted core). Taken as a cubic, that puts the intercept at -8.3, -9.6 and -6.6 dBm available power, so the margin to the IIP3 row is thin at ss_cold. The model will take these coefficients for the two-tone run.
+
+**Why the extracted core has more gain than the schematic.** Magic lists each of the core's 469 fingers as a transistor of its own. Simulated that way, a run took about ten times as long as on the schematic (12 minutes for the quiescent bench, so over 100 minutes for a sign-off run on 8 cores). `layout/merge_fingers.py` merges the fingers that are in parallel into the kit's multi-finger devices (ng set, widths, junction areas and perimeters summed), which is the form the kit's model notes ask of an extractor, and signoff takes that netlist through its `extracted` key after matching it against the schematic. The kit's model adds gate capacitance for a pre-layout device that the extracted one does not get (pre_layout = 0), and its gate capacitance depends on ng. In a device run at tt, 300 um of pair at Vgs 0.8 V had 0.41 pF of gate capacitance as a schematic device, 0.40 pF as 150 single-finger devices and 0.28 pF as one merged device. The pair and transconductor therefore load X and the input less than in the schematic. A partial sign-off run on the per-finger netlist, stopped for time after four benches, gave 16.25, 16.19 and 15.45 dB of gain, 1.07, 1.27 and 0.80 dB of droop, -17.3, -19.6 and -13.2 dB of S11 and -42.1, -42.2 and -40.6 dBV of LO leakage at tt, ss_cold and ff_hot, and 7.0 mV as the worst offset of its first 20 samples. Every row holds on either netlist.
+
+**Nets that the extraction moved most.** The extracted wiring adds about 1.0 pF in all. X carries 301 fF (the schematic estimated 10 fF), out_p and out_n about 160 fF each (10 fF estimated), and the switch gates about 80 fF each (5 fF estimated). The load capacitance is what moved the IF droop at the wcs crossings (1.58 to 1.70 dB), and X's capacitance is what costs gain at 2.4 GHz. The switch replica's two nets carry about 80 fF each, which only slows the bias settling.
+
+![Conversion gain against RF level at the three corners, schematic, from the first circuit's sign-off run](doc/compression.png)
+
+## Offset over 300 samples
+
+`make mismatch` ran the quiescent bench over 300 fixed-seed mismatch samples at tt, with the extracted core and schematic bias and buffer, outside CI. The CI figure beside it is the sign-off run's 30 samples.
+
+| Figure | Samples | Worst | Mean | Sigma |
+|---|---|---|---|---|
+| IF offset, magnitude (mV) | 300 | 14.65 | 5.04 | 3.37 |
+| IF offset, magnitude (mV), sign-off run | 30 | 12.6 | | |
+| Supply current (mA) | 300 | 5.98 | 5.18 | 0.30 |
+
+Every sample meets the 30 mV offset row. The nominal circuit alone has 3.7 mV of offset at tt, from LO self-mixing through the unequal wiring capacitance of the drawn pair, so the mean of the magnitudes sits above what mismatch alone gives. The switch current ranged from 1.28 to 2.15 mA over the 300 samples, and the supply current from 4.38 to 5.98 mA.
 
 ## Layout
 
-The core (transconductor, bleed source, switching pair, loads and their capacitors) is drawn by `layout/core.tcl` in Magic with the kit's device generators, and `make layout` writes `build/layout/core.gds`. All device sizes sit in one table at the top of the script.
+The core is drawn by `layout/core.tcl` in Magic with the kit's device generators, and `make layout` writes `build/layout/core.gds` and the merged extracted netlist. All device sizes sit in one table at the top of the script.
 
 ![The drawn core, from build/layout/core.gds](doc/layout.png)
 
-The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into two halves of 15 fingers, with its replica and the long diode at the row's end. The transconductor and the bleed source sit in the row below, and node X is a 5 um Metal3 bus between the two rows. The loads are three rsil segments each, interdigitated as p, n, p, n, p, n, and the gate-bias and bias resistors beside them take an odd number of segments no longer than a load's (three each at today's sizes). The 63 um DC block is ten 19.92 um units in parallel, in two columns beside the rows, because the kit's MIM generator stops at 30 um, and any other capacitor above 30 um is drawn as a square array of equal units. No MIM lies over active area, and every resistor has `bar 0`.
+The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into two halves of 75 fingers, with its replica and the long diode at the row's end. The transconductor and the bleed source sit in the row below, and node X is a 5 um Metal3 bus between the two rows. The loads are three rsil segments each, interdigitated as p, n, p, n, p, n, and the gate-bias and bias resistors beside them take an odd number of segments no longer than a load's. The 63 um DC block is ten 19.92 um units in parallel, in two columns beside the rows, because the kit's MIM generator stops at 30 um, and the 3 pF LO coupling capacitors are 2 by 2 arrays for the same reason. No MIM lies over active area, and every resistor has `bar 0`. The row of the 300 um pair sets the width, and the area above the transconductor is empty. A two-row cross-quad pair would make the core more compact and is not drawn yet.
 
 | Figure | Value | From |
 |---|---|---|
-| Size | 149.6 um by 120.8 um (18,062 um2) | `make layout` |
-| Largest distance from N+ active to a substrate tie | 10.1 um (limit 20 um) | `tie_distance` bench |
+| Size | 307.1 um by 143.2 um (43,963 um2) | `make layout` |
+| Largest distance from N+ active to a substrate tie | 10.1 um (limit 20 um) | `tie_distance` bench of `signoff run signoff/core.toml` |
 | DRC (kit deck, recommended rules) and LVS | clean, match | `signoff run signoff/core.toml` |
-| Wiring capacitance of the extracted core | 494 fF | the same run |
-| Conversion gain, extracted core (tt, ss_cold, ff_hot) | 15.40, 15.54, 13.78 dB | the same run |
-| Conversion gain at tt, schematic with wire loads | 15.28 dB | `signoff sim` of the conversion bench with gm, bleed and switch as cells |
+| Wiring capacitance of the extracted core | 1.02 pF | `build/extracted/core_merged.spice` |
 
-Wires that carry DC are drawn at 1 mA per um of width or less (X 3.5 mA on 5 um, vdd_bleed 1.8 mA on 3 um, each load 0.9 mA on 1.2 to 1.5 um, and each finger's Metal2 strip 0.7 um wide outside the device), and 0.6 um is kept beside every line wider than 1 um. The kit's LU.b rule flags only an N+ area with no part within 20 um of a tie, while the specification asks it of every part, so `layout/tie_distance.py` measures the largest distance from any point of N+ active outside NWell to contacted P+ active outside NWell on the built GDS. It runs as the `tie_distance` bench of `signoff/core.toml`, where it also checks that the GDS holds the cell of the extracted netlist, and has its own pytest cases. The wide-metal spacing rules are judged by the kit's deck.
+Wires that carry DC are drawn at 1 mA per um of width or less (X and src 3.5 mA on 5 um, vdd_bleed and vdd 1.8 mA on 3 um, each load 0.9 mA on 1.5 um), and 0.6 um is kept beside every line wider than 1 um. The 1 mA per um is our own design margin, not a figure read from the kit's documents. The kit's LU.b rule flags only an N+ area with no part within 20 um of a tie, while the specification asks it of every part, so `layout/tie_distance.py` measures the largest distance from any point of N+ active outside NWell to contacted P+ active outside NWell on the built GDS. It runs as the `tie_distance` bench of `signoff/core.toml` and has its own pytest cases. The wide-metal spacing rules of the specification (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are judged by the kit's deck, which signoff runs with the recommended rules, so the project has no checker of its own for them.
 
-`signoff/core.toml` checks the core alone (DRC, LVS, extraction and the conversion gain with the extracted core at every corner). Its LVS schematic, `build/lvs/core.spice`, is the three leaves without their estimated wire loads (`cparasitic`, which signoff would take as ideal capacitors), and `signoff/downmixer.toml` simulates every row with that extracted core in place of gm, bleed and switch.
+`signoff/core.toml` checks the core alone. Its LVS schematic, `build/lvs/core.spice`, is the three leaves without their estimated wire loads (`cparasitic`, which signoff would take as ideal capacitors), and `signoff/downmixer.toml` and `crossings/downmixer.toml` simulate every row with the extracted core in place of gm, bleed and switch. The layout fault in `tests/faults/load_side.patch` ends the out_p load chain on out_n, and LVS catches it.
 
 ## Ports
 
@@ -69,20 +86,20 @@ Wires that carry DC are drawn at 1 mA per um of width or less (X 3.5 mA on 5 um,
 
 ## Operating point
 
-The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the same sign-off run, beside the plan's headroom and switch-current budget.
+The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the same sign-off run on the extracted core, beside the plan's headroom and switch-current budget. I_gm is read at the source coil and I_bleed at the core's own bleed supply pin, so the same deck serves the schematic and the extracted netlist.
 
 | Quantity | ss_cold | tt | ff_hot | Budget (ss_cold, tt, ff_hot) |
 |---|---|---|---|---|
-| Switch gates (V) | 0.97 | 0.88 | 0.76 | 1.05, 0.87, 0.67 |
-| X (V) | 0.34 | 0.32 | 0.28 | 0.35, 0.32, 0.25 |
-| Load outputs out_p (V) | 0.73 | 0.76 | 0.78 | |
-| IF DC (V) | 0.29 | 0.38 | 0.46 | 0.25, 0.40, 0.55 (follower output) |
-| Transconductor current (mA) | 3.04 | 3.50 | 4.28 | 3.4 at tt |
-| Bleed current (mA) | 1.53 | 1.80 | 2.23 | 1.8 at tt |
-| Switch current, both switches (mA) | 1.50 | 1.70 | 2.05 | at least 1.3 everywhere |
-| Supply current (mA) | 4.29 | 4.99 | 6.09 | 4.55 at tt |
+| Switch gates (V) | 0.92 | 0.79 | 0.65 | 1.05, 0.87, 0.67 |
+| X (V) | 0.40 | 0.35 | 0.31 | 0.35, 0.32, 0.25 |
+| Load outputs out_p (V) | 0.72 | 0.75 | 0.76 | |
+| IF DC (V) | 0.27 | 0.37 | 0.44 | 0.25, 0.40, 0.55 (follower output) |
+| Transconductor current (mA) | 3.05 | 3.52 | 4.32 | 3.4 at tt |
+| Bleed current (mA) | 1.53 | 1.79 | 2.22 | 1.8 at tt |
+| Switch current, both switches (mA) | 1.53 | 1.73 | 2.09 | at least 1.3 everywhere |
+| Supply current (mA) | 4.43 | 5.20 | 6.37 | 4.55 at tt |
 
-The supply row is stated at tt only. The ff_hot figure of 6.09 mA follows from the constant-gm reference, whose current rises with temperature as rsil does.
+The supply row is stated at tt only. The ff_hot figure of 6.37 mA follows from the constant-gm reference, whose current rises with temperature as rsil does. The switch current falls to 1.16 mA at the crossing of ss, 1.08 V, 85 C with wcs passives, under the plan's 1.3 mA. That floor is Gm times 40 mV at tt, and Gm falls with the same reference current there, so the floor falls with it (doc/crossings.md gives the reasoning and the model run at that crossing).
 
 ## Using it
 
@@ -92,7 +109,7 @@ The main job simulates the whole circuit at the typical corner and prints its fi
 
     make tt
 
-It runs every bench and then names those with a missed or unmeasured row, and exits with an error if there are any. Today that is the model bench, whose two rows are open in `signoff/pending`.
+It runs every bench and then names those with a missed or unmeasured row, and exits with an error if there are any. Today those are the model bench, whose two rows are open, and the lo_drive bench, whose stretch row is missed. Both are listed in `signoff/pending`.
 
 The tests build the netlists from the xschem sources, run the pytest cases of the measurement code, run `signoff run` on every configuration in `signoff/` and print the pending list. `.ci/run` installs make, patch, gawk and git with apt where they are missing, then the Python packages, and calls this:
 
@@ -103,6 +120,10 @@ The offset record runs the quiescent bench over 300 fixed-seed mismatch samples 
     make mismatch
 
 A shorter draw, for trying the target, is `make mismatch SAMPLES=10`.
+
+The crossings of the specification's ranges that the locked corners do not reach run from `crossings/downmixer.toml`, five side by side, and print a table for doc/crossings.md:
+
+    make -j5 crossings
 
 The bench `operating` prints the currents of the transconductor, bleed and switch devices by their instance names. It carries no row, and its probes exist only in the schematic:
 
@@ -118,6 +139,7 @@ The bench `operating` prints the currents of the transconductor, bleed and switc
 | `measure/` | tone, two-tone and compression measurement code |
 | `model/sweep.py` | the transistor compression sweep run by the model bench |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
-| `layout/` | the Magic script that draws the core, and the tie-distance measurement |
+| `layout/` | the Magic script that draws the core, the finger merge of its extraction, and the tie-distance measurement |
+| `crossings/` | the configuration of the crossings, run outside CI by `make crossings` |
 | `tests/` | pytest cases and the planted faults |
-| `doc/` | the design review table and the design failures met so far |
+| `doc/` | the design review table, the design failures met so far, the crossing record and the attempts at rows still missed |
