@@ -53,7 +53,7 @@ The noise figure is an estimate from .noise with the pair frozen at the LO peak.
 | IF offset, magnitude (mV), sign-off run | 30 | 12.6 | | |
 | Supply current (mA) | 300 | 5.98 | 5.18 | 0.30 |
 
-Every sample meets the 30 mV offset row. The nominal circuit alone has 3.7 mV of offset at tt, from LO self-mixing through the unequal wiring capacitance of the drawn pair, so the mean of the magnitudes sits above what mismatch alone gives. The switch current ranged from 1.28 to 2.15 mA over the 300 samples, and the supply current from 4.38 to 5.98 mA.
+Every sample meets the 30 mV offset row. The nominal circuit alone has 3.7 mV of offset at tt, from LO self-mixing through the unequal wiring capacitance of the drawn pair, so the mean of the magnitudes sits above what mismatch alone would give. The switch current ranged from 1.28 to 2.15 mA over the 300 samples, and the supply current from 4.38 to 5.98 mA.
 
 ## Layout
 
