@@ -231,5 +231,5 @@ are not kept in the project.
        capacitance than 150 single-finger devices (0.28 against 0.40 pF per side in a device run),
        so gain is 17.48 dB at tt against 16.25 dB on the per-finger netlist. Both sets of figures
        are in the README, and every row holds on either.
-     - The CI run's time, about 8 minutes for the whole of .ci/run, and the pytest cases of the
+     - The CI run's time, 7 to 8 minutes for the whole of .ci/run, and the pytest cases of the
        merge script.
