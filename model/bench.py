@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""The model bench: block runs on transistors give the model its terms at this corner, and the
+model's gain is set beside the whole circuit's from the same corner's transient."""
+
+from __future__ import annotations
+
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.spectrum import (  # noqa: E402
+    MeasurementError, amplitude, dbv_rms, decibels, if_frequency, parse_wave, read_text,
+)
+from model import blocks, sweep  # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "downmixer"
+PARAMETERS = "parameters.txt"
+SPECTRUM = "twotone.csv"
+RESPONSE = "if_response.txt"
+
+# A whole number of samples per LO period, so that the sampled LO's aliases stay off the IF bins
+SAMPLE_RATE = 32 * sweep.F_LO
+SECOND_TONE = 2.41e9
+TWO_TONE_LEVEL = -30
+LO_EMF = 2 * sweep.LO_PEAK
+
+
+def transistor_figures(wave) -> dict[str, float]:
+    """Gain, LO leakage and gate drive in the staircase's first window, the conversion bench's set-up."""
+    window = sweep.windows()[0]
+    output = wave.differential("v(if_p)", "v(if_n)")
+    gate = wave.differential("v(xdut.xmixer.gate_p)", "v(xdut.xmixer.gate_n)")
+    pin = amplitude(wave.time, wave["v(rf)"], sweep.F_RF, *window)
+    tone = amplitude(wave.time, output, if_frequency(sweep.F_RF, sweep.F_LO), *window)
+    return {
+        "gain_db": decibels(tone / pin),
+        "lo_leak_dbv": dbv_rms(amplitude(wave.time, output, sweep.F_LO, *window)),
+        "gate_amplitude": amplitude(wave.time, gate, sweep.F_LO, *window),
+    }
+
+
+def parameter_text(corner, transconductance, a3_relative, gate_ratio, switch_current, gain, poles, pair) -> str:
+    lines = [
+        f"# model parameters at corner {corner}, from transistor block runs",
+        f"sample_rate {SAMPLE_RATE:.6e}",
+        f"rf_frequency {sweep.F_RF:.6e}",
+        f"second_frequency {SECOND_TONE:.6e}",
+        f"lo_frequency {sweep.F_LO:.6e}",
+        f"rf_level {sweep.LEVELS_DBM[0]}",
+        f"two_tone_level {TWO_TONE_LEVEL}",
+        f"lo_emf {LO_EMF:.6e}",
+        f"pin_ratio {transconductance.pin_ratio:.9e}",
+        f"transconductance {transconductance.transconductance:.9e}",
+        f"a3_relative {a3_relative:.9e}",
+        f"gate_ratio {gate_ratio:.9e}",
+        f"switch_current {switch_current:.9e}",
+        f"transimpedance {gain:.9e}",
+    ]
+    lines += [f"pole {pole:.9e}" for pole in poles]
+    lines += [f"table {gate:.6f} {steering:.9e} {incremental:.9e}"
+              for gate, steering, incremental in zip(pair.gate, pair.steering, pair.incremental)]
+    return "\n".join(lines) + "\n"
+
+
+def run_model(folder: Path) -> dict[str, float]:
+    if not MODEL.exists():
+        raise MeasurementError(f"{MODEL} is not built (make model)")
+    result = subprocess.run([str(MODEL), PARAMETERS, SPECTRUM], cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"the model stopped with status {result.returncode}: {result.stderr.strip()[:200]}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            continue
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"the model printed an unreadable figure: '{line.strip()}'") from None
+    needed = ("gain_db", "lo_leak_dbv", "pole1_mhz", "pole2_mhz", "pole3_mhz", "bandwidth_mhz",
+              "iip3_lower_dbm", "iip3_upper_dbm", "iip3_dbm")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise MeasurementError(f"the model did not print {', '.join(missing)}")
+    return figures
+
+
+def write_response(folder: Path, response, gain, poles) -> None:
+    model = blocks.pole_response(response.frequency, gain, poles)
+    with open(folder / RESPONSE, "w") as handle:
+        handle.write("frequency_hz transistor_db model_db\n")
+        for frequency, transistor, fitted in zip(response.frequency, response.value, model):
+            handle.write(f"{frequency:.6e} {decibels(abs(transistor) / response.low_frequency):.4f} "
+                         f"{decibels(abs(fitted) / abs(model[0])):.4f}\n")
+
+
+def measure(folder: Path, corner_header: str, netlist: str) -> list[tuple[str, float]]:
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    blocks.simulate(folder, "sweep", sweep.deck(corner_header, netlist, ROOT / "netlist" / "downmixer.spice"))
+    wave = parse_wave(read_text(folder / sweep.WAVE_NAME), source=str(folder / sweep.WAVE_NAME))
+    compression = sweep.measure(wave)
+    sweep_figures = sweep.report(compression)
+    transistors = transistor_figures(wave)
+    gate_ratio = transistors["gate_amplitude"] / LO_EMF
+
+    bias, transconductance = blocks.transconductance(folder, corner_header, netlist)
+    response = blocks.load_response(folder, corner_header, netlist, bias, transistors["gate_amplitude"])
+    gain, poles = blocks.fit_poles(response)
+    pair = blocks.commutation(folder, corner_header, netlist, bias)
+
+    (folder / PARAMETERS).write_text(parameter_text(
+        corner, transconductance, compression.cubic.a3_relative, gate_ratio, pair.switch_current, gain, poles, pair))
+    write_response(folder, response, gain, poles)
+    model = run_model(folder)
+
+    return sweep_figures + [
+        ("pin_ratio_db", decibels(transconductance.pin_ratio)),
+        ("transconductance_ms", 1e3 * transconductance.transconductance),
+        ("gate_amplitude_mv", 1e3 * transistors["gate_amplitude"]),
+        ("switch_current_ma", 1e3 * pair.switch_current),
+        ("transimpedance_ohm", gain),
+        ("pole1_mhz", model["pole1_mhz"]),
+        ("pole2_mhz", model["pole2_mhz"]),
+        ("pole3_mhz", model["pole3_mhz"]),
+        ("model_bandwidth_mhz", model["bandwidth_mhz"]),
+        ("transistor_bandwidth_mhz", response.bandwidth() / 1e6),
+        ("pole_fit_error_db", blocks.fit_error_db(response, gain, poles, 10e6, 150e6)),
+        ("model_lo_leak_dbv", model["lo_leak_dbv"]),
+        ("transistor_lo_leak_dbv", transistors["lo_leak_dbv"]),
+        ("model_gain_db", model["gain_db"]),
+        ("transistor_gain_db", transistors["gain_db"]),
+        ("gain_error_db", abs(model["gain_db"] - transistors["gain_db"])),
+        ("iip3_lower_dbm", model["iip3_lower_dbm"]),
+        ("iip3_upper_dbm", model["iip3_upper_dbm"]),
+        ("iip3_dbm", model["iip3_dbm"]),
+    ]
+
+
+def main(argv: list[str]) -> int:
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        print(f"bench.py: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    if len(argv) != 1:
+        print("usage: bench.py (settings come from the SIGNOFF_ variables)", file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for path in (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), folder):
+        if not path.exists():
+            print(f"bench.py: {path} does not exist", file=sys.stderr)
+            return 2
+
+    started = time.monotonic()
+    try:
+        figures = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except MeasurementError as error:
+        print(f"bench.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"bench.py: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    print(f"block runs, staircase and model took {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

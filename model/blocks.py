@@ -1,0 +1,374 @@
+"""Block runs on transistors that give the model its terms, at the corner of $SIGNOFF_HEADER.
+
+Each deck wires the mixer's own subcircuit body at its top level, so that the core's pins
+(x, gate_p, gate_n, out_p, out_n, vdd_bleed) are nets that sources can reach on the schematic
+and on the extracted core alike. No deck names a device inside the core.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure.spectrum import MeasurementError, read_text
+
+ROOT = Path(__file__).resolve().parent.parent
+MIXER = ROOT / "netlist" / "downmixer.spice"
+COIL = ROOT / "netlist" / "coil.spice"
+
+F_RF = 2.40e9
+LOAD_START = 1e6
+LOAD_STOP = 3e9
+FIT_STOP = 1e9
+FIT_STARTS = (1e8, 3e8, 1e9)
+FIT_STEPS = 200
+
+# Differential gate sweep and the step of X's current for the incremental steering
+GATE_SPAN = 0.6
+GATE_STEP = 0.01
+CURRENT_STEP = 50e-6
+
+# A live reference draws 4 to 6 mA; a dead one about 0.2 mA
+LIVE_CURRENT = 1e-3
+
+# ngspice can print these and still exit 0
+FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "error:", "singular matrix", "no such file")
+
+# Next-stage load and terminations, as in the benches
+TERMINATIONS = """rlop lo_p 0 50
+rlon lo_n 0 50
+rload_p if_p 0 10k
+cload_p if_p 0 200f
+rload_n if_n 0 10k
+cload_n if_n 0 200f
+"""
+
+
+def mixer_body(path: Path = MIXER) -> str:
+    """The mixer subcircuit's instances with its pins as top-level nets, vss as ground and trims low."""
+    text = read_text(path)
+    match = re.search(r"^\.subckt\s+mixer\s+([^\n]*)\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise MeasurementError(f"{path}: no mixer subcircuit")
+    pins = match.group(1).split()
+    if pins != ["vdd", "vss", "vdd_bleed", "rf", "lo_p", "lo_n", "if_p", "if_n", "trim0", "trim1"]:
+        raise MeasurementError(f"{path}: mixer pins changed to {' '.join(pins)}")
+    lines = [line for line in match.group(2).splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    body = "\n".join(lines)
+    for net, replacement in (("vss", "0"), ("trim0", "0"), ("trim1", "0")):
+        body = re.sub(rf"(?<=\s){net}(?=\s|$)", replacement, body)
+    return body + "\n"
+
+
+def header(corner_header: str, netlist: str) -> str:
+    return f""".include {corner_header}
+.include {netlist}
+.include {COIL}
+
+{mixer_body()}
+* The bleed source's supply through a sense source
+vbleed vdd vdd_bleed 0
+vsupply vdd 0 {{vdd}}
+"""
+
+
+def live_check(name: str) -> str:
+    """Control lines that stop a deck whose operating point has a dead reference."""
+    return f"""op
+let idd = -vsupply#branch
+if idd < {LIVE_CURRENT}
+  echo "Error: the operating point of the {name} run draws $&idd A, so the bias reference is dead"
+  quit 1
+end
+"""
+
+
+def transconductance_deck(corner_header: str, netlist: str) -> str:
+    """Gm from the RF pin to the pair's drains at the RF, with the switches balanced and the drains
+    held at AC ground by 1 F, so that the current at X splits as the switches' impedance sets it."""
+    return f"""* Greenband Downmixer block run, transconductance into the pair
+{header(corner_header, netlist)}
+vrf emf 0 dc 0 ac 1
+rrf emf rf 50
+vshort_p out_p short_p 0
+cshort_p short_p 0 1
+vshort_n out_n short_n 0
+cshort_n short_n 0 1
+{TERMINATIONS}
+.control
+{live_check("transconductance")}
+print v(x) v(out_p) v(out_n) v(gate_p) v(gate_n) l.xls.l1#branch vbleed#branch
+ac lin 1 {F_RF:.6e} {F_RF:.6e}
+let pin_re = real(v(rf))
+let pin_im = imag(v(rf))
+let pair_re = real(vshort_p#branch + vshort_n#branch)
+let pair_im = imag(vshort_p#branch + vshort_n#branch)
+print pin_re pin_im pair_re pair_im
+.endc
+.end
+"""
+
+
+def load_deck(corner_header: str, netlist: str, bias: "Bias", gate_peak: float) -> str:
+    """Loads and buffer, from a differential current at the pair's drains to the IF output.
+
+    The gates are held at the LO's peak, one switch on and one off, so that the switch that is on
+    is a cascode on X as it is for most of each LO period. Balanced gates would set the pair's
+    sources at a virtual ground and load the drains with the switches' short-channel output
+    resistance, 3 dB below the transistors' gain. Each drain gets half the switch current from the
+    bench, which is what the LO's average gives it, or the switch that is on would fall into triode.
+    """
+    half = bias.switch_current / 2
+    return f"""* Greenband Downmixer block run, load and buffer response
+{header(corner_header, netlist)}
+rrf rf 0 50
+vhold_p gate_p 0 dc {bias.gate + gate_peak / 2:.6f}
+vhold_n gate_n 0 dc {bias.gate - gate_peak / 2:.6f}
+* half the differential current into each drain, in opposite phase
+iinject_p 0 out_p dc {half:.6e} ac 0.5
+iinject_n 0 out_n dc {-half:.6e} ac 0.5 180
+{TERMINATIONS}
+.control
+{live_check("load")}
+print v(out_p) v(out_n)
+ac dec 40 {LOAD_START:.6e} {LOAD_STOP:.6e}
+let response = v(if_p) - v(if_n)
+let response_re = real(response)
+let response_im = imag(response)
+set wr_singlescale
+set wr_vecnames
+wrdata load.txt response_re response_im
+.endc
+.end
+"""
+
+
+def pair_deck(corner_header: str, netlist: str, gate_dc: float, out_dc: float) -> str:
+    """DC commutation of the pair: gates forced about their bias, drains held at their bias, and
+    X's current stepped by a source at x for the incremental steering."""
+    return f"""* Greenband Downmixer block run, DC commutation of the switching pair
+{header(corner_header, netlist)}
+rrf rf 0 50
+vcommon common 0 dc {gate_dc:.6f}
+vdrive drive 0 dc 0
+egate_p gate_p common drive 0 0.5
+egate_n gate_n common drive 0 -0.5
+vhold_p out_p 0 dc {out_dc:.6f}
+vhold_n out_n 0 dc {out_dc:.6f}
+istep x 0 dc 0
+{TERMINATIONS}
+.control
+dc vdrive {-GATE_SPAN} {GATE_SPAN} {GATE_STEP} istep 0 {CURRENT_STEP} {CURRENT_STEP}
+let difference = vhold_n#branch - vhold_p#branch
+let gm_current = l.xls.l1#branch
+let bleed_current = vbleed#branch
+set wr_singlescale
+set wr_vecnames
+wrdata pair.txt difference gm_current bleed_current
+.endc
+.end
+"""
+
+
+def simulate(folder: Path, name: str, text: str) -> str:
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    marks = [line.strip() for line in log.splitlines() if any(mark in line.lower() for mark in FAILURE_MARKS)]
+    if result.returncode != 0 or marks:
+        detail = "; ".join(marks[:3]) or f"exit status {result.returncode}"
+        raise MeasurementError(f"ngspice {name} run failed ({detail}), see {folder / (name + '.log')}")
+    return log
+
+
+def read_table(path: Path, columns: tuple[str, ...]) -> dict[str, np.ndarray]:
+    """Columns of an ngspice wrdata file, checked for its header, field count and numbers."""
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    if not lines or tuple(lines[0].split()) != columns:
+        found = lines[0].strip()[:80] if lines else "nothing"
+        raise MeasurementError(f"{path}: header is '{found}', expected '{' '.join(columns)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} is not numeric") from None
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}: line {number} has {len(values)} fields or a non-finite one")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: {len(rows)} rows")
+    data = np.array(rows)
+    return {name: data[:, column] for column, name in enumerate(columns)}
+
+
+def printed(log: str, names: tuple[str, ...], source: str) -> dict[str, float]:
+    """Values of ngspice 'print' lines, 'name = value'."""
+    found = {}
+    for line in log.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if equals and name in names:
+            try:
+                found[name] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise MeasurementError(f"{source}: unreadable value in '{line.strip()}'") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{source}: no {', '.join(missing)} printed")
+    return found
+
+
+@dataclass(frozen=True)
+class Bias:
+    x: float
+    out: float
+    gate: float
+    gm_current: float
+    bleed_current: float
+
+    @property
+    def switch_current(self) -> float:
+        return self.gm_current - self.bleed_current
+
+
+@dataclass(frozen=True)
+class Transconductance:
+    pin_ratio: float
+    transconductance: float
+
+
+def transconductance(folder: Path, corner_header: str, netlist: str) -> tuple[Bias, Transconductance]:
+    log = simulate(folder, "transconductance", transconductance_deck(corner_header, netlist))
+    names = ("v(x)", "v(out_p)", "v(out_n)", "v(gate_p)", "v(gate_n)", "l.xls.l1#branch", "vbleed#branch")
+    values = printed(log, names, "transconductance run")
+    bias = Bias(x=values["v(x)"], out=0.5 * (values["v(out_p)"] + values["v(out_n)"]),
+                gate=0.5 * (values["v(gate_p)"] + values["v(gate_n)"]),
+                gm_current=values["l.xls.l1#branch"], bleed_current=values["vbleed#branch"])
+    ac = printed(log, ("pin_re", "pin_im", "pair_re", "pair_im"), "transconductance run")
+    pin = complex(ac["pin_re"], ac["pin_im"])
+    pair = complex(ac["pair_re"], ac["pair_im"])
+    if abs(pin) == 0:
+        raise MeasurementError("transconductance run: no RF at the pin")
+    return bias, Transconductance(pin_ratio=abs(pin), transconductance=abs(pair) / abs(pin))
+
+
+@dataclass(frozen=True)
+class Response:
+    frequency: np.ndarray
+    value: np.ndarray
+
+    @property
+    def low_frequency(self) -> float:
+        return float(abs(self.value[0]))
+
+    def bandwidth(self) -> float:
+        """-3 dB frequency against the lowest frequency, interpolated in log frequency."""
+        relative = np.abs(self.value) / self.low_frequency
+        below = np.nonzero(relative < 10 ** (-3 / 20))[0]
+        if below.size == 0:
+            raise MeasurementError(f"the response stays within 3 dB up to {self.frequency[-1]:.3e} Hz")
+        index = int(below[0])
+        if index == 0:
+            raise MeasurementError("the response is 3 dB down at its first frequency")
+        level = 20 * np.log10(relative[index - 1:index + 1])
+        position = (-3 - level[0]) / (level[1] - level[0])
+        logs = np.log10(self.frequency[index - 1:index + 1])
+        return float(10 ** (logs[0] + position * (logs[1] - logs[0])))
+
+
+def load_response(folder: Path, corner_header: str, netlist: str, bias: Bias, gate_peak: float) -> Response:
+    simulate(folder, "load", load_deck(corner_header, netlist, bias, gate_peak))
+    table = read_table(folder / "load.txt", ("frequency", "response_re", "response_im"))
+    value = table["response_re"] + 1j * table["response_im"]
+    if abs(value[0]) == 0:
+        raise MeasurementError("load run: no response at the IF output")
+    return Response(frequency=table["frequency"], value=value)
+
+
+def pole_response(frequency, gain: float, poles) -> np.ndarray:
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    value = np.full(s.shape, gain, dtype=complex)
+    for pole in poles:
+        value = value / (1 + s / (2 * np.pi * pole))
+    return value
+
+
+def fit_poles(response: Response, count: int = 3) -> tuple[float, list[float]]:
+    """Gain and real poles of K / prod(1 + s/p) by Levenberg-Marquardt on the log of the response.
+
+    The fit stops at FIT_STOP. The follower's output is inductive and its load capacitive, so the
+    response above that falls faster than real poles can follow, while the IF band, which is what
+    the model is for, fits to about 0.1 dB. Starts on a fixed grid and a fixed count of steps.
+    """
+    inside = response.frequency <= FIT_STOP
+    frequency, value = response.frequency[inside], response.value[inside]
+    if frequency.size < 2 * (count + 1):
+        raise MeasurementError(f"load run: {frequency.size} points below {FIT_STOP:.3e} Hz")
+
+    def residual(x):
+        ratio = pole_response(frequency, math.exp(x[0]), np.exp(x[1:])) / value
+        error = np.log(ratio)
+        return np.concatenate([error.real, error.imag])
+
+    best = None
+    for start in FIT_STARTS:
+        x = np.log([abs(value[0])] + [start * 2 ** index for index in range(count)])
+        damping = 1e-2
+        for _ in range(FIT_STEPS):
+            error = residual(x)
+            jacobian = np.column_stack([(residual(x + step) - error) / 1e-6 for step in 1e-6 * np.eye(count + 1)])
+            normal = jacobian.T @ jacobian
+            move = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-12 * np.eye(count + 1),
+                                   -jacobian.T @ error)
+            if np.sum(residual(x + move) ** 2) < np.sum(error ** 2):
+                x, damping = x + move, damping * 0.3
+            else:
+                damping *= 10
+        cost = float(np.sum(residual(x) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, x)
+    _, x = best
+    return math.exp(x[0]), sorted(float(pole) for pole in np.exp(x[1:]))
+
+
+def fit_error_db(response: Response, gain: float, poles, low: float, high: float) -> float:
+    """Largest magnitude error of the fitted poles between low and high."""
+    inside = (response.frequency >= low) & (response.frequency <= high)
+    if not np.any(inside):
+        raise MeasurementError(f"load run: no point between {low:.3e} and {high:.3e} Hz")
+    ratio = np.abs(pole_response(response.frequency[inside], gain, poles) / response.value[inside])
+    return float(np.max(np.abs(20 * np.log10(ratio))))
+
+
+@dataclass(frozen=True)
+class Commutation:
+    gate: np.ndarray
+    steering: np.ndarray
+    incremental: np.ndarray
+    switch_current: float
+
+
+def commutation(folder: Path, corner_header: str, netlist: str, bias: Bias) -> Commutation:
+    simulate(folder, "pair", pair_deck(corner_header, netlist, bias.gate, bias.out))
+    table = read_table(folder / "pair.txt", ("v-sweep", "difference", "gm_current", "bleed_current"))
+    points = int(round(2 * GATE_SPAN / GATE_STEP)) + 1
+    if table["v-sweep"].size != 2 * points:
+        raise MeasurementError(f"pair run: {table['v-sweep'].size} points, expected {2 * points}")
+    gate = table["v-sweep"][:points]
+    difference = table["difference"].reshape(2, points)
+    total = (table["gm_current"] - table["bleed_current"]).reshape(2, points) + np.array([[0.0], [CURRENT_STEP]])
+    if np.any(total[0] <= 0):
+        raise MeasurementError("pair run: the switches carry no current at some gate voltage")
+    steering = difference[0] / total[0]
+    incremental = (difference[1] - difference[0]) / (total[1] - total[0])
+    centre = points // 2
+    return Commutation(gate=gate, steering=steering, incremental=incremental, switch_current=float(total[0][centre]))
