@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PACKAGES := build/packages.stamp
 SAMPLES ?= 300
 
-.PHONY: all netlists packages layout layout-picture test tt check mismatch crossings plots clean
+.PHONY: all netlists packages layout layout-picture model test tt check mismatch crossings plots clean
 .PRECIOUS: build/crossings/%.txt
 
 all: netlists layout
@@ -56,17 +56,26 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# Real-number model and its testbench, built by Verilator at -O2
+model: build/model/downmixer
+
+build/model/downmixer: model/downmixer.sv model/testbench.cpp
+	@mkdir -p build/model
+	verilator --cc --exe --build -Wall --build-jobs 2 --top-module downmixer --Mdir build/model/objects \
+	  -CFLAGS -std=c++17 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+	  -o ../downmixer model/downmixer.sv model/testbench.cpp
+
 test: netlists $(PACKAGES)
 	python3 -m pytest -q tests
 
 # every bench runs, and those with a missed or unmeasured row are named at the end
-tt: netlists $(PACKAGES)
+tt: netlists model $(PACKAGES)
 	@failed=""; for bench in conversion if_response s11 quiescent startup noise lo_drive model; do \
 	  signoff sim signoff/downmixer.toml $$bench --corner tt || failed="$$failed $$bench"; done; \
 	if [ -n "$$failed" ]; then echo "benches with a missed or unmeasured row:$$failed"; exit 1; fi
 
 # the test command: unit tests, then sign-off of every configuration
-check: test layout
+check: test layout model
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -1,0 +1,137 @@
+// Real-number model of the Greenband Downmixer, one sample per rising clock edge.
+// The RF pin voltage drives an odd cubic transconductor, and the switching pair
+// steers both the DC switch current and the small-signal RF current by table curves
+// of the differential gate voltage. Three unity-gain first-order IF poles and the
+// load transimpedance turn the pair's differential current into the IF output.
+
+module downmixer #(
+    parameter int TABLE_SIZE = 4096
+) (
+    input  logic clock,
+    input  logic reset,
+
+    // Source samples
+    input  real  rf_emf,
+    input  real  lo_emf,
+
+    // Block parameters
+    input  real  pin_ratio,
+    input  real  transconductance,
+    input  real  a3_relative,
+    input  real  gate_ratio,
+    input  real  switch_current,
+    input  real  transimpedance,
+    input  real  sample_rate,
+    input  real  pole1,
+    input  real  pole2,
+    input  real  pole3,
+
+    // Commutation table on a uniform grid of gate voltage
+    input  real  table_first,
+    input  real  table_step,
+    input  int   table_length,
+    input  logic table_write,
+    input  int   table_index,
+    input  real  table_steering,
+    input  real  table_incremental,
+    output int   table_capacity,
+
+    output real  pin,
+    output real  if_out
+);
+
+    localparam real PI = 3.14159265358979323846;
+
+    real steering_table    [TABLE_SIZE];
+    real incremental_table [TABLE_SIZE];
+
+    assign table_capacity = TABLE_SIZE;
+
+    always_ff @(posedge clock) begin
+        if (table_write && table_index >= 0 && table_index < TABLE_SIZE) begin
+            steering_table[table_index]    <= table_steering;
+            incremental_table[table_index] <= table_incremental;
+        end
+    end
+
+    // Transconductor
+    real pin_now;
+    real rf_current;
+    always_comb begin
+        pin_now    = pin_ratio * rf_emf;
+        rf_current = transconductance * (pin_now + a3_relative * pin_now * pin_now * pin_now);
+    end
+
+    // Switching pair
+    real gate;
+    real position;
+    real fraction;
+    int  index;
+    real steering;
+    real incremental;
+    real pair_current;
+    always_comb begin
+        gate     = gate_ratio * lo_emf;
+        position = (gate - table_first) / table_step;
+        if (position <= 0.0) begin
+            index    = 0;
+            fraction = 0.0;
+        end else if (position >= real'(table_length - 1)) begin
+            index    = table_length - 2;
+            fraction = 1.0;
+        end else begin
+            index    = $rtoi(position);
+            fraction = position - real'(index);
+        end
+        steering    = steering_table[index]
+                    + fraction * (steering_table[index + 1] - steering_table[index]);
+        incremental = incremental_table[index]
+                    + fraction * (incremental_table[index + 1] - incremental_table[index]);
+        pair_current = switch_current * steering + rf_current * incremental;
+    end
+
+    // IF poles. Each pole is prewarped, so that the section's -3 dB frequency is the
+    // pole frequency itself and not the bilinear transform's lower one.
+    real warp1, warp2, warp3;
+    real gain1, gain2, gain3;
+    real feedback1, feedback2, feedback3;
+    always_comb begin
+        warp1 = $tan(PI * pole1 / sample_rate);
+        warp2 = $tan(PI * pole2 / sample_rate);
+        warp3 = $tan(PI * pole3 / sample_rate);
+        gain1 = warp1 / (1.0 + warp1);
+        gain2 = warp2 / (1.0 + warp2);
+        gain3 = warp3 / (1.0 + warp3);
+        feedback1 = (1.0 - warp1) / (1.0 + warp1);
+        feedback2 = (1.0 - warp2) / (1.0 + warp2);
+        feedback3 = (1.0 - warp3) / (1.0 + warp3);
+    end
+
+    real pair_previous;
+    real section1, section2, section3;
+    real section1_next, section2_next, section3_next;
+    always_comb begin
+        section1_next = gain1 * (pair_current + pair_previous) + feedback1 * section1;
+        section2_next = gain2 * (section1_next + section1) + feedback2 * section2;
+        section3_next = gain3 * (section2_next + section2) + feedback3 * section3;
+    end
+
+    always_ff @(posedge clock) begin
+        if (reset) begin
+            pair_previous <= 0.0;
+            section1      <= 0.0;
+            section2      <= 0.0;
+            section3      <= 0.0;
+            pin           <= 0.0;
+            if_out        <= 0.0;
+        end else begin
+            pair_previous <= pair_current;
+            section1      <= section1_next;
+            section2      <= section2_next;
+            section3      <= section3_next;
+            pin           <= pin_now;
+            if_out        <= transimpedance * section3_next;
+        end
+    end
+
+endmodule
