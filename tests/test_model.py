@@ -76,7 +76,7 @@ def decibels(ratio):
 
 
 def fundamental(table, column, peak):
-    """Peak of the LO fundamental of a table curve driven by a sine of this peak"""
+    """Peak of the LO fundamental of a table curve driven by a sine of this peak, held at the ends"""
     angle = np.linspace(0, 2 * np.pi, 200_000, endpoint=False)
     curve = np.interp(peak * np.sin(angle), table[:, 0], table[:, column])
     return 2 * np.mean(curve * np.sin(angle))
@@ -91,12 +91,13 @@ def test_square_gain_follows_two_over_pi(binary):
     assert printed(binary, "square.txt")["gain_db"] == pytest.approx(decibels(expected), abs=GAIN_TOLERANCE_DB)
 
 
-def test_tanh_gain_follows_the_table_fundamental(binary):
-    scalars, poles, table = parameters("tanh.txt")
+@pytest.mark.parametrize("case", ["tanh.txt", "narrow_tanh.txt"])
+def test_tanh_gain_follows_the_table_fundamental(binary, case):
+    scalars, poles, table = parameters(case)
     intermediate = scalars["rf_frequency"] - scalars["lo_frequency"]
     mixing = fundamental(table, 2, scalars["gate_ratio"] * scalars["lo_emf"]) / 2
     expected = scalars["transconductance"] * mixing * scalars["transimpedance"] * response(poles, intermediate)
-    assert printed(binary, "tanh.txt")["gain_db"] == pytest.approx(decibels(expected), abs=GAIN_TOLERANCE_DB)
+    assert printed(binary, case)["gain_db"] == pytest.approx(decibels(expected), abs=GAIN_TOLERANCE_DB)
 
 
 # LO leakage

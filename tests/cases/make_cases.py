@@ -66,6 +66,8 @@ def cases():
     faint = replaced("transconductance", "1e-9")
     yield "square.txt", text()
     yield "tanh.txt", text(table=tanh_table())
+    # Gate swings past both ends of the grid, where the curves hold their end values
+    yield "narrow_tanh.txt", text(table=[row for row in tanh_table() if abs(row[0]) < 0.2 + 1e-9])
     yield "faint.txt", text(scalars=faint, table=tanh_table(1e-6))
 
     # Each of these must end in an error exit
