@@ -30,6 +30,7 @@ const int SMALLEST_TABLE = 5;
 // Grid points may be off the uniform grid by this share of a step (printing rounds them)
 const double GRID_TOLERANCE = 1e-3;
 const int SPECTRUM_TOP_MHZ = 300;
+// Level written for an empty bin
 const double SPECTRUM_FLOOR_DBV = -300.0;
 
 const char* const SCALAR_KEYS[] = {
