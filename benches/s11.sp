@@ -30,5 +30,9 @@ end
 ac lin 21 2.40e9 2.4835e9
 let s11_mag_db = db(2*v(rf) - 1)
 meas ac s11_db max s11_mag_db
+* the curve, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata s11.txt s11_mag_db
 .endc
 .end

@@ -42,3 +42,7 @@ The weak pull-down M10 from "Faulted start-up still started at tt" fought the st
 
 The first sign-off run with the drawn core took 12 minutes for each quiescent run and 17 for each if_response run, so the whole run with its 30 offset samples would have passed 100 minutes on 8 cores. Magic lists each of the core's 469 fingers as a transistor of its own, and the simulator evaluates each one. `layout/merge_fingers.py` now merges the fingers that are in parallel into the kit's multi-finger devices before simulation, and the whole `.ci/run` takes about 8 minutes. The merged netlist gives 1.2 dB more gain at tt than the per-finger one, because the kit's model sets the gate capacitance by finger count, and the README records both.
 
+
+## Model gain 3.3 dB below the transistors
+
+The model bench's first load run held the switch gates balanced, and the model's gain came out 14.15 dB against 17.48 dB on the transistors at tt (extracted core). A transient with the drains held at their DC level gave 18.4 mS from the RF pin to the IF current, which matched the model's transconductance and commutation within 0.1 dB, so the load run was wrong. With both switches half on, a differential current at the drains sees the pair's sources as a virtual ground, and the short-channel output resistance of the switches loads the 520 Ohm loads down to about 330 Ohm. In operation one switch is on for most of each LO period and acts as a cascode on X. Holding the gates at the LO's peak alone made it worse, because the switch that was on then carried the whole current through one load and fell into triode. The load run now holds the gates at the LO's peak and feeds each drain half the switch current from the bench, which is what the LO's average gives it. The model then agreed within 0.21, 0.03 and 0.11 dB at tt, ss_cold and ff_hot.
