@@ -96,9 +96,10 @@ build/crossings/%.txt: netlists layout $(PACKAGES)
 	  grep "^$$bench $*:" build/crossings/$*/$$bench.log >> $@.part; \
 	done; mv $@.part $@
 
-# after a sign-off run
+# The datasheet's plots and tables from the last sign-off run. The tables are printed for
+# doc/datasheet.md, and any plot whose data the run lacks fails the target.
 plots: $(PACKAGES)
-	python3 doc/plots.py
+	python3 doc/datasheet_plots.py
 
 layout-picture: build/layout/core.gds $(PACKAGES)
 	python3 doc/layout_png.py
