@@ -16,32 +16,13 @@ A common-source NMOS with inductive degeneration turns the RF pin voltage into c
 
 ## Results
 
-The drawn core (transconductor, bleed source, switching pair and loads) is simulated from its extraction, and the bias and buffer from their schematics. The extracted columns below come from the sign-off run `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run`, whose note names only bias and buffer as simulated from SPICE, so they are marked extracted core. The schematic columns come from `signoff sim signoff/downmixer.toml BENCH --corner X` on the same cells before the core was drawn, with the leaves' estimated wire loads. signoff's own table labels every downmixer row "met on the schematic", because bias and buffer have no layout, and that label is not copied here.
+The drawn core (transconductor, bleed source, switching pair and loads) is simulated from its extraction, and the bias and buffer from their schematics. In the sign-off run `signoff run signoff/downmixer.toml` of a clean clone's `.ci/run`, every row of the specification holds at tt, ss_cold and ff_hot except the two model rows, which are not run yet. The worst corner gives 16.71 dB of conversion gain (at least 12), 0.99 dB of IF droop (at most 3), -12.4 dB of S11 (at most -8) and -39.6 dBV of LO leakage (at most -25), and the supply current is 5.20 mA at tt (at most 6). The project's own stretch row on LO drive is missed at tt and ff_hot.
 
-| Row | Limit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted core tt | Extracted core ss_cold | Extracted core ff_hot |
-|---|---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 15.53 | 15.48 | 14.54 | 17.48 | 17.28 | 16.71 |
-| IF droop, 10 to 150 MHz (dB) | at most 3 | 0.79 | 0.99 | 0.55 | 0.79 | 0.99 | 0.49 |
-| S11, worst over the band (dB) | at most -8 | -17.7 | -19.2 | -13.4 | -16.5 | -19.6 | -12.4 |
-| LO leakage at the IF output (dBV rms) | at most -25 | -39.8 | -40.1 | -37.9 | -41.3 | -41.5 | -39.6 |
-| IF offset, worst of 30 mismatch samples (mV) | at most 30 | not run | | | 12.6 | | |
-| Supply current (mA) | at most 6 | 5.19 | | | 5.20 | | |
-| Supply current after a 10 us ramp (mA) | at least 1 | 5.09 | 4.35 | 6.19 | 5.09 | 4.35 | 6.19 |
-| DSB noise figure, estimate (dB) | at most 12 (stretch) | 8.3 | 6.9 | 9.3 | 7.7 | 6.3 | 8.8 |
-| Input 1 dB compression (dBm) | at least -20 (stretch) | not kept | | | -17.7 | -19.3 | -16.0 |
-| Gain lost for 3 dB less LO (dB) | at most 1 (own stretch row) | 1.38 | 0.78 | 2.04 | 1.02 | 0.50 | 1.59 |
-| Two-tone IIP3 from the model (dBm) | at least -10 | not built | | | | | |
-| Model against transistors (dB) | at most 1 | not built | | | | | |
+The datasheet, doc/datasheet.md, gives the full table with the limit beside each figure, the operating point, the curves and the schematic figures beside the extracted ones, and marks each figure as model, schematic or extracted. signoff's own table labels every downmixer row "met on the schematic", because bias and buffer have no layout, and the datasheet takes its marks from the netlists that each bench used instead. `make plots` draws its plots and prints its tables from the last sign-off run.
 
 The core's own configuration, `signoff run signoff/core.toml` in the same `.ci/run`, ends in SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and conversion gain of 17.48, 17.28 and 16.71 dB with the extracted core at tt, ss_cold and ff_hot. The crossings of the specification's ranges are in doc/crossings.md, before and after extraction. The offset record over 300 samples is below.
 
-The noise figure is an estimate from .noise with the pair frozen at the LO peak. The output is taken at the pair's drains, the excess noise is scaled by pi squared over 8 for commutation and double-sideband detection, and the buffer's own noise is left out. The compression sweep also fits a third-order coefficient a3/a1 of -99, -144 and -64 per volt squared at the pin (tt, ss_cold, ff_hot, extracted core). Taken as a cubic, that puts the intercept at -8.3, -9.6 and -6.6 dBm available power, so the margin to the IIP3 row is thin at ss_cold. The model will take these coefficients for the two-tone run.
-
-**Why the extracted core has more gain than the schematic.** Magic lists each of the core's 469 fingers as a transistor of its own. Simulated that way, a run took about ten times as long as on the schematic (12 minutes for the quiescent bench, so over 100 minutes for a sign-off run on 8 cores). `layout/merge_fingers.py` merges the fingers that are in parallel into the kit's multi-finger devices (ng set, widths, junction areas and perimeters summed), which is the form the kit's model notes ask of an extractor, and signoff takes that netlist through its `extracted` key after matching it against the schematic. The kit's model adds gate capacitance for a pre-layout device that the extracted one does not get (pre_layout = 0), and its gate capacitance depends on ng. In a device run at tt, 300 um of pair at Vgs 0.8 V had 0.41 pF of gate capacitance as a schematic device, 0.40 pF as 150 single-finger devices and 0.28 pF as one merged device. The pair and transconductor therefore load X and the input less than in the schematic. A partial sign-off run on the per-finger netlist, stopped for time after four benches, gave 16.25, 16.19 and 15.45 dB of gain, 1.07, 1.27 and 0.80 dB of droop, -17.3, -19.6 and -13.2 dB of S11 and -42.1, -42.2 and -40.6 dBV of LO leakage at tt, ss_cold and ff_hot, and 7.0 mV as the worst offset of its first 20 samples. Every row holds on either netlist.
-
-**Nets that the extraction moved most.** The extracted wiring adds about 1.0 pF in all. X carries 301 fF (the schematic estimated 10 fF), out_p and out_n about 160 fF each (10 fF estimated), and the switch gates about 80 fF each (5 fF estimated). The load capacitance is what moved the IF droop at the wcs crossings (1.58 to 1.70 dB), and X's capacitance is what costs gain at 2.4 GHz. The switch replica's two nets carry about 80 fF each, which only slows the bias settling.
-
-![Conversion gain against RF level at the three corners, schematic, from the first circuit's sign-off run](doc/compression.png)
+![Conversion gain against RF level at the three corners, extracted core with schematic bias and buffer, from the sign-off run's compression sweep](doc/datasheet_compression.png)
 
 ## Offset over 300 samples
 
