@@ -158,17 +158,15 @@ class Run:
         return self.marks[bench]
 
     def cell_mark(self, path: Path) -> str:
-        extracted, spice = [], []
-        for line in read_text(path).splitlines():
-            match = re.match(r"^\* (\w+), extracted\b", line)
-            if match:
-                extracted.append(match.group(1))
-                continue
-            match = re.match(r"^\* (\w+)$", line)
-            if match and match.group(1) not in extracted:
-                spice.append(match.group(1))
-        if not extracted and not spice:
-            raise DataError(f"{path}: no cell names")
+        # signoff heads each cell's .subckt with its name, and an extracted one with a line more
+        lines = read_text(path).splitlines()
+        marked = {match.group(1) for line in lines if (match := re.match(r"^\* (\w+), extracted\b", line))}
+        cells = [line[2:] for line, following in zip(lines, lines[1:])
+                 if re.fullmatch(r"\* \w+", line) and following.lower().startswith(f".subckt {line[2:].lower()} ")]
+        extracted = [cell for cell in cells if cell in marked]
+        spice = [cell for cell in cells if cell not in marked]
+        if not cells or marked - set(cells):
+            raise DataError(f"{path}: no .subckt under the name of each cell")
         if set(spice) != self.spice_cells & set(spice + extracted) or set(extracted) & self.spice_cells:
             raise DataError(f"{path}: its cells ({', '.join(spice + extracted)}) disagree with the run's note "
                             f"on cells simulated from SPICE ({', '.join(sorted(self.spice_cells)) or 'none'})")

@@ -19,8 +19,18 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 BENCHES = ("conversion", "if_response", "s11", "quiescent", "startup", "noise", "lo_drive", "model")
 PLOTS = ("compression", "if_response", "s11", "lo_drive", "two_tone")
 
-EXTRACTED_CORE = "* The cells of bench {bench}\n* core, extracted by the project\n* core\n* bias\n* buffer\n"
-SCHEMATIC = "* The cells of bench {bench}\n* bias\n* buffer\n* gm\n* bleed\n* switch\n"
+
+def cell_list(*cells, extracted=()):
+    text = "* The cells of bench {bench}\n"
+    for cell in cells:
+        if cell in extracted:
+            text += f"* {cell}, extracted by the project\n"
+        text += f"* {cell}\n.subckt {cell} vdd vss\n* local wiring\nr1 vdd vss 1k\n.ends\n"
+    return text
+
+
+EXTRACTED_CORE = cell_list("core", "bias", "buffer", extracted=("core",))
+SCHEMATIC = cell_list("bias", "buffer", "gm", "bleed", "switch")
 NOTE = "bias, buffer: simulated from the SPICE netlist, with no layout extracted"
 
 COMPRESSION = """compression sweep at corner {corner}, RF 2.40 GHz, LO 2.30 GHz
@@ -96,6 +106,12 @@ def test_extracted_core_is_marked_beside_the_schematic_cells(tmp_path):
 def test_a_run_with_no_layout_is_schematic(tmp_path):
     folder = write_run(tmp_path / "run", SCHEMATIC, ("bias, buffer, gm, bleed, switch: simulated from the SPICE netlist",))
     assert datasheet_plots.Run(folder).mark("s11") == "schematic"
+
+
+def test_an_extracted_cell_without_its_netlist_fails(tmp_path):
+    folder = write_run(tmp_path / "run", cell_list("bias", "buffer") + "* core, extracted by the project\n")
+    with pytest.raises(datasheet_plots.DataError, match="no .subckt"):
+        datasheet_plots.Run(folder).mark("conversion")
 
 
 def test_cells_that_disagree_with_the_note_fail(tmp_path):
