@@ -16,7 +16,7 @@ The core (transconductor, bleed source, switching pair, loads, DC block and LO c
 | if_p, if_n | output | Differential IF, 0.27 to 0.44 V DC over the corners, for 10 kOhm in parallel with 200 fF per side |
 | trim0, trim1 | input | Static bias trim, default both at vss. trim0 raises the transconductor current by about 3% and trim1 by about 6% |
 
-Every figure in this datasheet holds at the default trim code. The IF outputs sit at the follower's DC level, so the next stage must accept that common mode or be AC coupled.
+Every figure in this datasheet is taken at the default trim code. The IF outputs sit at the follower's DC level, so the next stage must accept that common mode or be AC coupled.
 
 ## Operating conditions
 
