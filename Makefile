@@ -89,13 +89,13 @@ mismatch: netlists $(PACKAGES)
 # Crossings of the specification's ranges that the locked corners miss, outside CI. Each
 # crossing runs in its own folder, so `make -j5 crossings` runs them side by side.
 CROSSINGS := ss_hivdd_cold ff_lovdd_hot_bcs ff_lovdd_hot_wcs ss_lovdd_cold_bcs ss_lovdd_hot_wcs
-CROSSING_BENCHES := conversion if_response s11 quiescent startup
+CROSSING_BENCHES := conversion if_response s11 quiescent startup model
 
 crossings: $(CROSSINGS:%=build/crossings/%.txt)
 	@cat $^ > build/crossings/figures.txt
 	@python3 crossings/table.py build/crossings/figures.txt
 
-build/crossings/%.txt: netlists layout $(PACKAGES)
+build/crossings/%.txt: netlists layout model $(PACKAGES)
 	@mkdir -p build/crossings/$*
 	@rm -f $@.part
 	@for bench in $(CROSSING_BENCHES); do \

@@ -16,6 +16,9 @@ ROWS = (
     ("quiescent", "i_gm_ma", "I_gm (mA)", "{:.2f}"),
     ("quiescent", "i_bleed_ma", "I_bleed (mA)", "{:.2f}"),
     ("quiescent", "i_switch_ma", "I_sw (mA)", "{:.2f}"),
+    ("model", "iip3_dbm", "Two-tone IIP3, model (dBm)", "{:.2f}"),
+    ("model", "gain_error_db", "Model against transistors, gain (dB)", "{:.2f}"),
+    ("model", "p1db_dbm", "Input 1 dB compression (dBm)", "{:.2f}"),
 )
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")

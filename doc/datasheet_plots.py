@@ -44,20 +44,29 @@ ROW_LABELS = {
 
 # Figures that the model bench prints, and whether each comes from the model or the transistors
 MODEL_FIGURES = {
-    "gain_db": ("Conversion gain (dB)", "model"),
+    "model_gain_db": ("Conversion gain (dB)", "model"),
+    "transistor_gain_db": ("Conversion gain (dB), transistors", "transistors"),
     "gain_error_db": ("Model against transistors, gain (dB)", "comparison"),
-    "lo_leak_dbv": ("LO leakage (dBV rms)", "model"),
+    "model_lo_leak_dbv": ("LO leakage (dBV rms)", "model"),
+    "transistor_lo_leak_dbv": ("LO leakage (dBV rms), transistors", "transistors"),
     "pole1_mhz": ("First IF pole (MHz)", "model"),
     "pole2_mhz": ("Second IF pole (MHz)", "model"),
     "pole3_mhz": ("Third IF pole (MHz)", "model"),
-    "bandwidth_mhz": ("IF bandwidth, -3 dB (MHz)", "model"),
+    "model_bandwidth_mhz": ("IF bandwidth, -3 dB (MHz)", "model"),
+    "transistor_bandwidth_mhz": ("IF bandwidth of the load and buffer run, -3 dB (MHz)", "transistors"),
+    "pole_fit_error_db": ("Largest error of the three poles, 10 to 150 MHz (dB)", "comparison"),
     "iip3_lower_dbm": ("IIP3, lower IM3 at 90 MHz (dBm)", "model"),
     "iip3_upper_dbm": ("IIP3, upper IM3 at 120 MHz (dBm)", "model"),
     "iip3_dbm": ("Two-tone IIP3, worse side (dBm)", "model"),
+    "pin_ratio_db": ("RF pin voltage over source EMF, AC run (dB)", "transistors"),
+    "transconductance_ms": ("Transconductance, RF pin to the pair (mS)", "transistors"),
+    "gate_amplitude_mv": ("LO at the switch gates, peak differential (mV)", "transistors"),
+    "switch_current_ma": ("Switch current, both switches (mA)", "transistors"),
+    "transimpedance_ohm": ("Load and buffer transimpedance (Ohm)", "transistors"),
     "p1db_dbm": ("Input 1 dB compression (dBm)", "transistors"),
     "a1_gain_db": ("Small-signal gain of the cubic fit (dB)", "transistors"),
     "a3_rel_per_v2": ("Third-order coefficient a3/a1 at the pin (1/V2)", "transistors"),
-    "pin_to_emf_db": ("RF pin voltage over source EMF (dB)", "transistors"),
+    "pin_to_emf_db": ("RF pin voltage over source EMF, compression sweep (dB)", "transistors"),
 }
 
 OPERATING_FIGURES = (
@@ -66,9 +75,6 @@ OPERATING_FIGURES = (
     ("IF output DC level (V)", "quiescent", "if_dc_v"),
     ("Node X DC level (V)", "quiescent", "x_dc_v"),
 )
-
-# Transistor rows printed beside the model's figure of the same quantity
-COUNTERPARTS = {"gain_db": "conv_gain", "lo_leak_dbv": "lo_leakage"}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 COMPRESSION_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)")
@@ -425,11 +431,6 @@ def model_table(run: Run) -> list[str]:
     for name, (label, kind) in MODEL_FIGURES.items():
         cells = [value_text(printed[corner].get(name)) for corner in CORNERS]
         lines.append(f"| {label} | {' | '.join(cells)} | {model_mark(run, kind)} |")
-        if name in COUNTERPARTS:
-            values = run.values.get(COUNTERPARTS[name], {})
-            bench = next(row["figure"].split(".")[0] for row in read_rows() if row["name"] == COUNTERPARTS[name])
-            cells = [value_text(values.get(corner)) for corner in CORNERS]
-            lines.append(f"| {label}, transistors | {' | '.join(cells)} | {run.mark(bench)} |")
     return lines
 
 

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.compression import OddCubic, compression_sweep, fit_odd_cubic  # noqa: E402
-from measure.spectrum import MeasurementError, dbm_to_emf, emf_to_dbm  # noqa: E402
+from measure.spectrum import MeasurementError, dbm_to_emf, emf_to_dbm, read_wave  # noqa: E402
 
 CUBIC = OddCubic(a1=5.0, a3=-500.0)
 
@@ -103,7 +103,7 @@ def test_staircase_windows_match_levels(tmp_path):
     body = "\n".join(" ".join(f"{value: .10e}" for value in row) for row in rows)
     (tmp_path / sweep.WAVE_NAME).write_text(" time v(rf) v(if_p) v(if_n)\n" + body + "\n")
 
-    result = sweep.measure(tmp_path)
+    result = sweep.measure(read_wave(tmp_path / sweep.WAVE_NAME))
     expected = compression_sweep(sweep.LEVELS_DBM, peaks, [soft_limit(peak) for peak in peaks])
     assert [level.dbm for level in result.levels] == list(sweep.LEVELS_DBM)
     for level, peak in zip(result.levels, peaks):

@@ -71,7 +71,7 @@ def write_run(folder: Path, cells: str = EXTRACTED_CORE, notes=(NOTE,)) -> Path:
         (spec / "lo_drive" / corner / "post.log").write_text(
             "gain_200_db = 14.2\ngain_283_db = 16.4\ngain_400_db = 17.5\ngain_566_db = 17.6\nlo_loss_db = 1.0\n")
         model = spec / "model" / corner
-        (model / "command.log").write_text(COMPRESSION.format(corner=corner) + "gain_db = 17.1\niip3_dbm = -8.0\n")
+        (model / "command.log").write_text(COMPRESSION.format(corner=corner) + "model_gain_db = 17.1\niip3_dbm = -8.0\n")
         (model / "if_response.txt").write_text("frequency_hz transistor_db model_db\n" + "".join(
             f"{frequency:.6e} {-10 * math.log10(1 + (frequency / 5e8) ** 2):.4f} "
             f"{-10 * math.log10(1 + (frequency / 5.2e8) ** 2):.4f}\n"
