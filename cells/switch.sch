@@ -64,11 +64,11 @@ C {lab_pin.sym} 720 430 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 720 400 0 1 {name=l28 lab=vss}
 T {long-channel diode sets X near 0.35 V} 730 450 0 0 0.2 0.2 {}
 T {loads and first IF pole} -200 450 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} -200 550 0 0 {name=R3 w=2e-6 l=147e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -200 550 0 0 {name=R3 w=2e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 520 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} -200 580 0 0 {name=l30 lab=out_p}
-T {Rd 520 ohm, 2 um wide for 0.4 mA/um} -190 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 100 550 0 0 {name=R4 w=2e-6 l=147e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {Rd 440 ohm, leaves the drains room for the IF swing at 1.08 V} -190 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 550 0 0 {name=R4 w=2e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 520 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 100 580 0 0 {name=l32 lab=out_n}
 T {matched to R3} 110 600 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ array set size {
     dummy_ng 2
     bias_w 0.5  bias_l 143
     gatebias_w 0.5  gatebias_l 358
-    load_w 2    load_l 147
+    load_w 2    load_l 126
     block_c 63  block_columns 2  block_rows 5
     degen_c 23.5
     lo_c 44.7

@@ -84,6 +84,29 @@ Extracted core (Magic's extraction with its fingers merged, as in the sign-off c
 
 Every row of the specification holds at every crossing with the extracted core. The worst droop is 1.70 dB at ff, 1.08 V, 85 C with wcs passives, 0.12 dB above the schematic, because the extracted loads carry about 160 fF each against the 10 fF that the schematic estimated, and the worst LO leakage is -35.0 dBV at ss, 1.08 V, -40 C with bcs passives. Gain is 1.6 to 2.0 dB above the schematic (see the README on the merged fingers). The operating point moves by less than 10 mV and 0.02 mA, since the extraction adds only capacitance.
 
+## With the model and shorter loads
+
+The model bench joined the crossings once the model existed. In the run above with 520 Ohm loads, `make -j5 crossings` gave a two-tone intercept of -6.72, -10.15, -8.93, -8.99 and -9.07 dBm in the order of the columns, so ff, 1.08 V, 85 C with bcs passives missed the -10 dBm row. The loads were shortened from 147 to 126 um (doc/failures.md says why), the core was drawn and extracted again, and the whole run was repeated. Extracted core with schematic bias and buffer, model figures from that run's own block runs at each crossing.
+
+| Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs |
+|---|---|---|---|---|---|
+| Conversion gain (dB) | 16.82 | 15.22 | 17.41 | 13.91 | 17.39 |
+| IF droop, 10 to 150 MHz (dB) | 0.81 | 0.35 | 1.54 | 0.25 | 1.53 |
+| S11, worst in band (dB) | -21.8 | -12.0 | -13.6 | -12.9 | -14.1 |
+| LO leakage (dBV rms) | -39.3 | -41.4 | -48.4 | -35.1 | -49.8 |
+| Supply current (mA) | 5.62 | 5.36 | 4.00 | 5.76 | 3.39 |
+| Supply current after the 10 us ramp (mA) | 5.54 | 5.18 | 3.87 | 5.66 | 3.32 |
+| X (V) | 0.444 | 0.278 | 0.274 | 0.392 | 0.337 |
+| IF DC (V) | 0.475 | 0.345 | 0.377 | 0.313 | 0.353 |
+| I_gm (mA) | 3.78 | 3.65 | 2.72 | 3.90 | 2.30 |
+| I_bleed (mA) | 1.98 | 1.79 | 1.36 | 1.98 | 1.13 |
+| I_sw (mA) | 1.80 | 1.86 | 1.36 | 1.92 | 1.17 |
+| Two-tone IIP3, model (dBm) | -5.31 | -7.69 | -6.71 | -6.73 | -6.93 |
+| Model against transistors, gain (dB) | 0.33 | 0.07 | 0.07 | 0.12 | 0.11 |
+| Input 1 dB compression (dBm) | -14.84 | -17.10 | -16.46 | -16.17 | -16.58 |
+
+Every row holds at every crossing. The intercept's worst is now -7.69 dBm at ff, 1.08 V, 85 C with bcs passives, and the model agrees with the transistors' gain within 0.33 dB. The gain fell by 0.6 to 1.1 dB and the worst is 13.91 dB at ss, 1.08 V, -40 C with bcs passives. The droop fell by up to 0.16 dB, since the load pole moved up with the shorter loads.
+
 ## Changes and what they moved
 
 **IF droop.** The first circuit reached 2.78 dB at ff, 1.08 V, 85 C with wcs passives. An AC run of the IF chain with the switches balanced showed most of it at the load nodes but not from the load pole. The 2 kOhm gate feeds and the LO coupling MIMs made a corner inside the IF band. With 5 kOhm feeds, C1 cut from 0.27 to 0.1 pF and the buffer's R2 and C3 reduced, the worst droop is 1.58 dB. The same crossing with 40 fF more on each of out_p and out_n, for the wiring of the drawn core, gave 1.62 dB in a scratch copy of the if_response deck. The worst LO leakage is -33.6 dBV at ss, 1.08 V, -40 C with bcs passives, 8.6 dB inside the limit.

@@ -46,3 +46,7 @@ The first sign-off run with the drawn core took 12 minutes for each quiescent ru
 ## Model gain 3.3 dB below the transistors
 
 The model bench's first load run held the switch gates balanced, and the model's gain came out 14.15 dB against 17.48 dB on the transistors at tt (extracted core). A transient with the drains held at their DC level gave 18.4 mS from the RF pin to the IF current, which matched the model's transconductance and commutation within 0.1 dB, so the load run was wrong. With both switches half on, a differential current at the drains sees the pair's sources as a virtual ground, and the short-channel output resistance of the switches loads the 520 Ohm loads down to about 330 Ohm. In operation one switch is on for most of each LO period and acts as a cascode on X. Holding the gates at the LO's peak alone made it worse, because the switch that was on then carried the whole current through one load and fell into triode. The load run now holds the gates at the LO's peak and feeds each drain half the switch current from the bench, which is what the LO's average gives it. The model then agreed within 0.21, 0.03 and 0.11 dB at tt, ss_cold and ff_hot.
+
+## Intercept short at ff, 1.08 V, 85 C
+
+With the model in place, the crossing of ff, 1.08 V and 85 C with bcs passives gave a two-tone intercept of -10.15 dBm against the -10 dBm row (`make crossings`, extracted core), and ss_cold had only 0.27 dB of margin. The planted bleed faults showed the cause. Less switch current raised the intercept and more lowered it, so the compression comes from the drains' headroom under the IF swing, which is smallest at 1.08 V, and not from the pair running out of current. Two changes were tried on copies with the model bench at ss_cold and at that crossing. 10% more vbp current (M13 of the bias cell 7.7 um wide) raised the intercept to -8.82 and -9.59 dBm but took the switch current to 1.29 mA at ss_cold. Loads 15% shorter raised it to -7.38 and -7.57 dBm for about 1 dB less gain. The loads are now 126 um long (about 440 Ohm), drawn as three 42 um segments.
