@@ -463,6 +463,8 @@ def main(argv: list[str]) -> int:
 
     try:
         run = Run(arguments.run)
+        # named before any plot is rewritten, so that the script's own output does not count as a change
+        run.name()
         rows = read_rows()
     except (DataError, KeyError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
         print(f"datasheet_plots.py: {error}", file=sys.stderr)

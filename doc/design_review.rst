@@ -6,7 +6,8 @@ row is a failing case that the review worked through the plan, with its severity
 design carries, and the test or run that covers it. Rows 10 and 11 come from a second reading of
 the plan and the specification. Rows 12 to 15 were found in the first transistor runs. Rows 16 to
 22 come from a review of the first circuit's netlists and benches and its runs at the crossings,
-and rows 23 to 27 from a review of the corner, layout and model steps.
+rows 23 to 27 from a review of the corner, layout and model steps, and rows 28 to 30 from the
+model's first runs.
 
 Figures in rows 1 to 15 are from the first circuit's schematic, in the sign-off run ``signoff run
 signoff/downmixer.toml`` of that circuit, unless another run is named. Later rows name their run. The block runs named below simulated
@@ -39,7 +40,8 @@ are not kept in the project.
        in its source and its drain held at a copy of X by a cascode under a copy of the switch
        bias. The bleed PMOS is 0.5 um long and drawn in the vbp diode's own 1 um fingers.
      - The quiescent bench prints i_gm_ma, i_bleed_ma and i_switch_ma at every corner (table in
-       the README). The crossings and the iip3 row are still open in the pending list.
+       the README), ``make crossings`` at the five crossings, and the iip3 row at every corner
+       (row 29).
    * - 3
      - With two poles at 400 MHz the IF droop misses 3 dB at the crossing of ff, 85 C and
        passives wcs.
@@ -56,13 +58,15 @@ are not kept in the project.
      - The planned fault moves to the bias cell's vbp diode (two thirds of its fingers). The diode
        is drawn with three 1 um fingers for it. The sweep exits with a clear message when it finds
        no 1 dB point.
-     - Open in the pending list until the model exists. Its catching row is spec:iip3.
+     - The [[fault]] with fails = "spec:iip3". The two-thirds diode left the switches 0.9 to
+       1.1 mA and raised the intercept, so it caught nothing, and the planted slip is the diode
+       with twice its fingers (row 30).
    * - 5
      - At gm/Id near 11 the transconductor alone limits IIP3 to about -10 dBm.
      - serious
      - The transconductor runs at 3.5 mA with a Vgs near 0.78 V, which is gm/Id of about 6
        (row 12).
-     - The compression sweep's a3 at every corner. The iip3 row is open until the model exists.
+     - The compression sweep's a3 at every corner and the iip3 row through the model.
    * - 6
      - The follower's body effect was taken as too small.
      - minor
@@ -95,15 +99,16 @@ are not kept in the project.
      - When the core is drawn, its configuration of kind analog will run conversion, if_response,
        s11 and quiescent on the whole mixer with the extracted core at every corner, and the model
        comparison and P1dB will use that netlist.
-     - Listed as extracted_rows and layout in the pending list.
+     - Every downmixer row, the model's comparison and P1dB included, runs on the extracted core
+       in the sign-off run, and its note names only bias and buffer as simulated from SPICE.
    * - 11
      - Once core replaces gm, bleed and switch, block runs on those cells lose their subcircuits,
        and X and the switch gates are not reachable through core's pins.
      - serious
      - core has x, gate_p and gate_n as pins now, left open in downmixer, so block runs on core
        work the same before and after extraction.
-     - The noise bench already freezes the pair through these nets. The model's block runs are
-       listed under model in the pending list.
+     - The noise bench freezes the pair through these nets, and the model bench's block runs
+       reach x, gate_p, gate_n, out_p, out_n and vdd_bleed the same way on the extracted core.
    * - 12
      - The budget's device data gave 3.4 mA at Vgs = 0.6 V for the transconductor. With 2 um
        fingers it carries a third of that, and a first run with that gate voltage cut the pair off.
@@ -233,3 +238,28 @@ are not kept in the project.
        are in the README, and every row holds on either.
      - The CI run's time, 7 to 8 minutes for the whole of .ci/run, and the pytest cases of the
        merge script.
+   * - 28
+     - The model's first load run held the switches balanced, and the model's gain came out
+       3.3 dB under the transistors' at tt.
+     - serious
+     - Balanced, the pair's sources are a virtual ground for a differential current, and the
+       switches' short-channel output resistance loads the drains. The load run now holds the
+       gates at the LO's peak and feeds each drain half the switch current from the bench, so the
+       switch that is on works as a cascode on X, as it does for most of each LO period.
+     - The model_gain row at every corner, and the model bench at the crossings.
+   * - 29
+     - The intercept missed the row at ff, 1.08 V, 85 C with bcs passives (-10.15 dBm) and had
+       0.27 dB of margin at ss_cold, with 520 Ohm loads.
+     - serious
+     - The drains' headroom under the IF swing sets the compression at 1.08 V. The loads are
+       126 um (about 440 Ohm) instead of 147 um, which gave 2.4 dB more intercept for about 1 dB
+       less gain. 10% more vbp current gave only 0.6 to 0.9 dB and took the switch current lower.
+     - The iip3 row at every corner and the model bench in ``make crossings`` (doc/crossings.md).
+   * - 30
+     - The planned bias fault, the vbp diode with two thirds of its fingers, raised the intercept
+       to -6.75, -7.38 and -6.39 dBm at tt, ss_cold and ff_hot (520 Ohm loads, from ``signoff run
+       --only faults``), because the switches then carry less current and the loads drop less.
+     - serious
+     - The planted slip is the same diode drawn with six fingers instead of three, which sends
+       more current through the switches and loads, so the pair compresses early.
+     - The [[fault]] with fails = "spec:iip3" in the sign-off run.

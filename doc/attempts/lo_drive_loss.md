@@ -13,3 +13,5 @@ Attempt 3 was run at ff_hot only. It took about 0.3 dB off the loss of attempt 2
 The loss is set by how the RF current splits between the two switches. The split follows their small-signal gm, and even at 300 um the pair sits in moderate inversion at balance, so about 0.3 V of gate difference is needed to steer 90% of the current. The gate swing is at most the LO EMF less the divider of the coupling MIM against the pair's gate capacitance, and a wider pair loads that divider and the X node at 2.4 GHz. Without an inductor at the gates, which the specification's device list does not allow, the gate swing cannot rise above the EMF. The row stays in the pending list with its best figure, 1.38, 0.78 and 2.04 dB at tt, ss_cold and ff_hot (attempt 2).
 
 With the core drawn and extracted, attempt 2 loses 1.02, 0.50 and 1.59 dB at tt, ss_cold and ff_hot (lo_drive bench in the sign-off run `signoff run signoff/downmixer.toml`), because the merged extracted pair carries less gate capacitance than the schematic device.
+
+With the loads shortened to 126 um for the intercept (doc/failures.md), the same sign-off run gives 0.97, 0.50 and 1.53 dB, so the row now holds at tt and ss_cold and is missed at ff_hot only.
