@@ -56,8 +56,8 @@ are not kept in the project.
        1 dB point and the model bench crashes, which catches nothing.
      - serious
      - The planned fault moves to the bias cell's vbp diode (two thirds of its fingers). The diode
-       is drawn with three 1 um fingers for it. The sweep exits with a clear message when it finds
-       no 1 dB point.
+       is drawn with three 1 um fingers for it. When the sweep finds no 1 dB point, the model bench
+       fits the cubic over every level and still prints its intercept and gain comparison.
      - The [[fault]] with fails = "spec:iip3". The two-thirds diode left the switches 0.9 to
        1.1 mA and raised the intercept, so it caught nothing, and the planted slip is the diode
        with twice its fingers (row 30).

@@ -73,7 +73,7 @@ class Level:
 @dataclass(frozen=True)
 class Compression:
     levels: tuple[Level, ...]
-    p1db_dbm: float
+    p1db_dbm: float | None
     fitted: int
     cubic: OddCubic
 
@@ -85,10 +85,11 @@ class Compression:
         return decibels(self.reference_gain / level.gain)
 
 
-def compression_sweep(levels_dbm, pins, outputs, drop_db: float = 1.0) -> Compression:
+def compression_sweep(levels_dbm, pins, outputs, drop_db: float = 1.0, require_point: bool = True) -> Compression:
     """Input power where the gain output/pin falls drop_db below that of the lowest level, and the cubic fit.
 
-    levels_dbm are the available powers, rising; pins and outputs the measured peak amplitudes.
+    levels_dbm are the available powers, rising; pins and outputs the measured peak amplitudes. Without
+    require_point, a sweep that never drops by drop_db gives p1db_dbm None and a cubic over every level.
     """
     levels_dbm = [float(value) for value in levels_dbm]
     pins = [float(value) for value in pins]
@@ -108,6 +109,10 @@ def compression_sweep(levels_dbm, pins, outputs, drop_db: float = 1.0) -> Compre
     reference = levels[0].gain
     drops = [decibels(reference / level.gain) for level in levels]
     first = next((index for index, drop in enumerate(drops) if drop >= drop_db), None)
+    if first is None and not require_point:
+        # A circuit that barely converts still gets its cubic, fitted over every level
+        cubic = fit_odd_cubic([level.pin for level in levels], [level.output for level in levels])
+        return Compression(levels=levels, p1db_dbm=None, fitted=len(levels), cubic=cubic)
     if first is None:
         raise MeasurementError(
             f"gain falls by at most {max(drops):.3f} dB up to {levels_dbm[-1]:.1f} dBm, "

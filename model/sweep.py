@@ -89,7 +89,7 @@ def measure(wave):
     f_if = if_frequency(F_RF, F_LO)
     pins = [amplitude(wave.time, wave["v(rf)"], F_RF, *window) for window in windows()]
     outputs = [amplitude(wave.time, output, f_if, *window) for window in windows()]
-    return compression_sweep(LEVELS_DBM, pins, outputs)
+    return compression_sweep(LEVELS_DBM, pins, outputs, require_point=False)
 
 
 def report(sweep) -> list[tuple[str, float]]:
@@ -101,8 +101,10 @@ def report(sweep) -> list[tuple[str, float]]:
         print(f"{level.dbm:10.1f} {level.pin * 1e3:10.3f} {level.output * 1e3:10.3f} "
               f"{decibels(level.gain):9.3f} {sweep.drop_db(level):8.3f}{mark}")
     lowest = sweep.levels[0]
-    return [
-        ("p1db_dbm", sweep.p1db_dbm),
+    figures = [] if sweep.p1db_dbm is None else [("p1db_dbm", sweep.p1db_dbm)]
+    if sweep.p1db_dbm is None:
+        print(f"the gain never falls by 1 dB up to {sweep.levels[-1].dbm:.1f} dBm, so no p1db_dbm is given")
+    return figures + [
         ("a1_gain_db", decibels(sweep.cubic.a1)),
         ("a3_rel_per_v2", sweep.cubic.a3_relative),
         ("pin_to_emf_db", decibels(lowest.pin / dbm_to_emf(lowest.dbm))),

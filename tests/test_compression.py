@@ -112,3 +112,12 @@ def test_staircase_windows_match_levels(tmp_path):
     assert result.fitted == expected.fitted
     assert result.p1db_dbm == pytest.approx(expected.p1db_dbm, abs=0.02)
     assert result.cubic.a3_relative == pytest.approx(expected.cubic.a3_relative, rel=1e-2)
+
+
+def test_sweep_short_of_one_db_still_fits_when_asked():
+    levels = [-40, -30, -20]
+    pins = [dbm_to_emf(level) / 2 for level in levels]
+    result = compression_sweep(levels, pins, CUBIC.fundamental(np.array(pins)), require_point=False)
+    assert result.p1db_dbm is None
+    assert result.fitted == 3
+    assert result.cubic.a3_relative == pytest.approx(CUBIC.a3_relative, rel=1e-6)
