@@ -55,15 +55,15 @@ The plan's bias fault was the vbp diode with two thirds of its fingers. In `sign
 
 ## Offset over 300 samples
 
-`make mismatch` ran the quiescent bench over 300 fixed-seed mismatch samples at tt, with the extracted core and schematic bias and buffer, outside CI. The CI figure beside it is the sign-off run's 30 samples.
+`make mismatch` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit 89680a7, with the 126 um loads, the extracted core and schematic bias and buffer, outside CI. The CI figure beside it is the sign-off run's 30 samples.
 
 | Figure | Samples | Worst | Mean | Sigma |
 |---|---|---|---|---|
-| IF offset, magnitude (mV) | 300 | 14.65 | 5.04 | 3.37 |
-| IF offset, magnitude (mV), sign-off run | 30 | 12.6 | | |
-| Supply current (mA) | 300 | 5.98 | 5.18 | 0.30 |
+| IF offset, magnitude (mV) | 300 | 13.39 | 4.44 | 3.10 |
+| IF offset, magnitude (mV), sign-off run | 30 | 10.71 | | |
+| Supply current (mA) | 300 | 6.04 | 5.21 | 0.30 |
 
-Every sample meets the 30 mV offset row. The nominal circuit alone has 3.7 mV of offset at tt, from LO self-mixing through the unequal wiring capacitance of the drawn pair, so the mean of the magnitudes sits above what mismatch alone would give. The switch current ranged from 1.28 to 2.15 mA over the 300 samples, and the supply current from 4.38 to 5.98 mA.
+Every sample meets the 30 mV offset row. The nominal circuit alone has 3.39 mV of offset at tt, from LO self-mixing through the unequal wiring capacitance of the drawn pair, so the mean of the magnitudes sits above what mismatch alone would give. The switch current ranged from 1.29 to 2.17 mA over the 300 samples, and the supply current from 4.40 to 6.04 mA. The supply current row is stated at the nominal circuit, where it is 5.23 mA, but one sample of the 300 draws 6.04 mA, above its 6 mA. The nominal sits 2.6 sigma below the row, so an integrator who budgets the supply over mismatch should allow about 6.1 mA.
 
 ## Layout
 

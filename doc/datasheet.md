@@ -57,7 +57,7 @@ The figures below come from the sign-off run `signoff run signoff/downmixer.toml
 | Input 1 dB compression (dBm) | at least -20 (stretch) | -15.85 | -17.03 | -14.37 | met (stretch) | extracted core with schematic bias and buffer |
 | Gain lost for 3 dB less LO (dB) | at most 1 (stretch) | 0.97 | 0.50 | 1.53 | missed (stretch) | extracted core with schematic bias and buffer |
 
-Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at ff_hot (see the LO drive table below).
+Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. Over 300 fixed-seed samples at tt, run by `make mismatch` outside CI with the extracted core, the supply current had a mean of 5.21 mA, a sigma of 0.30 mA and a worst sample of 6.04 mA, so a supply budget over mismatch should allow about 6.1 mA. The worst offset of those 300 samples was 13.39 mV. The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at ff_hot (see the LO drive table below).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It comes from .noise with the pair frozen at the LO peak, taken at the pair's drains, with the excess noise scaled by pi squared over 8 for commutation and double-sideband detection. The buffer's own noise is left out.
 
