@@ -90,7 +90,8 @@ are not kept in the project.
      - minor
      - The start-up deck uses a 1 ns step with LO and RF at rest, and the sweep is one staircase
        transient of 360 ns.
-     - The whole sign-off run took about 3 minutes on 8 cores.
+     - The whole of .ci/run on a clean clone, both sign-off runs with the model and the 30 offset
+       samples included, took about 6 minutes on 8 cores.
    * - 10
      - Rows stated on the extracted circuit (gain, IF bandwidth, S11, LO leakage) sit in a
        configuration of kind models, which judges the schematic. A drawn core whose configuration
@@ -236,7 +237,7 @@ are not kept in the project.
        capacitance than 150 single-finger devices (0.28 against 0.40 pF per side in a device run),
        so gain is 17.48 dB at tt against 16.25 dB on the per-finger netlist. Both sets of figures
        are in the README, and every row holds on either.
-     - The CI run's time, 7 to 8 minutes for the whole of .ci/run, and the pytest cases of the
+     - The CI run's time, about 6 minutes for the whole of .ci/run, and the pytest cases of the
        merge script.
    * - 28
      - The model's first load run held the switches balanced, and the model's gain came out

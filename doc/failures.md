@@ -40,7 +40,7 @@ The weak pull-down M10 from "Faulted start-up still started at tt" fought the st
 
 ## Extracted core too slow for CI
 
-The first sign-off run with the drawn core took 12 minutes for each quiescent run and 17 for each if_response run, so the whole run with its 30 offset samples would have passed 100 minutes on 8 cores. Magic lists each of the core's 469 fingers as a transistor of its own, and the simulator evaluates each one. `layout/merge_fingers.py` now merges the fingers that are in parallel into the kit's multi-finger devices before simulation, and the whole `.ci/run` takes about 8 minutes. The merged netlist gives 1.2 dB more gain at tt than the per-finger one, because the kit's model sets the gate capacitance by finger count, and the README records both.
+The first sign-off run with the drawn core took 12 minutes for each quiescent run and 17 for each if_response run, so the whole run with its 30 offset samples would have passed 100 minutes on 8 cores. Magic lists each of the core's 469 fingers as a transistor of its own, and the simulator evaluates each one. `layout/merge_fingers.py` now merges the fingers that are in parallel into the kit's multi-finger devices before simulation, and the whole `.ci/run` now takes about 6 minutes with the model bench included. The merged netlist gives 1.2 dB more gain at tt than the per-finger one, because the kit's model sets the gate capacitance by finger count, and the README records both.
 
 
 ## Model gain 3.3 dB below the transistors
