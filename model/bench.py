@@ -111,12 +111,13 @@ def measure(folder: Path, corner_header: str, netlist: str) -> list[tuple[str, f
     gate_ratio = transistors["gate_amplitude"] / LO_EMF
 
     bias, transconductance = blocks.transconductance(folder, corner_header, netlist)
-    response = blocks.load_response(folder, corner_header, netlist, bias, transistors["gate_amplitude"])
+    switching = blocks.switch_current(folder, corner_header, netlist, bias, transistors["gate_amplitude"])
+    response = blocks.load_response(folder, corner_header, netlist, bias, switching, transistors["gate_amplitude"])
     gain, poles = blocks.fit_poles(response)
     pair = blocks.commutation(folder, corner_header, netlist, bias)
 
     (folder / PARAMETERS).write_text(parameter_text(
-        corner, transconductance, compression.cubic.a3_relative, gate_ratio, pair.switch_current, gain, poles, pair))
+        corner, transconductance, compression.cubic.a3_relative, gate_ratio, switching, gain, poles, pair))
     write_response(folder, response, gain, poles)
     model = run_model(folder)
 
@@ -124,7 +125,7 @@ def measure(folder: Path, corner_header: str, netlist: str) -> list[tuple[str, f
         ("pin_ratio_db", decibels(transconductance.pin_ratio)),
         ("transconductance_ms", 1e3 * transconductance.transconductance),
         ("gate_amplitude_mv", 1e3 * transistors["gate_amplitude"]),
-        ("switch_current_ma", 1e3 * pair.switch_current),
+        ("switch_current_ma", 1e3 * switching),
         ("transimpedance_ohm", gain),
         ("pole1_mhz", model["pole1_mhz"]),
         ("pole2_mhz", model["pole2_mhz"]),

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.spectrum import MeasurementError, read_text
+from model.sweep import F_LO
 
 ROOT = Path(__file__).resolve().parent.parent
 MIXER = ROOT / "netlist" / "downmixer.spice"
@@ -32,6 +33,11 @@ FIT_STEPS = 200
 GATE_SPAN = 0.6
 GATE_STEP = 0.01
 CURRENT_STEP = 50e-6
+
+# LO at the gates for the switch current: settling periods, then the averaged ones
+SETTLE_PERIODS = 10
+AVERAGE_PERIODS = 10
+STEPS_PER_PERIOD = 64
 
 # A live reference draws 4 to 6 mA; a dead one about 0.2 mA
 LIVE_CURRENT = 1e-3
@@ -102,7 +108,7 @@ cshort_n short_n 0 1
 {TERMINATIONS}
 .control
 {live_check("transconductance")}
-print v(x) v(out_p) v(out_n) v(gate_p) v(gate_n) l.xls.l1#branch vbleed#branch
+print v(x) v(out_p) v(out_n) v(gate_p) v(gate_n)
 ac lin 1 {F_RF:.6e} {F_RF:.6e}
 let pin_re = real(v(rf))
 let pin_im = imag(v(rf))
@@ -114,16 +120,56 @@ print pin_re pin_im pair_re pair_im
 """
 
 
-def load_deck(corner_header: str, netlist: str, bias: "Bias", gate_peak: float) -> str:
+def switching_deck(corner_header: str, netlist: str, gate_dc: float, out_dc: float, gate_peak: float) -> str:
+    """Switch current with the LO's sine at the gates and the drains held at their bias.
+
+    The LO lifts X above its balanced level, and the transconductor's drain with it, so the
+    switches carry more current than at balance (about 9% more at tt). The model's LO leakage
+    scales with this current, so it is averaged here over whole LO periods.
+    """
+    period = 1 / F_LO
+    start = SETTLE_PERIODS * period
+    stop = (SETTLE_PERIODS + AVERAGE_PERIODS) * period
+    return f"""* Greenband Downmixer block run, switch current with the LO at the gates
+{header(corner_header, netlist)}
+rrf rf 0 50
+vcommon common 0 dc {gate_dc:.6f}
+vdrive drive 0 dc 0 sin(0 {gate_peak:.6f} {F_LO:.6e})
+egate_p gate_p common drive 0 0.5
+egate_n gate_n common drive 0 -0.5
+vhold_p out_p 0 dc {out_dc:.6f}
+vhold_n out_n 0 dc {out_dc:.6f}
+{TERMINATIONS}
+.control
+{live_check("switching")}
+tran {period / STEPS_PER_PERIOD:.6e} {stop:.6e} 0 {period / STEPS_PER_PERIOD:.6e}
+let switching = l.xls.l1#branch - vbleed#branch
+meas tran switch_average avg switching from={start:.6e} to={stop:.6e}
+print switch_average
+.endc
+.end
+"""
+
+
+def switch_current(folder: Path, corner_header: str, netlist: str, bias: "Bias", gate_peak: float) -> float:
+    log = simulate(folder, "switching", switching_deck(corner_header, netlist, bias.gate, bias.out, gate_peak))
+    current = printed(log, ("switch_average",), "switching run")["switch_average"]
+    if current <= 0:
+        raise MeasurementError(f"switching run: the switches carry {current:.3e} A with the LO running")
+    return current
+
+
+def load_deck(corner_header: str, netlist: str, bias: "Bias", switching: float, gate_peak: float) -> str:
     """Loads and buffer, from a differential current at the pair's drains to the IF output.
 
     The gates are held at the LO's peak, one switch on and one off, so that the switch that is on
     is a cascode on X as it is for most of each LO period. Balanced gates would set the pair's
     sources at a virtual ground and load the drains with the switches' short-channel output
-    resistance, 3 dB below the transistors' gain. Each drain gets half the switch current from the
-    bench, which is what the LO's average gives it, or the switch that is on would fall into triode.
+    resistance, 3 dB below the transistors' gain. Each drain gets half the switch current with the
+    LO running, which is what the LO's average gives it, or the switch that is on would fall into
+    triode.
     """
-    half = bias.switch_current / 2
+    half = switching / 2
     return f"""* Greenband Downmixer block run, load and buffer response
 {header(corner_header, netlist)}
 rrf rf 0 50
@@ -232,12 +278,6 @@ class Bias:
     x: float
     out: float
     gate: float
-    gm_current: float
-    bleed_current: float
-
-    @property
-    def switch_current(self) -> float:
-        return self.gm_current - self.bleed_current
 
 
 @dataclass(frozen=True)
@@ -248,11 +288,10 @@ class Transconductance:
 
 def transconductance(folder: Path, corner_header: str, netlist: str) -> tuple[Bias, Transconductance]:
     log = simulate(folder, "transconductance", transconductance_deck(corner_header, netlist))
-    names = ("v(x)", "v(out_p)", "v(out_n)", "v(gate_p)", "v(gate_n)", "l.xls.l1#branch", "vbleed#branch")
+    names = ("v(x)", "v(out_p)", "v(out_n)", "v(gate_p)", "v(gate_n)")
     values = printed(log, names, "transconductance run")
     bias = Bias(x=values["v(x)"], out=0.5 * (values["v(out_p)"] + values["v(out_n)"]),
-                gate=0.5 * (values["v(gate_p)"] + values["v(gate_n)"]),
-                gm_current=values["l.xls.l1#branch"], bleed_current=values["vbleed#branch"])
+                gate=0.5 * (values["v(gate_p)"] + values["v(gate_n)"]))
     ac = printed(log, ("pin_re", "pin_im", "pair_re", "pair_im"), "transconductance run")
     pin = complex(ac["pin_re"], ac["pin_im"])
     pair = complex(ac["pair_re"], ac["pair_im"])
@@ -285,8 +324,9 @@ class Response:
         return float(10 ** (logs[0] + position * (logs[1] - logs[0])))
 
 
-def load_response(folder: Path, corner_header: str, netlist: str, bias: Bias, gate_peak: float) -> Response:
-    simulate(folder, "load", load_deck(corner_header, netlist, bias, gate_peak))
+def load_response(folder: Path, corner_header: str, netlist: str, bias: Bias, switching: float,
+                  gate_peak: float) -> Response:
+    simulate(folder, "load", load_deck(corner_header, netlist, bias, switching, gate_peak))
     table = read_table(folder / "load.txt", ("frequency", "response_re", "response_im"))
     value = table["response_re"] + 1j * table["response_im"]
     if abs(value[0]) == 0:
@@ -354,7 +394,6 @@ class Commutation:
     gate: np.ndarray
     steering: np.ndarray
     incremental: np.ndarray
-    switch_current: float
 
 
 def commutation(folder: Path, corner_header: str, netlist: str, bias: Bias) -> Commutation:
@@ -370,5 +409,4 @@ def commutation(folder: Path, corner_header: str, netlist: str, bias: Bias) -> C
         raise MeasurementError("pair run: the switches carry no current at some gate voltage")
     steering = difference[0] / total[0]
     incremental = (difference[1] - difference[0]) / (total[1] - total[0])
-    centre = points // 2
-    return Commutation(gate=gate, steering=steering, incremental=incremental, switch_current=float(total[0][centre]))
+    return Commutation(gate=gate, steering=steering, incremental=incremental)

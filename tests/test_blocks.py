@@ -66,3 +66,19 @@ def test_printed_values_are_read_and_missing_ones_named():
     assert blocks.printed(log, ("v(x)", "pin_re"), "run") == {"v(x)": 0.3, "pin_re": 0.47}
     with pytest.raises(MeasurementError, match="no pair_re"):
         blocks.printed(log, ("v(x)", "pair_re"), "run")
+
+
+def test_switch_current_is_averaged_over_whole_lo_periods():
+    deck = blocks.switching_deck("header.lib", "cells.spice", 0.79, 0.84, 0.34)
+    fields = dict(field.split("=") for field in deck.split("avg switching ")[1].split("\n")[0].split())
+    periods = (float(fields["to"]) - float(fields["from"])) * blocks.F_LO
+    assert periods == pytest.approx(blocks.AVERAGE_PERIODS, abs=1e-6)
+    assert "sin(0 0.340000 2.300000e+09)" in deck
+    assert "egate_p gate_p common drive 0 0.5" in deck and "egate_n gate_n common drive 0 -0.5" in deck
+
+
+def test_switching_run_refuses_a_pair_with_no_current(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "simulate", lambda folder, name, text: "switch_average = -1.0e-06\n")
+    bias = blocks.Bias(x=0.3, out=0.84, gate=0.79)
+    with pytest.raises(MeasurementError, match="carry"):
+        blocks.switch_current(tmp_path, "header.lib", "cells.spice", bias, 0.34)

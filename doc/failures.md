@@ -50,3 +50,7 @@ The model bench's first load run held the switch gates balanced, and the model's
 ## Intercept short at ff, 1.08 V, 85 C
 
 With the model in place, the crossing of ff, 1.08 V and 85 C with bcs passives gave a two-tone intercept of -10.15 dBm against the -10 dBm row (`make crossings`, extracted core), and ss_cold had only 0.27 dB of margin. The planted bleed faults showed the cause. Less switch current raised the intercept and more lowered it, so the compression comes from the drains' headroom under the IF swing, which is smallest at 1.08 V, and not from the pair running out of current. Two changes were tried on copies with the model bench at ss_cold and at that crossing. 10% more vbp current (M13 of the bias cell 7.7 um wide) raised the intercept to -8.82 and -9.59 dBm but took the switch current to 1.29 mA at ss_cold. Loads 15% shorter raised it to -7.38 and -7.57 dBm for about 1 dB less gain. The loads are now 126 um long (about 440 Ohm), drawn as three 42 um segments.
+
+## Model LO leakage below the transistors'
+
+In the sign-off run on commit bf31434 the model's LO leakage lay 0.7 to 0.9 dB under the transistors' at the three corners. The model took its switch current from the pair's DC run with the gates balanced, where X sits at 0.31 V at tt. With the LO running, X sits at 0.36 V and the transconductor's drain with it, so the switches carry 1.75 mA and not 1.61 mA. Given the quiescent bench's switch current, the same model parameters gave leakage within 0.15 dB of the transistors'. The model bench now takes the switch current from a block run with the LO's sine at the gates, averaged over ten LO periods, and the load run feeds each drain half of that current. With this change, `signoff sim` of the model bench gave leakage within 0.11 dB at tt, ss_cold and ff_hot.
