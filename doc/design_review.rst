@@ -146,7 +146,7 @@ are not kept in the project.
        C3 were reduced. Worst droop at the crossings is now 1.58 dB on the schematic and 1.70 dB
        with the extracted core.
      - The if_response bench at every corner on the extracted core, and ``make crossings``
-       (doc/crossings.md) before and after extraction.
+       (Crossings document) before and after extraction.
    * - 17
      - The pair did not switch hard. 3 dB less LO cost 2.5 dB of gain at tt and 3.0 dB at ff_hot.
      - serious
@@ -167,7 +167,7 @@ are not kept in the project.
        1.0 mA at that crossing and the 1.3 mA floor is its tt value. The model bench at that
        crossing gave an intercept of -6.8 dBm and P1dB of -16.5 dBm, both better than ss_cold.
      - i_switch_ma of the quiescent bench in ``make crossings``, and the model bench at that
-       crossing, recorded in doc/crossings.md.
+       crossing, recorded in the Crossings document.
    * - 19
      - The start-up pull-down M10 existed only to keep the planted start-up fault dead, and it
        fought the start-up device in the correct circuit.
@@ -211,7 +211,7 @@ are not kept in the project.
        starves the pair.
      - serious
      - The pair was widened at the same switch current instead (row 17).
-     - The model bench's a3 at every corner, recorded before and after in doc/crossings.md.
+     - The model bench's a3 at every corner, recorded before and after in the Crossings document.
    * - 25
      - signoff's values.csv writes schematic for every bench that reaches a cell with no layout, so
        copying that column would mislabel extracted figures.
@@ -225,7 +225,7 @@ are not kept in the project.
        locked corners, and ``at`` moves only supply and temperature.
      - serious
      - The crossings run from crossings/downmixer.toml, outside signoff/, which CI does not run.
-     - ``make crossings`` before and after extraction (doc/crossings.md).
+     - ``make crossings`` before and after extraction (Crossings document).
    * - 27
      - The extracted core lists each of its 469 fingers as a transistor, and simulated about ten
        times slower than the schematic (12 minutes for one quiescent run), so a sign-off run with
@@ -255,7 +255,7 @@ are not kept in the project.
      - The drains' headroom under the IF swing sets the compression at 1.08 V. The loads are
        126 um (about 440 Ohm) instead of 147 um, which gave 2.4 dB more intercept for about 1 dB
        less gain. 10% more vbp current gave only 0.6 to 0.9 dB and took the switch current lower.
-     - The iip3 row at every corner and the model bench in ``make crossings`` (doc/crossings.md).
+     - The iip3 row at every corner and the model bench in ``make crossings`` (Crossings document).
    * - 30
      - The planned bias fault, the vbp diode with two thirds of its fingers, raised the intercept
        to -6.75, -7.38 and -6.39 dBm at tt, ss_cold and ff_hot (520 Ohm loads, from ``signoff run

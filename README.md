@@ -20,7 +20,7 @@ The drawn core (transconductor, bleed source, switching pair and loads) is simul
 
 The datasheet, doc/datasheet.md, gives the full table with the limit beside each figure, the operating point, the model's terms, the curves and the schematic figures beside the extracted ones, and marks each figure as model, schematic or extracted. signoff's own table labels every downmixer row "met on the schematic", because bias and buffer have no layout, and the datasheet takes its marks from the netlists that each bench used instead. `make plots` draws its plots and prints its tables from the last sign-off run.
 
-The core's own configuration, `signoff run signoff/core.toml` in the same `.ci/run`, also ends in SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and conversion gain of 16.58, 16.26 and 15.93 dB with the extracted core at tt, ss_cold and ff_hot. The crossings of the specification's ranges, the model included, are in doc/crossings.md, before and after extraction. The offset record over 300 samples is below.
+The core's own configuration, `signoff run signoff/core.toml` in the same `.ci/run`, also ends in SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and conversion gain of 16.58, 16.26 and 15.93 dB with the extracted core at tt, ss_cold and ff_hot. The crossings of the specification's ranges, the model included, are in the Crossings document, before and after extraction. The offset record over 300 samples is below.
 
 ![Conversion gain against RF level at the three corners, extracted core with schematic bias and buffer, from the sign-off run's compression sweep](doc/datasheet_compression.png)
 
@@ -28,20 +28,20 @@ The core's own configuration, `signoff run signoff/core.toml` in the same `.ci/r
 
 `model/downmixer.sv` is a real-number SystemVerilog model of the whole mixer, and `model/testbench.cpp` drives it in Verilator (`make model`). It steps at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The testbench prints the model's gain at -40 dBm, its LO leakage, its IF poles and the two-tone IIP3 of both sides.
 
-The model bench, `model/bench.py`, gives the model its terms at its corner. Its decks (`model/blocks.py`) wire the mixer's own subcircuit body at their top level, so the core's pins x, gate_p, gate_n, out_p, out_n and vdd_bleed are nets that sources reach on the schematic and on the extracted core alike. The transconductance comes from an AC run at 2.40 GHz with the drains held at AC ground, the commutation curves from a DC sweep of the gates with a step of the current at X, the load and buffer response from an AC run with the gates at the LO's peak, and the third-order coefficient from the whole-circuit compression staircase. The model's gain is the product of these terms and is set beside the transistors' gain from the staircase's first window, which is the conversion bench's transient.
+The model bench, `model/bench.py`, gives the model its terms at its corner. Its decks (`model/blocks.py`) wire the mixer's own subcircuit body at their top level, so the core's pins x, gate_p, gate_n, out_p, out_n and vdd_bleed are nets that sources reach on the schematic and on the extracted core alike. The transconductance comes from an AC run at 2.40 GHz with the drains held at AC ground, the commutation curves from a DC sweep of the gates with a step of the current at X, the switch current from a transient with the LO's sine at the gates, the load and buffer response from an AC run with the gates at the LO's peak, and the third-order coefficient from the whole-circuit compression staircase. The model's gain is the product of these terms and is set beside the transistors' gain from the staircase's first window, which is the conversion bench's transient.
 
 | Figure | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|
 | Two-tone IIP3, worse side (dBm) | -6.65 | -7.49 | -4.98 | model |
-| Conversion gain (dB) | 16.55 | 16.07 | 15.79 | model |
+| Conversion gain (dB) | 16.56 | 16.07 | 15.82 | model |
 | Conversion gain (dB) | 16.58 | 16.26 | 15.93 | transistors, extracted core |
-| Model against transistors (dB) | 0.03 | 0.19 | 0.13 | both |
-| LO leakage (dBV rms) | -42.1 | -42.2 | -40.5 | model |
+| Model against transistors (dB) | 0.02 | 0.19 | 0.10 | both |
+| LO leakage (dBV rms) | -41.3 | -41.5 | -39.4 | model |
 | LO leakage (dBV rms) | -41.3 | -41.5 | -39.5 | transistors, extracted core |
 | IF bandwidth, -3 dB (MHz) | 299 | 318 | 303 | model |
 | IF bandwidth of the load and buffer run (MHz) | 343 | 372 | 347 | transistors, extracted core |
 
-The figures are from the sign-off run above, with bias and buffer from their schematics. The three fitted poles come out at one frequency (585, 623 and 595 MHz at the three corners), because the follower gives the buffer a complex pair (doc/failures.md). They match the transistor response within 0.16 dB from 10 to 150 MHz and fall faster above it, which puts the model's LO leakage about 1 dB under the transistors'.
+The figures are from the sign-off run above, with bias and buffer from their schematics. The three fitted poles come out at one frequency (586, 623 and 595 MHz at the three corners), because the follower gives the buffer a complex pair (Design failures, "Buffer poles came out complex"). They match the transistor response within 0.16 dB from 10 to 150 MHz. The model's LO leakage scales with the switch current, which its bench takes from a block run with the LO's sine at the gates, and lies within 0.11 dB of the transistors'.
 
 ## Planted faults
 
@@ -109,7 +109,7 @@ The quiescent bench prints the DC levels and branch currents at each corner. The
 | Switch current, both switches (mA) | 1.53 | 1.74 | 2.11 | at least 1.3 everywhere |
 | Supply current (mA) | 4.46 | 5.23 | 6.41 | 4.55 at tt |
 
-The supply row is stated at tt only. The ff_hot figure of 6.41 mA follows from the constant-gm reference, whose current rises with temperature as rsil does. The switch current falls to 1.17 mA at the crossing of ss, 1.08 V, 85 C with wcs passives, under the plan's 1.3 mA. That floor is Gm times 40 mV at tt, and Gm falls with the same reference current there, so the floor falls with it (doc/crossings.md gives the reasoning and the model run at that crossing).
+The supply row is stated at tt only. The ff_hot figure of 6.41 mA follows from the constant-gm reference, whose current rises with temperature as rsil does. The switch current falls to 1.17 mA at the crossing of ss, 1.08 V, 85 C with wcs passives, under the plan's 1.3 mA. That floor is Gm times 40 mV at tt, and Gm falls with the same reference current there, so the floor falls with it (the Crossings document gives the reasoning and the model run at that crossing).
 
 ## Using it
 

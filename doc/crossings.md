@@ -86,7 +86,7 @@ Every row of the specification holds at every crossing with the extracted core. 
 
 ## With the model and shorter loads
 
-The model bench joined the crossings once the model existed. In the run above with 520 Ohm loads, `make -j5 crossings` gave a two-tone intercept of -6.72, -10.15, -8.93, -8.99 and -9.07 dBm in the order of the columns, so ff, 1.08 V, 85 C with bcs passives missed the -10 dBm row. The loads were shortened from 147 to 126 um (doc/failures.md says why), the core was drawn and extracted again, and the whole run was repeated. Extracted core with schematic bias and buffer, model figures from that run's own block runs at each crossing.
+The model bench joined the crossings once the model existed. In the run above with 520 Ohm loads, `make -j5 crossings` gave a two-tone intercept of -6.72, -10.15, -8.93, -8.99 and -9.07 dBm in the order of the columns, so ff, 1.08 V, 85 C with bcs passives missed the -10 dBm row. The loads were shortened from 147 to 126 um (Design failures, "Intercept short at ff, 1.08 V, 85 C", says why), the core was drawn and extracted again, and the whole run was repeated. Extracted core with schematic bias and buffer, model figures from that run's own block runs at each crossing.
 
 | Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs |
 |---|---|---|---|---|---|

@@ -52,7 +52,7 @@ The figures below come from the sign-off run `signoff run signoff/downmixer.toml
 | Supply current (mA) | at most 6 | 5.23 |  |  | met | extracted core with schematic bias and buffer |
 | Supply current after a 10 us ramp (mA) | at least 1 | 5.12 | 4.37 | 6.23 | met | extracted core with schematic bias and buffer |
 | Two-tone IIP3 (dBm) | at least -10 | -6.65 | -7.49 | -4.98 | met | model |
-| Model against transistors, gain (dB) | at most 1 | 0.03 | 0.19 | 0.13 | met | model against extracted core with schematic bias and buffer |
+| Model against transistors, gain (dB) | at most 1 | 0.02 | 0.19 | 0.10 | met | model against extracted core with schematic bias and buffer |
 | DSB noise figure, estimate from .noise with the switches frozen (dB) | at most 12 (stretch) | 7.53 | 5.40 | 8.48 | met (stretch) | extracted core with schematic bias and buffer |
 | Input 1 dB compression (dBm) | at least -20 (stretch) | -15.85 | -17.03 | -14.37 | met (stretch) | extracted core with schematic bias and buffer |
 | Gain lost for 3 dB less LO (dB) | at most 1 (stretch) | 0.97 | 0.50 | 1.53 | missed (stretch) | extracted core with schematic bias and buffer |
@@ -83,33 +83,33 @@ The model, `model/downmixer.sv`, runs in Verilator at 32 samples per LO period. 
 | Transconductance and pin ratio | AC at 2.40 GHz from the RF source to the current into the pair, with the drains held at AC ground and the switches balanced |
 | LO at the gates | gate_p minus gate_n in the first window of the compression transient |
 | Commutation curves | DC sweep of the gates about their bias with the drains held, and a 50 uA step of the current at X for the small-signal share |
-| Switch current | transconductor current at the source coil less the bleed current at vdd_bleed |
+| Switch current | transient with the LO's sine at the gates and the drains held, the transconductor current at the source coil less the bleed current at vdd_bleed, averaged over ten LO periods |
 | Transimpedance and poles | AC from a differential current at the drains to the IF output, with the gates held at the LO's peak, and three real poles fitted up to 1 GHz |
 | Third-order coefficient | the whole-circuit compression staircase, fitted up to its 1 dB point |
 
-The model's gain is the product of these terms, and it is compared with the transistors' gain in the staircase's first window, which is the conversion bench's transient (-40 dBm, 100 MHz IF). The three poles come out together, because the buffer's follower gives the response a complex pair that real poles can follow only as a triple pole. They still match the transistor response within 0.16 dB from 10 to 150 MHz. Above that the model falls faster, so its LO leakage is about 1 dB under the transistors'.
+The model's gain is the product of these terms, and it is compared with the transistors' gain in the staircase's first window, which is the conversion bench's transient (-40 dBm, 100 MHz IF). The three poles come out together, because the buffer's follower gives the response a complex pair that real poles can follow only as a triple pole. They still match the transistor response within 0.16 dB from 10 to 150 MHz. At the LO frequency the model's response lies about 1.2 dB above the transistors' (IF response plot), and its LO leakage lies within 0.11 dB of theirs.
 
 | Figure | tt | ss_cold | ff_hot | Netlists |
 |---|---|---|---|---|
-| Conversion gain (dB) | 16.55 | 16.07 | 15.79 | model |
+| Conversion gain (dB) | 16.56 | 16.07 | 15.82 | model |
 | Conversion gain (dB), transistors | 16.58 | 16.26 | 15.93 | extracted core with schematic bias and buffer |
-| Model against transistors, gain (dB) | 0.03 | 0.19 | 0.13 | model against extracted core with schematic bias and buffer |
-| LO leakage (dBV rms) | -42.09 | -42.18 | -40.45 | model |
+| Model against transistors, gain (dB) | 0.02 | 0.19 | 0.10 | model against extracted core with schematic bias and buffer |
+| LO leakage (dBV rms) | -41.35 | -41.54 | -39.43 | model |
 | LO leakage (dBV rms), transistors | -41.28 | -41.50 | -39.54 | extracted core with schematic bias and buffer |
-| First IF pole (MHz) | 585.46 | 623.17 | 595.08 | model |
-| Second IF pole (MHz) | 585.46 | 623.17 | 595.08 | model |
-| Third IF pole (MHz) | 585.46 | 623.17 | 595.08 | model |
-| IF bandwidth, -3 dB (MHz) | 298.53 | 317.76 | 303.44 | model |
-| IF bandwidth of the load and buffer run, -3 dB (MHz) | 342.98 | 371.83 | 346.97 | extracted core with schematic bias and buffer |
-| Largest error of the three poles, 10 to 150 MHz (dB) | 0.14 | 0.16 | 0.15 | model against extracted core with schematic bias and buffer |
+| First IF pole (MHz) | 585.52 | 623.36 | 594.90 | model |
+| Second IF pole (MHz) | 585.52 | 623.36 | 594.90 | model |
+| Third IF pole (MHz) | 585.52 | 623.36 | 594.90 | model |
+| IF bandwidth, -3 dB (MHz) | 298.56 | 317.86 | 303.34 | model |
+| IF bandwidth of the load and buffer run, -3 dB (MHz) | 343.15 | 372.08 | 347.10 | extracted core with schematic bias and buffer |
+| Largest error of the three poles, 10 to 150 MHz (dB) | 0.15 | 0.16 | 0.15 | model against extracted core with schematic bias and buffer |
 | IIP3, lower IM3 at 90 MHz (dBm) | -6.65 | -7.49 | -4.98 | model |
 | IIP3, upper IM3 at 120 MHz (dBm) | -6.57 | -7.42 | -4.91 | model |
 | Two-tone IIP3, worse side (dBm) | -6.65 | -7.49 | -4.98 | model |
 | RF pin voltage over source EMF, AC run (dB) | -6.39 | -6.76 | -5.98 | extracted core with schematic bias and buffer |
 | Transconductance, RF pin to the pair (mS) | 30.80 | 30.94 | 29.12 | extracted core with schematic bias and buffer |
 | LO at the switch gates, peak differential (mV) | 336.58 | 341.33 | 329.05 | extracted core with schematic bias and buffer |
-| Switch current, both switches (mA) | 1.61 | 1.43 | 1.91 | extracted core with schematic bias and buffer |
-| Load and buffer transimpedance (Ohm) | 377.00 | 347.53 | 372.90 | extracted core with schematic bias and buffer |
+| Switch current, both switches (mA) | 1.75 | 1.54 | 2.14 | extracted core with schematic bias and buffer |
+| Load and buffer transimpedance (Ohm) | 377.35 | 347.62 | 374.15 | extracted core with schematic bias and buffer |
 | Input 1 dB compression (dBm) | -15.85 | -17.03 | -14.37 | extracted core with schematic bias and buffer |
 | Small-signal gain of the cubic fit (dB) | 16.63 | 16.29 | 15.95 | extracted core with schematic bias and buffer |
 | Third-order coefficient a3/a1 at the pin (1/V2) | -65.56 | -86.61 | -40.91 | extracted core with schematic bias and buffer |
