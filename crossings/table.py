@@ -18,6 +18,7 @@ ROWS = (
     ("quiescent", "i_switch_ma", "I_sw (mA)", "{:.2f}"),
     ("model", "iip3_dbm", "Two-tone IIP3, model (dBm)", "{:.2f}"),
     ("model", "gain_error_db", "Model against transistors, gain (dB)", "{:.2f}"),
+    ("model", "model_lo_leak_dbv", "LO leakage, model (dBV rms)", "{:.1f}"),
     ("model", "p1db_dbm", "Input 1 dB compression (dBm)", "{:.2f}"),
 )
 

@@ -86,7 +86,7 @@ Every row of the specification holds at every crossing with the extracted core. 
 
 ## With the model and shorter loads
 
-The model bench joined the crossings once the model existed. In the run above with 520 Ohm loads, `make -j5 crossings` gave a two-tone intercept of -6.72, -10.15, -8.93, -8.99 and -9.07 dBm in the order of the columns, so ff, 1.08 V, 85 C with bcs passives missed the -10 dBm row. The loads were shortened from 147 to 126 um (Design failures, "Intercept short at ff, 1.08 V, 85 C", says why), the core was drawn and extracted again, and the whole run was repeated. Extracted core with schematic bias and buffer, model figures from that run's own block runs at each crossing.
+The model bench joined the crossings once the model existed. In the run above with 520 Ohm loads, `make -j5 crossings` gave a two-tone intercept of -6.72, -10.15, -8.93, -8.99 and -9.07 dBm in the order of the columns, so ff, 1.08 V, 85 C with bcs passives missed the -10 dBm row. The loads were shortened from 147 to 126 um (Design failures, "Intercept short at ff, 1.08 V, 85 C", says why), the core was drawn and extracted again, and the whole run was repeated. It was repeated once more after the model bench began to take its switch current from a block run with the LO at the gates (Design failures, "Model LO leakage below the transistors'"), on commit 3fc3630, and the table is from that last run. Extracted core with schematic bias and buffer, model figures from that run's own block runs at each crossing.
 
 | Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs |
 |---|---|---|---|---|---|
@@ -102,10 +102,11 @@ The model bench joined the crossings once the model existed. In the run above wi
 | I_bleed (mA) | 1.98 | 1.79 | 1.36 | 1.98 | 1.13 |
 | I_sw (mA) | 1.80 | 1.86 | 1.36 | 1.92 | 1.17 |
 | Two-tone IIP3, model (dBm) | -5.31 | -7.69 | -6.71 | -6.73 | -6.93 |
-| Model against transistors, gain (dB) | 0.33 | 0.07 | 0.07 | 0.12 | 0.11 |
+| Model against transistors, gain (dB) | 0.32 | 0.00 | 0.03 | 0.11 | 0.12 |
+| LO leakage, model (dBV rms) | -39.0 | -41.7 | -49.5 | -34.3 | -51.1 |
 | Input 1 dB compression (dBm) | -14.84 | -17.10 | -16.46 | -16.17 | -16.58 |
 
-Every row holds at every crossing. The intercept's worst is now -7.69 dBm at ff, 1.08 V, 85 C with bcs passives, and the model agrees with the transistors' gain within 0.33 dB. The gain fell by 0.6 to 1.1 dB and the worst is 13.91 dB at ss, 1.08 V, -40 C with bcs passives. The droop fell by up to 0.16 dB, since the load pole moved up with the shorter loads.
+Every row holds at every crossing. The intercept's worst is now -7.69 dBm at ff, 1.08 V, 85 C with bcs passives, and the model agrees with the transistors' gain within 0.32 dB. The model's LO leakage lies within 0.8 dB of the transistors' at the three crossings with bcs passives or at 1.32 V, but 1.1 and 1.3 dB under it at the two with wcs passives at 85 C. That gap has not been traced to a term of the model yet, and no row depends on the model's leakage. The gain fell by 0.6 to 1.1 dB and the worst is 13.91 dB at ss, 1.08 V, -40 C with bcs passives. The droop fell by up to 0.16 dB, since the load pole moved up with the shorter loads.
 
 ## Changes and what they moved
 
