@@ -87,8 +87,9 @@ mismatch: netlists $(PACKAGES)
 	  status=$$?; python3 benches/mismatch.py build/mismatch/spec/quiescent $(SAMPLES) && exit $$status
 
 # Crossings of the specification's ranges that the locked corners miss, outside CI. Each
-# crossing runs in its own folder, so `make -j5 crossings` runs them side by side.
-CROSSINGS := ss_hivdd_cold ff_lovdd_hot_bcs ff_lovdd_hot_wcs ss_lovdd_cold_bcs ss_lovdd_hot_wcs
+# crossing runs in its own folder, so `make -j4 crossings` runs four side by side.
+CROSSINGS := ss_hivdd_cold ff_lovdd_hot_bcs ff_lovdd_hot_wcs ss_lovdd_cold_bcs ss_lovdd_hot_wcs \
+  fs_hivdd_cold_bcs sf_hivdd_hot_bcs fs_lovdd_hot_wcs sf_lovdd_cold_wcs
 CROSSING_BENCHES := conversion if_response s11 quiescent startup model
 
 crossings: $(CROSSINGS:%=build/crossings/%.txt)
