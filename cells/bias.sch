@@ -128,10 +128,10 @@ C {lab_pin.sym} 1380 1600 0 0 {name=l74 lab=vgm}
 C {lab_pin.sym} 1420 1630 0 1 {name=l75 lab=degen}
 C {lab_pin.sym} 1420 1600 0 1 {name=l76 lab=vss}
 T {two 25ths of the transconductor, for matching} 1340 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2100 1600 0 0 {name=R4 w=2e-6 l=9.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2100 1600 0 0 {name=R4 w=2e-6 l=6.7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1570 0 0 {name=l77 lab=degen}
 C {lab_pin.sym} 2100 1630 0 0 {name=l78 lab=vss}
-T {37.5 ohm, 12.5 times the source coil} 2040 1660 0 0 0.2 0.2 {}
+T {27.8 ohm, 12.5 times the source coil} 2040 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 1600 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 1570 0 0 {name=l79 lab=vgm}
 C {lab_pin.sym} 2800 1630 0 0 {name=l80 lab=vss}

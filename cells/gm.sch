@@ -25,10 +25,10 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=src}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 T {3.5 mA near gm/Id 6, about 20 mS, 2 um fingers for low gate resistance} 210 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=23.5e-6 l=23.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 400 30 0 0 {name=l10 lab=src}
-T {0.83 pF sets Cgs,tot 0.91 pF and the input Q} 410 50 0 0 0.2 0.2 {}
+T {0.65 pF, Cgs,tot 0.73 pF sets w_T and with it Gm} 410 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=x}
 C {lab_pin.sym} 600 30 0 0 {name=l12 lab=vss}

@@ -14,7 +14,7 @@ array set size {
     gatebias_w 0.5  gatebias_l 358
     load_w 2    load_l 126
     block_c 63  block_columns 2  block_rows 5
-    degen_c 23.5
+    degen_c 20.8
     lo_c 44.7
     pole_c 8.2
 }

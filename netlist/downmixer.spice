@@ -9,8 +9,8 @@ xbias vdd vss trim0 trim1 vgm vbp vbn bias
 xcore vdd vss vdd_bleed rf rfb gate src lo_p lo_n out_p out_n vgm vbp x gate_p gate_n core
 
 * input match, Lg also cancels the DC block
-xlg rfb gate coil l=4.0n
-xls src vss coil l=1.55n
+xlg rfb gate coil l=5.64n
+xls src vss coil l=1.16n
 
 xbuffer vdd vss out_p out_n if_p if_n vbn buffer
 .ends mixer

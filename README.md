@@ -131,9 +131,9 @@ The offset record runs the quiescent bench over 300 fixed-seed mismatch samples 
 
 A shorter draw, for trying the target, is `make mismatch SAMPLES=10`.
 
-The crossings of the specification's ranges that the locked corners do not reach run from `crossings/downmixer.toml`, five side by side, and print a table for doc/crossings.md:
+The crossings of the specification's ranges that the locked corners do not reach run from `crossings/downmixer.toml`, four side by side, and print a table for doc/crossings.md:
 
-    make -j5 crossings
+    make -j4 crossings
 
 The bench `operating` prints the currents of the transconductor, bleed and switch devices by their instance names. It carries no row, and its probes exist only in the schematic:
 

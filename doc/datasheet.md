@@ -4,7 +4,7 @@ Greenband Downmixer is a 2.4 GHz receive mixer for a ZigBee and Bluetooth low-en
 
 It is a single-balanced active mixer built around current bleeding. A common-source NMOS with inductive degeneration turns the RF pin voltage into current, and a PMOS source feeds about half of that current into the switching pair's common node. The pair and its rsil loads therefore carry only 1.7 mA of the transconductor's 3.5 mA, which keeps the LO fundamental at the IF output low and leaves headroom at 1.08 V. A differential source follower drives the next stage, and a beta-multiplier reference with start-up sets every current.
 
-The core (transconductor, bleed source, switching pair, loads, DC block and LO coupling capacitors) is drawn and measures 307.1 um by 136.2 um. The bias and buffer are not drawn yet and are simulated from their schematics. The gate and source coils are not part of the layout. The kit has no inductor model, so every figure below assumes lumped coils of 4.0 nH and 1.55 nH with a Q of 8 at 2.44 GHz, and the integrator must provide coils of that value and quality.
+The core (transconductor, bleed source, switching pair, loads, DC block and LO coupling capacitors) is drawn and measures 307.1 um by 136.2 um. The bias and buffer are not drawn yet and are simulated from their schematics. The gate and source coils are not part of the layout. The kit has no inductor model, so every figure below assumes lumped coils of 5.64 nH and 1.16 nH with a Q of 8 at 2.44 GHz, and the integrator must provide coils of that value and quality.
 
 ## Pins
 
@@ -27,7 +27,7 @@ Every figure in this datasheet is taken at the default trim code. The IF outputs
 | RF source | 50 Ohm, 2.400 to 2.4835 GHz |
 | LO drive | 2.30 GHz sine, 400 mV peak differential EMF from 100 Ohm (50 Ohm per side) |
 | IF load | 10 kOhm in parallel with 200 fF on each output to vss |
-| Gate and source coils | 4.0 nH and 1.55 nH, Q of 8 at 2.44 GHz |
+| Gate and source coils | 5.64 nH and 1.16 nH, Q of 8 at 2.44 GHz |
 
 The results are given at the three corners below. The other combinations that the specification's ranges allow are run outside CI and recorded in the project's Crossings document.
 

@@ -54,3 +54,15 @@ With the model in place, the crossing of ff, 1.08 V and 85 C with bcs passives g
 ## Model LO leakage below the transistors'
 
 In the sign-off run on commit bf31434 the model's LO leakage lay 0.7 to 0.9 dB under the transistors' at the three corners. The model took its switch current from the pair's DC run with the gates balanced, where X sits at 0.31 V at tt. With the LO running, X sits at 0.36 V and the transconductor's drain with it, so the switches carry 1.75 mA and not 1.61 mA. Given the quiescent bench's switch current, the same model parameters gave leakage within 0.15 dB of the transistors'. The model bench now takes the switch current from a block run with the LO's sine at the gates, averaged over ten LO periods, and the load run feeds each drain half of that current. With this change, `signoff sim` of the model bench gave leakage within 0.11 dB at tt, ss_cold and ff_hot.
+
+## Gain short at the cold crossings with bcs passives
+
+With the finger merge keeping the kit's fringe and `pre_layout=1`, `make -j4 crossings` gave 12.58 dB of conversion gain at ss, 1.08 V, -40 C and at fs, 1.32 V, -40 C, both with bcs passives, 0.58 dB over the specification's row. The rsil loads are lowest there, and the transconductor's extra current from the constant-gm reference was wasted. At the fs crossing it carried 5.56 mA against 3.52 mA at tt, but its Gm from the pin rose only from 29.6 to 32.2 mS, because a matched degenerated input sets Gm by w_T and the match. The gate-to-source MIM is now 0.65 pF instead of 0.83 pF, the coils 5.64 and 1.16 nH instead of 4.0 and 1.55 nH, and the gm replica's source resistor follows the smaller source coil. The worst gain is 14.49 dB and the worst model intercept -6.75 dBm (Attempts at the gain margin).
+
+## Narrower pair gave no gain back
+
+The 300 um pair was widened for the LO-drive stretch row, and restoring its gate capacitance suggested that it now loaded X at 2.4 GHz. A 200 um pair with its replicas, feed and coupling MIMs scaled with it gave 12.46 and 12.67 dB at the two cold crossings with bcs passives, against 12.58 dB for both with 300 um. The pair's capacitance at X does not set the gain at those crossings, so the pair stays at 300 um and the gain was won at the input.
+
+## Switch current under 1.3 mA at fs, 1.08 V, 85 C, wcs
+
+The new crossing of fs at 1.08 V and 85 C with wcs passives gives 1.28 mA of switch current, under the plan's 1.3 mA floor, as ss at the same supply, temperature and passives does (1.15 mA). Both are hot with wcs passives, where the constant-gm reference and Gm fall together, so the floor of Gm times 40 mV falls with them. The model's intercept there is -5.17 dBm, and no row is missed. The bleed was left as it is (Crossings, "Switch current at ss, 1.08 V, 85 C, wcs").
