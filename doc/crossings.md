@@ -114,7 +114,7 @@ The model's gain lies 1.00 to 1.70 dB above the transistors' on this netlist, be
 
 The supply row is stated at tt, where the current is 5.21 mA. Over every corner and crossing the current reaches 8.34 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget that much. The constant-gm reference raises the transconductor current to 5.60 mA there, because its rsil is at its lowest with bcs passives at -40 C, and the slow PMOS bleed takes only 2.91 mA of it, so the switches carry 2.69 mA. The current changed by less than 0.05 mA with the gain margin work.
 
-The switch current falls below the plan's 1.3 mA at ss, 1.08 V, 85 C with wcs passives (1.15 mA) and at fs, 1.08 V, 85 C with wcs passives (1.28 mA). Both are hot with wcs passives, where the reference current and Gm fall together, so the floor falls with them (see "Switch current at ss, 1.08 V, 85 C, wcs" below).
+The plan asks for a switch current of at least Gm times 40 mV, which was 1.3 mA with the Gm of its budget. With the Gm that the model bench measures on the final sizes, that floor is 1.46 mA at tt and 1.16 to 1.64 mA over the corners and crossings. The switch current meets it everywhere but at ss, 1.08 V, 85 C with wcs passives, where it is 1.15 mA against a floor of 1.16 mA (the floor was 1.00 mA there before the change, with the lower Gm). The 1.3 mA figure itself is missed there and at fs, 1.08 V, 85 C with wcs passives (1.28 mA). Both are hot with wcs passives, where the reference current and Gm fall together (see "Switch current at ss, 1.08 V, 85 C, wcs" below), and the compression sweep there shows no starved pair (P1dB -15.29 dBm, intercept -5.53 dBm).
 
 ## Earlier runs
 
@@ -128,6 +128,6 @@ The first crossing runs were on the schematic, and the later ones on the extract
 
 **Intercept.** The a3-implied intercept is the pin amplitude sqrt(4/(3|a3/a1|)) referred to the EMF with pin_to_emf_db and taken as available power from 50 Ohm. The two-tone intercept that the model prints is the binding figure, and its table rows above come from each crossing's own compression sweep.
 
-**Switch current at ss, 1.08 V, 85 C, wcs.** The bleed already tracks the transconductor, since I_bleed/I_gm stays between 0.49 and 0.53 at every corner and crossing, so deriving vbp from the gm replica would not move I_sw. The low I_sw follows I_gm, which the constant-gm reference sets so that gm goes as 1/R of its rsil. At wcs and 85 C the sheet resistance is about 1.34 times its tt value, so Gm falls by about the same factor, and Gm times 40 mV is about 1.0 mA. The 1.3 mA figure is that product at tt. The model run at that crossing gives an intercept of -5.53 dBm, better than at ss_cold. The bleed was left as it is, because a smaller bleed raises I_sw, and with it the pair's overdrive, at every other corner.
+**Switch current at ss, 1.08 V, 85 C, wcs.** The bleed already tracks the transconductor, since I_bleed/I_gm stays between 0.49 and 0.53 at every corner and crossing, so deriving vbp from the gm replica would not move I_sw. The low I_sw follows I_gm, which the constant-gm reference sets so that gm goes as 1/R of its rsil. At wcs and 85 C the sheet resistance is about 1.34 times its tt value, so Gm falls by a similar factor (28.9 mS there against 36.6 mS at tt on the final sizes), and the floor of Gm times 40 mV falls with it. The model run at that crossing gives an intercept of -5.53 dBm, better than at ss_cold. The bleed was left as it is, because a smaller bleed raises I_sw, and with it the pair's overdrive, at every other corner.
 
 **Start-up.** The weak pull-down on ngate was removed. The correct circuit starts at every corner and crossing (startup rows above). The planted start-up fault wires the start-up device's drain to ngate, which holds the reference dead at tt, ss_cold and ff_hot.

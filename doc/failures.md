@@ -65,4 +65,4 @@ The 300 um pair was widened for the LO-drive stretch row, and restoring its gate
 
 ## Switch current under 1.3 mA at fs, 1.08 V, 85 C, wcs
 
-The new crossing of fs at 1.08 V and 85 C with wcs passives gives 1.28 mA of switch current, under the plan's 1.3 mA floor, as ss at the same supply, temperature and passives does (1.15 mA). Both are hot with wcs passives, where the constant-gm reference and Gm fall together, so the floor of Gm times 40 mV falls with them. The model's intercept there is -5.17 dBm, and no row is missed. The bleed was left as it is (Crossings, "Switch current at ss, 1.08 V, 85 C, wcs").
+The new crossing of fs at 1.08 V and 85 C with wcs passives gives 1.28 mA of switch current, under the plan's 1.3 mA floor, as ss at the same supply, temperature and passives does (1.15 mA). Both are hot with wcs passives, where the constant-gm reference and Gm fall together, so the plan's own floor of Gm times 40 mV falls with them, to 1.16 mA at both crossings with the final input. The model's intercept is -5.17 dBm at the fs crossing, and no row is missed. The bleed was left as it is (Crossings, "Switch current at ss, 1.08 V, 85 C, wcs").
