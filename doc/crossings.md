@@ -108,7 +108,7 @@ The locked corners on the same sizes.
 
 The smaller MIM raises the transconductor's w_T, and the coils keep the input matched to 50 Ohm. The transconductance from the pin that the model bench measures rose by 1.2 to 2.1 dB (29.6 to 36.6 mS at tt) while the load transimpedance stayed within 0.4 Ohm, and the conversion gain rose with it by 1.1 to 2.0 dB. It rose most at the cold crossings with bcs passives, where it was lowest, and least at the hot crossings with wcs passives, where the larger wcs MIM keeps w_T lowest. The worst gain is now 14.49 dB at ss, 1.08 V, -40 C with bcs passives, and the worst intercept -6.75 dBm at the same crossing. Every DC level and current stayed within 5 mV and 0.05 mA of the run before, since only the input's capacitance and coils changed. The IF droop rose by up to 0.38 dB, most with wcs passives, whose larger MIMs pull the higher-Q input's resonance down and tilt the gain between the 2.31 and 2.45 GHz tones. Its worst is 2.32 dB at ff, 1.08 V, 85 C with wcs passives. The S11 at the three hot crossings with wcs passives moved from about -13 to about -12 dB (worst -11.9 dB), and the LO leakage moved by 0.2 dB at most. A 30-sample offset run at tt on the final sizes (`signoff sim signoff/downmixer.toml quiescent --corner tt --samples 30`) gave at most 11.77 mV.
 
-The model's gain lies 1.00 to 1.70 dB above the transistors' on this netlist, before and after the change, against the 1 dB of the specification's agreement row. That row is open (the design review, row 22) and the model's terms are not part of this work.
+The model's gain lies above the transistors' by 0.87 to 1.56 dB before the change and by 1.00 to 1.70 dB after it, against the 1 dB of the specification's agreement row, which now misses at ss_cold too. At tt the model's gain rose by 1.83 dB with the transconductance of its block run, while the transistors' rose by 1.65 dB. That row is open (the design review, row 22), and the model's terms are not part of this work.
 
 ### Supply current
 

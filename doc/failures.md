@@ -66,3 +66,7 @@ The 300 um pair was widened for the LO-drive stretch row, and restoring its gate
 ## Switch current under 1.3 mA at fs, 1.08 V, 85 C, wcs
 
 The new crossing of fs at 1.08 V and 85 C with wcs passives gives 1.28 mA of switch current, under the plan's 1.3 mA floor, as ss at the same supply, temperature and passives does (1.15 mA). Both are hot with wcs passives, where the constant-gm reference and Gm fall together, so the plan's own floor of Gm times 40 mV falls with them, to 1.16 mA at both crossings with the final input. The model's intercept is -5.17 dBm at the fs crossing, and no row is missed. The bleed was left as it is (Crossings, "Switch current at ss, 1.08 V, 85 C, wcs").
+
+## Model agreement worse with the smaller gate-to-source MIM
+
+The model's gain already lay 1.39, 0.98 and 1.42 dB above the transistors' at tt, ss_cold and ff_hot on the honest extraction, against the specification's 1 dB. With the smaller MIM and the retuned coils it lies 1.56, 1.15 and 1.56 dB above, so the row now misses at ss_cold as well. At tt the transconductance of the model bench's block run rose by 1.83 dB and the model's gain with it, while the transistors' conversion gain rose by 1.65 dB, so about 0.2 dB of the new input's gain is lost in the whole circuit at a point that no block run sees. The cause has not been traced, and the row stays open with the model's own work.
