@@ -11,7 +11,7 @@ The run before any change (`make -j4 crossings` and the locked corners, tables i
 | Figure | tt | ss_lovdd_cold_bcs | fs_hivdd_cold_bcs |
 |---|---|---|---|
 | I_gm (mA) | 3.52 | 3.89 | 5.56 |
-| Transconductance, RF pin to X (mS) | 29.6 | 30.3 | 32.2 |
+| Transconductance from the RF pin, block run (mS) | 29.6 | 30.3 | 32.2 |
 | Load and buffer transimpedance (Ohm) | 376 | 264 | 265 |
 | Conversion gain (dB) | 14.62 | 12.58 | 12.58 |
 
@@ -19,7 +19,7 @@ The constant-gm reference gives the fs crossing 58% more transconductor current 
 
 ## Attempts
 
-| Attempt | Change | Worst gain (dB) | Intercept at the same corner (dBm) | Kept |
+| Attempt | Change | Lowest gain of the runs (dB) | Intercept (dBm) | Kept |
 |---|---|---|---|---|
 | 1 | Pair 200 um per side (ng 100), replicas, feed and coupling MIMs scaled with it | 12.46 at fs_hivdd_cold_bcs (12.67 at ss_lovdd_cold_bcs) | not run | no |
 | 2 | Gate-to-source MIM 21.1 um (0.67 pF), Lg 5.43 nH, Ls 1.20 nH | 14.27 at fs_hivdd_cold_bcs and ss_lovdd_cold_bcs | -6.46 at ss_cold | no |
