@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PACKAGES := build/packages.stamp
 SAMPLES ?= 300
 
-.PHONY: all netlists packages layout layout-picture model test tt check mismatch crossings plots clean
+.PHONY: all netlists packages layout layout-picture model test tt check mismatch crossings plots finger-comparison clean
 .PRECIOUS: build/crossings/%.txt
 
 all: netlists layout
@@ -104,6 +104,33 @@ build/crossings/%.txt: netlists layout model $(PACKAGES)
 	    || { cat build/crossings/$*/$$bench.log; echo "$$bench $*: run failed" >> $@.part; }; \
 	  grep "^$$bench $*:" build/crossings/$*/$$bench.log >> $@.part; \
 	done; mv $@.part $@
+
+# Conversion gain at tt on Magic's per-finger netlist with the kit's pre-layout gate capacitance
+# on every finger, beside the merged netlist. The per-finger run takes about 6 minutes.
+FINGER_OUT ?= build/finger
+
+build/finger/core_per_finger.spice: build/magic/core.spice
+	@mkdir -p $(@D)
+	sed 's/ pre_layout=0$$/ pre_layout=1/' $< > $@
+	@fingers=$$(grep -c ' sg13_lv_[np]mos ' $@); kept=$$(grep -c ' sg13_lv_[np]mos .* pre_layout=1$$' $@); \
+	  if [ "$$fingers" -eq 0 ] || [ "$$fingers" -ne "$$kept" ]; then \
+	    echo "$@: $$kept of $$fingers transistors have pre_layout=1"; exit 1; fi
+
+finger-comparison: build/finger/core_per_finger.spice build/extracted/core_merged.spice
+	@mkdir -p $(FINGER_OUT)
+	@for netlist in merged per_finger; do \
+	  case $$netlist in merged) path=build/extracted/core_merged.spice;; *) path=build/finger/core_per_finger.spice;; esac; \
+	  signoff sim signoff/core.toml conversion --corner tt --samples 0 -D core_extracted=$$path \
+	    --out $(FINGER_OUT)/$$netlist > $(FINGER_OUT)/$$netlist.log 2>&1 \
+	    || { cat $(FINGER_OUT)/$$netlist.log; echo "conversion on the $$netlist netlist failed"; exit 1; }; \
+	done
+	@awk -F'gain_db=' '/^conversion tt:/ {split($$2, field, /[ ,]/); gain[FILENAME] = field[1]} \
+	  END {merged = gain["$(FINGER_OUT)/merged.log"]; fingers = gain["$(FINGER_OUT)/per_finger.log"]; \
+	    if (merged == "" || fingers == "") {print "no conversion gain in a log"; exit 1}; \
+	    printf "conversion gain at tt: merged %.3f dB, per finger %.3f dB, merged minus per finger %.3f dB\n", \
+	      merged, fingers, merged - fingers; \
+	    if ((merged - fingers) > 0.2 || (fingers - merged) > 0.2) {print "the two differ by more than 0.2 dB"; exit 1}}' \
+	  $(FINGER_OUT)/merged.log $(FINGER_OUT)/per_finger.log
 
 # The datasheet's plots and tables from the last sign-off run. The tables are printed for
 # doc/datasheet.md, and any plot whose data the run lacks fails the target.

@@ -9,6 +9,7 @@ import os
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,7 +46,8 @@ def transistor_figures(wave) -> dict[str, float]:
     }
 
 
-def parameter_text(corner, transconductance, a3_relative, gate_ratio, switch_current, gain, poles, pair) -> str:
+def parameter_text(corner, transconductance, a3_relative, gate_ratio, switch_current, gain, poles, pair,
+                   feedback) -> str:
     lines = [
         f"# model parameters at corner {corner}, from transistor block runs",
         f"sample_rate {SAMPLE_RATE:.6e}",
@@ -61,11 +63,27 @@ def parameter_text(corner, transconductance, a3_relative, gate_ratio, switch_cur
         f"gate_ratio {gate_ratio:.9e}",
         f"switch_current {switch_current:.9e}",
         f"transimpedance {gain:.9e}",
+        f"drain_resistance {feedback.drain_resistance:.9e}",
+        f"drain_pole {feedback.drain_pole:.9e}",
+        f"gate_coupling {feedback.gate_coupling:.9e}",
+        f"gate_transconductance {feedback.gate_transconductance:.9e}",
     ]
     lines += [f"pole {pole:.9e}" for pole in poles]
     lines += [f"table {gate:.6f} {steering:.9e} {incremental:.9e}"
               for gate, steering, incremental in zip(pair.gate, pair.steering, pair.incremental)]
     return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Feedback:
+    drain_resistance: float
+    drain_pole: float
+    gate_coupling: float
+    gate_transconductance: float
+
+    @property
+    def loop_gain(self) -> float:
+        return self.drain_resistance * self.gate_coupling * self.gate_transconductance
 
 
 def run_model(folder: Path) -> dict[str, float]:
@@ -103,7 +121,8 @@ def write_response(folder: Path, response, gain, poles) -> None:
 
 def measure(folder: Path, corner_header: str, netlist: str) -> list[tuple[str, float]]:
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    blocks.simulate(folder, "sweep", sweep.deck(corner_header, netlist, ROOT / "netlist" / "downmixer.spice"))
+    levels = blocks.levels(netlist, ("coil", "mixer", "downmixer"))
+    blocks.simulate(folder, "sweep", sweep.deck(corner_header, netlist, levels))
     wave = parse_wave(read_text(folder / sweep.WAVE_NAME), source=str(folder / sweep.WAVE_NAME))
     compression = sweep.measure(wave)
     sweep_figures = sweep.report(compression)
@@ -112,12 +131,20 @@ def measure(folder: Path, corner_header: str, netlist: str) -> list[tuple[str, f
 
     bias, transconductance = blocks.transconductance(folder, corner_header, netlist)
     switching = blocks.switch_current(folder, corner_header, netlist, bias, transistors["gate_amplitude"])
-    response = blocks.load_response(folder, corner_header, netlist, bias, switching, transistors["gate_amplitude"])
+    response, drain = blocks.load_response(folder, corner_header, netlist, bias, switching,
+                                           transistors["gate_amplitude"])
     gain, poles = blocks.fit_poles(response)
+    drain_resistance, drain_poles = blocks.fit_poles(drain, count=1)
     pair = blocks.commutation(folder, corner_header, netlist, bias)
+    feedback = Feedback(
+        drain_resistance=drain_resistance, drain_pole=drain_poles[0],
+        gate_coupling=blocks.gate_coupling(folder, corner_header, netlist),
+        gate_transconductance=blocks.gate_transconductance(folder, corner_header, netlist, bias,
+                                                           transistors["gate_amplitude"]))
 
     (folder / PARAMETERS).write_text(parameter_text(
-        corner, transconductance, compression.cubic.a3_relative, gate_ratio, switching, gain, poles, pair))
+        corner, transconductance, compression.cubic.a3_relative, gate_ratio, switching, gain, poles, pair,
+        feedback))
     write_response(folder, response, gain, poles)
     model = run_model(folder)
 
@@ -127,6 +154,12 @@ def measure(folder: Path, corner_header: str, netlist: str) -> list[tuple[str, f
         ("gate_amplitude_mv", 1e3 * transistors["gate_amplitude"]),
         ("switch_current_ma", 1e3 * switching),
         ("transimpedance_ohm", gain),
+        ("drain_resistance_ohm", feedback.drain_resistance),
+        ("drain_pole_mhz", feedback.drain_pole / 1e6),
+        ("drain_fit_error_db", blocks.fit_error_db(drain, drain_resistance, drain_poles, 10e6, 150e6)),
+        ("gate_coupling", feedback.gate_coupling),
+        ("gate_transconductance_ms", 1e3 * feedback.gate_transconductance),
+        ("gate_loop_gain", feedback.loop_gain),
         ("pole1_mhz", model["pole1_mhz"]),
         ("pole2_mhz", model["pole2_mhz"]),
         ("pole3_mhz", model["pole3_mhz"]),

@@ -15,14 +15,15 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spectrum import MeasurementError, read_text
-from model.sweep import F_LO
+from measure.spectrum import MeasurementError, parse_wave, phasor, read_text
+from model.sweep import F_LO, LO_PEAK
 
 ROOT = Path(__file__).resolve().parent.parent
 MIXER = ROOT / "netlist" / "downmixer.spice"
 COIL = ROOT / "netlist" / "coil.spice"
 
 F_RF = 2.40e9
+F_IF = abs(F_RF - F_LO)
 LOAD_START = 1e6
 LOAD_STOP = 3e9
 FIT_STOP = 1e9
@@ -42,10 +43,27 @@ STEPS_PER_PERIOD = 64
 # A live reference draws 4 to 6 mA; a dead one about 0.2 mA
 LIVE_CURRENT = 1e-3
 
-# ngspice can print these and still exit 0
-FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "error:", "singular matrix", "no such file")
+# ngspice can print these and still exit 0. A redefined subcircuit is ignored, so the deck would
+# simulate whichever copy came first.
+FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "error:", "singular matrix", "no such file",
+                 "redefinition")
+
+# Cells that signoff supplies through $SIGNOFF_NETLIST, and the project's levels above them
+LISTED_CELLS = ("bias", "core", "buffer")
+LEVELS = {"coil": COIL, "mixer": MIXER, "downmixer": MIXER}
+
+# IF runs with the LO at the gates: settling, then one IF period
+IF_SETTLE = 100e-9
+IF_STEP = 5e-12
+IF_CURRENT = 50e-6
+IF_GATE = 5e-3
 
 # Next-stage load and terminations, as in the benches
+NEXT_STAGE = """rload_p if_p 0 10k
+cload_p if_p 0 200f
+rload_n if_n 0 10k
+cload_n if_n 0 200f
+"""
 TERMINATIONS = """rlop lo_p 0 50
 rlon lo_n 0 50
 rload_p if_p 0 10k
@@ -71,11 +89,39 @@ def mixer_body(path: Path = MIXER) -> str:
     return body + "\n"
 
 
+def subcircuits(text: str, source: str) -> dict[str, str]:
+    """Each .subckt of a netlist by name, from its .subckt line to its .ends."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        name = match.group(1).lower()
+        if name in found:
+            raise MeasurementError(f"{source}: .subckt {name} defined twice")
+        found[name] = match.group(0)
+    return found
+
+
+def levels(netlist: str, names: tuple[str, ...]) -> str:
+    """The project's levels named, for a deck that takes the listed cells from netlist alone."""
+    supplied = subcircuits(read_text(netlist), netlist)
+    missing = [cell for cell in LISTED_CELLS if cell not in supplied]
+    if missing:
+        raise MeasurementError(f"{netlist}: no .subckt {', '.join(missing)}")
+    parts = []
+    for name in names:
+        if name in supplied:
+            raise MeasurementError(f"{netlist}: defines {name}, a level that the project supplies")
+        path = LEVELS[name]
+        found = subcircuits(read_text(path), str(path))
+        if name not in found:
+            raise MeasurementError(f"{path}: no .subckt {name}")
+        parts.append(f"* {name}, from {path.relative_to(ROOT)}\n{found[name]}")
+    return "\n\n".join(parts) + "\n"
+
+
 def header(corner_header: str, netlist: str) -> str:
     return f""".include {corner_header}
 .include {netlist}
-.include {COIL}
-
+{levels(netlist, ("coil",))}
 {mixer_body()}
 * The bleed source's supply through a sense source
 vbleed vdd vdd_bleed 0
@@ -159,6 +205,89 @@ def switch_current(folder: Path, corner_header: str, netlist: str, bias: "Bias",
     return current
 
 
+def coupling_deck(corner_header: str, netlist: str) -> str:
+    """IF current into the drains with the LO at its pins, for the IF voltage that reaches the gates.
+
+    The gates are AC-coupled, so the drains' IF swing reaches them through the switches'
+    gate-drain capacitance, and the switching pair turns that gate voltage into IF current
+    against the drain swing. No other block run has IF at both the drains and the gates.
+    """
+    stop = IF_SETTLE + 1 / F_IF
+    return f"""* Greenband Downmixer block run, drain-to-gate coupling at the IF with the LO running
+{header(corner_header, netlist)}
+rrf rf 0 50
+vlo_p lo_emf_p 0 sin(0 {LO_PEAK} {F_LO:.6e})
+vlo_n lo_emf_n 0 sin(0 {-LO_PEAK} {F_LO:.6e})
+rlo_p lo_emf_p lo_p 50
+rlo_n lo_emf_n lo_n 50
+iinject_p 0 out_p dc 0 sin(0 {IF_CURRENT / 2:.6e} {F_IF:.6e})
+iinject_n 0 out_n dc 0 sin(0 {-IF_CURRENT / 2:.6e} {F_IF:.6e})
+{NEXT_STAGE}
+.control
+{live_check("coupling")}
+tran {IF_STEP:.3e} {stop:.6e} 0 {IF_STEP:.3e}
+let gate = v(gate_p) - v(gate_n)
+let drain = v(out_p) - v(out_n)
+set wr_singlescale
+set wr_vecnames
+wrdata coupling.txt gate drain
+.endc
+.end
+"""
+
+
+def gate_deck(corner_header: str, netlist: str, gate_dc: float, out_dc: float, gate_peak: float) -> str:
+    """Drain current from an IF voltage at the gates, with the LO's sine at the gates and the drains held."""
+    stop = IF_SETTLE + 1 / F_IF
+    return f"""* Greenband Downmixer block run, gate-to-drain IF transconductance with the LO running
+{header(corner_header, netlist)}
+rrf rf 0 50
+vcommon common 0 dc {gate_dc:.6f}
+vlo lo 0 dc 0 sin(0 {gate_peak:.6f} {F_LO:.6e})
+vintermediate drive lo dc 0 sin(0 {IF_GATE:.6e} {F_IF:.6e})
+egate_p gate_p common drive 0 0.5
+egate_n gate_n common drive 0 -0.5
+vhold_p out_p 0 dc {out_dc:.6f}
+vhold_n out_n 0 dc {out_dc:.6f}
+{TERMINATIONS}
+.control
+{live_check("gate")}
+tran {IF_STEP:.3e} {stop:.6e} 0 {IF_STEP:.3e}
+let gate = v(gate_p) - v(gate_n)
+let difference = vhold_n#branch - vhold_p#branch
+set wr_singlescale
+set wr_vecnames
+wrdata gate.txt gate difference
+.endc
+.end
+"""
+
+
+def if_ratio(path: Path, numerator: str, denominator: str, run: str) -> complex:
+    """IF phasor of one column over another in the last IF period of a run."""
+    wave = parse_wave(read_text(path), source=str(path))
+    window = (IF_SETTLE, IF_SETTLE + 1 / F_IF)
+    below = phasor(wave.time, wave[denominator], F_IF, *window)
+    if abs(below) == 0:
+        raise MeasurementError(f"{run} run: no IF in {denominator}")
+    ratio = phasor(wave.time, wave[numerator], F_IF, *window) / below
+    # both paths are capacitive dividers or transconductances of a fixed sign
+    if ratio.real <= 0 or abs(math.atan2(ratio.imag, ratio.real)) > math.pi / 3:
+        raise MeasurementError(f"{run} run: {numerator} over {denominator} is {abs(ratio):.3e} at "
+                               f"{math.degrees(math.atan2(ratio.imag, ratio.real)):.0f} degrees, not in phase")
+    return ratio
+
+
+def gate_coupling(folder: Path, corner_header: str, netlist: str) -> float:
+    simulate(folder, "coupling", coupling_deck(corner_header, netlist))
+    return abs(if_ratio(folder / "coupling.txt", "gate", "drain", "coupling"))
+
+
+def gate_transconductance(folder: Path, corner_header: str, netlist: str, bias: "Bias", gate_peak: float) -> float:
+    simulate(folder, "gate", gate_deck(corner_header, netlist, bias.gate, bias.out, gate_peak))
+    return abs(if_ratio(folder / "gate.txt", "difference", "gate", "gate"))
+
+
 def load_deck(corner_header: str, netlist: str, bias: "Bias", switching: float, gate_peak: float) -> str:
     """Loads and buffer, from a differential current at the pair's drains to the IF output.
 
@@ -186,9 +315,12 @@ ac dec 40 {LOAD_START:.6e} {LOAD_STOP:.6e}
 let response = v(if_p) - v(if_n)
 let response_re = real(response)
 let response_im = imag(response)
+let drain = v(out_p) - v(out_n)
+let drain_re = real(drain)
+let drain_im = imag(drain)
 set wr_singlescale
 set wr_vecnames
-wrdata load.txt response_re response_im
+wrdata load.txt response_re response_im drain_re drain_im
 .endc
 .end
 """
@@ -325,13 +457,17 @@ class Response:
 
 
 def load_response(folder: Path, corner_header: str, netlist: str, bias: Bias, switching: float,
-                  gate_peak: float) -> Response:
+                  gate_peak: float) -> tuple[Response, Response]:
+    """Responses at the IF output and at the drains to the differential drain current."""
     simulate(folder, "load", load_deck(corner_header, netlist, bias, switching, gate_peak))
-    table = read_table(folder / "load.txt", ("frequency", "response_re", "response_im"))
-    value = table["response_re"] + 1j * table["response_im"]
-    if abs(value[0]) == 0:
-        raise MeasurementError("load run: no response at the IF output")
-    return Response(frequency=table["frequency"], value=value)
+    table = read_table(folder / "load.txt", ("frequency", "response_re", "response_im", "drain_re", "drain_im"))
+    responses = []
+    for name, where in (("response", "IF output"), ("drain", "drains")):
+        value = table[f"{name}_re"] + 1j * table[f"{name}_im"]
+        if abs(value[0]) == 0:
+            raise MeasurementError(f"load run: no response at the {where}")
+        responses.append(Response(frequency=table["frequency"], value=value))
+    return responses[0], responses[1]
 
 
 def pole_response(frequency, gain: float, poles) -> np.ndarray:

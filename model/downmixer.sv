@@ -3,6 +3,8 @@
 // steers both the DC switch current and the small-signal RF current by table curves
 // of the differential gate voltage. Three unity-gain first-order IF poles and the
 // load transimpedance turn the pair's differential current into the IF output.
+// The signal's swing at the drains reaches the AC-coupled gates through the
+// switches' gate-drain capacitance and is steered back against itself.
 
 module downmixer #(
     parameter int TABLE_SIZE = 4096
@@ -21,6 +23,10 @@ module downmixer #(
     input  real  gate_ratio,
     input  real  switch_current,
     input  real  transimpedance,
+    input  real  drain_resistance,
+    input  real  drain_pole,
+    input  real  gate_coupling,
+    input  real  gate_transconductance,
     input  real  sample_rate,
     input  real  pole1,
     input  real  pole2,
@@ -69,7 +75,10 @@ module downmixer #(
     int  index;
     real steering;
     real incremental;
+    real signal_current;
     real pair_current;
+    real drain_section;
+    real drain_voltage;
     always_comb begin
         gate     = gate_ratio * lo_emf;
         position = (gate - table_first) / table_step;
@@ -87,7 +96,23 @@ module downmixer #(
                     + fraction * (steering_table[index + 1] - steering_table[index]);
         incremental = incremental_table[index]
                     + fraction * (incremental_table[index + 1] - incremental_table[index]);
-        pair_current = switch_current * steering + rf_current * incremental;
+        // The pair's current lowers the drain that it flows from, hence the sign. Only the
+        // signal is fed back, because the LO's own swing at the drains is already part of
+        // the gate voltage that gate_ratio holds.
+        drain_voltage  = -drain_resistance * drain_section;
+        signal_current = rf_current * incremental + gate_transconductance * gate_coupling * drain_voltage;
+        pair_current   = switch_current * steering + signal_current;
+    end
+
+    // Drain pole of the signal
+    real drain_warp, drain_gain, drain_feedback;
+    real signal_previous;
+    real drain_section_next;
+    always_comb begin
+        drain_warp         = $tan(PI * drain_pole / sample_rate);
+        drain_gain         = drain_warp / (1.0 + drain_warp);
+        drain_feedback     = (1.0 - drain_warp) / (1.0 + drain_warp);
+        drain_section_next = drain_gain * (signal_current + signal_previous) + drain_feedback * drain_section;
     end
 
     // IF poles. Each pole is prewarped, so that the section's -3 dB frequency is the
@@ -118,6 +143,8 @@ module downmixer #(
 
     always_ff @(posedge clock) begin
         if (reset) begin
+            signal_previous <= 0.0;
+            drain_section <= 0.0;
             pair_previous <= 0.0;
             section1      <= 0.0;
             section2      <= 0.0;
@@ -125,6 +152,8 @@ module downmixer #(
             pin           <= 0.0;
             if_out        <= 0.0;
         end else begin
+            signal_previous <= signal_current;
+            drain_section <= drain_section_next;
             pair_previous <= pair_current;
             section1      <= section1_next;
             section2      <= section2_next;

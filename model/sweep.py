@@ -6,8 +6,6 @@ takes the transistors' conversion gain and LO leakage from it too.
 
 from __future__ import annotations
 
-from pathlib import Path
-
 from measure.compression import compression_sweep
 from measure.spectrum import amplitude, check_window, dbm_to_emf, decibels, if_frequency
 
@@ -40,13 +38,13 @@ def envelope() -> str:
     return " ".join(f"{moment:.6e} {value:.6e}" for moment, value in points)
 
 
-def deck(header: str, netlist: str, top: Path) -> str:
+def deck(header: str, netlist: str, levels: str) -> str:
+    """The staircase deck, with the listed cells from netlist and the levels above them inline."""
     t_stop = windows()[-1][1]
     return f"""* Greenband Downmixer compression sweep
 .include {header}
 .include {netlist}
-.include {top}
-
+{levels}
 * Supply, trims at vss
 vsupply vdd 0 pwl(0 0 20n {{vdd}})
 xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer

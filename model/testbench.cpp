@@ -36,7 +36,8 @@ const double SPECTRUM_FLOOR_DBV = -300.0;
 const char* const SCALAR_KEYS[] = {
     "sample_rate", "rf_frequency", "second_frequency", "lo_frequency", "rf_level",
     "two_tone_level", "lo_emf", "pin_ratio", "transconductance", "a3_relative",
-    "gate_ratio", "switch_current", "transimpedance",
+    "gate_ratio", "switch_current", "transimpedance", "drain_resistance", "drain_pole",
+    "gate_coupling", "gate_transconductance",
 };
 
 [[noreturn]] void fail(const std::string& message) {
@@ -134,6 +135,13 @@ void check_parameters(const Parameters& parameters) {
         if (pole <= 0.0) fail("pole must be positive, found " + std::to_string(pole));
         if (pole >= sample_rate / 2) fail("pole at or above half the sample rate");
     }
+    if (parameters["drain_resistance"] <= 0.0) fail("drain_resistance must be positive");
+    const double drain_pole = parameters["drain_pole"];
+    if (drain_pole <= 0.0) fail("drain_pole must be positive");
+    if (drain_pole >= sample_rate / 2) fail("drain_pole at or above half the sample rate");
+    // A negative term would turn the drain-to-gate feedback positive
+    for (const char* key : {"gate_coupling", "gate_transconductance"})
+        if (parameters[key] < 0.0) fail(std::string(key) + " must not be negative");
     window_cycles(sample_rate, "sample_rate");
     for (const char* key : {"rf_frequency", "second_frequency", "lo_frequency"}) {
         const double frequency = parameters[key];
@@ -207,6 +215,10 @@ public:
         model_->gate_ratio = parameters["gate_ratio"];
         model_->switch_current = parameters["switch_current"];
         model_->transimpedance = parameters["transimpedance"];
+        model_->drain_resistance = parameters["drain_resistance"];
+        model_->drain_pole = parameters["drain_pole"];
+        model_->gate_coupling = parameters["gate_coupling"];
+        model_->gate_transconductance = parameters["gate_transconductance"];
         model_->sample_rate = sample_rate;
         model_->pole1 = parameters.poles[0];
         model_->pole2 = parameters.poles[1];

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,9 +9,25 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.spectrum import MeasurementError  # noqa: E402
-from model import blocks  # noqa: E402
+from model import blocks, sweep  # noqa: E402
 
 FREQUENCY = np.logspace(6, np.log10(3e9), 150)
+
+# The listed cells as a signoff netlist gives them
+CELLS = """.subckt core vdd vss x
+.ends core
+.subckt bias vdd vss
+.ends bias
+.subckt buffer in out
+.ends buffer
+"""
+
+
+@pytest.fixture
+def cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    return str(netlist)
 
 
 def test_mixer_body_brings_the_core_pins_to_the_top():
@@ -68,8 +85,8 @@ def test_printed_values_are_read_and_missing_ones_named():
         blocks.printed(log, ("v(x)", "pair_re"), "run")
 
 
-def test_switch_current_is_averaged_over_whole_lo_periods():
-    deck = blocks.switching_deck("header.lib", "cells.spice", 0.79, 0.84, 0.34)
+def test_switch_current_is_averaged_over_whole_lo_periods(cells):
+    deck = blocks.switching_deck("header.lib", cells, 0.79, 0.84, 0.34)
     fields = dict(field.split("=") for field in deck.split("avg switching ")[1].split("\n")[0].split())
     periods = (float(fields["to"]) - float(fields["from"])) * blocks.F_LO
     assert periods == pytest.approx(blocks.AVERAGE_PERIODS, abs=1e-6)
@@ -77,8 +94,111 @@ def test_switch_current_is_averaged_over_whole_lo_periods():
     assert "egate_p gate_p common drive 0 0.5" in deck and "egate_n gate_n common drive 0 -0.5" in deck
 
 
-def test_switching_run_refuses_a_pair_with_no_current(tmp_path, monkeypatch):
+def test_switching_run_refuses_a_pair_with_no_current(tmp_path, monkeypatch, cells):
     monkeypatch.setattr(blocks, "simulate", lambda folder, name, text: "switch_average = -1.0e-06\n")
     bias = blocks.Bias(x=0.3, out=0.84, gate=0.79)
     with pytest.raises(MeasurementError, match="carry"):
-        blocks.switch_current(tmp_path, "header.lib", "cells.spice", bias, 0.34)
+        blocks.switch_current(tmp_path, "header.lib", cells, bias, 0.34)
+
+
+# Decks take the listed cells from the signoff netlist alone
+
+
+def test_levels_are_the_project_subcircuits_once(cells):
+    text = blocks.levels(cells, ("coil", "mixer", "downmixer"))
+    assert ".include" not in text
+    names = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert names == ["coil", "mixer", "downmixer"]
+
+
+def test_levels_refuse_a_netlist_without_a_listed_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.replace(".subckt core vdd vss x\n.ends core\n", ""))
+    with pytest.raises(MeasurementError, match="no .subckt core"):
+        blocks.levels(str(netlist), ("coil",))
+
+
+def test_levels_refuse_a_netlist_that_defines_a_project_level(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS + ".subckt mixer a b\n.ends mixer\n")
+    with pytest.raises(MeasurementError, match="defines mixer"):
+        blocks.levels(str(netlist), ("coil", "mixer", "downmixer"))
+
+
+def test_sweep_deck_defines_each_level_once(cells):
+    deck = sweep.deck("header.lib", cells, blocks.levels(cells, ("coil", "mixer", "downmixer")))
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert includes == ["header.lib", cells]
+    assert [line.split()[1] for line in deck.splitlines() if line.startswith(".subckt")] == ["coil", "mixer", "downmixer"]
+
+
+def test_a_redefined_subcircuit_fails_the_run(tmp_path, monkeypatch):
+    log = "Circuit: deck\nWarning: redefinition of .subckt core, ignored\nNote: done\n"
+    monkeypatch.setattr(blocks.subprocess, "run",
+                        lambda *arguments, **options: subprocess.CompletedProcess(arguments, 0, log, ""))
+    with pytest.raises(MeasurementError, match="redefinition of .subckt core"):
+        blocks.simulate(tmp_path, "sweep", "* deck\n.end\n")
+
+
+# Drain-to-gate feedback runs
+
+def if_wave(path, numerator, denominator, ratio):
+    """Columns with IF tones whose phasors stand in this ratio, on a 5 ps grid to the run's end."""
+    time = np.arange(0, round((blocks.IF_SETTLE + 1 / blocks.F_IF) / 5e-12) + 1) * 5e-12
+    below = 0.02 * np.cos(2 * np.pi * blocks.F_IF * time + 0.3) + 0.1 * np.sin(2 * np.pi * blocks.F_LO * time)
+    above = abs(ratio) * 0.02 * np.cos(2 * np.pi * blocks.F_IF * time + 0.3 + np.angle(ratio))
+    body = "\n".join(f"{moment:.6e} {a:.9e} {b:.9e}" for moment, a, b in zip(time, above, below))
+    path.write_text(f" time {numerator} {denominator}\n{body}\n")
+
+
+def test_if_ratio_is_read_from_the_last_if_period(tmp_path):
+    path = tmp_path / "coupling.txt"
+    ratio = 0.054 * np.exp(1j * np.radians(10))
+    if_wave(path, "gate", "drain", ratio)
+    found = blocks.if_ratio(path, "gate", "drain", "coupling")
+    assert abs(found) == pytest.approx(0.054, rel=1e-3)
+    assert np.degrees(np.angle(found)) == pytest.approx(10, abs=0.2)
+
+
+def test_if_ratio_refuses_a_swapped_sign(tmp_path):
+    path = tmp_path / "gate.txt"
+    if_wave(path, "difference", "gate", -5e-3)
+    with pytest.raises(MeasurementError, match="not in phase"):
+        blocks.if_ratio(path, "difference", "gate", "gate")
+
+
+def test_if_ratio_refuses_a_missing_column(tmp_path):
+    path = tmp_path / "coupling.txt"
+    if_wave(path, "gate", "drain_voltage", 0.05)
+    with pytest.raises(MeasurementError, match="no column drain"):
+        blocks.if_ratio(path, "gate", "drain", "coupling")
+
+
+def test_gate_run_adds_the_if_to_the_lo_at_both_gates(cells):
+    deck = blocks.gate_deck("header.lib", cells, 0.79, 0.84, 0.30)
+    assert "vlo lo 0 dc 0 sin(0 0.300000 2.300000e+09)" in deck
+    assert f"vintermediate drive lo dc 0 sin(0 {blocks.IF_GATE:.6e} 1.000000e+08)" in deck
+    assert "egate_p gate_p common drive 0 0.5" in deck and "egate_n gate_n common drive 0 -0.5" in deck
+    assert "vhold_p out_p 0 dc 0.840000" in deck and "vhold_n out_n 0 dc 0.840000" in deck
+
+
+def test_coupling_run_drives_the_lo_pins_and_not_the_gates(cells):
+    deck = blocks.coupling_deck("header.lib", cells)
+    assert "rlo_p lo_emf_p lo_p 50" in deck and "rlo_n lo_emf_n lo_n 50" in deck
+    assert "gate_p common" not in deck and "vhold" not in deck
+    assert f"iinject_p 0 out_p dc 0 sin(0 {blocks.IF_CURRENT / 2:.6e} 1.000000e+08)" in deck
+
+
+def test_load_run_needs_the_drain_columns(tmp_path, monkeypatch, cells):
+    monkeypatch.setattr(blocks, "simulate", lambda folder, name, text: "")
+    (tmp_path / "load.txt").write_text("frequency response_re response_im\n1e6 400 0\n2e6 399 -1\n")
+    bias = blocks.Bias(x=0.3, out=0.84, gate=0.79)
+    with pytest.raises(MeasurementError, match="header"):
+        blocks.load_response(tmp_path, "header.lib", cells, bias, 1.7e-3, 0.3)
+
+
+def test_one_drain_pole_comes_back_from_its_response():
+    response = blocks.Response(FREQUENCY, blocks.pole_response(FREQUENCY, 430.0, [480e6]))
+    resistance, poles = blocks.fit_poles(response, count=1)
+    assert resistance == pytest.approx(430.0, rel=1e-3)
+    assert poles == pytest.approx([480e6], rel=1e-2)

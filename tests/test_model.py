@@ -100,6 +100,29 @@ def test_tanh_gain_follows_the_table_fundamental(binary, case):
     assert printed(binary, case)["gain_db"] == pytest.approx(decibels(expected), abs=GAIN_TOLERANCE_DB)
 
 
+# Drain-to-gate feedback
+
+def loop_gain(scalars, frequency):
+    """Loop gain of the drain-to-gate feedback through the drain pole, negative feedback taken as +T"""
+    return (scalars["gate_transconductance"] * scalars["gate_coupling"] * scalars["drain_resistance"]
+            / (1 + 1j * frequency / scalars["drain_pole"]))
+
+
+def test_feedback_divides_the_gain_by_one_plus_the_loop_gain(binary):
+    scalars, poles, _ = parameters("feedback.txt")
+    intermediate = scalars["rf_frequency"] - scalars["lo_frequency"]
+    assert abs(loop_gain(scalars, 0)) == pytest.approx(1.0)
+    open_loop = scalars["transconductance"] * (2 / math.pi) * scalars["transimpedance"] * response(poles, intermediate)
+    expected = open_loop / abs(1 + loop_gain(scalars, intermediate))
+    # about 5.9 dB below the open loop, where a twice stronger loop would give 9.4 dB and positive feedback +13 dB
+    assert printed(binary, "feedback.txt")["gain_db"] == pytest.approx(decibels(expected), abs=GAIN_TOLERANCE_DB)
+
+
+def test_feedback_leaves_the_lo_leakage(binary):
+    assert printed(binary, "feedback.txt")["lo_leak_dbv"] == pytest.approx(
+        printed(binary, "square.txt")["lo_leak_dbv"], abs=0.01)
+
+
 # LO leakage
 
 def test_square_lo_leak_follows_four_over_pi(binary):
@@ -200,6 +223,11 @@ def test_spectrum_holds_both_tones_and_products(binary, tmp_path):
     ("short_table.txt", "needs at least 5"),
     ("uneven_table.txt", "not uniform"),
     ("decreasing_table.txt", "do not increase"),
+    ("missing_feedback.txt", "missing key gate_transconductance"),
+    ("negative_coupling.txt", "gate_coupling must not be negative"),
+    ("zero_drain_resistance.txt", "drain_resistance must be positive"),
+    ("negative_drain_pole.txt", "drain_pole must be positive"),
+    ("garbled_coupling.txt", "is not a number"),
 ])
 def test_bad_file_exits_with_a_message(binary, case, message):
     result = run(binary, CASES / case)

@@ -20,6 +20,11 @@ SCALARS = [
     ("gate_ratio", "1.1"),
     ("switch_current", "1.73e-3"),
     ("transimpedance", "420"),
+    ("drain_resistance", "480"),
+    ("drain_pole", "500e6"),
+    ("gate_coupling", "0.05"),
+    # no drain-to-gate feedback unless a case asks for it
+    ("gate_transconductance", "0"),
 ]
 # Out of order, so that the testbench must sort them
 POLES = ["2.5e9", "350e6", "900e6"]
@@ -62,9 +67,16 @@ def replaced(key, value):
     return [(name, value if name == key else old) for name, old in SCALARS]
 
 
+def feedback_scalars():
+    """A loop gain of 1 at low frequency: 1 kOhm, a tenth of the drain swing at the gates, 10 mS."""
+    changes = {"drain_resistance": "1000", "gate_coupling": "0.1", "gate_transconductance": "0.01"}
+    return [(name, changes.get(name, value)) for name, value in SCALARS]
+
+
 def cases():
     faint = replaced("transconductance", "1e-9")
     yield "square.txt", text()
+    yield "feedback.txt", text(scalars=feedback_scalars())
     yield "tanh.txt", text(table=tanh_table())
     # Gate swings past both ends of the grid, where the curves hold their end values
     yield "narrow_tanh.txt", text(table=[row for row in tanh_table() if abs(row[0]) < 0.2 + 1e-9])
@@ -84,6 +96,11 @@ def cases():
     yield "short_table.txt", text(table=square_table()[118:122])
     yield "uneven_table.txt", text(table=[row for index, row in enumerate(square_table()) if index != 50])
     yield "decreasing_table.txt", text(table=square_table()[::-1])
+    yield "missing_feedback.txt", text(scalars=[item for item in SCALARS if item[0] != "gate_transconductance"])
+    yield "negative_coupling.txt", text(scalars=replaced("gate_coupling", "-0.05"))
+    yield "zero_drain_resistance.txt", text(scalars=replaced("drain_resistance", "0"))
+    yield "negative_drain_pole.txt", text(scalars=replaced("drain_pole", "-500e6"))
+    yield "garbled_coupling.txt", text(scalars=replaced("gate_coupling", "0.05/"))
 
 
 def main():
