@@ -54,3 +54,15 @@ With the model in place, the crossing of ff, 1.08 V and 85 C with bcs passives g
 ## Model LO leakage below the transistors'
 
 In the sign-off run on commit bf31434 the model's LO leakage lay 0.7 to 0.9 dB under the transistors' at the three corners. The model took its switch current from the pair's DC run with the gates balanced, where X sits at 0.31 V at tt. With the LO running, X sits at 0.36 V and the transconductor's drain with it, so the switches carry 1.75 mA and not 1.61 mA. Given the quiescent bench's switch current, the same model parameters gave leakage within 0.15 dB of the transistors'. The model bench now takes the switch current from a block run with the LO's sine at the gates, averaged over ten LO periods, and the load run feeds each drain half of that current. With this change, `signoff sim` of the model bench gave leakage within 0.11 dB at tt, ss_cold and ff_hot.
+
+## Model gain 1.4 dB above the honest extraction
+
+Once the finger merge kept the per-finger fringe and `pre_layout=1`, the model bench at tt gave 16.01 dB against 14.63 dB on the transistors, and the error was 0.97 and 1.42 dB at ss_cold and ff_hot. Block runs on the extracted core found the cause. With the LO at its pins and the drains held at their bias, a transient gave 17.56 mS from the RF pin to the IF current, within 0.13 dB of the model's product of transconductance and commutation at that run's gate amplitude, so the transconductor and the pair's steering were not at fault. In the whole circuit the drains' IF swing was about 1.4 dB below that current times the load run's drain impedance, and the gates carried an IF swing of 5.7% of the drains'. The drains' IF reaches the AC-coupled gates through the switches' gate-drain capacitance, which the restored fringe and pre-layout overlap enlarged, and the switching pair turns that gate voltage into IF current against the drain swing. With the gates driven by an ideal LO sine of the same amplitude the whole circuit gave 15.75 dB, 1.12 dB more. No block run had IF at both the drains and the gates, since the load run held the gates at fixed voltages and the other runs held the drains.
+
+Two other causes were tried first and were not the one. An AC run at 2.40 GHz with the gates frozen at each voltage of the sweep put the capacitance at X into the RF steering, but its conversion came out at 17.81 mS, above the DC table's 17.62 mS and the transient's 17.31 mS with the same ideal gate drive. A time-domain drain node with the DC conductance between the drains, 3.30 mS with the switches balanced and 2.29 mS at the LO's peak, predicted a loss of 0.84 dB from commutation, where the circuit with ideal gate drive lost 0.13 dB.
+
+The model bench now measures the drain-to-gate coupling in a transient with the LO at its pins and an IF current into the drains, and the pair's IF transconductance from the gates in a transient with the LO's sine and a small IF at the gates and the drains held. The load run also gives the drain response, fitted with one pole. The model feeds its drain signal back through these terms, and `signoff sim` of the model bench gave errors of 0.47, 0.27 and 0.22 dB at tt, ss_cold and ff_hot. Two smaller effects at the LO remain outside the model. The pair's RF conversion with the LO running is 0.15 dB below the DC table's at tt, and the drains' IF impedance with the LO running differs from the load run's by -0.13 dB on the honest netlist and +0.41 dB on the one merged before.
+
+## Model decks defined the core twice
+
+The compression sweep's deck included `netlist/downmixer.spice`, which includes `netlist/core.spice` after the extracted core that signoff supplies, and every model run logged "redefinition of .subckt core, ignored". The run was right only because ngspice keeps the first definition. The model bench's decks now take bias, core and buffer from signoff's netlist alone and add the coil, mixer and downmixer subcircuits from the project's files, after checking that the netlist defines the listed cells and none of those levels. Any ngspice log that reports a redefinition fails the bench.
