@@ -144,22 +144,22 @@ module downmixer #(
     always_ff @(posedge clock) begin
         if (reset) begin
             signal_previous <= 0.0;
-            drain_section <= 0.0;
-            pair_previous <= 0.0;
-            section1      <= 0.0;
-            section2      <= 0.0;
-            section3      <= 0.0;
-            pin           <= 0.0;
-            if_out        <= 0.0;
+            drain_section   <= 0.0;
+            pair_previous   <= 0.0;
+            section1        <= 0.0;
+            section2        <= 0.0;
+            section3        <= 0.0;
+            pin             <= 0.0;
+            if_out          <= 0.0;
         end else begin
             signal_previous <= signal_current;
-            drain_section <= drain_section_next;
-            pair_previous <= pair_current;
-            section1      <= section1_next;
-            section2      <= section2_next;
-            section3      <= section3_next;
-            pin           <= pin_now;
-            if_out        <= transimpedance * section3_next;
+            drain_section   <= drain_section_next;
+            pair_previous   <= pair_current;
+            section1        <= section1_next;
+            section2        <= section2_next;
+            section3        <= section3_next;
+            pin             <= pin_now;
+            if_out          <= transimpedance * section3_next;
         end
     end
 
