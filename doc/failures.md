@@ -61,7 +61,9 @@ Once the finger merge kept the per-finger fringe and `pre_layout=1`, the model b
 
 Two other causes were tried first and were not the one. An AC run at 2.40 GHz with the gates frozen at each voltage of the sweep put the capacitance at X into the RF steering, but its conversion came out at 17.81 mS, above the DC table's 17.62 mS and the transient's 17.31 mS with the same ideal gate drive. A time-domain drain node with the DC conductance between the drains, 3.30 mS with the switches balanced and 2.29 mS at the LO's peak, predicted a loss of 0.84 dB from commutation, where the circuit with ideal gate drive lost 0.13 dB.
 
-The model bench now measures the drain-to-gate coupling in a transient with the LO at its pins and an IF current into the drains, and the pair's IF transconductance from the gates in a transient with the LO's sine and a small IF at the gates and the drains held. The load run also gives the drain response, fitted with one pole. The model feeds its drain signal back through these terms, and `signoff sim` of the model bench gave errors of 0.47, 0.27 and 0.22 dB at tt, ss_cold and ff_hot. Two smaller effects at the LO remain outside the model. The pair's RF conversion with the LO running is 0.15 dB below the DC table's at tt, and the drains' IF impedance with the LO running differs from the load run's by -0.13 dB on the honest netlist and +0.41 dB on the one merged before.
+The model bench now measures the drain-to-gate coupling in a transient with the LO at its pins and an IF current into the drains, and the pair's IF transconductance from the gates in a transient with the LO's sine and a small IF at the gates and the drains held. The load run also gives the drain response, fitted with one pole. The model feeds its drain signal back through these terms, and `signoff sim` of the model bench gave errors of 0.47, 0.27 and 0.22 dB at tt, ss_cold and ff_hot.
+
+The rest of the error at tt comes from paths that no pin of the core separates. With ideal sources at the gates carrying the LO and the whole circuit's IF swing, the gain was 14.91 dB, so the IF feedback alone costs 0.84 dB, where the model takes 0.92 dB. Adding the whole circuit's RF common mode at the gates (1.5 mV, which reaches them from X through the gate-source capacitance and from the drains through the gate-drain capacitance) gave 14.53 dB. The transconductance run holds the drains at AC ground and so misses the drains' part of it. With ideal gate drive the pair's RF conversion into held drains was 0.15 dB below the DC table's, and the drains' IF swing was 0.13 dB below that current times the load run's drain impedance. On the netlist merged before, the same bench run by hand gave 16.14 dB against 16.58 dB at tt, and there the drains' IF swing with ideal gate drive lay 0.41 dB above that product. The drains' common mode takes part too. With the drains shorted to each other and free in common mode, the IF current was 1.1 dB (honest netlist) and 1.5 dB (netlist merged before) above the current into individually held drains, so the drains' RF common mode also turns into IF current through the switching pair. These paths are of a few tenths of a dB each, partly cancel, and change with the circuit.
 
 ## Model decks defined the core twice
 
