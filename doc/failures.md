@@ -70,3 +70,16 @@ The new crossing of fs at 1.08 V and 85 C with wcs passives gives 1.28 mA of swi
 ## Model agreement worse with the smaller gate-to-source MIM
 
 The model's gain already lay 1.39, 0.98 and 1.42 dB above the transistors' at tt, ss_cold and ff_hot on the honest extraction, against the specification's 1 dB. With the smaller MIM and the retuned coils it lies 1.56, 1.15 and 1.56 dB above, so the row now misses at ss_cold as well. At tt the transconductance of the model bench's block run rose by 1.83 dB and the model's gain with it, while the transistors' conversion gain rose by 1.65 dB, so about 0.2 dB of the new input's gain is lost in the whole circuit at a point that no block run sees. The cause has not been traced, and the row stays open with the model's own work.
+## Model gain 1.4 dB above the honest extraction
+
+Once the finger merge kept the per-finger fringe and `pre_layout=1`, the model bench at tt gave 16.01 dB against 14.63 dB on the transistors, and the error was 0.97 and 1.42 dB at ss_cold and ff_hot. Block runs on the extracted core found the cause. With the LO at its pins and the drains held at their bias, a transient gave 17.56 mS from the RF pin to the IF current, within 0.13 dB of the model's product of transconductance and commutation at that run's gate amplitude, so the transconductor and the pair's steering were not at fault. In the whole circuit the drains' IF swing was about 1.4 dB below that current times the load run's drain impedance, and the gates carried an IF swing of 5.7% of the drains'. The drains' IF reaches the AC-coupled gates through the switches' gate-drain capacitance, which the restored fringe and pre-layout overlap enlarged, and the switching pair turns that gate voltage into IF current against the drain swing. With the gates driven by an ideal LO sine of the same amplitude the whole circuit gave 15.75 dB, 1.12 dB more. No block run had IF at both the drains and the gates, since the load run held the gates at fixed voltages and the other runs held the drains.
+
+Two other causes were tried first and were not the one. An AC run at 2.40 GHz with the gates frozen at each voltage of the sweep put the capacitance at X into the RF steering, but its conversion came out at 17.81 mS, above the DC table's 17.62 mS and the transient's 17.31 mS with the same ideal gate drive. A time-domain drain node with the DC conductance between the drains, 3.30 mS with the switches balanced and 2.29 mS at the LO's peak, predicted a loss of 0.84 dB from commutation, where the circuit with ideal gate drive lost 0.13 dB.
+
+The model bench now measures the drain-to-gate coupling in a transient with the LO at its pins and an IF current into the drains, and the pair's IF transconductance from the gates in a transient with the LO's sine and a small IF at the gates and the drains held. The load run also gives the drain response, fitted with one pole. The model feeds its drain signal back through these terms, and `signoff sim` of the model bench gave errors of 0.47, 0.27 and 0.22 dB at tt, ss_cold and ff_hot.
+
+The rest of the error at tt comes from paths that no pin of the core separates. With ideal sources at the gates carrying the LO and the whole circuit's IF swing, the gain was 14.91 dB, so the IF feedback alone costs 0.84 dB, where the model takes 0.92 dB. Adding the whole circuit's RF common mode at the gates (1.5 mV, which reaches them from X through the gate-source capacitance and from the drains through the gate-drain capacitance) gave 14.53 dB. The transconductance run holds the drains at AC ground and so misses the drains' part of it. With ideal gate drive the pair's RF conversion into held drains was 0.15 dB below the DC table's, and the drains' IF swing was 0.13 dB below that current times the load run's drain impedance. On the netlist merged before, the same bench run by hand gave 16.14 dB against 16.58 dB at tt, and there the drains' IF swing with ideal gate drive lay 0.41 dB above that product. The drains' common mode takes part too. With the drains shorted to each other and free in common mode, the IF current was 1.1 dB (honest netlist) and 1.5 dB (netlist merged before) above the current into individually held drains, so the drains' RF common mode also turns into IF current through the switching pair. These paths are of a few tenths of a dB each, partly cancel, and change with the circuit.
+
+## Model decks defined the core twice
+
+The compression sweep's deck included `netlist/downmixer.spice`, which includes `netlist/core.spice` after the extracted core that signoff supplies, and every model run logged "redefinition of .subckt core, ignored". The run was right only because ngspice keeps the first definition. The model bench's decks now take bias, core and buffer from signoff's netlist alone and add the coil, mixer and downmixer subcircuits from the project's files, after checking that the netlist defines the listed cells and none of those levels. Any ngspice log that reports a redefinition fails the bench.
