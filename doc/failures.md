@@ -70,6 +70,7 @@ The new crossing of fs at 1.08 V and 85 C with wcs passives gives 1.28 mA of swi
 ## Model agreement worse with the smaller gate-to-source MIM
 
 The model's gain already lay 1.39, 0.98 and 1.42 dB above the transistors' at tt, ss_cold and ff_hot on the honest extraction, against the specification's 1 dB. With the smaller MIM and the retuned coils it lies 1.56, 1.15 and 1.56 dB above, so the row now misses at ss_cold as well. At tt the transconductance of the model bench's block run rose by 1.83 dB and the model's gain with it, while the transistors' conversion gain rose by 1.65 dB, so about 0.2 dB of the new input's gain is lost in the whole circuit at a point that no block run sees. The cause has not been traced, and the row stays open with the model's own work.
+
 ## Model gain 1.4 dB above the honest extraction
 
 Once the finger merge kept the per-finger fringe and `pre_layout=1`, the model bench at tt gave 16.01 dB against 14.63 dB on the transistors, and the error was 0.97 and 1.42 dB at ss_cold and ff_hot. Block runs on the extracted core found the cause. With the LO at its pins and the drains held at their bias, a transient gave 17.56 mS from the RF pin to the IF current, within 0.13 dB of the model's product of transconductance and commutation at that run's gate amplitude, so the transconductor and the pair's steering were not at fault. In the whole circuit the drains' IF swing was about 1.4 dB below that current times the load run's drain impedance, and the gates carried an IF swing of 5.7% of the drains'. The drains' IF reaches the AC-coupled gates through the switches' gate-drain capacitance, which the restored fringe and pre-layout overlap enlarged, and the switching pair turns that gate voltage into IF current against the drain swing. With the gates driven by an ideal LO sine of the same amplitude the whole circuit gave 15.75 dB, 1.12 dB more. No block run had IF at both the drains and the gates, since the load run held the gates at fixed voltages and the other runs held the drains.
