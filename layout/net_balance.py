@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Wiring capacitance of the core's differential nets, from its extracted netlist."""
+
+# LO self-mixing through unequal wiring on the two sides of the pair gives the IF a DC offset,
+# so each side of a pair is set beside the other, and so are the couplings that cross over.
+# The merge's Cfringe_ capacitors are left out: they are the devices' own fringe, which the kit's
+# model loses when fingers merge, and they are equal on both sides by construction.
+
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+PAIRS = (("gate_p", "gate_n"), ("out_p", "out_n"), ("lo_p", "lo_n"))
+
+# Couplings that carry the LO to the outputs or back to the other gate, side by side
+COUPLINGS = (
+    (("gate_p", "out_p"), ("gate_n", "out_n")),
+    (("gate_p", "out_n"), ("gate_n", "out_p")),
+    (("gate_p", "x"), ("gate_n", "x")),
+    (("out_p", "x"), ("out_n", "x")),
+    (("lo_p", "gate_n"), ("lo_n", "gate_p")),
+    (("lo_p", "gate"), ("lo_n", "gate")),
+)
+
+MERGE_FRINGE = "cfringe_"
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnum]?)$", re.IGNORECASE)
+
+
+class BalanceError(Exception):
+    pass
+
+
+def capacitors(text: str, source: str = "netlist") -> dict[frozenset, float]:
+    """Wiring capacitance in F between each pair of nets."""
+    between: dict[frozenset, float] = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc" or fields[0].lower().startswith(MERGE_FRINGE):
+            continue
+        if len(fields) < 4:
+            raise BalanceError(f"{source}: line {number}, capacitor {fields[0]} has no value")
+        match = NUMBER.match(fields[3])
+        if not match:
+            raise BalanceError(f"{source}: line {number}, capacitor {fields[0]} has value '{fields[3]}'")
+        farads = float(match.group(1)) * SCALE[match.group(2).lower()]
+        if farads < 0:
+            raise BalanceError(f"{source}: line {number}, capacitor {fields[0]} is negative")
+        nets = frozenset((fields[1], fields[2]))
+        between[nets] = between.get(nets, 0.0) + farads
+    if not between:
+        raise BalanceError(f"{source} holds no wiring capacitors")
+    return between
+
+
+def net_totals(between: dict[frozenset, float]) -> dict[str, float]:
+    totals: dict[str, float] = {}
+    for nets, farads in between.items():
+        for net in nets:
+            totals[net] = totals.get(net, 0.0) + farads
+    return totals
+
+
+def difference_percent(first: float, second: float) -> float:
+    """Difference of the two sides against their mean."""
+    return 200.0 * abs(first - second) / (first + second)
+
+
+def balance(text: str, source: str = "netlist") -> tuple[list[tuple[str, float]], list[str]]:
+    """Figures as (name, value), and lines for the reader."""
+    between = capacitors(text, source)
+    totals = net_totals(between)
+    missing = [net for pair in PAIRS for net in pair if totals.get(net, 0.0) <= 0.0]
+    if missing:
+        raise BalanceError(f"{source} has no wiring capacitance on {', '.join(missing)}")
+    figures, lines = [], []
+    worst = 0.0
+    for first, second in PAIRS:
+        percent = difference_percent(totals[first], totals[second])
+        worst = max(worst, percent)
+        name = first.rsplit("_", 1)[0]
+        figures += [(f"{first}_ff", totals[first] * 1e15), (f"{second}_ff", totals[second] * 1e15),
+                    (f"{name}_pair_percent", percent)]
+        lines.append(f"{first} {totals[first] * 1e15:.2f} fF, {second} {totals[second] * 1e15:.2f} fF, "
+                     f"{percent:.2f} % apart")
+    for left, right in COUPLINGS:
+        left_ff = between.get(frozenset(left), 0.0) * 1e15
+        right_ff = between.get(frozenset(right), 0.0) * 1e15
+        figures += [(f"{left[0]}_{left[1]}_ff", left_ff), (f"{right[0]}_{right[1]}_ff", right_ff)]
+        lines.append(f"{left[0]} to {left[1]} {left_ff:.2f} fF, {right[0]} to {right[1]} {right_ff:.2f} fF")
+    figures.append(("worst_pair_percent", worst))
+    return figures, lines
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 2:
+        print("usage: net_balance.py EXTRACTED.spice", file=sys.stderr)
+        return 2
+    path = Path(argv[1])
+    try:
+        text = path.read_text()
+        figures, lines = balance(text, str(path))
+    except OSError as error:
+        print(f"net_balance: {path} can't be read: {error.strerror}", file=sys.stderr)
+        return 1
+    except BalanceError as error:
+        print(f"net_balance: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

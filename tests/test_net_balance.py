@@ -1,0 +1,83 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import net_balance  # noqa: E402
+from net_balance import BalanceError  # noqa: E402
+
+HEADER = ".subckt core gate_p gate_n out_p out_n lo_p lo_n x vss\n"
+FOOTER = ".ends core\n"
+
+
+def netlist(*capacitors):
+    return HEADER + "".join(f"{line}\n" for line in capacitors) + FOOTER
+
+
+def balanced(gate="40f", out="80f", lo="10f"):
+    return [f"Cw0 gate_p vss {gate}", f"Cw1 gate_n vss {gate}", f"Cw2 out_p vss {out}",
+            f"Cw3 out_n vss {out}", f"Cw4 lo_p vss {lo}", f"Cw5 lo_n vss {lo}"]
+
+
+def figures(text):
+    return dict(net_balance.balance(text)[0])
+
+
+def test_equal_sides_give_zero():
+    values = figures(netlist(*balanced()))
+    assert values["worst_pair_percent"] == 0
+    assert values["gate_p_ff"] == pytest.approx(40)
+
+
+def test_difference_is_taken_against_the_mean():
+    values = figures(netlist(*balanced(), "Cw6 gate_p vss 2f"))
+    assert values["gate_p_ff"] == pytest.approx(42)
+    assert values["gate_pair_percent"] == pytest.approx(200 * 2 / 82)
+    assert values["worst_pair_percent"] == pytest.approx(200 * 2 / 82)
+
+
+def test_worst_is_the_largest_pair():
+    values = figures(netlist(*balanced(), "Cw6 gate_p vss 0.4f", "Cw7 lo_n vss 1f"))
+    assert values["worst_pair_percent"] == pytest.approx(values["lo_pair_percent"])
+    assert values["lo_pair_percent"] > values["gate_pair_percent"] > 0
+
+
+def test_coupling_counts_on_both_nets():
+    values = figures(netlist(*balanced(), "Cw6 gate_p out_n 3f", "Cw7 out_n gate_p 1e-15"))
+    assert values["gate_p_out_n_ff"] == pytest.approx(4)
+    assert values["gate_p_ff"] == pytest.approx(44)
+    assert values["out_n_ff"] == pytest.approx(84)
+    assert values["gate_n_out_p_ff"] == 0
+
+
+def test_merge_fringe_is_left_out():
+    values = figures(netlist(*balanced(), "Cfringe_X1_d gate_p out_p 60f"))
+    assert values["worst_pair_percent"] == 0
+
+
+def test_missing_net_fails():
+    with pytest.raises(BalanceError, match="lo_n"):
+        net_balance.balance(netlist(*balanced()[:5]))
+
+
+def test_unreadable_value_fails():
+    with pytest.raises(BalanceError, match="value"):
+        net_balance.balance(netlist(*balanced(), "Cw6 gate_p vss big"))
+
+
+def test_no_capacitors_fails():
+    with pytest.raises(BalanceError):
+        net_balance.balance(HEADER + FOOTER)
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    path = tmp_path / "core.spice"
+    path.write_text(netlist(*balanced(), "Cw6 out_n vss 4f"))
+    assert net_balance.main(["net_balance.py", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "worst_pair_percent = 4.8780" in printed
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    assert net_balance.main(["net_balance.py", str(tmp_path / "none.spice")]) == 1
