@@ -257,17 +257,44 @@ for {set unit 0} {$unit < $bleed_units} {incr unit} {
 }
 set well_right [expr {$x_next - 1.0}]
 
-# Upper row: pair as D A B B A D, then its replica and the long diode
+# Upper row: pair as D A B B A D, then its replica and the long diode. Every half has its gate
+# bar on top, so that both sides of the pair see the same wiring; the wider middle gap holds
+# the crossings of the gate lines and output tracks.
 set pair_oy $y_upper
+set middle_gap 4.0
 set x_next [expr {$x_well + 2.0}]
-foreach {name side nf} [list dummy0 top $size(dummy_ng) swa0 top $half_nf swb0 bottom $half_nf \
-        swb1 bottom $half_nf swa1 top $half_nf dummy1 top $size(dummy_ng)] {
+foreach {name nf space} [list dummy0 $size(dummy_ng) $gap swa0 $half_nf $gap swb0 $half_nf $middle_gap \
+        swb1 $half_nf $gap swa1 $half_nf $gap dummy1 $size(dummy_ng) 0] {
     set width [expr {$nf * ($size(pair_l) + 0.38) + 0.3}]
-    set dev [mos $name nmos $pair_wf $size(pair_l) $nf [expr {$x_next + $width / 2.0}] $pair_oy $side]
+    set dev [mos $name nmos $pair_wf $size(pair_l) $nf [expr {$x_next + $width / 2.0}] $pair_oy top]
     set device($name) $dev
-    set x_next [expr {$x_next + $width + $gap}]
+    set x_next [expr {$x_next + $width + $space}]
 }
 set pair_right [dict get $device(dummy1) right]
+set x_centre [expr {([dict get $device(swb0) right] + [dict get $device(swb1) left]) / 2.0}]
+
+# Levels above the pair: gate bars, gate plates, two gate lines, two output tracks, upper tie
+set out_w 1.5
+set gate_w 0.3
+lassign [bar $device(swa0)] bar_low bar_high
+set plate_top [expr {$bar_high + 0.7}]
+set y_g1 [expr {$plate_top + 0.4}]
+set y_g2 [expr {$y_g1 + 0.65}]
+set y_out_low [expr {$y_g2 + 0.9}]
+set y_out_high [expr {$y_out_low + $out_w + 0.6}]
+
+# Left of the centre out_p takes the lower track and gate_p the lower line, right of it the
+# other net does, so each net has half its length on each level
+proc out_level {net x} {
+    global x_centre y_out_low y_out_high
+    if {($net eq "out_p") == ($x < $x_centre)} { return $y_out_low }
+    return $y_out_high
+}
+
+# The right half is the mirror image of the left, so with an odd finger count its drains take
+# the other parity and each half has its source strip at the outer edge
+set mirrored [expr {$half_nf % 2}]
+array set drain_parity [list swa0 1 swb0 1 swb1 [expr {1 - $mirrored}] swa1 [expr {1 - $mirrored}]]
 set copy_width [expr {$size(copy_ng) * ($size(copy_l) + 0.38) + 0.3}]
 set copy_oy [expr {$y_upper + 1.0 - $copy_wf / 2.0}]
 set copy [mos copy nmos $copy_wf $size(copy_l) $size(copy_ng) [expr {$pair_right + 4.0 + $copy_width / 2.0}] $copy_oy top]
@@ -285,7 +312,7 @@ set feed [mos feed pmos $feed_wf $size(feed_l) $size(feed_ng) [expr {$feed_left 
 # Substrate ties: under the transconductor, and above the upper row
 set x_vss [expr {$gm_right + 1.4}]
 ptap [expr {$x_gm - 1.5}] $y_rail_a [expr {$x_vss + 0.8}] [expr {$y_rail_a + 1.0}]
-set y_rail_b [expr {$y_upper + 7.0}]
+set y_rail_b [expr {$y_out_high + $out_w + 0.6}]
 ptap $x_vss $y_rail_b [expr {$upper_right + 1.0}] [expr {$y_rail_b + 1.0}]
 vwire metal1 [expr {$x_vss + 0.4}] $y_rail_a [expr {$y_rail_b + 1.0}] 0.8
 port_label vss metal1 $x_vss $y_rail_b [expr {$x_vss + 3.0}] [expr {$y_rail_b + 1.0}]
@@ -299,7 +326,7 @@ set x_mid [expr {$y_x + $x_bus_w / 2.0}]
 strips_to $gm 0 [expr {$x_mid - 0.3}] $y_x [expr {$x_mid - 0.3}] via2 $strip_w
 foreach unit $bleed { strips_to $unit 1 [expr {$x_mid - 0.3}] $y_x [expr {$x_mid - 0.3}] via2 $strip_w }
 foreach name {swa0 swb0 swb1 swa1} {
-    strips_to $device($name) 0 [expr {$x_mid + 0.3}] [expr {$x_mid + 0.3}] [expr {$y_x + $x_bus_w}] via2 $strip_w
+    strips_to $device($name) [expr {1 - $drain_parity($name)}] [expr {$x_mid + 0.3}] [expr {$x_mid + 0.3}] [expr {$y_x + $x_bus_w}] via2 $strip_w
 }
 
 # src: transconductor sources down to their bus
@@ -339,21 +366,56 @@ set vdd_x [expr {$feed_s + 1.2}]
 rect metal2 [expr {[strip_x $feed 1] - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 1.2}] [expr {$y_bus_low + 1.7}]
 stack 2 4 [expr {$vdd_x - 1.0}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 1.2}] [expr {$y_bus_low + 1.7}]
 
-# Pair gates: A bars on top join over the B devices, B bars below join between them
-set ga0 $device(swa0); set ga1 $device(swa1); set gb0 $device(swb0); set gb1 $device(swb1)
-lassign [bar $ga0] a1 a2
-foreach dev [list $ga0 $ga1] {
-    rect metal1 [expr {[strip_x $dev 0] + 0.15}] $a1 [expr {[strip_x $dev [dict get $dev nf]] - 0.15}] [expr {$pair_oy + 1.9}]
+# Pair gates. Each half's bar carries a Metal1 plate and reaches its gate line through a
+# jog in the gap beside it: to the lower line in Metal1, to the upper line over it in Metal2.
+# gate_p takes the lower line left of the centre and the upper one right of it, gate_n the
+# other two, and each line runs the whole pair so that both nets cross the same drains.
+set x_left_e [expr {[dict get $device(dummy0) right] + 0.6}]
+set x_left_j [expr {[dict get $device(dummy0) right] + 1.4}]
+set x_right_e [expr {[dict get $device(dummy1) left] - 0.6}]
+set x_right_j [expr {[dict get $device(dummy1) left] - 1.4}]
+set jog(swa0) [list $x_left_j left g1]
+set jog(swb0) [list [expr {[dict get $device(swa0) right] + $gap / 2.0}] left g2]
+set jog(swb1) [list [expr {[dict get $device(swb1) right] + $gap / 2.0}] right g1]
+set jog(swa1) [list $x_right_j right g2]
+foreach name {swa0 swb0 swb1 swa1} {
+    set dev $device($name)
+    set inner_left [expr {[strip_x $dev 0] + 0.15}]
+    set inner_right [expr {[strip_x $dev [dict get $dev nf]] - 0.15}]
+    rect metal1 $inner_left $bar_low $inner_right $plate_top
+    lassign $jog($name) jx side line
+    if {$side eq "left"} {
+        rect metal1 [expr {$jx - 0.25}] [expr {$plate_top - 0.3}] $inner_left $plate_top
+    } else {
+        rect metal1 $inner_right [expr {$plate_top - 0.3}] [expr {$jx + 0.25}] $plate_top
+    }
+    if {$line eq "g1"} {
+        rect metal1 [expr {$jx - 0.25}] [expr {$plate_top - 0.5}] [expr {$jx + 0.25}] [expr {$y_g1 + 0.15}]
+    } else {
+        spot 1 2 $jx [expr {$plate_top - 0.25}] 0.25
+        rect metal2 [expr {$jx - 0.15}] [expr {$plate_top - 0.25}] [expr {$jx + 0.15}] $y_g2
+        spot 1 2 $jx $y_g2 0.25
+    }
 }
-set gp_x [expr {[dict get $ga0 left] - $gap / 2.0}]
-rect metal1 [expr {$gp_x - 0.35}] [expr {$pair_oy + 1.6}] [expr {[strip_x $ga1 [dict get $ga1 nf]] - 0.15}] [expr {$pair_oy + 1.9}]
-rect metal1 [expr {$gp_x - 0.35}] [expr {$pair_oy + 1.5}] [expr {$gp_x + 0.35}] [expr {$pair_oy + 2.0}]
-stack 1 4 [expr {$gp_x - 0.25}] [expr {$pair_oy + 1.5}] [expr {$gp_x + 0.25}] [expr {$pair_oy + 2.0}]
 
-lassign [bar $gb0] b1 b2
-set gn_x [expr {[dict get $gb0 left] - $gap / 2.0}]
-rect metal1 [expr {$gn_x - 0.35}] [expr {$pair_oy - 1.9}] [expr {[strip_x $gb1 [dict get $gb1 nf]] - 0.15}] $b2
-stack 1 4 [expr {$gn_x - 0.25}] [expr {$pair_oy - 1.85}] [expr {$gn_x + 0.25}] [expr {$pair_oy - 1.35}]
+# Gate lines, and their crossing in the middle gap (gate_p in Metal2 over gate_n)
+set cross_a [expr {$x_centre - 0.8}]
+set cross_b [expr {$x_centre + 0.8}]
+hwire metal1 [expr {$x_left_e - 0.25}] [expr {$cross_a + 0.25}] $y_g1 $gate_w
+hwire metal1 [expr {$cross_b - 0.25}] [expr {$x_right_j + 0.25}] $y_g2 $gate_w
+spot 1 2 $cross_a $y_g1 0.25
+vwire metal2 $cross_a $y_g1 [expr {$y_g2 + 0.15}] $gate_w
+hwire metal2 [expr {$cross_a - 0.15}] [expr {$cross_b + 0.15}] $y_g2 $gate_w
+spot 1 2 $cross_b $y_g2 0.25
+hwire metal1 [expr {$x_left_j - 0.25}] [expr {$x_centre + 0.15}] $y_g2 $gate_w
+vwire metal1 $x_centre [expr {$y_g1 - 0.15}] [expr {$y_g2 + 0.15}] $gate_w
+hwire metal1 [expr {$x_centre - 0.15}] [expr {$x_right_e + 0.25}] $y_g1 $gate_w
+
+# Gate pins: gate_p at the left end, gate_n at the right end, both on the lower line
+set gp_x $x_left_e
+set gn_x $x_right_e
+stack 1 4 [expr {$gp_x - 0.25}] [expr {$y_g1 - 0.25}] [expr {$gp_x + 0.25}] [expr {$y_g1 + 0.25}]
+stack 1 4 [expr {$gn_x - 0.25}] [expr {$y_g1 - 0.25}] [expr {$gn_x + 0.25}] [expr {$y_g1 + 0.25}]
 
 # Dummies: every terminal on vss, up to the upper tie
 foreach name {dummy0 dummy1} {
@@ -364,23 +426,36 @@ foreach name {dummy0 dummy1} {
     vwire metal1 [dict get $dev ox] $d1 [expr {$y_rail_b + 0.5}] 0.6
 }
 
-# Outputs: A drains to out_p, B drains to out_n
-set out_w 1.5
-set y_outp [expr {$pair_oy + 2.6}]
-set y_outn [expr {$pair_oy + 4.7}]
+# Outputs: A drains to out_p, B drains to out_n, on the track that out_level gives. In the
+# middle gap out_n steps down in Metal3 and out_p steps up over it in Metal4.
 set x_out_left [expr {$x_gm + 13.6}]
-hwire metal3 $x_out_left $pair_right [expr {$y_outp + $out_w / 2.0}] $out_w
-hwire metal3 [expr {$x_out_left - 0.2}] $pair_right [expr {$y_outn + $out_w / 2.0}] $out_w
+set half_out [expr {$out_w / 2.0}]
+set low_mid [expr {$y_out_low + $half_out}]
+set high_mid [expr {$y_out_high + $half_out}]
+set step [expr {$half_out + 0.6}]
+hwire metal3 $x_out_left [expr {$x_centre - $step}] $low_mid $out_w
+hwire metal3 [expr {$x_centre + $step}] $pair_right $high_mid $out_w
+hwire metal3 [expr {$x_out_left - 0.2}] [expr {$x_centre + $half_out}] $high_mid $out_w
+rect metal3 [expr {$x_centre - $half_out}] $y_out_low [expr {$x_centre + $half_out}] [expr {$y_out_high + $out_w}]
+hwire metal3 [expr {$x_centre - $half_out}] $pair_right $low_mid $out_w
+stack 3 4 [expr {$x_centre - $step - $out_w}] $y_out_low [expr {$x_centre - $step}] [expr {$y_out_low + $out_w}]
+stack 3 4 [expr {$x_centre + $step}] $y_out_high [expr {$x_centre + $step + $out_w}] [expr {$y_out_high + $out_w}]
+rect metal4 [expr {$x_centre - $step - $out_w}] $y_out_low [expr {$x_centre - $step}] [expr {$y_out_high + $out_w}]
+hwire metal4 [expr {$x_centre - $step - $out_w}] [expr {$x_centre + $step + $out_w}] $high_mid $out_w
 wide out_p metal3 $out_w 0.9 0.6
 wide out_n metal3 $out_w 0.9 0.6
-port_label out_p metal3 [expr {$pair_right - 3.0}] $y_outp $pair_right [expr {$y_outp + $out_w}]
-port_label out_n metal3 [expr {$pair_right - 3.0}] $y_outn $pair_right [expr {$y_outn + $out_w}]
-foreach name {swa0 swa1} { strips_to $device($name) 1 [expr {$y_outp + $out_w}] $y_outp [expr {$y_outp + $out_w}] via2 $strip_w }
-foreach name {swb0 swb1} { strips_to $device($name) 1 [expr {$y_outn + $out_w}] $y_outn [expr {$y_outn + $out_w}] via2 $strip_w }
+foreach net {out_p out_n} {
+    set y [out_level $net $pair_right]
+    port_label $net metal3 [expr {$pair_right - 3.0}] $y $pair_right [expr {$y + $out_w}]
+}
+foreach {name net} {swa0 out_p swb0 out_n swb1 out_n swa1 out_p} {
+    set y [out_level $net [dict get $device($name) ox]]
+    strips_to $device($name) $drain_parity($name) [expr {$y + $out_w}] $y [expr {$y + $out_w}] via2 $strip_w
+}
 
 # Replica: copy (vreplica diode over xcopy) and the long diode (xcopy over vss)
-set y_xcopy $y_outp
-set y_vrep [expr {$y_outn}]
+set y_xcopy $y_out_low
+set y_vrep $y_out_high
 set track_w 1.0
 hwire metal3 [dict get $copy left] [dict get $diode right] [expr {$y_xcopy + $track_w / 2.0}] $track_w
 hwire metal3 [dict get $copy left] [expr {[strip_x $feed [expr {$feed_nf - $feed_nf % 2}]] + 0.5}] [expr {$y_vrep + $track_w / 2.0}] $track_w
@@ -440,9 +515,10 @@ proc jumper {a b end y width} {
 set narrow 0.6
 set narrow_pitch 3.0
 set rgp [chain rgatep $size(gatebias_w) $size(gatebias_l) 4.0 $narrow_pitch]
-set rgn [chain rgaten $size(gatebias_w) $size(gatebias_l) [expr {[dict get [lindex $rgp end] x] + $narrow_pitch}] $narrow_pitch]
+# The gate_n resistor is the mirror image of the gate_p one about the pair's centre, as its pin is
+set rgn [chain rgaten $size(gatebias_w) $size(gatebias_l) [expr {2.0 * $x_centre - 4.0}] -$narrow_pitch]
 
-set load_x0 [expr {max(28.0, [dict get [lindex $rgn end] x] + 9.0)}]
+set load_x0 [expr {max(28.0, [dict get [lindex $rgp end] x] + 9.0)}]
 set load_pitch 5.0
 set loads {}
 set i 0
@@ -463,6 +539,9 @@ foreach side {p n} {
 }
 
 set rbias [chain rbias $size(bias_w) $size(bias_l) [expr {[dict get $last(n) x] + 7.0}] $narrow_pitch]
+if {[dict get [lindex $rbias end] x] + 2.0 * $narrow_pitch > [dict get [lindex $rgn end] x]} {
+    error "the bias resistor reaches the gate_n resistor; the pair is too narrow for the resistor row"
+}
 
 # vdd rail over the load tops, down to the feed source
 set vdd_w 3.0
@@ -480,7 +559,10 @@ foreach side {p n} {
     set x [dict get $res x]
     res_to_track $res bottom $y_b2 $jump_w 1.2
     spot 3 4 $x $y_b2 0.6
-    set bus_y [expr {$load_end($side) eq "out_p" ? $y_outp : $y_outn}]
+    if {abs($x - $x_centre) < 5.0} {
+        error "load end at x = $x lands on the crossing of the output tracks"
+    }
+    set bus_y [out_level $load_end($side) $x]
     vwire metal4 $x [expr {$bus_y}] [expr {$y_b2 + 0.6}] 1.2
     stack 3 4 [expr {$x - 0.6}] [expr {$bus_y + 0.15}] [expr {$x + 0.6}] [expr {$bus_y + $out_w - 0.15}]
 }
@@ -493,12 +575,11 @@ vwire metal4 $vrep_x [expr {$y_vrep + 0.2}] [expr {$y_t4 + 0.3}] $narrow
 spot 3 4 $vrep_x $y_t4
 
 # gate_p and gate_n: up to their resistors, down to the LO capacitors
-res_to_track [lindex $rgp end] bottom $y_b2 $narrow
-hwire metal3 [dict get [lindex $rgp end] x] $gp_x $y_b2 $narrow
-spot 3 4 $gp_x $y_b2
-res_to_track [lindex $rgn end] bottom $y_b3 $narrow
-hwire metal3 [dict get [lindex $rgn end] x] $gn_x $y_b3 $narrow
-spot 3 4 $gn_x $y_b3
+foreach {chain gx} [list $rgp $gp_x $rgn $gn_x] {
+    res_to_track [lindex $chain end] bottom $y_b3 $narrow
+    hwire metal3 [dict get [lindex $chain end] x] $gx $y_b3 $narrow
+    spot 3 4 $gx $y_b3
+}
 
 # vgm and rfb ends of the bias resistor
 set vgm_res [lindex $rbias 0]
@@ -511,8 +592,12 @@ res_to_track [lindex $rbias end] bottom $y_b2 $narrow
 set y_cap_top -3.0
 set degen_half [mim_half $size(degen_c)]
 set degen [mim cdegen $size(degen_c) [expr {0.5 + $degen_half}] [expr {$y_cap_top - $degen_half}]]
-set lo_x0 [expr {[dict get $degen cx] + [dict get $degen plate] + 2.0}]
+# The LO capacitors sit side by side about the pair's centre, as the gate pins do, and at
+# least 10 um from the degeneration capacitor: at 2 um its top plate coupled 0.95 fF of lo_p
+# into the gate, which gave 0.5 mV of IF offset.
 set lo_half [mim_half $size(lo_c)]
+set degen_right [expr {[dict get $degen cx] + [dict get $degen plate]}]
+set lo_x0 [expr {max($x_centre - 1.0 - 2.0 * $lo_half, $degen_right + 10.0)}]
 set lop [mim clop $size(lo_c) [expr {$lo_x0 + $lo_half}] [expr {$y_cap_top - $lo_half}]]
 set lon [mim clon $size(lo_c) [expr {[dict get $lop cx] + 2.0 * $lo_half + 2.0}] [expr {$y_cap_top - $lo_half}]]
 
@@ -526,19 +611,24 @@ set src_x [expr {$x_gm + 5.0}]
 rect metal5 [expr {$src_x - 1.0}] [expr {$y_cap_top - 1.0}] [expr {$src_x + 1.0}] [expr {$y_bus_low + $src_w}]
 stack 3 5 [expr {$src_x - 1.0}] [expr {$y_bus_low + 0.3}] [expr {$src_x + 1.0}] [expr {$y_bus_low + $src_w - 0.3}]
 
-# LO capacitors: bottom plates to gate_p and gate_n through tabs, top plates are the LO pins
-set y_gp_low 0.0
-set y_gn_low -1.5
-foreach {cap gx y_low net} [list $lop $gp_x $y_gp_low gate_p $lon $gn_x $y_gn_low gate_n] {
-    set cx [dict get $cap cx]
-    rect metal5 [expr {$cx - 0.6}] [expr {$y_cap_top - 1.0}] [expr {$cx + 0.6}] [expr {$y_low + 0.3}]
-    spot 3 5 $cx $y_low
-    hwire metal3 $gx $cx $y_low $narrow
-    spot 3 4 $gx $y_low
-    port_label $net metal3 [expr {$gx + 1.0}] [expr {$y_low - 0.3}] [expr {$gx + 3.0}] [expr {$y_low + 0.3}]
+# LO capacitors: bottom plates to gate_p and gate_n through tabs of one length, top plates are
+# the LO pins. Each tab reaches the nearest part of its capacitor's plate that the other can match.
+set y_low -1.5
+set reach_p [list [expr {[dict get $lop cx] - $lo_half + 1.0 - $gp_x}] [expr {[dict get $lop cx] + $lo_half - 1.0 - $gp_x}]]
+set reach_n [list [expr {$gn_x - [dict get $lon cx] - $lo_half + 1.0}] [expr {$gn_x - [dict get $lon cx] + $lo_half - 1.0}]]
+set tab [expr {max(0.0, [lindex $reach_p 0], [lindex $reach_n 0])}]
+if {$tab > min([lindex $reach_p 1], [lindex $reach_n 1]) || $gp_x + $tab > $gn_x - $tab - 2.0} {
+    error "no equal tabs reach both LO capacitors from the gate pins"
 }
-vwire metal4 $gp_x $y_gp_low $y_b2 $narrow
-vwire metal4 $gn_x $y_gn_low $y_b3 $narrow
+foreach {gx riser net} [list $gp_x [expr {$gp_x + $tab}] gate_p $gn_x [expr {$gn_x - $tab}] gate_n] {
+    rect metal5 [expr {$riser - 0.6}] [expr {$y_cap_top - 1.0}] [expr {$riser + 0.6}] [expr {$y_low + 0.3}]
+    spot 3 5 $riser $y_low
+    hwire metal3 $gx $riser $y_low $narrow
+    spot 3 4 $gx $y_low
+    set mid [expr {($gx + $riser) / 2.0}]
+    port_label $net metal3 [expr {$mid - 1.0}] [expr {$y_low - 0.3}] [expr {$mid + 1.0}] [expr {$y_low + 0.3}]
+    vwire metal4 $gx $y_low $y_b3 $narrow
+}
 foreach {cap net} [list $lop lo_p $lon lo_n] {
     set cx [dict get $cap cx]; set cy [dict get $cap cy]
     port_label $net metal6 [expr {$cx - 2.0}] [expr {$cy - 2.0}] [expr {$cx + 2.0}] [expr {$cy + 2.0}]
@@ -550,6 +640,8 @@ set pole [mim cpole $size(pole_c) [expr {1.0 + $pole_half}] [expr {$y_x + $x_bus
 set pole_edge [expr {[dict get $pole cx] + [dict get $pole plate]}]
 set stack_x1 [expr {$pole_edge + 1.0}]
 set stack_x2 [expr {$x_out_left + 1.5}]
+set y_outp [out_level out_p $x_out_left]
+set y_outn [out_level out_n $x_out_left]
 rect metal5 [expr {$pole_edge - 0.5}] [expr {$y_outn + 0.15}] $stack_x2 [expr {$y_outn + $out_w - 0.15}]
 stack 3 5 [expr {$x_out_left - 0.2}] [expr {$y_outn + 0.15}] $stack_x2 [expr {$y_outn + $out_w - 0.15}]
 rect metal6 [expr {[dict get $pole cx] + [dict get $pole top] - 1.0}] [expr {$y_outp - 0.45}] [expr {$stack_x2 + 0.45}] [expr {$y_outp + $out_w + 0.45}]
