@@ -68,11 +68,18 @@ build/model/downmixer: model/downmixer.sv model/testbench.cpp
 test: netlists $(PACKAGES)
 	python3 -m pytest -q tests
 
-# every bench runs, and those with a missed or unmeasured row are named at the end
-tt: netlists model $(PACKAGES)
-	@failed=""; for bench in conversion if_response s11 quiescent startup noise lo_drive model; do \
-	  signoff sim signoff/downmixer.toml $$bench --corner tt || failed="$$failed $$bench"; done; \
-	if [ -n "$$failed" ]; then echo "benches with a missed or unmeasured row:$$failed"; exit 1; fi
+# Every bench runs at tt, each with its log in build/tt. signoff/tt_rows.py then reads signoff's
+# row lines, lists the missed stretch rows and the pending list, and fails on a missed binding
+# row or a bench with no figure. JOBS=N passes -j N to signoff.
+TT_BENCHES := conversion if_response s11 quiescent startup noise lo_drive model
+
+tt: netlists layout model $(PACKAGES)
+	@rm -rf build/tt && mkdir -p build/tt
+	@for bench in $(TT_BENCHES); do \
+	  { signoff sim signoff/downmixer.toml $$bench --corner tt $(if $(JOBS),-j $(JOBS)) --out build/tt/$$bench 2>&1; \
+	    echo "exit status $$?"; } | tee build/tt/$$bench.log; \
+	done
+	@python3 signoff/tt_rows.py signoff/downmixer.toml build/tt signoff/pending $(TT_BENCHES)
 
 # the test command: unit tests, then sign-off of every configuration
 check: test layout model
