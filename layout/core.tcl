@@ -278,8 +278,8 @@ set out_w 1.5
 set gate_w 0.3
 lassign [bar $device(swa0)] bar_low bar_high
 set plate_top [expr {$bar_high + 0.7}]
-set y_g1 [expr {$plate_top + 0.4}]
-set y_g2 [expr {$y_g1 + 0.65}]
+set y_g1 [expr {$plate_top + 1.0}]
+set y_g2 [expr {$y_g1 + 1.3}]
 set y_out_low [expr {$y_g2 + 0.9}]
 set y_out_high [expr {$y_out_low + $out_w + 0.6}]
 
@@ -636,7 +636,11 @@ foreach {cap net} [list $lop lo_p $lon lo_n] {
 
 # IF pole capacitor left of the pair: top plate to out_p, bottom plate to out_n
 set pole_half [mim_half $size(pole_c)]
-set pole [mim cpole $size(pole_c) [expr {1.0 + $pole_half}] [expr {$y_x + $x_bus_w + 1.0 + $pole_half}]]
+set pole_cy [expr {max(($y_out_low + $y_out_high + $out_w) / 2.0, $y_x + $x_bus_w + 1.0 + $pole_half)}]
+if {$pole_cy - $pole_half > $y_out_low - 0.45 || $pole_cy + $pole_half < $y_out_high + $out_w} {
+    error "the IF pole capacitor does not span both output tracks"
+}
+set pole [mim cpole $size(pole_c) [expr {1.0 + $pole_half}] $pole_cy]
 set pole_edge [expr {[dict get $pole cx] + [dict get $pole plate]}]
 set stack_x1 [expr {$pole_edge + 1.0}]
 set stack_x2 [expr {$x_out_left + 1.5}]
