@@ -257,9 +257,8 @@ for {set unit 0} {$unit < $bleed_units} {incr unit} {
 }
 set well_right [expr {$x_next - 1.0}]
 
-# Upper row: pair as D A B B A D, then its replica and the long diode. Every half has its gate
-# bar on top, so that both sides of the pair see the same wiring; the wider middle gap holds
-# the crossings of the gate lines and output tracks.
+# Upper row: pair as D A B B A D, then its replica and the long diode. Every gate bar is on
+# top so that both sides of the pair see the same wiring.
 set pair_oy $y_upper
 set middle_gap 4.0
 set x_next [expr {$x_well + 2.0}]
@@ -273,7 +272,7 @@ foreach {name nf space} [list dummy0 $size(dummy_ng) $gap swa0 $half_nf $gap swb
 set pair_right [dict get $device(dummy1) right]
 set x_centre [expr {([dict get $device(swb0) right] + [dict get $device(swb1) left]) / 2.0}]
 
-# Levels above the pair: gate bars, gate plates, two gate lines, two output tracks, upper tie
+# Levels above the pair
 set out_w 1.5
 set gate_w 0.3
 lassign [bar $device(swa0)] bar_low bar_high
@@ -283,16 +282,15 @@ set y_g2 [expr {$y_g1 + 1.3}]
 set y_out_low [expr {$y_g2 + 0.9}]
 set y_out_high [expr {$y_out_low + $out_w + 0.6}]
 
-# Left of the centre out_p takes the lower track and gate_p the lower line, right of it the
-# other net does, so each net has half its length on each level
+# Each net of a pair takes the lower level on one side of the centre and the upper level on
+# the other, so that both nets see the same surroundings.
 proc out_level {net x} {
     global x_centre y_out_low y_out_high
     if {($net eq "out_p") == ($x < $x_centre)} { return $y_out_low }
     return $y_out_high
 }
 
-# The right half is the mirror image of the left, so with an odd finger count its drains take
-# the other parity and each half has its source strip at the outer edge
+# The right half mirrors the left, which with an odd finger count swaps the drain parity
 set mirrored [expr {$half_nf % 2}]
 array set drain_parity [list swa0 1 swb0 1 swb1 [expr {1 - $mirrored}] swa1 [expr {1 - $mirrored}]]
 set copy_width [expr {$size(copy_ng) * ($size(copy_l) + 0.38) + 0.3}]
@@ -366,10 +364,8 @@ set vdd_x [expr {$feed_s + 1.2}]
 rect metal2 [expr {[strip_x $feed 1] - 0.14}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 1.2}] [expr {$y_bus_low + 1.7}]
 stack 2 4 [expr {$vdd_x - 1.0}] [expr {$y_bus_low + 0.2}] [expr {$vdd_x + 1.2}] [expr {$y_bus_low + 1.7}]
 
-# Pair gates. Each half's bar carries a Metal1 plate and reaches its gate line through a
-# jog in the gap beside it: to the lower line in Metal1, to the upper line over it in Metal2.
-# gate_p takes the lower line left of the centre and the upper one right of it, gate_n the
-# other two, and each line runs the whole pair so that both nets cross the same drains.
+# Gate plates and their jogs to the gate lines. A jog to the upper line crosses the lower one
+# in Metal2. Both lines run the whole pair so that both gates cross the same drains.
 set x_left_e [expr {[dict get $device(dummy0) right] + 0.6}]
 set x_left_j [expr {[dict get $device(dummy0) right] + 1.4}]
 set x_right_e [expr {[dict get $device(dummy1) left] - 0.6}]
@@ -398,7 +394,7 @@ foreach name {swa0 swb0 swb1 swa1} {
     }
 }
 
-# Gate lines, and their crossing in the middle gap (gate_p in Metal2 over gate_n)
+# Gate lines, crossing in the middle gap
 set cross_a [expr {$x_centre - 0.8}]
 set cross_b [expr {$x_centre + 0.8}]
 hwire metal1 [expr {$x_left_e - 0.25}] [expr {$cross_a + 0.25}] $y_g1 $gate_w
@@ -411,7 +407,7 @@ hwire metal1 [expr {$x_left_j - 0.25}] [expr {$x_centre + 0.15}] $y_g2 $gate_w
 vwire metal1 $x_centre [expr {$y_g1 - 0.15}] [expr {$y_g2 + 0.15}] $gate_w
 hwire metal1 [expr {$x_centre - 0.15}] [expr {$x_right_e + 0.25}] $y_g1 $gate_w
 
-# Gate pins: gate_p at the left end, gate_n at the right end, both on the lower line
+# Gate pins at both ends
 set gp_x $x_left_e
 set gn_x $x_right_e
 stack 1 4 [expr {$gp_x - 0.25}] [expr {$y_g1 - 0.25}] [expr {$gp_x + 0.25}] [expr {$y_g1 + 0.25}]
@@ -426,8 +422,7 @@ foreach name {dummy0 dummy1} {
     vwire metal1 [dict get $dev ox] $d1 [expr {$y_rail_b + 0.5}] 0.6
 }
 
-# Outputs: A drains to out_p, B drains to out_n, on the track that out_level gives. In the
-# middle gap out_n steps down in Metal3 and out_p steps up over it in Metal4.
+# Outputs: A drains to out_p, B drains to out_n, crossing in the middle gap
 set x_out_left [expr {$x_gm + 13.6}]
 set half_out [expr {$out_w / 2.0}]
 set low_mid [expr {$y_out_low + $half_out}]
@@ -515,7 +510,7 @@ proc jumper {a b end y width} {
 set narrow 0.6
 set narrow_pitch 3.0
 set rgp [chain rgatep $size(gatebias_w) $size(gatebias_l) 4.0 $narrow_pitch]
-# The gate_n resistor is the mirror image of the gate_p one about the pair's centre, as its pin is
+# gate_n resistor, mirrored about the pair's centre
 set rgn [chain rgaten $size(gatebias_w) $size(gatebias_l) [expr {2.0 * $x_centre - 4.0}] -$narrow_pitch]
 
 set load_x0 [expr {max(28.0, [dict get [lindex $rgp end] x] + 9.0)}]
@@ -592,9 +587,8 @@ res_to_track [lindex $rbias end] bottom $y_b2 $narrow
 set y_cap_top -3.0
 set degen_half [mim_half $size(degen_c)]
 set degen [mim cdegen $size(degen_c) [expr {0.5 + $degen_half}] [expr {$y_cap_top - $degen_half}]]
-# The LO capacitors sit side by side about the pair's centre, as the gate pins do, and at
-# least 10 um from the degeneration capacitor: at 2 um its top plate coupled 0.95 fF of lo_p
-# into the gate, which gave 0.5 mV of IF offset.
+# LO capacitors about the pair's centre. They keep 10 um from the degeneration capacitor,
+# because at 2 um its plate coupled lo_p into the gate and gave 0.5 mV of IF offset.
 set lo_half [mim_half $size(lo_c)]
 set degen_right [expr {[dict get $degen cx] + [dict get $degen plate]}]
 set lo_x0 [expr {max($x_centre - 1.0 - 2.0 * $lo_half, $degen_right + 10.0)}]
@@ -611,8 +605,8 @@ set src_x [expr {$x_gm + 5.0}]
 rect metal5 [expr {$src_x - 1.0}] [expr {$y_cap_top - 1.0}] [expr {$src_x + 1.0}] [expr {$y_bus_low + $src_w}]
 stack 3 5 [expr {$src_x - 1.0}] [expr {$y_bus_low + 0.3}] [expr {$src_x + 1.0}] [expr {$y_bus_low + $src_w - 0.3}]
 
-# LO capacitors: bottom plates to gate_p and gate_n through tabs of one length, top plates are
-# the LO pins. Each tab reaches the nearest part of its capacitor's plate that the other can match.
+# LO capacitors: bottom plates to gate_p and gate_n through tabs of equal length, top plates
+# are the LO pins
 set y_low -1.5
 set reach_p [list [expr {[dict get $lop cx] - $lo_half + 1.0 - $gp_x}] [expr {[dict get $lop cx] + $lo_half - 1.0 - $gp_x}]]
 set reach_n [list [expr {$gn_x - [dict get $lon cx] - $lo_half + 1.0}] [expr {$gn_x - [dict get $lon cx] + $lo_half - 1.0}]]

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Verdict of `make tt` from signoff's own row lines of each bench's log."""
 
-# signoff judges every figure. This reads only the verdict word of each "row NAME, ..." line that
-# signoff printed, and takes from the configuration which rows are stretch rows and which rows a
-# bench must have judged at the corner. A binding row that is missed, a row with no line and a
-# bench with no figure all fail the target.
+# Only the verdict word of signoff's "row NAME, ..." lines is read, so no figure is compared with
+# a limit here. The configuration gives the stretch rows and the rows that each bench must judge.
 
 from __future__ import annotations
 

@@ -119,7 +119,7 @@ The main job simulates the whole circuit at the typical corner and prints its fi
 
     make tt
 
-It builds the model, runs every bench and then names those with a missed or unmeasured row, and exits with an error if there are any. Today that is the lo_drive bench, whose stretch row is missed at ff_hot and listed in `signoff/pending`.
+It builds the netlists, the layout with its extraction and the model, then runs every bench at tt with its log in `build/tt`. At the end it lists the stretch rows that were missed and prints `signoff/pending`. The verdict of each row is the one that signoff printed, and the configuration says which rows are stretch rows. The target exits with an error when a binding row is missed, when a row that the benches must judge at tt has no verdict, or when a bench prints no figure, and a missed stretch row alone leaves it at exit 0. `make tt JOBS=2` passes `-j 2` to signoff.
 
 The tests build the netlists from the xschem sources, run the pytest cases of the measurement code, run `signoff run` on every configuration in `signoff/` and print the pending list. `.ci/run` installs make, patch, gawk, git, Verilator and g++ with apt where they are missing, then the Python packages, and calls this:
 

@@ -54,3 +54,32 @@ With the model in place, the crossing of ff, 1.08 V and 85 C with bcs passives g
 ## Model LO leakage below the transistors'
 
 In the sign-off run on commit bf31434 the model's LO leakage lay 0.7 to 0.9 dB under the transistors' at the three corners. The model took its switch current from the pair's DC run with the gates balanced, where X sits at 0.31 V at tt. With the LO running, X sits at 0.36 V and the transconductor's drain with it, so the switches carry 1.75 mA and not 1.61 mA. Given the quiescent bench's switch current, the same model parameters gave leakage within 0.15 dB of the transistors'. The model bench now takes the switch current from a block run with the LO's sine at the gates, averaged over ten LO periods, and the load run feeds each drain half of that current. With this change, `signoff sim` of the model bench gave leakage within 0.11 dB at tt, ss_cold and ff_hot.
+
+## IF offset from the drawn pair's wiring
+
+On the extraction with the kit's fringe restored, the nominal circuit gave 2.21 mV of IF offset at tt (`signoff sim signoff/downmixer.toml quiescent --corner tt --samples 0`, extracted core). The A halves of the pair had their gate bars on top and the B halves below, so the drains of A crossed the gate_p plate while the sources of B crossed the gate_n plate, and the gate_p line ran over the B drains. The two gates then differed by 13% in wiring capacitance. To find which couplings set the offset, each pair of couplings was made equal on a scratch copy of the extracted netlist and the quiescent bench was run again at tt.
+
+| Couplings made equal (gate_p or out_p side, other side) | Offset after (mV) | Share of the offset (mV) |
+|---|---|---|
+| None | -2.21 | |
+| Gates to x (10.60, 15.60 fF) | -1.03 | -1.18 |
+| Transconductor gate to lo_p and lo_n (0.95, 0 fF) | -1.67 | -0.54 |
+| Outputs to x (101.94, 99.64 fF) | -1.67 | -0.54 |
+| Gate to its own drain (14.59, 8.13 fF) | -2.69 | +0.48 |
+| Gate to the other drain (5.61, 0.56 fF) | -1.87 | -0.34 |
+| Outputs to vss (13.41, 21.57 fF) | -1.94 | -0.27 |
+| All of the above and the smaller ones | -0.01 | |
+
+Every half now has its gate bar on top. Two gate lines and two output tracks run the length of the pair and swap level in the middle gap, so each net spends half its length on each level and crosses the same drains. The right half's strips are the mirror image of the left's. The LO capacitors and the gate pins sit symmetrically about the pair's centre, at least 10 um from the degeneration capacitor, and the gate_n resistor is the mirror image of the gate_p one. The gates now agree within 0.3%, the outputs within 1.0% and the LO pins within 0.2%, and the offset at tt is 0.03 mV.
+
+## Gate lines coupled the two gates
+
+In the first symmetric drawing the two gate lines ran 0.35 um apart and 0.25 um above the plates of the other side's halves, which put 28.7 fF between gate_p and gate_n where the old drawing had 2.4 fF. The LO sees twice that capacitance on each side, and the gain lost for 3 dB less LO rose from 1.30 to 1.37 dB at tt (lo_drive bench, extracted core). The lines now sit 1 um above the plates and 1.3 um apart, which leaves 9.4 fF between the gates and a loss of 1.33 dB at tt.
+
+## IF pole capacitor left its bottom plate open
+
+A trial with the gate lines higher still failed the extraction's match with "port out_n lacks 1 cap_cmim bottom plate". The pole capacitor was placed from the top of the X bus, and the upper output track had moved above the capacitor's bottom plate, so the out_n tab ended in empty space. The capacitor is now centred between the two output tracks, and the script stops with an error if the plates do not span both.
+
+## Main command stopped on a fresh clone
+
+`make tt` built the netlists and the model but not the layout, so on a fresh clone every bench stopped within 11 s with "schematic of core: there is no file build/lvs/core.spice". It also failed when only a stretch row was missed, because it judged each bench by its exit status. The target now builds the layout and its extraction, reads the verdict of every row from signoff's row lines, takes the stretch rows from the configuration, prints the missed stretch rows and the pending list, and fails only on a missed binding row, a row with no verdict or a bench with no figure.
