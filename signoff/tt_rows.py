@@ -14,6 +14,7 @@ from pathlib import Path
 CORNER = "tt"
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 EXIT = re.compile(r"^exit status (\d+)$")
+FIGURES = r"^{bench} {corner}: \w+=[^,\s]+(, \w+=[^,\s]+)*$"
 
 
 class RowsError(Exception):
@@ -61,7 +62,7 @@ def read_log(text: str, bench: str) -> tuple[dict[str, str], list[str], int | No
             lines.append(line)
         elif EXIT.match(line):
             status = int(EXIT.match(line).group(1))
-        elif line.startswith(f"{bench} {CORNER}:") and "=" in line:
+        elif re.match(FIGURES.format(bench=re.escape(bench), corner=CORNER), line):
             figures = True
     return verdicts, lines, status, figures
 

@@ -51,6 +51,14 @@ def test_bench_without_figure_fails():
     assert failures == ["lo_drive: no figure printed"]
 
 
+def test_error_message_is_no_figure():
+    text = log("s11", "row s11, not measured: 1 of 1 runs gave no value", status=1, figure=False)
+    text = "s11 tt: ngspice: measure s11_db max(TRIG) : no such vector as 'v=1'\n" + text
+    _, failures = tt_rows.judge({"s11": {"name": "s11", "figure": "s11.s11_db", "max": -8}}, {"s11": text})
+    assert "s11: no figure printed" in failures
+    assert any("binding row s11, not measured" in failure for failure in failures)
+
+
 def test_error_with_every_row_met_fails():
     _, failures = tt_rows.judge(ROWS, {"conversion": log("conversion", GAIN_MET, status=2)})
     assert any("status 2" in failure for failure in failures)
