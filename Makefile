@@ -2,6 +2,9 @@ CELLS := bias gm bleed switch buffer
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PACKAGES := build/packages.stamp
+
+# xschem keeps its state under HOME, so an empty HOME gets a folder in build
+export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 SAMPLES ?= 300
 
 .PHONY: all netlists packages layout layout-picture model test tt check mismatch crossings plots finger-comparison clean
@@ -89,8 +92,8 @@ check: test layout model
 
 # Offset and supply current over fixed-seed mismatch samples at tt, too long for CI. The summary
 # is printed even when a sample misses its row, so that the record keeps the failures too.
-mismatch: netlists $(PACKAGES)
-	signoff sim signoff/downmixer.toml quiescent --corner tt --samples $(SAMPLES) --out build/mismatch; \
+mismatch: netlists layout $(PACKAGES)
+	signoff sim signoff/downmixer.toml quiescent --corner tt --samples $(SAMPLES) $(if $(JOBS),-j $(JOBS)) --out build/mismatch; \
 	  status=$$?; python3 benches/mismatch.py build/mismatch/spec/quiescent $(SAMPLES) && exit $$status
 
 # Crossings of the specification's ranges that the locked corners miss, outside CI. Each
