@@ -67,6 +67,12 @@ MODEL_FIGURES = {
     "a1_gain_db": ("Small-signal gain of the cubic fit (dB)", "transistors"),
     "a3_rel_per_v2": ("Third-order coefficient a3/a1 at the pin (1/V2)", "transistors"),
     "pin_to_emf_db": ("RF pin voltage over source EMF, compression sweep (dB)", "transistors"),
+    "drain_resistance_ohm": ("Drain resistance of the load run, one-pole fit (Ohm)", "transistors"),
+    "drain_pole_mhz": ("Drain pole of the load run (MHz)", "transistors"),
+    "drain_fit_error_db": ("Largest error of the drain pole, 10 to 150 MHz (dB)", "comparison"),
+    "gate_coupling": ("Share of the drains' IF swing at the gates", "transistors"),
+    "gate_transconductance_ms": ("IF transconductance of the pair from its gates (mS)", "transistors"),
+    "gate_loop_gain": ("Loop gain from the drains through the gates", "model"),
 }
 
 OPERATING_FIGURES = (

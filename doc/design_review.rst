@@ -6,8 +6,9 @@ row is a failing case that the review worked through the plan, with its severity
 design carries, and the test or run that covers it. Rows 10 and 11 come from a second reading of
 the plan and the specification. Rows 12 to 15 were found in the first transistor runs. Rows 16 to
 22 come from a review of the first circuit's netlists and benches and its runs at the crossings,
-rows 23 to 27 from a review of the corner, layout and model steps, and rows 28 to 30 from the
-model's first runs.
+rows 23 to 27 from a review of the corner, layout and model steps, rows 28 to 30 from the
+model's first runs, and rows 31 to 37 from a review of the drawn core, its extraction and the
+model, with device runs of the kit's model and runs of the project's decks at corners outside CI.
 
 Figures in rows 1 to 15 are from the first circuit's schematic, in the sign-off run ``signoff run
 signoff/downmixer.toml`` of that circuit, unless another run is named. Later rows name their run. The block runs named below simulated
@@ -235,8 +236,8 @@ are not kept in the project.
        multi-finger devices, with ng set and the junction areas summed, and signoff takes that
        netlist through its extracted key. The kit's model gives the merged pair less gate
        capacitance than 150 single-finger devices (0.28 against 0.40 pF per side in a device run),
-       so gain is 17.48 dB at tt against 16.25 dB on the per-finger netlist. Both sets of figures
-       are in the README, and every row holds on either.
+       so gain is 17.48 dB at tt against 16.25 dB on the per-finger netlist. That merge flattered
+       the gain, and row 31 puts the lost capacitance back.
      - The CI run's time, about 6 minutes for the whole of .ci/run, and the pytest cases of the
        merge script.
    * - 28
@@ -264,3 +265,83 @@ are not kept in the project.
      - The planted slip is the same diode drawn with six fingers instead of three, which sends
        more current through the switches and loads, so the pair compresses early.
      - The [[fault]] with fails = "spec:iip3" in the sign-off run.
+   * - 31
+     - The merged extraction flattered the gain by about 1.9 dB. The kit's wrapper sets the outer
+       gate fringe to cfrw/ng, so a merged device of 150 fingers kept one finger's fringe
+       (0.4 fF) where Magic's 150 single fingers had 59.6 fF a side, and Magic's extraction writes
+       ``pre_layout=0``, which drops about 87 fF a switch side that Magic extracts only 10 to
+       16 fF of. At tt the merged netlist gave 16.58 dB against 14.75 dB on the schematic.
+     - serious
+     - layout/merge_fingers.py reads cfrw from the kit's model card and adds the fringe that the
+       merge drops as gate-to-source and gate-to-drain capacitors, cfrw times the width times
+       (1 - 1/ng), and keeps ``pre_layout=1``. The ``extracted_gate_coupling`` row of the pending
+       list says what signoff's extraction leaves out, and the merged netlist stands in through
+       the extracted key. In a device deck at the pair's bias (gate 0.79 V, source 0.36 V, drain
+       0.81 V, tt) the gate capacitance of 300 um was 282.0 fF as a schematic device, 400.6 fF
+       as 150 single fingers with ``pre_layout=1`` and 401.2 fF merged with the added fringe.
+     - The pytest cases of the merge (tests/test_merge_fingers.py). ``make finger-comparison``
+       on the final core gave 16.227 dB merged and 16.228 dB per finger at tt. The extracted
+       figures beside the schematic's at the three corners are in the README.
+   * - 32
+     - With the extraction honest the gain fell to 12.58 dB at ss, 1.08 V, -40 C and at fs,
+       1.32 V, -40 C, both with bcs passives, 0.6 dB from the row. The constant-gm reference gave
+       the fs crossing 58% more transconductor current than tt, but the matched input's Gm rose
+       by 0.7 dB only, while the rsil loads were 3 dB under tt.
+     - serious
+     - A smaller gate-to-source MIM (0.65 against 0.83 pF) raises the input's w_T and with it
+       Gm, with the coils retuned to 5.64 and 1.16 nH for the match and the gm replica's source
+       resistor shortened with Ls. Four process-skew crossings were added. Three attempts and the
+       longer loads tried for comparison are in the attempts record for the gain margin.
+     - ``make -j4 crossings`` before and after (Crossings document). After, the lowest gain is
+       14.44 dB and the lowest model IIP3 -6.59 dBm, both at ss, 1.08 V, -40 C with bcs
+       passives.
+   * - 33
+     - ``make tt`` stopped on a fresh clone after 12 s, because it did not build the layout that
+       the configuration names, and it failed when only a stretch row was missed.
+     - serious
+     - The target builds the layout, runs every bench at tt and reads each row's verdict from
+       signoff's own row lines, with the stretch rows taken from the configuration. It fails on
+       a missed binding row, a row with no verdict or a bench with no figure, and prints the
+       missed stretch rows and the pending list.
+     - ``HOME= make tt JOBS=2`` in a fresh clone, and tests/test_tt_rows.py.
+   * - 34
+     - The README opened with prose and no table of results.
+     - minor
+     - A results table follows the block diagram, with each row's limit, its worst figure over
+       the three corners with that corner, and its source.
+     - Read at review.
+   * - 35
+     - The nominal circuit had 2.21 mV of IF offset at tt on the honest extraction from LO
+       self-mixing through the drawn pair's unequal wiring. The two gates differed by 13% in
+       wiring capacitance, because the halves of the pair had their gate bars on opposite sides.
+     - minor
+     - Every half of the pair has its gate bar on top, the gate lines and output tracks swap
+       level at the pair's centre, and the LO capacitors and gate feeds are mirrored about it.
+       layout/net_balance.py prints each differential net's wiring capacitance and the
+       cross-couplings, and runs as the net_balance bench and row (at most 2 %) of the core's
+       configuration.
+     - The net_balance row in ``signoff run signoff/core.toml`` (0.96 %, out_p against out_n),
+       and the quiescent bench's nominal offset, 0.03 mV at tt.
+   * - 36
+     - The model bench's decks defined the core twice ("redefinition of .subckt core, ignored")
+       and worked only because ngspice keeps the first definition, which is signoff's extracted
+       core. Once more cells are drawn, the order of includes would decide silently which netlist
+       is simulated.
+     - serious
+     - The decks take bias, core and buffer from signoff's netlist alone and add the coil, mixer
+       and downmixer levels from the project's files. A redefinition in any ngspice log fails the
+       bench.
+     - The model bench at every corner in the sign-off run, and tests/test_blocks.py.
+   * - 37
+     - On the honest extraction the model's gain stayed near 16.0 dB at tt while the
+       transistors' fell to 14.63 dB, so the model's error was 1.38, 0.97 and 1.42 dB at tt,
+       ss_cold and ff_hot. The drains' IF swing reaches the AC-coupled switch gates through the
+       switches' gate-drain capacitance, and the pair turns that gate voltage back into IF current
+       against the swing. No block run had IF at both the drains and the gates.
+     - serious
+     - Two block runs measure the loop on transistors (the share of the drains' IF swing at the
+       gates, and the pair's IF transconductance from the gates), and the load run's drain
+       response gives the drain resistance and pole. The model feeds its signal's drain voltage
+       back through these terms, so its gain stays a product of block terms.
+     - The model_gain row at every corner in the sign-off run, and ``make -j4 crossings``, where
+       the model lies within 0.77 dB of the transistors at every crossing.
