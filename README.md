@@ -16,32 +16,86 @@ A common-source NMOS with inductive degeneration turns the RF pin voltage into c
 
 ## Results
 
-The drawn core (transconductor, bleed source, switching pair and loads) is simulated from its extraction, and the bias and buffer from their schematics. The sign-off run `signoff run signoff/downmixer.toml` of a clean clone's `.ci/run` ends in SIGNOFF PASS, and every row of the specification holds at tt, ss_cold and ff_hot. The worst corner gives 15.93 dB of conversion gain (at least 12), 0.87 dB of IF droop (at most 3), -12.3 dB of S11 (at most -8), -39.5 dBV of LO leakage (at most -25) and -7.49 dBm of two-tone IIP3 from the model (at least -10), and the model's gain lies within 0.19 dB of the transistors' (at most 1). The supply current is 5.23 mA at tt (at most 6). The project's own stretch row on LO drive is missed at ff_hot.
+| Row | Limit | Worst over tt, ss_cold and ff_hot | Corner | From |
+|---|---|---|---|---|
+| Conversion gain, -40 dBm at 2.40 GHz | at least 12 dB | 15.62 dB | ff_hot | extracted core |
+| IF droop, 10 to 150 MHz | at most 3 dB | 1.64 dB | ss_cold | extracted core |
+| RF S11, 2.40 to 2.4835 GHz | at most -8 dB | -15.27 dB | ff_hot | extracted core |
+| LO leakage at the IF output | at most -25 dBV | -41.18 dBV | ff_hot | extracted core |
+| IF offset, worst of 30 samples | at most 30 mV | 9.03 mV | tt only | extracted core |
+| Supply current | at most 6 mA | 5.21 mA | tt only | extracted core |
+| Supply current after a 10 us ramp | at least 1 mA | 4.38 mA | ss_cold | extracted core |
+| Two-tone IIP3 | at least -10 dBm | -6.25 dBm | ss_cold | model |
+| Model against transistors, gain | at most 1 dB | 0.63 dB | tt | model and extracted core |
+| DSB noise figure, estimate (stretch) | at most 12 dB | 7.94 dB | ff_hot | extracted core, .noise with the switches frozen |
+| Input 1 dB compression (stretch) | at least -20 dBm | -16.03 dBm | ss_cold | extracted core |
+| Gain lost for 3 dB less LO (stretch, the project's own) | at most 1 dB | 1.94 dB, missed | ff_hot | extracted core |
 
-The datasheet, doc/datasheet.md, gives the full table with the limit beside each figure, the operating point, the model's terms, the curves and the schematic figures beside the extracted ones, and marks each figure as model, schematic or extracted. signoff's own table labels every downmixer row "met on the schematic", because bias and buffer have no layout, and the datasheet takes its marks from the netlists that each bench used instead. `make plots` draws its plots and prints its tables from the last sign-off run.
+The figures are from `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run` on commit aaf9ede, which ends in SIGNOFF PASS. "Extracted core" means the drawn core (transconductor, bleed source, switching pair and loads) simulated from its extraction, with the bias and buffer from their schematics, because those two cells are not drawn yet. signoff's own table labels every downmixer row "met on the schematic" for that reason, and its run note names bias and buffer as the only cells simulated from SPICE. The datasheet, doc/datasheet.md, gives every row at every corner with its limit, the operating point, the model's terms and the curves, and `make plots` prints its tables from the last sign-off run. The core's own configuration, `signoff run signoff/core.toml`, also ends in SIGNOFF PASS with zero DRC errors, an LVS match, the layout fault caught and conversion gain of 16.23, 15.93 and 15.62 dB at tt, ss_cold and ff_hot.
 
-The core's own configuration, `signoff run signoff/core.toml` in the same `.ci/run`, also ends in SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and conversion gain of 16.58, 16.26 and 15.93 dB with the extracted core at tt, ss_cold and ff_hot. The crossings of the specification's ranges, the model included, are in the Crossings document, before and after extraction. The offset record over 300 samples is below.
+Every row also holds at the nine crossings of the specification's ranges that the locked corners do not reach, where the lowest gain is 14.44 dB and the lowest intercept -6.59 dBm, both at ss, 1.08 V, -40 C with bcs passives (Crossings document). The supply current is stated at tt, but it reaches 6.38 mA at ff_hot and 8.34 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 8.4 mA.
 
 ![Conversion gain against RF level at the three corners, extracted core with schematic bias and buffer, from the sign-off run's compression sweep](doc/datasheet_compression.png)
 
+### Extracted and schematic figures
+
+The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every cell with the leaves' estimated wire loads. `signoff sim --schematic` takes the core from its LVS schematic, which leaves those loads out, so the schematic run used a scratch copy of commit f777d58 (the circuit of aaf9ede) whose core schematic keeps them, with `signoff sim signoff/downmixer.toml conversion if_response s11 quiescent startup noise lo_drive model --corner tt,ss_cold,ff_hot --schematic --samples 0`.
+
+| Figure | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Conversion gain (dB) | extracted | 16.23 | 15.93 | 15.62 |
+| | schematic | 16.49 | 16.20 | 15.66 |
+| IF droop (dB) | extracted | 1.33 | 1.64 | 0.95 |
+| | schematic | 0.78 | 1.12 | 0.40 |
+| S11, worst in band (dB) | extracted | -19.82 | -16.36 | -15.27 |
+| | schematic | -19.05 | -16.89 | -14.22 |
+| LO leakage (dBV rms) | extracted | -42.70 | -42.72 | -41.18 |
+| | schematic | -39.73 | -40.11 | -37.84 |
+| Supply current after the ramp (mA) | extracted | 5.12 | 4.38 | 6.23 |
+| | schematic | 5.12 | 4.38 | 6.23 |
+| Two-tone IIP3, model (dBm) | extracted | -5.59 | -6.25 | -4.47 |
+| | schematic | -6.73 | -7.29 | -4.64 |
+| Input 1 dB compression (dBm) | extracted | -15.27 | -16.03 | -13.96 |
+| | schematic | -15.86 | -16.90 | -14.10 |
+| DSB noise figure, estimate (dB) | extracted | 7.03 | 5.01 | 7.94 |
+| | schematic | 6.91 | 4.87 | 7.86 |
+| Gain lost for 3 dB less LO (dB) | extracted | 1.33 | 0.80 | 1.94 |
+| | schematic | 1.30 | 0.75 | 1.93 |
+
+The extraction costs gain, droop, noise and LO drive everywhere, as it should. Three figures come out better than on the schematic by more than 0.2 dB, and each has its cause in capacitance that the extraction adds and the schematic's estimate understates, not in capacitance that it drops.
+
+- LO leakage is 2.6 to 3.3 dB lower. Each extracted load output carries about 171 fF of wiring against the 10 fF that the schematic estimates, which lowers the load impedance at 2.30 GHz.
+- The intercept is 0.2 to 1.1 dB higher and P1dB 0.1 to 0.9 dB higher. The drains' headroom under their swing sets the compression at 1.08 V (Design failures, "Intercept short at ff, 1.08 V, 85 C"), and the same output capacitance lowers the LO's swing at the drains.
+- S11 is 0.8 dB better at tt and 1.1 dB better at ff_hot, and 0.5 dB worse at ss_cold, because the input's resonance moved down. The switches' per-finger fringe, which the schematic's ng = 150 devices keep only once, adds about 120 fF at X, and the transconductor's gate-drain capacitance carries it to the input.
+
+Each cause was tried on scratch copies outside CI. With the schematic's estimated loads of out_p and out_n raised from 10 to 170 fF, the LO leakage came out at -42.04 and -42.51 dBV and the intercept at -5.19 and -6.13 dBm at tt and ss_cold, close to the extracted figures. With the switches' added fringe capacitors taken out of the extracted netlist, S11 came out at -19.24, -17.83 and -14.27 dB, close to the schematic's. Taking out the wiring at rf and rfb, at gate and src or at x moved S11 by 1.2 dB at most and in no consistent direction.
+
+## Extraction
+
+Magic extracts each finger of the core as a transistor of its own, 469 in all, and a sign-off run on that netlist would take over 100 minutes on 8 cores. `layout/merge_fingers.py` merges the fingers that are in parallel into the kit's multi-finger devices (widths, junction areas and perimeters summed, ng set), and signoff simulates that netlist through its `extracted` key after matching it against the schematic. The merge must not change the circuit, and the kit's model makes that less simple than it looks.
+
+- The kit's wrapper sets the outer gate fringe to cfrw/ng per um of width, so a device of 150 fingers keeps one finger's fringe (0.4 fF a side for the 300 um switch), where the 150 single fingers kept 59.6 fF. The merge reads cfrw from the kit's model card and adds the fringe that it would drop as gate-to-source and gate-to-drain capacitors, cfrw times the width times (1 - 1/ng). The model's fringe does not depend on bias, so this is exact.
+- signoff's extraction writes the devices with `pre_layout=0`, which shortens dlq and lov and leaves the gate-to-contact coupling to the extractor. Magic extracts only 10 to 16 fF of it per switch side against about 87 fF that the model then leaves out. The merged devices keep `pre_layout=1`, the kit's pre-layout value. The coupling that Magic did extract is then counted twice, which errs towards less gain. The `extracted_gate_coupling` row of `signoff/pending` records this.
+
+In a device deck at the pair's bias (gate 0.79 V, source 0.36 V, drain 0.81 V, tt), 300 um of switch had 282.0 fF of gate capacitance as the schematic's device, 400.6 fF as 150 single fingers with `pre_layout=1`, and 401.2 fF merged with the added fringe. On the circuit before the gain margin work, the merged netlist without the fix gave 16.58 dB of conversion gain at tt against 14.75 dB on the schematic, about 1.9 dB too much, and 14.63 dB with the fix (`signoff sim signoff/downmixer.toml conversion --corner tt` on commit a8dedc1). `make finger-comparison` runs the conversion bench at tt on Magic's per-finger netlist with `pre_layout=1` on every finger (about 6 minutes) and on the merged netlist. On commit aaf9ede it gave 16.228 dB per finger and 16.227 dB merged.
+
 ## Model
 
-`model/downmixer.sv` is a real-number SystemVerilog model of the whole mixer, and `model/testbench.cpp` drives it in Verilator (`make model`). It steps at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The testbench prints the model's gain at -40 dBm, its LO leakage, its IF poles and the two-tone IIP3 of both sides.
+`model/downmixer.sv` is a real-number SystemVerilog model of the whole mixer, and `model/testbench.cpp` drives it in Verilator (`make model`). It steps at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The drains' IF swing reaches the AC-coupled switch gates through the switches' gate-drain capacitance, and the pair turns that gate voltage back into IF current against the swing, so the model feeds its signal's drain voltage back through the gates. The testbench prints the model's gain at -40 dBm, its LO leakage, its IF poles and the two-tone IIP3 of both sides.
 
-The model bench, `model/bench.py`, gives the model its terms at its corner. Its decks (`model/blocks.py`) wire the mixer's own subcircuit body at their top level, so the core's pins x, gate_p, gate_n, out_p, out_n and vdd_bleed are nets that sources reach on the schematic and on the extracted core alike. The transconductance comes from an AC run at 2.40 GHz with the drains held at AC ground, the commutation curves from a DC sweep of the gates with a step of the current at X, the switch current from a transient with the LO's sine at the gates, the load and buffer response from an AC run with the gates at the LO's peak, and the third-order coefficient from the whole-circuit compression staircase. The model's gain is the product of these terms and is set beside the transistors' gain from the staircase's first window, which is the conversion bench's transient.
+The model bench, `model/bench.py`, gives the model its terms at its corner. Its decks (`model/blocks.py`) take bias, core and buffer from signoff's netlist alone and add the coil, mixer and downmixer levels from the project, so each cell is defined once, and a redefinition in any ngspice log fails the bench. The core's pins x, gate_p, gate_n, out_p, out_n and vdd_bleed are nets that sources reach on the schematic and on the extracted core alike. The transconductance comes from an AC run at 2.40 GHz with the drains held at AC ground, the commutation curves from a DC sweep of the gates with a step of the current at X, the switch current from a transient with the LO's sine at the gates, the load and buffer response and the drains' own response from an AC run with the gates at the LO's peak, and the third-order coefficient from the whole-circuit compression staircase. Two transients measure the feedback: one with the LO at its pins and an IF current into the drains gives the share of the drains' IF swing at the gates, and one with the LO's sine and a small IF at the gates, the drains held, gives the pair's IF transconductance from its gates. The model's gain is the product of these terms and is set beside the transistors' gain from the staircase's first window, which is the conversion bench's transient.
 
 | Figure | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|
-| Two-tone IIP3, worse side (dBm) | -6.65 | -7.49 | -4.98 | model |
-| Conversion gain (dB) | 16.56 | 16.07 | 15.82 | model |
-| Conversion gain (dB) | 16.58 | 16.26 | 15.93 | transistors, extracted core |
-| Model against transistors (dB) | 0.02 | 0.19 | 0.10 | both |
-| LO leakage (dBV rms) | -41.3 | -41.5 | -39.4 | model |
-| LO leakage (dBV rms) | -41.3 | -41.5 | -39.5 | transistors, extracted core |
-| IF bandwidth, -3 dB (MHz) | 299 | 318 | 303 | model |
-| IF bandwidth of the load and buffer run (MHz) | 343 | 372 | 347 | transistors, extracted core |
+| Two-tone IIP3, worse side (dBm) | -5.59 | -6.25 | -4.47 | model |
+| Conversion gain (dB) | 16.86 | 16.36 | 15.97 | model |
+| Conversion gain (dB) | 16.23 | 15.93 | 15.62 | transistors, extracted core |
+| Model against transistors (dB) | 0.63 | 0.44 | 0.35 | both |
+| Loop gain from the drains through the gates | 0.12 | 0.09 | 0.16 | model, from block runs |
+| LO leakage (dBV rms) | -42.9 | -42.9 | -41.1 | model |
+| LO leakage (dBV rms) | -42.7 | -42.7 | -41.2 | transistors, extracted core |
 
-The figures are from the sign-off run above, with bias and buffer from their schematics. The three fitted poles come out at one frequency (586, 623 and 595 MHz at the three corners), because the follower gives the buffer a complex pair (Design failures, "Buffer poles came out complex"). They match the transistor response within 0.16 dB from 10 to 150 MHz. The model's LO leakage scales with the switch current, which its bench takes from a block run with the LO's sine at the gates, and lies within 0.11 dB of the transistors'.
+The figures are from the sign-off run above. At the nine crossings the model lies within 0.77 dB of the transistors (Crossings document). MODEL_SCHEMATIC_SENTENCE
 
 ## Planted faults
 
@@ -51,7 +105,7 @@ The figures are from the sign-off run above, with bias and buffer from their sch
 | The bias cell's vbp diode with six fingers instead of three, so the switches and loads carry current that the bleed should take and the pair compresses early | `tests/faults/bleed_diode.patch` | spec:iip3, through the model's third-order coefficient |
 | One load segment of `layout/core.tcl` wired to the other side | `tests/faults/load_side.patch` | lvs of the core |
 
-The plan's bias fault was the vbp diode with two thirds of its fingers. In `signoff run signoff/downmixer.toml --only faults` with the earlier 520 Ohm loads, it left the switches 0.94, 0.90 and 1.10 mA and raised the intercept to -6.75, -7.38 and -6.39 dBm at tt, ss_cold and ff_hot, because the loads then drop less and the drains keep more headroom. No row failed, so the planted slip is the same diode with twice its fingers. On a patched copy with the present loads, `signoff sim` of the model bench gave -9.40, -11.35 and -5.63 dBm, so the iip3 row fails at ss_cold.
+In the sign-off run on commit aaf9ede the start-up fault left 0.13 to 0.21 mA after the ramp at the three corners, against at least 1 mA. The bias fault gave an intercept of -10.18 dBm at ss_cold, against at least -10 dBm, so it is caught there by 0.18 dB only. The smaller gate-to-source MIM of the gain margin work lowered the correct circuit's intercept at ss_cold by about 1.3 dB, which brings the faulted circuit close to the row there. The plan's bias fault was the vbp diode with two thirds of its fingers, but that version raised the intercept (Design review, row 30), so the planted slip is the diode with twice its fingers.
 
 ## Offset over 300 samples
 
@@ -67,18 +121,34 @@ Every sample meets the 30 mV offset row. The nominal circuit alone has 3.39 mV o
 
 ## Layout
 
-The core is drawn by `layout/core.tcl` in Magic with the kit's device generators, and `make layout` writes `build/layout/core.gds` and the merged extracted netlist. All device sizes sit in one table at the top of the script.
+The core is drawn by `layout/core.tcl` in Magic with the kit's device generators, and `make layout` writes `build/layout/core.gds` and the merged extracted netlist. All device sizes sit in one table at the top of the script, and the wiring follows the table.
 
 ![The drawn core, from build/layout/core.gds](doc/layout.png)
 
-The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into two halves of 75 fingers, with its replica and the long diode at the row's end. The transconductor and the bleed source sit in the row below, and node X is a 5 um Metal3 bus between the two rows. The loads are three rsil segments each, interdigitated as p, n, p, n, p, n, and the gate-bias and bias resistors beside them take an odd number of segments no longer than a load's. The 63 um DC block is ten 19.92 um units in parallel, in two columns beside the rows, because the kit's MIM generator stops at 30 um, and the 3 pF LO coupling capacitors are 2 by 2 arrays for the same reason. No MIM lies over active area, and every resistor has `bar 0`. The row of the 300 um pair sets the width, and the area above the transconductor is empty. A two-row cross-quad pair would make the core more compact and is not drawn yet.
+The pair is drawn as dummy, A, B, B, A, dummy in one row, each switch split into two halves of 75 fingers, with its replica and the long diode at the row's end. Every half has its gate bar on top. The two gate lines and the two output tracks run the whole length of the pair and swap level in a 4 um gap at its centre, so each net spends half its length on each level and crosses the same drains, and the right half's drain strips mirror the left half's. The LO coupling capacitors and the gate feeds are mirrored about the pair's centre. The transconductor and the bleed source sit in the row below, and node X is a 5 um Metal3 bus between the two rows. The loads are three rsil segments each, interdigitated as p, n, p, n, p, n, and the gate-bias and bias resistors beside them take an odd number of segments no longer than a load's. The 63 um DC block is ten 19.92 um units in parallel, in two columns beside the rows, because the kit's MIM generator stops at 30 um, and the 3 pF LO coupling capacitors are 2 by 2 arrays for the same reason. No MIM lies over active area, and every resistor has `bar 0`. A two-row cross-quad pair would make the core more compact and is not drawn yet.
 
 | Figure | Value | From |
 |---|---|---|
-| Size | 307.1 um by 136.2 um (41,813 um2) | `make layout` |
-| Largest distance from N+ active to a substrate tie | 10.1 um (limit 20 um) | `tie_distance` bench of `signoff run signoff/core.toml` |
-| DRC (kit deck, recommended rules) and LVS | clean, match | `signoff run signoff/core.toml` |
-| Wiring capacitance of the extracted core | 1.00 pF | `build/extracted/core_merged.spice` |
+| Size | 309.1 um by 138.5 um (42,798 um2) | `signoff run signoff/core.toml` |
+| Largest distance from N+ active to a substrate tie | 12.40 um (limit 20 um) | `tie_distance` bench of the same run |
+| Worst difference between the two sides of a differential net | 0.96 % (limit 2 %) | `net_balance` bench of the same run |
+| DRC (kit deck, recommended rules) and LVS | clean, match | the same run |
+| Wiring capacitance that Magic extracts | 1.06 pF | the sum of Magic's capacitors in `build/extracted/core_merged.spice` |
+| Capacitance of the simulated netlist, with 0.31 pF of fringe put back | 1.37 pF | signoff's pex figure of the same run |
+
+The nominal circuit's IF offset comes from LO self-mixing through any difference between the two sides of the pair's wiring, and a double-balanced pair would carry the same difference into its LO leakage. `layout/net_balance.py` prints the wiring capacitance of each net of the differential pairs and the cross-couplings that matter for self-mixing, and runs as the `net_balance` bench of `signoff/core.toml`, whose row holds every pair within 2 %. The table gives its figures before and after the pair was redrawn, on the extraction with the fringe put back.
+
+| Net pair or coupling | Before (fF) | After (fF) |
+|---|---|---|
+| gate_p, gate_n | 88.07, 77.17 (13.20 %) | 98.46, 98.24 (0.23 %) |
+| out_p, out_n | 156.95, 161.77 (3.03 %) | 172.41, 170.76 (0.96 %) |
+| lo_p, lo_n | 15.49, 15.15 (2.25 %) | 15.11, 15.09 (0.13 %) |
+| Gate to its own drain, p and n | 14.59, 8.13 | 17.75, 17.58 |
+| Gate to the other drain, gate_p to out_n and gate_n to out_p | 5.61, 0.56 | 4.54, 4.66 |
+| Gate to x, p and n | 10.60, 15.60 | 9.10, 9.00 |
+| Output to x, p and n | 101.94, 99.64 | 100.39, 100.18 |
+
+The nominal offset at tt fell from 2.21 to 0.035 mV (quiescent bench at tt, `--samples 0` before and the sign-off run after, extracted core). The redrawn gate lines cost about 0.05 dB of gain.
 
 Wires that carry DC are drawn at 1 mA per um of width or less (X and src 3.5 mA on 5 um, vdd_bleed and vdd 1.8 mA on 3 um, each load 0.9 mA on 1.5 um), and 0.6 um is kept beside every line wider than 1 um. The 1 mA per um is our own design margin, not a figure read from the kit's documents. The kit's LU.b rule flags only an N+ area with no part within 20 um of a tie, while the specification asks it of every part, so `layout/tie_distance.py` measures the largest distance from any point of N+ active outside NWell to contacted P+ active outside NWell on the built GDS. It runs as the `tie_distance` bench of `signoff/core.toml` and has its own pytest cases. The wide-metal spacing rules of the specification (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are judged by the kit's deck, which signoff runs with the recommended rules, so the project has no checker of its own for them.
 
@@ -96,24 +166,24 @@ Wires that carry DC are drawn at 1 mA per um of width or less (X and src 3.5 mA 
 
 ## Operating point
 
-The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the same sign-off run on the extracted core, beside the plan's headroom and switch-current budget. I_gm is read at the source coil and I_bleed at the core's own bleed supply pin, so the same deck serves the schematic and the extracted netlist.
+The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the sign-off run on commit aaf9ede, extracted core with schematic bias and buffer, beside the plan's headroom and switch-current budget. I_gm is read at the source coil and I_bleed at the core's own bleed supply pin, so the same deck serves the schematic and the extracted netlist.
 
 | Quantity | ss_cold | tt | ff_hot | Budget (ss_cold, tt, ff_hot) |
 |---|---|---|---|---|
 | Switch gates (V) | 0.92 | 0.79 | 0.65 | 1.05, 0.87, 0.67 |
-| X (V) | 0.40 | 0.36 | 0.31 | 0.35, 0.32, 0.25 |
-| Load outputs out_p (V) | 0.77 | 0.81 | 0.83 | |
-| IF DC (V) | 0.32 | 0.42 | 0.50 | 0.25, 0.40, 0.55 (follower output) |
-| Transconductor current (mA) | 3.06 | 3.53 | 4.34 | 3.4 at tt |
+| X (V) | 0.39 | 0.35 | 0.30 | 0.35, 0.32, 0.25 |
+| Load outputs out_p (V) | 0.77 | 0.81 | 0.84 | |
+| IF DC (V) | 0.32 | 0.42 | 0.51 | 0.25, 0.40, 0.55 (follower output) |
+| Transconductor current (mA) | 3.05 | 3.52 | 4.30 | 3.4 at tt |
 | Bleed current (mA) | 1.53 | 1.79 | 2.22 | 1.8 at tt |
-| Switch current, both switches (mA) | 1.53 | 1.74 | 2.11 | at least 1.3 everywhere |
-| Supply current (mA) | 4.46 | 5.23 | 6.41 | 4.55 at tt |
+| Switch current, both switches (mA) | 1.53 | 1.72 | 2.08 | at least 1.3 everywhere |
+| Supply current (mA) | 4.45 | 5.21 | 6.38 | 4.55 at tt |
 
-The supply row is stated at tt only. The ff_hot figure of 6.41 mA follows from the constant-gm reference, whose current rises with temperature as rsil does. The switch current falls to 1.17 mA at the crossing of ss, 1.08 V, 85 C with wcs passives, under the plan's 1.3 mA. That floor is Gm times 40 mV at tt, and Gm falls with the same reference current there, so the floor falls with it (the Crossings document gives the reasoning and the model run at that crossing).
+The supply row is stated at tt only. The constant-gm reference raises its current as rsil falls, so the supply current is 6.38 mA at ff_hot and reaches 8.34 mA at fs, 1.32 V, -40 C with bcs passives. The switch current falls to 1.15 mA at ss, 1.08 V, 85 C with wcs passives and 1.28 mA at fs, 1.08 V, 85 C with wcs passives, under the plan's 1.3 mA. That floor is Gm times 40 mV at tt, and Gm falls with the same reference current there, so the floor falls with it (the Crossings document gives the figures and the compression at both crossings).
 
 ## Using it
 
-Required tools are GNU make, ngspice, xschem, Magic, Verilator with a C++ compiler, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. The Python packages (numpy, pytest, matplotlib and the klayout module) are listed in `requirements.txt`. Each make target that runs Python installs them first with `python3 -m pip install -r requirements.txt`, and again after that file changes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in `SIGNOFF PASS` today. `signoff/pending` still lists the missed LO-drive stretch row and one check that the sign-off command does not make as the specification asks.
+Required tools are GNU make, ngspice, xschem, Magic, Verilator with a C++ compiler, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. The Python packages (numpy, pytest, matplotlib and the klayout module) are listed in `requirements.txt`. Each make target that runs Python installs them first with `python3 -m pip install -r requirements.txt`, and again after that file changes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in `SIGNOFF PASS` today. `signoff/pending` lists the missed LO-drive stretch row, two checks that the sign-off command does not make as the specification and the kit ask, and the later work that is not built yet.
 
 The main job simulates the whole circuit at the typical corner and prints its figures:
 
@@ -129,11 +199,15 @@ The offset record runs the quiescent bench over 300 fixed-seed mismatch samples 
 
     make mismatch
 
-A shorter draw, for trying the target, is `make mismatch SAMPLES=10`.
+A shorter draw, for trying the target, is `make mismatch SAMPLES=10`, and `JOBS=N` passes `-j N` to signoff.
 
-The crossings of the specification's ranges that the locked corners do not reach run from `crossings/downmixer.toml`, four side by side, and print a table for doc/crossings.md:
+The nine crossings of the specification's ranges that the locked corners do not reach run from `crossings/downmixer.toml`, four side by side, and print a table for doc/crossings.md:
 
     make -j4 crossings
+
+The comparison of the merged extraction with Magic's per-finger netlist runs the conversion bench at tt on both and fails when they differ by more than 0.2 dB:
+
+    make finger-comparison
 
 The bench `operating` prints the currents of the transconductor, bleed and switch devices by their instance names. It carries no row, and its probes exist only in the schematic:
 
@@ -148,8 +222,8 @@ The bench `operating` prints the currents of the transconductor, bleed and switc
 | `benches/` | ngspice decks, one a bench, and `post.py`, which turns their waveforms into figures |
 | `measure/` | tone, two-tone and compression measurement code |
 | `model/` | the real-number model and its Verilator testbench, and the model bench with its block runs and compression sweep |
-| `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
-| `layout/` | the Magic script that draws the core, the finger merge of its extraction, and the tie-distance measurement |
+| `signoff/` | the sign-off configurations, their copies of the locked limits, the pending list, and `tt_rows.py`, which reads signoff's row lines for `make tt` |
+| `layout/` | the Magic script that draws the core, the finger merge of its extraction, and the tie-distance and net-balance measurements |
 | `crossings/` | the configuration of the crossings, run outside CI by `make crossings` |
 | `tests/` | pytest cases and the planted faults |
 | `doc/` | the datasheet and its plot script, the design review table, the design failures met so far, the crossing record and the attempts at rows still missed |

@@ -66,59 +66,59 @@ The lowest gain was 12.58 dB, at ss, 1.08 V, -40 C and at fs, 1.32 V, -40 C, bot
 
 ### After
 
-On the final sizes, with a 0.65 pF gate-to-source MIM, coils of 5.64 and 1.16 nH and the gm replica's source resistor at 27.8 Ohm.
+On commit aaf9ede, with the final input (a 0.65 pF gate-to-source MIM, coils of 5.64 and 1.16 nH and the gm replica's source resistor at 27.8 Ohm), the redrawn symmetric pair and the model's drain-to-gate feedback. The crossings come from `make -j4 crossings` on that commit, and the locked corners from the sign-off run of a clean clone's `.ci/run` on the same commit.
 
 | Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs | fs_hivdd_cold_bcs | sf_hivdd_hot_bcs | fs_lovdd_hot_wcs | sf_lovdd_cold_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| Conversion gain (dB) | 16.63 | 14.98 | 16.11 | 14.49 | 16.24 | 14.56 | 15.86 | 16.11 | 15.92 |
-| IF droop, 10 to 150 MHz (dB) | 1.55 | 0.91 | 2.32 | 0.77 | 2.28 | 0.92 | 0.89 | 2.31 | 1.62 |
-| S11, worst in band (dB) | -18.3 | -14.4 | -11.9 | -16.4 | -12.4 | -16.1 | -15.8 | -12.1 | -16.7 |
-| LO leakage (dBV rms) | -40.5 | -42.7 | -49.5 | -36.1 | -50.8 | -32.8 | -41.5 | -49.9 | -42.2 |
+| Conversion gain (dB) | 16.58 | 14.92 | 16.07 | 14.44 | 16.20 | 14.49 | 15.80 | 16.07 | 15.88 |
+| IF droop, 10 to 150 MHz (dB) | 1.56 | 0.92 | 2.34 | 0.78 | 2.30 | 0.94 | 0.90 | 2.33 | 1.63 |
+| S11, worst in band (dB) | -18.4 | -14.4 | -12.0 | -16.3 | -12.4 | -16.1 | -15.8 | -12.1 | -16.8 |
+| LO leakage (dBV rms) | -40.6 | -42.9 | -49.7 | -36.3 | -50.9 | -32.9 | -41.7 | -50.1 | -42.3 |
 | Supply current (mA) | 5.62 | 5.34 | 3.98 | 5.78 | 3.37 | 8.34 | 6.02 | 3.73 | 4.78 |
 | Supply current after the 10 us ramp (mA) | 5.54 | 5.18 | 3.86 | 5.69 | 3.32 | 8.22 | 5.92 | 3.63 | 4.70 |
-| X (V) | 0.435 | 0.272 | 0.268 | 0.382 | 0.329 | 0.379 | 0.356 | 0.280 | 0.380 |
-| IF DC (V) | 0.476 | 0.350 | 0.385 | 0.311 | 0.358 | 0.474 | 0.471 | 0.383 | 0.325 |
+| X (V) | 0.435 | 0.271 | 0.267 | 0.381 | 0.329 | 0.379 | 0.356 | 0.280 | 0.379 |
+| IF DC (V) | 0.478 | 0.351 | 0.387 | 0.312 | 0.360 | 0.475 | 0.473 | 0.384 | 0.327 |
 | I_gm (mA) | 3.77 | 3.63 | 2.69 | 3.92 | 2.28 | 5.60 | 4.06 | 2.52 | 3.26 |
 | I_bleed (mA) | 1.98 | 1.79 | 1.36 | 1.98 | 1.13 | 2.91 | 2.11 | 1.24 | 1.68 |
 | I_sw (mA) | 1.79 | 1.84 | 1.33 | 1.94 | 1.15 | 2.69 | 1.95 | 1.28 | 1.59 |
-| Two-tone IIP3, model (dBm) | -4.90 | -6.14 | -5.16 | -6.75 | -5.53 | -5.20 | -5.21 | -5.17 | -6.57 |
-| Model against transistors, gain (dB) | 1.09 | 1.56 | 1.51 | 1.00 | 1.60 | 1.26 | 1.70 | 1.56 | 1.23 |
-| LO leakage, model (dBV rms) | -40.2 | -43.1 | -50.9 | -35.5 | -52.5 | -31.6 | -41.6 | -51.4 | -42.3 |
-| Input 1 dB compression (dBm) | -14.66 | -15.69 | -15.12 | -16.29 | -15.29 | -14.67 | -14.78 | -15.09 | -16.35 |
+| Two-tone IIP3, model (dBm) | -4.81 | -6.00 | -5.06 | -6.59 | -5.42 | -5.07 | -5.14 | -5.08 | -6.39 |
+| Model against transistors, gain (dB) | 0.31 | 0.45 | 0.57 | 0.20 | 0.77 | 0.18 | 0.59 | 0.65 | 0.49 |
+| LO leakage, model (dBV rms) | -40.4 | -43.3 | -51.1 | -35.6 | -52.6 | -31.8 | -41.7 | -51.6 | -42.5 |
+| Input 1 dB compression (dBm) | -14.58 | -15.57 | -15.04 | -16.11 | -15.21 | -14.54 | -14.72 | -15.02 | -16.17 |
 
-The locked corners on the same sizes.
+The locked corners, from the sign-off run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Conversion gain (dB) | 16.28 | 15.97 | 15.68 |
-| IF droop, 10 to 150 MHz (dB) | 1.32 | 1.64 | 0.94 |
-| S11, worst in band (dB) | -19.8 | -16.3 | -15.3 |
-| LO leakage (dBV rms) | -42.5 | -42.5 | -41.0 |
-| Supply current (mA) | 5.21 | 4.45 | 6.39 |
+| Conversion gain (dB) | 16.23 | 15.93 | 15.62 |
+| IF droop, 10 to 150 MHz (dB) | 1.33 | 1.64 | 0.95 |
+| S11, worst in band (dB) | -19.8 | -16.4 | -15.3 |
+| LO leakage (dBV rms) | -42.7 | -42.7 | -41.2 |
+| Supply current (mA) | 5.21 | 4.45 | 6.38 |
 | Supply current after the 10 us ramp (mA) | 5.12 | 4.38 | 6.23 |
-| X (V) | 0.351 | 0.390 | 0.304 |
-| IF DC (V) | 0.421 | 0.317 | 0.504 |
-| I_gm (mA) | 3.52 | 3.06 | 4.31 |
+| X (V) | 0.351 | 0.390 | 0.303 |
+| IF DC (V) | 0.423 | 0.319 | 0.506 |
+| I_gm (mA) | 3.52 | 3.05 | 4.30 |
 | I_bleed (mA) | 1.79 | 1.53 | 2.22 |
 | I_sw (mA) | 1.72 | 1.53 | 2.08 |
-| Two-tone IIP3, model (dBm) | -5.69 | -6.44 | -4.53 |
-| Model against transistors, gain (dB) | 1.56 | 1.15 | 1.56 |
-| LO leakage, model (dBV rms) | -42.7 | -42.7 | -40.9 |
-| Input 1 dB compression (dBm) | -15.35 | -16.22 | -13.99 |
+| Two-tone IIP3, model (dBm) | -5.59 | -6.25 | -4.47 |
+| Model against transistors, gain (dB) | 0.63 | 0.44 | 0.35 |
+| LO leakage, model (dBV rms) | -42.9 | -42.9 | -41.1 |
+| Input 1 dB compression (dBm) | -15.27 | -16.03 | -13.96 |
 
-The smaller MIM raises the transconductor's w_T, and the coils keep the input matched to 50 Ohm. The transconductance from the pin that the model bench measures rose by 1.2 to 2.1 dB (29.6 to 36.6 mS at tt) while the load transimpedance stayed within 0.4 Ohm, and the conversion gain rose with it by 1.1 to 2.0 dB. It rose most at the cold crossings with bcs passives, where it was lowest, and least at the hot crossings with wcs passives, where the larger wcs MIM keeps w_T lowest. The worst gain is now 14.49 dB at ss, 1.08 V, -40 C with bcs passives, and the worst intercept -6.75 dBm at the same crossing. Every DC level and current stayed within 5 mV and 0.05 mA of the run before, since only the input's capacitance and coils changed. The IF droop rose by up to 0.38 dB, most with wcs passives, whose larger MIMs pull the higher-Q input's resonance down and tilt the gain between the 2.31 and 2.45 GHz tones. Its worst is 2.32 dB at ff, 1.08 V, 85 C with wcs passives. The S11 at the three hot crossings with wcs passives moved from about -13 to about -12 dB (worst -11.9 dB), and the LO leakage moved by 0.2 dB at most. A 30-sample offset run at tt on the final sizes (`signoff sim signoff/downmixer.toml quiescent --corner tt --samples 30`) gave at most 11.77 mV.
+The smaller MIM raises the transconductor's w_T, and the coils keep the input matched to 50 Ohm. The transconductance from the pin that the model bench measures rose by 1.2 to 2.1 dB (29.6 to 36.6 mS at tt) while the load transimpedance stayed within 0.4 Ohm, and the conversion gain rose with it by 1.1 to 2.0 dB. It rose most at the cold crossings with bcs passives, where it was lowest, and least at the hot crossings with wcs passives, where the larger wcs MIM keeps w_T lowest. The worst gain is now 14.44 dB at ss, 1.08 V, -40 C with bcs passives, and the worst intercept -6.59 dBm at the same crossing. A run of the crossings with the input changed but the pair not yet redrawn and the model not yet changed gave 14.49 dB and -6.75 dBm there, so the redrawn gate lines cost about 0.05 dB of gain. Every DC level and current stayed within 5 mV and 0.05 mA of the run before, since only capacitance and coils changed. The IF droop rose by up to 0.40 dB, most with wcs passives, whose larger MIMs pull the higher-Q input's resonance down and tilt the gain between the 2.31 and 2.45 GHz tones. Its worst is 2.34 dB at ff, 1.08 V, 85 C with wcs passives. The S11 at the three hot crossings with wcs passives moved from about -13 to about -12 dB (worst -12.0 dB), and the LO leakage moved by 0.2 dB at most.
 
-The model's gain lies above the transistors' by 0.87 to 1.56 dB before the change and by 1.00 to 1.70 dB after it, against the 1 dB of the specification's agreement row, which now misses at ss_cold too. At tt the model's gain rose by 1.83 dB with the transconductance of its block run, while the transistors' rose by 1.65 dB. That row is open (the design review, row 22), and the model's terms are not part of this work.
+Before the model's change its gain lay 0.87 to 1.56 dB above the transistors' on the honest extraction, and 1.00 to 1.70 dB above once the input was changed. With the drain-to-gate feedback (Design failures, "Model gain 1.4 dB above the honest extraction") it lies 0.18 to 0.77 dB above at the crossings and 0.35 to 0.63 dB above at the locked corners.
 
 ### Supply current
 
 The supply row is stated at tt, where the current is 5.21 mA. Over every corner and crossing the current reaches 8.34 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget that much. The constant-gm reference raises the transconductor current to 5.60 mA there, because its rsil is at its lowest with bcs passives at -40 C, and the slow PMOS bleed takes only 2.91 mA of it, so the switches carry 2.69 mA. The current changed by less than 0.05 mA with the gain margin work.
 
-The plan asks for a switch current of at least Gm times 40 mV, which was 1.3 mA with the Gm of its budget. With the Gm that the model bench measures on the final sizes, that floor is 1.46 mA at tt and 1.16 to 1.64 mA over the corners and crossings. The switch current meets it everywhere but at ss, 1.08 V, 85 C with wcs passives, where it is 1.15 mA against a floor of 1.16 mA (the floor was 1.00 mA there before the change, with the lower Gm). The 1.3 mA figure itself is missed there and at fs, 1.08 V, 85 C with wcs passives (1.28 mA). Both are hot with wcs passives, where the reference current and Gm fall together (see "Switch current at ss, 1.08 V, 85 C, wcs" below), and the compression sweep there shows no starved pair (P1dB -15.29 dBm, intercept -5.53 dBm).
+The plan asks for a switch current of at least Gm times 40 mV, which was 1.3 mA with the Gm of its budget. With the Gm that the model bench measures on the final sizes, that floor is 1.46 mA at tt and 1.16 to 1.64 mA over the corners and crossings. The switch current meets it everywhere but at ss, 1.08 V, 85 C with wcs passives, where it is 1.15 mA against a floor of 1.16 mA (the floor was 1.00 mA there before the change, with the lower Gm). The 1.3 mA figure itself is missed there and at fs, 1.08 V, 85 C with wcs passives (1.28 mA). Both are hot with wcs passives, where the reference current and Gm fall together (see "Switch current at ss, 1.08 V, 85 C, wcs" below), and the compression sweep there shows no starved pair (P1dB -15.21 dBm and intercept -5.42 dBm at ss, 1.08 V, 85 C with wcs passives).
 
 ## Earlier runs
 
-The first crossing runs were on the schematic, and the later ones on the extracted core with its fingers merged. That merge dropped the kit's per-finger fringe and took Magic's `pre_layout=0`, which flattered the gain by about 1.9 dB, so every extracted crossing figure recorded before the run above was on the flattering netlist and is superseded. The loads were shortened from 147 to 126 um for the intercept at ff, 1.08 V, 85 C with bcs passives on that netlist, where it was -10.15 dBm. On the honest netlist that crossing gives -6.14 dBm with the 126 um loads and the final input, and the loads stayed at 126 um because longer ones cost more intercept than the input change for each dB of gain (Attempts at the gain margin).
+The first crossing runs were on the schematic, and the later ones on the extracted core with its fingers merged. That merge dropped the kit's per-finger fringe and took Magic's `pre_layout=0`, which flattered the gain by about 1.9 dB, so every extracted crossing figure recorded before the run above was on the flattering netlist and is superseded. The loads were shortened from 147 to 126 um for the intercept at ff, 1.08 V, 85 C with bcs passives on that netlist, where it was -10.15 dBm. On the honest netlist that crossing gives -6.00 dBm with the 126 um loads and the final input, and the loads stayed at 126 um because longer ones cost more intercept than the input change for each dB of gain (Attempts at the gain margin).
 
 ## Changes and what they moved
 
@@ -128,6 +128,6 @@ The first crossing runs were on the schematic, and the later ones on the extract
 
 **Intercept.** The a3-implied intercept is the pin amplitude sqrt(4/(3|a3/a1|)) referred to the EMF with pin_to_emf_db and taken as available power from 50 Ohm. The two-tone intercept that the model prints is the binding figure, and its table rows above come from each crossing's own compression sweep.
 
-**Switch current at ss, 1.08 V, 85 C, wcs.** The bleed already tracks the transconductor, since I_bleed/I_gm stays between 0.49 and 0.53 at every corner and crossing, so deriving vbp from the gm replica would not move I_sw. The low I_sw follows I_gm, which the constant-gm reference sets so that gm goes as 1/R of its rsil. At wcs and 85 C the sheet resistance is about 1.34 times its tt value, so Gm falls by a similar factor (28.9 mS there against 36.6 mS at tt on the final sizes), and the floor of Gm times 40 mV falls with it. The model run at that crossing gives an intercept of -5.53 dBm, better than at ss_cold. The bleed was left as it is, because a smaller bleed raises I_sw, and with it the pair's overdrive, at every other corner.
+**Switch current at ss, 1.08 V, 85 C, wcs.** The bleed already tracks the transconductor, since I_bleed/I_gm stays between 0.49 and 0.53 at every corner and crossing, so deriving vbp from the gm replica would not move I_sw. The low I_sw follows I_gm, which the constant-gm reference sets so that gm goes as 1/R of its rsil. At wcs and 85 C the sheet resistance is about 1.34 times its tt value, so Gm falls by a similar factor (28.9 mS there against 36.6 mS at tt on the final sizes), and the floor of Gm times 40 mV falls with it. The model run at that crossing gives an intercept of -5.42 dBm, better than at ss_cold. The bleed was left as it is, because a smaller bleed raises I_sw, and with it the pair's overdrive, at every other corner.
 
 **Start-up.** The weak pull-down on ngate was removed. The correct circuit starts at every corner and crossing (startup rows above). The planted start-up fault wires the start-up device's drain to ngate, which holds the reference dead at tt, ss_cold and ff_hot.

@@ -4,7 +4,7 @@ Greenband Downmixer is a 2.4 GHz receive mixer for a ZigBee and Bluetooth low-en
 
 It is a single-balanced active mixer built around current bleeding. A common-source NMOS with inductive degeneration turns the RF pin voltage into current, and a PMOS source feeds about half of that current into the switching pair's common node. The pair and its rsil loads therefore carry only 1.7 mA of the transconductor's 3.5 mA, which keeps the LO fundamental at the IF output low and leaves headroom at 1.08 V. A differential source follower drives the next stage, and a beta-multiplier reference with start-up sets every current.
 
-The core (transconductor, bleed source, switching pair, loads, DC block and LO coupling capacitors) is drawn and measures 307.1 um by 136.2 um. The bias and buffer are not drawn yet and are simulated from their schematics. The gate and source coils are not part of the layout. The kit has no inductor model, so every figure below assumes lumped coils of 5.64 nH and 1.16 nH with a Q of 8 at 2.44 GHz, and the integrator must provide coils of that value and quality.
+The core (transconductor, bleed source, switching pair, loads, DC block and LO coupling capacitors) is drawn and measures 309.1 um by 138.5 um. The bias and buffer are not drawn yet and are simulated from their schematics. The gate and source coils are not part of the layout. The kit has no inductor model, so every figure below assumes lumped coils of 5.64 nH and 1.16 nH with a Q of 8 at 2.44 GHz, and the integrator must provide coils of that value and quality.
 
 ## Pins
 
@@ -39,44 +39,44 @@ The results are given at the three corners below. The other combinations that th
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run`, whose verdict is PASS, and the plots name its commit. That run simulates the drawn core from its extraction, with its wiring capacitance, and the bias and buffer from their schematics. Its note names bias and buffer as the only cells simulated from SPICE, so every transistor figure here is marked "extracted core with schematic bias and buffer". The sign-off command's own table labels these rows "met on the schematic" because bias and buffer have no layout, and that label is not used here. The tables are printed by `make plots` from the last run, and the status is the one the run gave each row.
+The figures below come from the sign-off run `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run` on commit aaf9ede, whose verdict is PASS, and the plots name that run. It simulates the drawn core from its extraction, with its wiring capacitance, the per-finger gate fringe that merging the fingers drops put back, and the kit's pre-layout gate capacitance, and the bias and buffer from their schematics. Its note names bias and buffer as the only cells simulated from SPICE, so every transistor figure here is marked "extracted core with schematic bias and buffer". The sign-off command's own table labels these rows "met on the schematic" because bias and buffer have no layout, and that label is not used here. The tables are printed by `make plots` from the run, and the status is the one the run gave each row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
 |---|---|---|---|---|---|---|
-| Whole circuit converts after power-up (dB) | at least 12 | 16.58 |  |  | met | extracted core with schematic bias and buffer |
-| Conversion gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.58 | 16.26 | 15.93 | met | extracted core with schematic bias and buffer |
-| IF droop, 10 to 150 MHz (dB) | at most 3 | 0.66 | 0.87 | 0.37 | met | extracted core with schematic bias and buffer |
-| S11, worst over the band (dB) | at most -8 | -16.45 | -19.57 | -12.33 | met | extracted core with schematic bias and buffer |
-| LO leakage at the IF output (dBV rms) | at most -25 | -41.28 | -41.49 | -39.54 | met | extracted core with schematic bias and buffer |
-| IF offset without trim, worst of 30 samples (mV) | at most 30 | 10.71 |  |  | met | extracted core with schematic bias and buffer |
-| Supply current (mA) | at most 6 | 5.23 |  |  | met | extracted core with schematic bias and buffer |
-| Supply current after a 10 us ramp (mA) | at least 1 | 5.12 | 4.37 | 6.23 | met | extracted core with schematic bias and buffer |
-| Two-tone IIP3 (dBm) | at least -10 | -6.65 | -7.49 | -4.98 | met | model |
-| Model against transistors, gain (dB) | at most 1 | 0.02 | 0.19 | 0.10 | met | model against extracted core with schematic bias and buffer |
-| DSB noise figure, estimate from .noise with the switches frozen (dB) | at most 12 (stretch) | 7.53 | 5.40 | 8.48 | met (stretch) | extracted core with schematic bias and buffer |
-| Input 1 dB compression (dBm) | at least -20 (stretch) | -15.85 | -17.03 | -14.37 | met (stretch) | extracted core with schematic bias and buffer |
-| Gain lost for 3 dB less LO (dB) | at most 1 (stretch) | 0.97 | 0.50 | 1.53 | missed (stretch) | extracted core with schematic bias and buffer |
+| Whole circuit converts after power-up (dB) | at least 12 | 16.23 |  |  | met | extracted core with schematic bias and buffer |
+| Conversion gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.23 | 15.93 | 15.62 | met | extracted core with schematic bias and buffer |
+| IF droop, 10 to 150 MHz (dB) | at most 3 | 1.33 | 1.64 | 0.95 | met | extracted core with schematic bias and buffer |
+| S11, worst over the band (dB) | at most -8 | -19.82 | -16.36 | -15.27 | met | extracted core with schematic bias and buffer |
+| LO leakage at the IF output (dBV rms) | at most -25 | -42.70 | -42.72 | -41.18 | met | extracted core with schematic bias and buffer |
+| IF offset without trim, worst of 30 samples (mV) | at most 30 | 9.03 |  |  | met | extracted core with schematic bias and buffer |
+| Supply current (mA) | at most 6 | 5.21 |  |  | met | extracted core with schematic bias and buffer |
+| Supply current after a 10 us ramp (mA) | at least 1 | 5.12 | 4.38 | 6.23 | met | extracted core with schematic bias and buffer |
+| Two-tone IIP3 (dBm) | at least -10 | -5.59 | -6.25 | -4.47 | met | model |
+| Model against transistors, gain (dB) | at most 1 | 0.63 | 0.44 | 0.35 | met | model against extracted core with schematic bias and buffer |
+| DSB noise figure, estimate from .noise with the switches frozen (dB) | at most 12 (stretch) | 7.03 | 5.01 | 7.94 | met (stretch) | extracted core with schematic bias and buffer |
+| Input 1 dB compression (dBm) | at least -20 (stretch) | -15.27 | -16.03 | -13.96 | met (stretch) | extracted core with schematic bias and buffer |
+| Gain lost for 3 dB less LO (dB) | at most 1 (stretch) | 1.33 | 0.80 | 1.94 | missed (stretch) | extracted core with schematic bias and buffer |
 
-Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. Over 300 fixed-seed samples at tt, run by `make mismatch` outside CI with the extracted core, the supply current had a mean of 5.21 mA, a sigma of 0.30 mA and a worst sample of 6.04 mA, so a supply budget over mismatch should allow about 6.1 mA. The worst offset of those 300 samples was 13.39 mV. The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at ff_hot (see the LO drive table below).
+Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. The supply current rises with the constant-gm reference's current as rsil falls, to 6.38 mA at ff_hot and 8.34 mA at fs, 1.32 V, -40 C with bcs passives, the highest over every corner and crossing in the Crossings document, so a supply budget over the specification's ranges should allow 8.4 mA. MISMATCH_SENTENCE The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at tt and ff_hot (see the LO drive table below).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It comes from .noise with the pair frozen at the LO peak, taken at the pair's drains, with the excess noise scaled by pi squared over 8 for commutation and double-sideband detection. The buffer's own noise is left out.
 
-IIP3 comes from the real-number model, not from a transistor two-tone run. The model takes a third-order coefficient from that corner's transistor compression sweep and its other terms from block runs on transistors at the same corner (next section), and its two tones sit at 2.400 and 2.410 GHz. The model's gain agrees with the transistors' within 0.19 dB at every corner.
+IIP3 comes from the real-number model, not from a transistor two-tone run. The model takes a third-order coefficient from that corner's transistor compression sweep and its other terms from block runs on transistors at the same corner (next section), and its two tones sit at 2.400 and 2.410 GHz. The model's gain agrees with the transistors' within 0.63 dB at every corner.
 
 ### Operating point
 
 | Quantity | tt | ss_cold | ff_hot | Netlists |
 |---|---|---|---|---|
-| Supply current, LO running (mA) | 5.23 | 4.46 | 6.41 | extracted core with schematic bias and buffer |
-| Switch current, both switches (mA) | 1.74 | 1.53 | 2.11 | extracted core with schematic bias and buffer |
-| IF output DC level (V) | 0.42 | 0.32 | 0.50 | extracted core with schematic bias and buffer |
-| Node X DC level (V) | 0.36 | 0.40 | 0.31 | extracted core with schematic bias and buffer |
+| Supply current, LO running (mA) | 5.21 | 4.45 | 6.38 | extracted core with schematic bias and buffer |
+| Switch current, both switches (mA) | 1.72 | 1.53 | 2.08 | extracted core with schematic bias and buffer |
+| IF output DC level (V) | 0.42 | 0.32 | 0.51 | extracted core with schematic bias and buffer |
+| Node X DC level (V) | 0.35 | 0.39 | 0.30 | extracted core with schematic bias and buffer |
 
-The supply current rises to 6.41 mA at ff_hot because the constant-gm reference raises its current with temperature, as rsil does. The specification states the supply current at tt only.
+The supply current rises to 6.38 mA at ff_hot because the constant-gm reference raises its current with temperature, as rsil does. The specification states the supply current at tt only.
 
 ### Model and compression sweep
 
-The model, `model/downmixer.sv`, runs in Verilator at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The model bench takes every term from block runs on the transistors at the same corner, through the core's own pins.
+The model, `model/downmixer.sv`, runs in Verilator at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The drains' IF swing reaches the AC-coupled switch gates through the switches' gate-drain capacitance, and the pair turns that gate voltage back into IF current against the swing, so the model feeds its signal's drain voltage back through the gates. The model bench takes every term from block runs on the transistors at the same corner, through the core's own pins.
 
 | Term | Block run |
 |---|---|
@@ -86,34 +86,43 @@ The model, `model/downmixer.sv`, runs in Verilator at 32 samples per LO period. 
 | Switch current | transient with the LO's sine at the gates and the drains held, the transconductor current at the source coil less the bleed current at vdd_bleed, averaged over ten LO periods |
 | Transimpedance and poles | AC from a differential current at the drains to the IF output, with the gates held at the LO's peak, and three real poles fitted up to 1 GHz |
 | Third-order coefficient | the whole-circuit compression staircase, fitted up to its 1 dB point |
+| Drain resistance and pole | the same AC run's response at the drains, fitted with one pole |
+| Share of the drains' IF swing at the gates | transient with the LO at its pins and an IF current into the drains |
+| IF transconductance of the pair from its gates | transient with the LO's sine and a 5 mV IF at the gates, the drains held |
 
-The model's gain is the product of these terms, and it is compared with the transistors' gain in the staircase's first window, which is the conversion bench's transient (-40 dBm, 100 MHz IF). The three poles come out together, because the buffer's follower gives the response a complex pair that real poles can follow only as a triple pole. They still match the transistor response within 0.16 dB from 10 to 150 MHz. At the LO frequency the model's response lies about 1.2 dB above the transistors' (IF response plot), and its LO leakage lies within 0.11 dB of theirs.
+The model's gain is the product of these terms, and it is compared with the transistors' gain in the staircase's first window, which is the conversion bench's transient (-40 dBm, 100 MHz IF). The three poles come out together, because the buffer's follower gives the response a complex pair that real poles can follow only as a triple pole. They still match the transistor response within 0.14 dB from 10 to 150 MHz, and the model's LO leakage lies within 0.17 dB of the transistors'.
 
 | Figure | tt | ss_cold | ff_hot | Netlists |
 |---|---|---|---|---|
-| Conversion gain (dB) | 16.56 | 16.07 | 15.82 | model |
-| Conversion gain (dB), transistors | 16.58 | 16.26 | 15.93 | extracted core with schematic bias and buffer |
-| Model against transistors, gain (dB) | 0.02 | 0.19 | 0.10 | model against extracted core with schematic bias and buffer |
-| LO leakage (dBV rms) | -41.35 | -41.54 | -39.43 | model |
-| LO leakage (dBV rms), transistors | -41.28 | -41.50 | -39.54 | extracted core with schematic bias and buffer |
-| First IF pole (MHz) | 585.52 | 623.36 | 594.90 | model |
-| Second IF pole (MHz) | 585.52 | 623.36 | 594.90 | model |
-| Third IF pole (MHz) | 585.52 | 623.36 | 594.90 | model |
-| IF bandwidth, -3 dB (MHz) | 298.56 | 317.86 | 303.34 | model |
-| IF bandwidth of the load and buffer run, -3 dB (MHz) | 343.15 | 372.08 | 347.10 | extracted core with schematic bias and buffer |
-| Largest error of the three poles, 10 to 150 MHz (dB) | 0.15 | 0.16 | 0.15 | model against extracted core with schematic bias and buffer |
-| IIP3, lower IM3 at 90 MHz (dBm) | -6.65 | -7.49 | -4.98 | model |
-| IIP3, upper IM3 at 120 MHz (dBm) | -6.57 | -7.42 | -4.91 | model |
-| Two-tone IIP3, worse side (dBm) | -6.65 | -7.49 | -4.98 | model |
-| RF pin voltage over source EMF, AC run (dB) | -6.39 | -6.76 | -5.98 | extracted core with schematic bias and buffer |
-| Transconductance, RF pin to the pair (mS) | 30.80 | 30.94 | 29.12 | extracted core with schematic bias and buffer |
-| LO at the switch gates, peak differential (mV) | 336.58 | 341.33 | 329.05 | extracted core with schematic bias and buffer |
-| Switch current, both switches (mA) | 1.75 | 1.54 | 2.14 | extracted core with schematic bias and buffer |
-| Load and buffer transimpedance (Ohm) | 377.35 | 347.62 | 374.15 | extracted core with schematic bias and buffer |
-| Input 1 dB compression (dBm) | -15.85 | -17.03 | -14.37 | extracted core with schematic bias and buffer |
-| Small-signal gain of the cubic fit (dB) | 16.63 | 16.29 | 15.95 | extracted core with schematic bias and buffer |
-| Third-order coefficient a3/a1 at the pin (1/V2) | -65.56 | -86.61 | -40.91 | extracted core with schematic bias and buffer |
-| RF pin voltage over source EMF, compression sweep (dB) | -6.44 | -6.77 | -6.16 | extracted core with schematic bias and buffer |
+| Conversion gain (dB) | 16.86 | 16.36 | 15.97 | model |
+| Conversion gain (dB), transistors | 16.23 | 15.93 | 15.62 | extracted core with schematic bias and buffer |
+| Model against transistors, gain (dB) | 0.63 | 0.44 | 0.35 | model against extracted core with schematic bias and buffer |
+| LO leakage (dBV rms) | -42.87 | -42.90 | -41.10 | model |
+| LO leakage (dBV rms), transistors | -42.70 | -42.73 | -41.18 | extracted core with schematic bias and buffer |
+| First IF pole (MHz) | 555.46 | 592.12 | 564.85 | model |
+| Second IF pole (MHz) | 555.46 | 592.12 | 564.85 | model |
+| Third IF pole (MHz) | 555.46 | 592.12 | 564.85 | model |
+| IF bandwidth, -3 dB (MHz) | 283.23 | 301.92 | 288.01 | model |
+| IF bandwidth of the load and buffer run, -3 dB (MHz) | 321.57 | 349.00 | 326.86 | extracted core with schematic bias and buffer |
+| Largest error of the three poles, 10 to 150 MHz (dB) | 0.12 | 0.14 | 0.13 | model against extracted core with schematic bias and buffer |
+| IIP3, lower IM3 at 90 MHz (dBm) | -5.59 | -6.25 | -4.47 | model |
+| IIP3, upper IM3 at 120 MHz (dBm) | -5.51 | -6.18 | -4.39 | model |
+| Two-tone IIP3, worse side (dBm) | -5.59 | -6.25 | -4.47 | model |
+| RF pin voltage over source EMF, AC run (dB) | -6.82 | -6.93 | -6.64 | extracted core with schematic bias and buffer |
+| Transconductance, RF pin to the pair (mS) | 36.56 | 35.45 | 35.59 | extracted core with schematic bias and buffer |
+| LO at the switch gates, peak differential (mV) | 296.31 | 302.29 | 286.45 | extracted core with schematic bias and buffer |
+| Switch current, both switches (mA) | 1.73 | 1.54 | 2.10 | extracted core with schematic bias and buffer |
+| Load and buffer transimpedance (Ohm) | 375.77 | 346.81 | 371.09 | extracted core with schematic bias and buffer |
+| Input 1 dB compression (dBm) | -15.27 | -16.03 | -13.96 | extracted core with schematic bias and buffer |
+| Small-signal gain of the cubic fit (dB) | 16.24 | 15.95 | 15.61 | extracted core with schematic bias and buffer |
+| Third-order coefficient a3/a1 at the pin (1/V2) | -57.00 | -68.05 | -42.32 | extracted core with schematic bias and buffer |
+| RF pin voltage over source EMF, compression sweep (dB) | -6.68 | -6.75 | -6.64 | extracted core with schematic bias and buffer |
+| Drain resistance of the load run, one-pole fit (Ohm) | 427.81 | 392.74 | 422.90 | extracted core with schematic bias and buffer |
+| Drain pole of the load run (MHz) | 466.07 | 489.08 | 489.68 | extracted core with schematic bias and buffer |
+| Largest error of the drain pole, 10 to 150 MHz (dB) | 0.14 | 0.13 | 0.14 | model against extracted core with schematic bias and buffer |
+| Share of the drains' IF swing at the gates | 0.05 | 0.05 | 0.06 | extracted core with schematic bias and buffer |
+| IF transconductance of the pair from its gates (mS) | 5.19 | 4.66 | 6.35 | extracted core with schematic bias and buffer |
+| Loop gain from the drains through the gates | 0.12 | 0.09 | 0.16 | model |
 
 ### LO drive
 
@@ -121,12 +130,12 @@ Conversion gain at -40 dBm and 2.40 GHz for four LO levels 3 dB apart.
 
 | LO peak differential EMF (mV) | tt | ss_cold | ff_hot | Netlists |
 |---|---|---|---|---|
-| 200 | 13.48 | 14.29 | 11.76 | extracted core with schematic bias and buffer |
-| 283 | 15.60 | 15.76 | 14.39 | extracted core with schematic bias and buffer |
-| 400 | 16.57 | 16.26 | 15.92 | extracted core with schematic bias and buffer |
-| 566 | 16.82 | 16.19 | 16.52 | extracted core with schematic bias and buffer |
+| 200 | 12.34 | 13.12 | 10.71 | extracted core with schematic bias and buffer |
+| 283 | 14.89 | 15.13 | 13.68 | extracted core with schematic bias and buffer |
+| 400 | 16.23 | 15.93 | 15.61 | extracted core with schematic bias and buffer |
+| 566 | 16.72 | 16.19 | 16.49 | extracted core with schematic bias and buffer |
 
-The gain falls by 0.97 dB at tt, 0.50 dB at ss_cold and 1.53 dB at ff_hot when the LO drops to 283 mV. The pair sits in moderate inversion at balance and needs about 0.3 V of gate difference to steer 90% of the current, and the coupling capacitors pass only part of the LO EMF to the gates. At ss_cold the gain peaks near the nominal drive and falls slightly at 566 mV. The LO should therefore be held at 400 mV peak differential EMF or above.
+The gain falls by 1.33 dB at tt, 0.80 dB at ss_cold and 1.94 dB at ff_hot when the LO drops to 283 mV. The pair sits in moderate inversion at balance and needs about 0.3 V of gate difference to steer 90% of the current, and the coupling capacitors pass only part of the LO EMF to the gates, 296 mV peak differential at tt. The LO should therefore be held at 400 mV peak differential EMF or above.
 
 ## Curves
 
@@ -148,40 +157,52 @@ Each plot is drawn by `doc/datasheet_plots.py` (`make plots`) from the sign-off 
 
 | Figure | Value | From |
 |---|---|---|
-| Core size | 307.1 um by 136.2 um (41,813 um2) | `make layout` |
-| DRC (kit deck, recommended rules) and LVS | clean, match | `signoff run signoff/core.toml` in the same clean clone |
-| Wiring capacitance of the extracted core | 1.00 pF | the same run's extraction |
-| Largest distance from N+ active to a substrate tie | 10.1 um (limit 20 um) | `tie_distance` bench of the same run |
+| Core size | 309.1 um by 138.5 um (42,798 um2) | `signoff run signoff/core.toml` in the same clean clone |
+| DRC (kit deck, recommended rules) and LVS | clean, match | the same run |
+| Wiring capacitance of the extracted core | 1.06 pF, and 0.31 pF of gate fringe put back by the merge | the merged netlist of the same run |
+| Largest distance from N+ active to a substrate tie | 12.40 um (limit 20 um) | `tie_distance` bench of the same run |
+| Worst difference between the two sides of a differential net | 0.96 % (limit 2 %) | `net_balance` bench of the same run |
 
-The switching pair is common-centroid with dummies at both ends, and the loads are interdigitated rsil segments. The bias and buffer have no layout yet, so the IP's final area is larger than the core's.
+The switching pair is common-centroid with dummies at both ends, its gate lines and output tracks swap level at its centre so that both sides see the same wiring, and the loads are interdigitated rsil segments. The nominal IF offset at tt is 0.035 mV. The bias and buffer have no layout yet, so the IP's final area is larger than the core's.
 
 ## Schematic and extracted figures
 
-Magic lists each of the core's 469 fingers as a transistor of its own, and a sign-off run on that netlist would take over 100 minutes on 8 cores. `layout/merge_fingers.py` merges the fingers that are in parallel into the kit's multi-finger devices (ng set, widths, junction areas and perimeters summed), and signoff simulates that netlist through its `extracted` key after matching it against the schematic. The results above are on the merged netlist.
+The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every cell with the leaves' estimated wire loads. `signoff sim --schematic` takes the core from its LVS schematic, which leaves those loads out, so the schematic run used a scratch copy of commit f777d58 (the circuit of aaf9ede) whose core schematic keeps them, with `signoff sim signoff/downmixer.toml conversion if_response s11 quiescent startup noise lo_drive model --corner tt,ss_cold,ff_hot --schematic --samples 0`.
 
-The extraction adds about 1.0 pF of wiring capacitance. Node X carries 301 fF (10 fF estimated in the schematic), each load output about 160 fF (10 fF estimated) and each switch gate about 80 fF (5 fF estimated). Even so, the first extracted core had about 2 dB more gain than the schematic. The kit's model adds gate capacitance to a pre-layout device that an extracted one does not get (pre_layout = 0), and its gate capacitance depends on ng. In a device run at tt, 300 um of pair at a Vgs of 0.8 V had 0.41 pF of gate capacitance as a schematic device, 0.40 pF as 150 single-finger devices and 0.28 pF as one merged device, so the merged pair and transconductor load X and the input less.
-
-This comparison was made with the first drawn core, whose loads were 147 um long (520 Ohm), before the loads were shortened for the intercept (126 um, about 440 Ohm). The schematic figures below come from `signoff sim signoff/downmixer.toml BENCH --corner X` on the same cells before the core was drawn, with the leaves' estimated wire loads. The per-finger figures come from a sign-off run on the unmerged extraction that was stopped for time after four benches, and the merged figures from the clean-clone sign-off run of that core. Every row holds on each netlist. The shorter loads cost 0.8 to 1.0 dB of gain at the three corners.
-
-| Row | Corner | Schematic | Extracted core, per finger | Extracted core, merged |
+| Figure | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain (dB) | tt | 15.53 | 16.25 | 17.48 |
-| | ss_cold | 15.48 | 16.19 | 17.28 |
-| | ff_hot | 14.54 | 15.45 | 16.71 |
-| IF droop, 10 to 150 MHz (dB) | tt | 0.79 | 1.07 | 0.79 |
-| | ss_cold | 0.99 | 1.27 | 0.99 |
-| | ff_hot | 0.55 | 0.80 | 0.49 |
-| S11, worst over the band (dB) | tt | -17.7 | -17.3 | -16.5 |
-| | ss_cold | -19.2 | -19.6 | -19.6 |
-| | ff_hot | -13.4 | -13.2 | -12.4 |
-| LO leakage (dBV rms) | tt | -39.8 | -42.1 | -41.3 |
-| | ss_cold | -40.1 | -42.2 | -41.5 |
-| | ff_hot | -37.9 | -40.6 | -39.6 |
-| DSB noise figure, estimate (dB) | tt | 8.3 | not run | 7.7 |
-| | ss_cold | 6.9 | not run | 6.3 |
-| | ff_hot | 9.3 | not run | 8.8 |
-| Gain lost for 3 dB less LO (dB) | tt | 1.38 | not run | 1.02 |
-| | ss_cold | 0.78 | not run | 0.50 |
-| | ff_hot | 2.04 | not run | 1.59 |
+| Conversion gain (dB) | extracted | 16.23 | 15.93 | 15.62 |
+| | schematic | 16.49 | 16.20 | 15.66 |
+| IF droop (dB) | extracted | 1.33 | 1.64 | 0.95 |
+| | schematic | 0.78 | 1.12 | 0.40 |
+| S11, worst in band (dB) | extracted | -19.82 | -16.36 | -15.27 |
+| | schematic | -19.05 | -16.89 | -14.22 |
+| LO leakage (dBV rms) | extracted | -42.70 | -42.72 | -41.18 |
+| | schematic | -39.73 | -40.11 | -37.84 |
+| Supply current after the ramp (mA) | extracted | 5.12 | 4.38 | 6.23 |
+| | schematic | 5.12 | 4.38 | 6.23 |
+| Two-tone IIP3, model (dBm) | extracted | -5.59 | -6.25 | -4.47 |
+| | schematic | -6.73 | -7.29 | -4.64 |
+| Input 1 dB compression (dBm) | extracted | -15.27 | -16.03 | -13.96 |
+| | schematic | -15.86 | -16.90 | -14.10 |
+| DSB noise figure, estimate (dB) | extracted | 7.03 | 5.01 | 7.94 |
+| | schematic | 6.91 | 4.87 | 7.86 |
+| Gain lost for 3 dB less LO (dB) | extracted | 1.33 | 0.80 | 1.94 |
+| | schematic | 1.30 | 0.75 | 1.93 |
 
-The per-finger run also gave 7.0 mV as the worst offset of its first 20 mismatch samples. The load capacitance is what moved the IF droop at the wcs crossings (1.58 to 1.70 dB), and the capacitance at X is what costs gain at 2.4 GHz.
+The extraction costs gain, droop, noise and LO drive everywhere, as it should. Three figures come out better than on the schematic by more than 0.2 dB, and each has its cause in capacitance that the extraction adds and the schematic's estimate understates, not in capacitance that it drops.
+
+- LO leakage is 2.6 to 3.3 dB lower. Each extracted load output carries about 171 fF of wiring against the 10 fF that the schematic estimates, which lowers the load impedance at 2.30 GHz.
+- The intercept is 0.2 to 1.1 dB higher and P1dB 0.1 to 0.9 dB higher. The drains' headroom under their swing sets the compression at 1.08 V (the design failures record of the project), and the same output capacitance lowers the LO's swing at the drains.
+- S11 is 0.8 dB better at tt and 1.1 dB better at ff_hot, and 0.5 dB worse at ss_cold, because the input's resonance moved down. The switches' per-finger fringe, which the schematic's ng = 150 devices keep only once, adds about 120 fF at X, and the transconductor's gate-drain capacitance carries it to the input.
+
+Each cause was tried on scratch copies outside CI. With the schematic's estimated loads of out_p and out_n raised from 10 to 170 fF, the LO leakage came out at -42.04 and -42.51 dBV and the intercept at -5.19 and -6.13 dBm at tt and ss_cold, close to the extracted figures. With the switches' added fringe capacitors taken out of the extracted netlist, S11 came out at -19.24, -17.83 and -14.27 dB, close to the schematic's. Taking out the wiring at rf and rfb, at gate and src or at x moved S11 by 1.2 dB at most and in no consistent direction.
+
+### How the extraction is simulated
+
+Magic extracts each finger of the core as a transistor of its own, 469 in all, and a sign-off run on that netlist would take over 100 minutes on 8 cores. `layout/merge_fingers.py` merges the fingers that are in parallel into the kit's multi-finger devices (widths, junction areas and perimeters summed, ng set), and signoff simulates that netlist through its `extracted` key after matching it against the schematic. The merge must not change the circuit, and the kit's model makes that less simple than it looks.
+
+- The kit's wrapper sets the outer gate fringe to cfrw/ng per um of width, so a device of 150 fingers keeps one finger's fringe (0.4 fF a side for the 300 um switch), where the 150 single fingers kept 59.6 fF. The merge reads cfrw from the kit's model card and adds the fringe that it would drop as gate-to-source and gate-to-drain capacitors, cfrw times the width times (1 - 1/ng). The model's fringe does not depend on bias, so this is exact.
+- signoff's extraction writes the devices with `pre_layout=0`, which shortens dlq and lov and leaves the gate-to-contact coupling to the extractor. Magic extracts only 10 to 16 fF of it per switch side against about 87 fF that the model then leaves out. The merged devices keep `pre_layout=1`, the kit's pre-layout value. The coupling that Magic did extract is then counted twice, which errs towards less gain. The `extracted_gate_coupling` row of `signoff/pending` records this.
+
+In a device deck at the pair's bias (gate 0.79 V, source 0.36 V, drain 0.81 V, tt), 300 um of switch had 282.0 fF of gate capacitance as the schematic's device, 400.6 fF as 150 single fingers with `pre_layout=1`, and 401.2 fF merged with the added fringe. On the circuit before the gain margin work, the merged netlist without the fix gave 16.58 dB of conversion gain at tt against 14.75 dB on the schematic, about 1.9 dB too much, and 14.63 dB with the fix (`signoff sim signoff/downmixer.toml conversion --corner tt` on commit a8dedc1). `make finger-comparison` runs the conversion bench at tt on Magic's per-finger netlist with `pre_layout=1` on every finger (about 6 minutes) and on the merged netlist. On commit aaf9ede it gave 16.228 dB per finger and 16.227 dB merged.

@@ -40,7 +40,7 @@ The weak pull-down M10 from "Faulted start-up still started at tt" fought the st
 
 ## Extracted core too slow for CI
 
-The first sign-off run with the drawn core took 12 minutes for each quiescent run and 17 for each if_response run, so the whole run with its 30 offset samples would have passed 100 minutes on 8 cores. Magic lists each of the core's 469 fingers as a transistor of its own, and the simulator evaluates each one. `layout/merge_fingers.py` now merges the fingers that are in parallel into the kit's multi-finger devices before simulation, and the whole `.ci/run` now takes about 6 minutes with the model bench included. The merged netlist gives 1.2 dB more gain at tt than the per-finger one, because the kit's model sets the gate capacitance by finger count, and the README records both.
+The first sign-off run with the drawn core took 12 minutes for each quiescent run and 17 for each if_response run, so the whole run with its 30 offset samples would have passed 100 minutes on 8 cores. Magic lists each of the core's 469 fingers as a transistor of its own, and the simulator evaluates each one. `layout/merge_fingers.py` now merges the fingers that are in parallel into the kit's multi-finger devices before simulation, and the whole `.ci/run` now takes about 6 minutes with the model bench included. The merged netlist gives 1.2 dB more gain at tt than the per-finger one, because the kit's model sets the gate capacitance by finger count. That gain was not real, and the merge now puts the capacitance back ("Merged extraction above the schematic's gain").
 
 
 ## Model gain 3.3 dB below the transistors
@@ -54,6 +54,10 @@ With the model in place, the crossing of ff, 1.08 V and 85 C with bcs passives g
 ## Model LO leakage below the transistors'
 
 In the sign-off run on commit bf31434 the model's LO leakage lay 0.7 to 0.9 dB under the transistors' at the three corners. The model took its switch current from the pair's DC run with the gates balanced, where X sits at 0.31 V at tt. With the LO running, X sits at 0.36 V and the transconductor's drain with it, so the switches carry 1.75 mA and not 1.61 mA. Given the quiescent bench's switch current, the same model parameters gave leakage within 0.15 dB of the transistors'. The model bench now takes the switch current from a block run with the LO's sine at the gates, averaged over ten LO periods, and the load run feeds each drain half of that current. With this change, `signoff sim` of the model bench gave leakage within 0.11 dB at tt, ss_cold and ff_hot.
+
+## Merged extraction above the schematic's gain
+
+The extracted core gave 16.58 dB of conversion gain at tt against 14.75 dB on the schematic. An extracted figure better than the schematic's pointed at the finger merge. The kit's wrapper sets the outer gate fringe to cfrw/ng per um of width, so the merged devices kept one finger's fringe where Magic's single fingers had all of it, and Magic's extraction writes `pre_layout=0`, which leaves to the extractor a gate-to-contact coupling that Magic extracts only in small part. `layout/merge_fingers.py` now adds the dropped fringe back as capacitors, with cfrw read from the kit's model card, and keeps `pre_layout=1`. The same circuit then gave 14.63 dB, and Magic's per-finger netlist with `pre_layout=1` agrees with the merged one within 0.01 dB (`make finger-comparison`).
 
 ## Gain short at the cold crossings with bcs passives
 
@@ -69,7 +73,7 @@ The new crossing of fs at 1.08 V and 85 C with wcs passives gives 1.28 mA of swi
 
 ## Model agreement worse with the smaller gate-to-source MIM
 
-The model's gain already lay 1.39, 0.98 and 1.42 dB above the transistors' at tt, ss_cold and ff_hot on the honest extraction, against the specification's 1 dB. With the smaller MIM and the retuned coils it lies 1.56, 1.15 and 1.56 dB above, so the row now misses at ss_cold as well. At tt the transconductance of the model bench's block run rose by 1.83 dB and the model's gain with it, while the transistors' conversion gain rose by 1.65 dB, so about 0.2 dB of the new input's gain is lost in the whole circuit at a point that no block run sees. The cause has not been traced, and the row stays open with the model's own work.
+The model's gain already lay 1.39, 0.98 and 1.42 dB above the transistors' at tt, ss_cold and ff_hot on the honest extraction, against the specification's 1 dB. With the smaller MIM and the retuned coils it lies 1.56, 1.15 and 1.56 dB above, so the row now misses at ss_cold as well. At tt the transconductance of the model bench's block run rose by 1.83 dB and the model's gain with it, while the transistors' conversion gain rose by 1.65 dB, so about 0.2 dB of the new input's gain is lost in the whole circuit at a point that no block run sees. The cause was the model's missing drain-to-gate feedback (next entry), and with it the model lies 0.35 to 0.63 dB above the transistors at the three corners on the final sizes.
 
 ## Model gain 1.4 dB above the honest extraction
 
