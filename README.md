@@ -109,15 +109,15 @@ In the sign-off run on commit aaf9ede the start-up fault left 0.13 to 0.21 mA af
 
 ## Offset over 300 samples
 
-`make mismatch` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit 89680a7, with the 126 um loads, the extracted core and schematic bias and buffer, outside CI. The CI figure beside it is the sign-off run's 30 samples.
+`make mismatch JOBS=3` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit aaf9ede, with the extracted core and schematic bias and buffer, outside CI. The CI figure beside it is the sign-off run's 30 samples on the same commit.
 
 | Figure | Samples | Worst | Mean | Sigma |
 |---|---|---|---|---|
-| IF offset, magnitude (mV) | 300 | 13.39 | 4.44 | 3.10 |
-| IF offset, magnitude (mV), sign-off run | 30 | 10.71 | | |
-| Supply current (mA) | 300 | 6.04 | 5.21 | 0.30 |
+| IF offset, magnitude (mV) | 300 | 16.81 | 3.86 | 2.98 |
+| IF offset, magnitude (mV), sign-off run | 30 | 9.03 | | |
+| Supply current (mA) | 300 | 6.00 | 5.20 | 0.30 |
 
-Every sample meets the 30 mV offset row. The nominal circuit alone has 3.39 mV of offset at tt, from LO self-mixing through the unequal wiring capacitance of the drawn pair, so the mean of the magnitudes sits above what mismatch alone would give. The switch current ranged from 1.29 to 2.17 mA over the 300 samples, and the supply current from 4.40 to 6.04 mA. The supply current row is stated at the nominal circuit, where it is 5.23 mA, but one sample of the 300 draws 6.04 mA, above its 6 mA. The nominal sits 2.6 sigma below the row, so an integrator who budgets the supply over mismatch should allow about 6.1 mA.
+Every sample meets the 30 mV offset row. The nominal circuit has 0.035 mV of offset at tt since the pair was redrawn symmetric (Layout), so the offset is now mismatch alone, and the mean of the magnitudes fell from 4.44 to 3.86 mV against the record on the earlier layout (commit 89680a7). The switch current ranged from 1.29 to 2.17 mA over the samples, and the supply current from 4.40 to 6.00 mA. The supply current row is stated at the nominal circuit, where it is 5.21 mA, and the worst sample draws 6.002 mA, just above its 6 mA. The nominal sits 2.6 sigma below the row, so an integrator who budgets the supply over mismatch at tt should allow about 6.1 mA, and over the specification's ranges 8.4 mA (Results).
 
 ## Layout
 
