@@ -18,6 +18,7 @@ A common-source NMOS with inductive degeneration turns the RF pin voltage into c
 
 | Row | Limit | Worst over tt, ss_cold and ff_hot | Corner | From |
 |---|---|---|---|---|
+| Whole circuit converts after power-up | at least 12 dB | 16.23 dB | tt only | extracted core |
 | Conversion gain, -40 dBm at 2.40 GHz | at least 12 dB | 15.62 dB | ff_hot | extracted core |
 | IF droop, 10 to 150 MHz | at most 3 dB | 1.64 dB | ss_cold | extracted core |
 | RF S11, 2.40 to 2.4835 GHz | at most -8 dB | -15.27 dB | ff_hot | extracted core |
@@ -33,7 +34,7 @@ A common-source NMOS with inductive degeneration turns the RF pin voltage into c
 
 The figures are from `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run` on commit aaf9ede, which ends in SIGNOFF PASS. "Extracted core" means the drawn core (transconductor, bleed source, switching pair and loads) simulated from its extraction, with the bias and buffer from their schematics, because those two cells are not drawn yet. signoff's own table labels every downmixer row "met on the schematic" for that reason, and its run note names bias and buffer as the only cells simulated from SPICE. The datasheet, doc/datasheet.md, gives every row at every corner with its limit, the operating point, the model's terms and the curves, and `make plots` prints its tables from the last sign-off run. The core's own configuration, `signoff run signoff/core.toml`, also ends in SIGNOFF PASS with zero DRC errors, an LVS match, the layout fault caught and conversion gain of 16.23, 15.93 and 15.62 dB at tt, ss_cold and ff_hot.
 
-Every row also holds at the nine crossings of the specification's ranges that the locked corners do not reach, where the lowest gain is 14.44 dB and the lowest intercept -6.59 dBm, both at ss, 1.08 V, -40 C with bcs passives (Crossings document). The supply current is stated at tt, but it reaches 6.38 mA at ff_hot and 8.34 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 8.4 mA.
+Every row stated at every corner also holds at the nine crossings of the specification's ranges that the locked corners do not reach, where the lowest gain is 14.44 dB and the lowest intercept -6.59 dBm, both at ss, 1.08 V, -40 C with bcs passives (Crossings document). The supply current is stated at tt, but it reaches 6.38 mA at ff_hot and 8.34 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 8.4 mA.
 
 ![Conversion gain against RF level at the three corners, extracted core with schematic bias and buffer, from the sign-off run's compression sweep](doc/datasheet_compression.png)
 
@@ -226,4 +227,4 @@ The bench `operating` prints the currents of the transconductor, bleed and switc
 | `layout/` | the Magic script that draws the core, the finger merge of its extraction, and the tie-distance and net-balance measurements |
 | `crossings/` | the configuration of the crossings, run outside CI by `make crossings` |
 | `tests/` | pytest cases and the planted faults |
-| `doc/` | the datasheet and its plot script, the design review table, the design failures met so far, the crossing record and the attempts at rows still missed |
+| `doc/` | the datasheet and its plot script, the design review table, the design failures met so far, the crossing record, and the attempts at the gain margin and at rows still missed |
