@@ -47,7 +47,7 @@ def transistor_figures(wave) -> dict[str, float]:
 
 
 def parameter_text(corner, transconductance, a3_relative, gate_ratio, switch_current, gain, poles, pair,
-                   feedback) -> str:
+                   feedback, common, load_ratio) -> str:
     lines = [
         f"# model parameters at corner {corner}, from transistor block runs",
         f"sample_rate {SAMPLE_RATE:.6e}",
@@ -67,6 +67,9 @@ def parameter_text(corner, transconductance, a3_relative, gate_ratio, switch_cur
         f"drain_pole {feedback.drain_pole:.9e}",
         f"gate_coupling {feedback.gate_coupling:.9e}",
         f"gate_transconductance {feedback.gate_transconductance:.9e}",
+        f"drain_common_mode {common.drain:.9e}",
+        f"gate_common_mode {common.gate:.9e}",
+        f"switching_load {load_ratio:.9e}",
     ]
     lines += [f"pole {pole:.9e}" for pole in poles]
     lines += [f"table {gate:.6f} {steering:.9e} {incremental:.9e}"
@@ -84,6 +87,10 @@ class Feedback:
     @property
     def loop_gain(self) -> float:
         return self.drain_resistance * self.gate_coupling * self.gate_transconductance
+
+
+def at_intermediate(gain: float, poles) -> float:
+    return float(abs(blocks.pole_response([blocks.F_IF], gain, poles)[0]))
 
 
 def run_model(folder: Path) -> dict[str, float]:
@@ -135,16 +142,23 @@ def measure(folder: Path, corner_header: str, netlist: str) -> list[tuple[str, f
                                            transistors["gate_amplitude"])
     gain, poles = blocks.fit_poles(response)
     drain_resistance, drain_poles = blocks.fit_poles(drain, count=1)
+    # The AC load run gives the shape and the LO's own load, and the run with the LO at the gates
+    # the signal's level at the IF
+    drain_switching, response_switching = blocks.switching_load(folder, corner_header, netlist, bias,
+                                                                 transistors["gate_amplitude"])
+    drain_ratio = abs(drain_switching) / at_intermediate(drain_resistance, drain_poles)
+    load_ratio = abs(response_switching) / at_intermediate(gain, poles)
+    common = blocks.common_mode(folder, corner_header, netlist, bias, transistors["gate_amplitude"])
     pair = blocks.commutation(folder, corner_header, netlist, bias)
     feedback = Feedback(
-        drain_resistance=drain_resistance, drain_pole=drain_poles[0],
+        drain_resistance=drain_resistance * drain_ratio, drain_pole=drain_poles[0],
         gate_coupling=blocks.gate_coupling(folder, corner_header, netlist),
         gate_transconductance=blocks.gate_transconductance(folder, corner_header, netlist, bias,
                                                            transistors["gate_amplitude"]))
 
     (folder / PARAMETERS).write_text(parameter_text(
         corner, transconductance, compression.cubic.a3_relative, gate_ratio, switching, gain, poles, pair,
-        feedback))
+        feedback, common, load_ratio))
     write_response(folder, response, gain, poles)
     model = run_model(folder)
 
@@ -154,7 +168,12 @@ def measure(folder: Path, corner_header: str, netlist: str) -> list[tuple[str, f
         ("gate_amplitude_mv", 1e3 * transistors["gate_amplitude"]),
         ("switch_current_ma", 1e3 * switching),
         ("transimpedance_ohm", gain),
-        ("drain_resistance_ohm", feedback.drain_resistance),
+        ("drain_resistance_ohm", drain_resistance),
+        ("drain_switching_db", decibels(drain_ratio)),
+        ("load_switching_db", decibels(load_ratio)),
+        ("drain_common_mode_db", decibels(common.drain)),
+        ("gate_common_mode_db", decibels(common.gate)),
+        ("gate_common_mv", 1e3 * common.gate_amplitude),
         ("drain_pole_mhz", feedback.drain_pole / 1e6),
         ("drain_fit_error_db", blocks.fit_error_db(drain, drain_resistance, drain_poles, 10e6, 150e6)),
         ("gate_coupling", feedback.gate_coupling),

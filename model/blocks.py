@@ -15,8 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spectrum import MeasurementError, parse_wave, phasor, read_text
-from model.sweep import F_LO, LO_PEAK
+from measure.spectrum import MeasurementError, dbm_to_emf, parse_wave, phasor, read_text
+from model.sweep import F_LO, LEVELS_DBM, LO_PEAK
 
 ROOT = Path(__file__).resolve().parent.parent
 MIXER = ROOT / "netlist" / "downmixer.spice"
@@ -57,6 +57,8 @@ IF_SETTLE = 100e-9
 IF_STEP = 5e-12
 IF_CURRENT = 50e-6
 IF_GATE = 5e-3
+# RF tone of the conversion runs, the staircase's first level
+RF_EMF = dbm_to_emf(LEVELS_DBM[0])
 
 # Next-stage load and terminations, as in the benches
 NEXT_STAGE = """rload_p if_p 0 10k
@@ -263,6 +265,13 @@ wrdata gate.txt gate difference
 """
 
 
+def in_phase(ratio: complex, what: str) -> float:
+    if ratio.real <= 0 or abs(math.atan2(ratio.imag, ratio.real)) > math.pi / 3:
+        raise MeasurementError(f"{what} is {abs(ratio):.3e} at {math.degrees(math.atan2(ratio.imag, ratio.real)):.0f} "
+                               f"degrees, not in phase")
+    return abs(ratio)
+
+
 def if_ratio(path: Path, numerator: str, denominator: str, run: str) -> complex:
     """IF phasor of one column over another in the last IF period of a run."""
     wave = parse_wave(read_text(path), source=str(path))
@@ -272,9 +281,7 @@ def if_ratio(path: Path, numerator: str, denominator: str, run: str) -> complex:
         raise MeasurementError(f"{run} run: no IF in {denominator}")
     ratio = phasor(wave.time, wave[numerator], F_IF, *window) / below
     # both paths are capacitive dividers or transconductances of a fixed sign
-    if ratio.real <= 0 or abs(math.atan2(ratio.imag, ratio.real)) > math.pi / 3:
-        raise MeasurementError(f"{run} run: {numerator} over {denominator} is {abs(ratio):.3e} at "
-                               f"{math.degrees(math.atan2(ratio.imag, ratio.real)):.0f} degrees, not in phase")
+    in_phase(ratio, f"{run} run: {numerator} over {denominator}")
     return ratio
 
 
@@ -286,6 +293,162 @@ def gate_coupling(folder: Path, corner_header: str, netlist: str) -> float:
 def gate_transconductance(folder: Path, corner_header: str, netlist: str, bias: "Bias", gate_peak: float) -> float:
     simulate(folder, "gate", gate_deck(corner_header, netlist, bias.gate, bias.out, gate_peak))
     return abs(if_ratio(folder / "gate.txt", "difference", "gate", "gate"))
+
+
+def ideal_gates(gate_dc: float, gate_peak: float, gate_common: complex = 0j) -> str:
+    """The LO's sine at the gates about their bias, with an RF common mode if one is given."""
+    # The common mode source has no dc value, so that the operating point takes its value at t = 0
+    # and the run starts without a step.
+    phase = math.degrees(math.atan2(gate_common.imag, gate_common.real)) + 90
+    return f"""vcommon base 0 dc {gate_dc:.6f}
+vgate_common common base sin(0 {abs(gate_common):.6e} {F_RF:.6e} 0 0 {phase:.4f})
+vlo lo 0 dc 0 sin(0 {gate_peak:.6f} {F_LO:.6e})
+egate_p gate_p common lo 0 0.5
+egate_n gate_n common lo 0 -0.5
+"""
+
+
+def drain_holds(drains: str, out_dc: float) -> str:
+    """Drains held one by one at their bias, or tied to each other and free in common mode."""
+    if drains == "held":
+        return f"vhold_p out_p 0 dc {out_dc:.6f}\nvhold_n out_n 0 dc {out_dc:.6f}\n"
+    if drains == "tied":
+        return "vhold_p out_p tie 0\nvhold_n out_n tie 0\n"
+    raise ValueError(f"drains must be held or tied, not {drains}")
+
+
+def conversion_deck(corner_header: str, netlist: str, bias: "Bias", gate_peak: float, drains: str, name: str,
+                    gate_common: complex = 0j) -> str:
+    """IF current into the drains from a small RF tone at the pin, with the LO's sine at the gates.
+
+    Tied drains keep the differential IF at zero but let the RF common mode that the pair's own
+    current raises at the drains act on the switches, as it does in the circuit.
+    """
+    stop = IF_SETTLE + 1 / F_IF
+    return f"""* Greenband Downmixer block run, conversion into {drains} drains
+{header(corner_header, netlist)}
+vrf emf 0 sin(0 {RF_EMF:.6e} {F_RF:.6e})
+rrf emf rf 50
+{ideal_gates(bias.gate, gate_peak, gate_common)}{drain_holds(drains, bias.out)}{TERMINATIONS}
+.control
+{live_check("conversion")}
+tran {IF_STEP:.3e} {stop:.6e} 0 {IF_STEP:.3e}
+let pin = v(rf)
+let current = vhold_n#branch - vhold_p#branch
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt pin current
+.endc
+.end
+"""
+
+
+def gate_common_deck(corner_header: str, netlist: str) -> str:
+    """RF common mode at the gates from the pin, with the LO at its pins and the drains tied.
+
+    The RF reaches the AC-coupled gates from X through the switches' gate-source capacitance and
+    from the drains through their gate-drain capacitance. Tied drains keep their RF common mode
+    and hold the drains' IF, which would otherwise come back to the gates as well.
+    """
+    stop = IF_SETTLE + 1 / F_IF
+    return f"""* Greenband Downmixer block run, RF common mode at the AC-coupled gates
+{header(corner_header, netlist)}
+vrf emf 0 sin(0 {RF_EMF:.6e} {F_RF:.6e})
+rrf emf rf 50
+vlo_p lo_emf_p 0 sin(0 {LO_PEAK} {F_LO:.6e})
+vlo_n lo_emf_n 0 sin(0 {-LO_PEAK} {F_LO:.6e})
+rlo_p lo_emf_p lo_p 50
+rlo_n lo_emf_n lo_n 50
+{drain_holds("tied", 0)}{NEXT_STAGE}
+.control
+{live_check("gate common mode")}
+tran {IF_STEP:.3e} {stop:.6e} 0 {IF_STEP:.3e}
+let pin = v(rf)
+let common = (v(gate_p) + v(gate_n)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata gate_common.txt pin common
+.endc
+.end
+"""
+
+
+def rf_phasor(path: Path, column: str) -> complex:
+    """RF phasor of one column in the last IF period of a run."""
+    wave = parse_wave(read_text(path), source=str(path))
+    return phasor(wave.time, wave[column], F_RF, IF_SETTLE, IF_SETTLE + 1 / F_IF)
+
+
+def conversion(folder: Path, corner_header: str, netlist: str, bias: "Bias", gate_peak: float, drains: str,
+               name: str, gate_common: complex = 0j) -> complex:
+    """IF current per pin voltage, the pin's RF phasor under the current's IF phasor."""
+    simulate(folder, name, conversion_deck(corner_header, netlist, bias, gate_peak, drains, name, gate_common))
+    path = folder / f"{name}.txt"
+    wave = parse_wave(read_text(path), source=str(path))
+    window = (IF_SETTLE, IF_SETTLE + 1 / F_IF)
+    pin = phasor(wave.time, wave["pin"], F_RF, *window)
+    if abs(pin) == 0:
+        raise MeasurementError(f"{name} run: no RF at the pin")
+    return phasor(wave.time, wave["current"], F_IF, *window) / pin
+
+
+@dataclass(frozen=True)
+class CommonMode:
+    drain: float
+    gate: float
+    gate_amplitude: float
+
+
+def common_mode(folder: Path, corner_header: str, netlist: str, bias: "Bias", gate_peak: float) -> CommonMode:
+    """The pair's conversion with the RF common mode at its drains and then at its gates, each over
+    the run before it. Ideal gate drive keeps the LO's amplitude at the whole circuit's in all three."""
+    held = conversion(folder, corner_header, netlist, bias, gate_peak, "held", "conversion_held")
+    tied = conversion(folder, corner_header, netlist, bias, gate_peak, "tied", "conversion_tied")
+    simulate(folder, "gate_common", gate_common_deck(corner_header, netlist))
+    gate_common = rf_phasor(folder / "gate_common.txt", "common")
+    gates = conversion(folder, corner_header, netlist, bias, gate_peak, "tied", "conversion_gates", gate_common)
+    return CommonMode(drain=in_phase(tied / held, "conversion into tied drains over held ones"),
+                      gate=in_phase(gates / tied, "conversion with the gates' RF common mode over without"),
+                      gate_amplitude=abs(gate_common))
+
+
+def switching_load_deck(corner_header: str, netlist: str, bias: "Bias", gate_peak: float) -> str:
+    """IF current into the drains with the LO's sine at the gates, for the loads as the LO sees them.
+
+    At each crossing both switches conduct and join the drains through X, so the drains' IF
+    impedance with the LO running is lower than with the gates held at the LO's peak.
+    """
+    stop = IF_SETTLE + 1 / F_IF
+    return f"""* Greenband Downmixer block run, load and buffer at the IF with the LO at the gates
+{header(corner_header, netlist)}
+rrf rf 0 50
+{ideal_gates(bias.gate, gate_peak)}iinject_p 0 out_p dc 0 sin(0 {IF_CURRENT / 2:.6e} {F_IF:.6e})
+iinject_n 0 out_n dc 0 sin(0 {-IF_CURRENT / 2:.6e} {F_IF:.6e})
+* the injected current in volts, one volt an ampere
+vreference reference 0 dc 0 sin(0 {IF_CURRENT:.6e} {F_IF:.6e})
+rreference reference 0 1k
+{TERMINATIONS}
+.control
+{live_check("switching load")}
+tran {IF_STEP:.3e} {stop:.6e} 0 {IF_STEP:.3e}
+let drain = v(out_p) - v(out_n)
+let response = v(if_p) - v(if_n)
+let injected = v(reference)
+set wr_singlescale
+set wr_vecnames
+wrdata switching_load.txt drain response injected
+.endc
+.end
+"""
+
+
+def switching_load(folder: Path, corner_header: str, netlist: str, bias: "Bias",
+                   gate_peak: float) -> tuple[complex, complex]:
+    """Drain and IF output impedance at the IF with the LO running."""
+    simulate(folder, "switching_load", switching_load_deck(corner_header, netlist, bias, gate_peak))
+    path = folder / "switching_load.txt"
+    return (if_ratio(path, "drain", "injected", "switching load"),
+            if_ratio(path, "response", "injected", "switching load"))
 
 
 def load_deck(corner_header: str, netlist: str, bias: "Bias", switching: float, gate_peak: float) -> str:

@@ -4,7 +4,9 @@
 // of the differential gate voltage. Three unity-gain first-order IF poles and the
 // load transimpedance turn the pair's differential current into the IF output.
 // The signal's swing at the drains reaches the AC-coupled gates through the
-// switches' gate-drain capacitance and is steered back against itself.
+// switches' gate-drain capacitance and is steered back against itself. The RF
+// common mode that the signal raises at the drains and the gates also reaches the
+// IF through the pair, which two ratios of the RF conversion carry.
 
 module downmixer #(
     parameter int TABLE_SIZE = 4096
@@ -27,6 +29,9 @@ module downmixer #(
     input  real  drain_pole,
     input  real  gate_coupling,
     input  real  gate_transconductance,
+    input  real  drain_common_mode,
+    input  real  gate_common_mode,
+    input  real  switching_load,
     input  real  sample_rate,
     input  real  pole1,
     input  real  pole2,
@@ -100,8 +105,11 @@ module downmixer #(
         // signal is fed back, because the LO's own swing at the drains is already part of
         // the gate voltage that gate_ratio holds.
         drain_voltage  = -drain_resistance * drain_section;
-        signal_current = rf_current * incremental + gate_transconductance * gate_coupling * drain_voltage;
-        pair_current   = switch_current * steering + signal_current;
+        signal_current = rf_current * incremental * drain_common_mode * gate_common_mode
+                       + gate_transconductance * gate_coupling * drain_voltage;
+        // The switches join the drains at each crossing, which lowers the signal's IF load. The
+        // LO's own harmonic sees the load with the gates held, which the poles carry.
+        pair_current   = switch_current * steering + switching_load * signal_current;
     end
 
     // Drain pole of the signal

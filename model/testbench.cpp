@@ -37,7 +37,8 @@ const char* const SCALAR_KEYS[] = {
     "sample_rate", "rf_frequency", "second_frequency", "lo_frequency", "rf_level",
     "two_tone_level", "lo_emf", "pin_ratio", "transconductance", "a3_relative",
     "gate_ratio", "switch_current", "transimpedance", "drain_resistance", "drain_pole",
-    "gate_coupling", "gate_transconductance",
+    "gate_coupling", "gate_transconductance", "drain_common_mode", "gate_common_mode",
+    "switching_load",
 };
 
 [[noreturn]] void fail(const std::string& message) {
@@ -142,6 +143,8 @@ void check_parameters(const Parameters& parameters) {
     // A negative term would turn the drain-to-gate feedback positive
     for (const char* key : {"gate_coupling", "gate_transconductance"})
         if (parameters[key] < 0.0) fail(std::string(key) + " must not be negative");
+    for (const char* key : {"drain_common_mode", "gate_common_mode", "switching_load"})
+        if (parameters[key] <= 0.0) fail(std::string(key) + " must be positive");
     window_cycles(sample_rate, "sample_rate");
     for (const char* key : {"rf_frequency", "second_frequency", "lo_frequency"}) {
         const double frequency = parameters[key];
@@ -219,6 +222,9 @@ public:
         model_->drain_pole = parameters["drain_pole"];
         model_->gate_coupling = parameters["gate_coupling"];
         model_->gate_transconductance = parameters["gate_transconductance"];
+        model_->drain_common_mode = parameters["drain_common_mode"];
+        model_->gate_common_mode = parameters["gate_common_mode"];
+        model_->switching_load = parameters["switching_load"];
         model_->sample_rate = sample_rate;
         model_->pole1 = parameters.poles[0];
         model_->pole2 = parameters.poles[1];

@@ -202,3 +202,80 @@ def test_one_drain_pole_comes_back_from_its_response():
     resistance, poles = blocks.fit_poles(response, count=1)
     assert resistance == pytest.approx(430.0, rel=1e-3)
     assert poles == pytest.approx([480e6], rel=1e-2)
+
+
+# RF common mode and the loads with the LO running
+
+BIAS = blocks.Bias(x=0.3, out=0.84, gate=0.79)
+
+
+def test_held_conversion_holds_each_drain_at_its_bias(cells):
+    deck = blocks.conversion_deck("header.lib", cells, BIAS, 0.30, "held", "conversion_held")
+    assert "vhold_p out_p 0 dc 0.840000" in deck and "vhold_n out_n 0 dc 0.840000" in deck
+    assert "vlo lo 0 dc 0 sin(0 0.300000 2.300000e+09)" in deck
+    assert "egate_p gate_p common lo 0 0.5" in deck and "egate_n gate_n common lo 0 -0.5" in deck
+    assert f"vrf emf 0 sin(0 {blocks.RF_EMF:.6e} 2.400000e+09)" in deck
+    assert "wrdata conversion_held.txt pin current" in deck
+
+
+def test_tied_conversion_leaves_the_drains_free_in_common_mode(cells):
+    deck = blocks.conversion_deck("header.lib", cells, BIAS, 0.30, "tied", "conversion_tied")
+    assert "vhold_p out_p tie 0" in deck and "vhold_n out_n tie 0" in deck
+    assert " dc 0.840000" not in deck
+    with pytest.raises(ValueError, match="held or tied"):
+        blocks.drain_holds("open", 0.84)
+
+
+def test_gate_common_mode_source_starts_at_its_phasor():
+    text = blocks.ideal_gates(0.79, 0.30, 1.5e-3 * np.exp(1j * np.radians(80)))
+    assert "vgate_common common base sin(0 1.500000e-03 2.400000e+09 0 0 170.0000)" in text
+    # no dc value, so the operating point takes the sine's start and the run has no step
+    assert "common base dc" not in text
+
+
+def test_gate_common_run_drives_the_lo_pins_with_the_drains_tied(cells):
+    deck = blocks.gate_common_deck("header.lib", cells)
+    assert "rlo_p lo_emf_p lo_p 50" in deck and "vhold_p out_p tie 0" in deck
+    assert "egate_p" not in deck
+    assert "let common = (v(gate_p) + v(gate_n)) / 2" in deck
+
+
+def test_switching_load_injects_what_its_reference_shows(cells):
+    deck = blocks.switching_load_deck("header.lib", cells, BIAS, 0.30)
+    assert f"iinject_p 0 out_p dc 0 sin(0 {blocks.IF_CURRENT / 2:.6e} 1.000000e+08)" in deck
+    assert f"iinject_n 0 out_n dc 0 sin(0 {-blocks.IF_CURRENT / 2:.6e} 1.000000e+08)" in deck
+    assert f"vreference reference 0 dc 0 sin(0 {blocks.IF_CURRENT:.6e} 1.000000e+08)" in deck
+    assert "egate_p gate_p common lo 0 0.5" in deck and "vhold" not in deck
+
+
+def conversion_wave(path, current):
+    """A pin tone of 3 mV and an IF current of this phasor against the pin's phasor."""
+    time = np.arange(0, round((blocks.IF_SETTLE + 1 / blocks.F_IF) / 5e-12) + 1) * 5e-12
+    pin = 3e-3 * np.cos(2 * np.pi * blocks.F_RF * time)
+    wave = abs(current) * 3e-3 * np.cos(2 * np.pi * blocks.F_IF * time + np.angle(current))
+    common = 1.8e-3 * np.cos(2 * np.pi * blocks.F_RF * time + 1.3)
+    body = "\n".join(f"{moment:.6e} {a:.9e} {b:.9e} {c:.9e}" for moment, a, b, c in zip(time, pin, wave, common))
+    path.write_text(f" time pin current common\n{body}\n")
+
+
+def fake_runs(monkeypatch, currents):
+    def simulate(folder, name, text):
+        conversion_wave(folder / f"{name}.txt", currents.get(name, 0.02))
+        return ""
+    monkeypatch.setattr(blocks, "simulate", simulate)
+
+
+def test_common_mode_ratios_come_from_three_conversion_runs(tmp_path, monkeypatch, cells):
+    currents = {"conversion_held": 0.021, "conversion_tied": 0.024 * np.exp(0.1j),
+                "conversion_gates": 0.023 * np.exp(0.2j)}
+    fake_runs(monkeypatch, currents)
+    common = blocks.common_mode(tmp_path, "header.lib", cells, BIAS, 0.30)
+    assert common.drain == pytest.approx(0.024 / 0.021, rel=1e-3)
+    assert common.gate == pytest.approx(0.023 / 0.024, rel=1e-3)
+    assert common.gate_amplitude == pytest.approx(1.8e-3, rel=1e-3)
+
+
+def test_common_mode_refuses_a_conversion_in_opposite_phase(tmp_path, monkeypatch, cells):
+    fake_runs(monkeypatch, {"conversion_held": 0.021, "conversion_tied": -0.024})
+    with pytest.raises(MeasurementError, match="not in phase"):
+        blocks.common_mode(tmp_path, "header.lib", cells, BIAS, 0.30)

@@ -123,6 +123,20 @@ def test_feedback_leaves_the_lo_leakage(binary):
         printed(binary, "square.txt")["lo_leak_dbv"], abs=0.01)
 
 
+# RF common mode at the drains and gates, the signal's load with the LO running
+
+def test_common_mode_and_switching_load_scale_the_signal(binary):
+    scalars, _, _ = parameters("common_mode.txt")
+    ratio = scalars["drain_common_mode"] * scalars["gate_common_mode"] * scalars["switching_load"]
+    assert printed(binary, "common_mode.txt")["gain_db"] == pytest.approx(
+        printed(binary, "square.txt")["gain_db"] + decibels(ratio), abs=0.01)
+
+
+def test_common_mode_and_switching_load_leave_the_lo_leakage(binary):
+    assert printed(binary, "common_mode.txt")["lo_leak_dbv"] == pytest.approx(
+        printed(binary, "square.txt")["lo_leak_dbv"], abs=0.01)
+
+
 # LO leakage
 
 def test_square_lo_leak_follows_four_over_pi(binary):
@@ -228,6 +242,9 @@ def test_spectrum_holds_both_tones_and_products(binary, tmp_path):
     ("zero_drain_resistance.txt", "drain_resistance must be positive"),
     ("negative_drain_pole.txt", "drain_pole must be positive"),
     ("garbled_coupling.txt", "is not a number"),
+    ("missing_common_mode.txt", "missing key gate_common_mode"),
+    ("zero_common_mode.txt", "drain_common_mode must be positive"),
+    ("negative_switching_load.txt", "switching_load must be positive"),
 ])
 def test_bad_file_exits_with_a_message(binary, case, message):
     result = run(binary, CASES / case)

@@ -25,6 +25,9 @@ SCALARS = [
     ("gate_coupling", "0.05"),
     # no drain-to-gate feedback unless a case asks for it
     ("gate_transconductance", "0"),
+    ("drain_common_mode", "1"),
+    ("gate_common_mode", "1"),
+    ("switching_load", "1"),
 ]
 # Out of order, so that the testbench must sort them
 POLES = ["2.5e9", "350e6", "900e6"]
@@ -73,11 +76,19 @@ def feedback_scalars():
     return [(name, changes.get(name, value)) for name, value in SCALARS]
 
 
+def common_mode_scalars():
+    """The RF common mode at the drains adds 30% and that at the gates takes 10%, and the signal's
+    load with the LO running is 15% below the held gates' one."""
+    changes = {"drain_common_mode": "1.3", "gate_common_mode": "0.9", "switching_load": "0.85"}
+    return [(name, changes.get(name, value)) for name, value in SCALARS]
+
+
 def cases():
     faint = replaced("transconductance", "1e-9")
     yield "square.txt", text()
     yield "feedback.txt", text(scalars=feedback_scalars())
     yield "tanh.txt", text(table=tanh_table())
+    yield "common_mode.txt", text(scalars=common_mode_scalars())
     # Gate swings past both ends of the grid, where the curves hold their end values
     yield "narrow_tanh.txt", text(table=[row for row in tanh_table() if abs(row[0]) < 0.2 + 1e-9])
     yield "faint.txt", text(scalars=faint, table=tanh_table(1e-6))
@@ -101,6 +112,9 @@ def cases():
     yield "zero_drain_resistance.txt", text(scalars=replaced("drain_resistance", "0"))
     yield "negative_drain_pole.txt", text(scalars=replaced("drain_pole", "-500e6"))
     yield "garbled_coupling.txt", text(scalars=replaced("gate_coupling", "0.05/"))
+    yield "missing_common_mode.txt", text(scalars=[item for item in SCALARS if item[0] != "gate_common_mode"])
+    yield "zero_common_mode.txt", text(scalars=replaced("drain_common_mode", "0"))
+    yield "negative_switching_load.txt", text(scalars=replaced("switching_load", "-0.85"))
 
 
 def main():

@@ -81,6 +81,28 @@ The model bench now measures the drain-to-gate coupling in a transient with the 
 
 The rest of the error at tt comes from paths that no pin of the core separates. With ideal sources at the gates carrying the LO and the whole circuit's IF swing, the gain was 14.91 dB, so the IF feedback alone costs 0.84 dB, where the model takes 0.92 dB. Adding the whole circuit's RF common mode at the gates (1.5 mV, which reaches them from X through the gate-source capacitance and from the drains through the gate-drain capacitance) gave 14.53 dB. The transconductance run holds the drains at AC ground and so misses the drains' part of it. With ideal gate drive the pair's RF conversion into held drains was 0.15 dB below the DC table's, and the drains' IF swing was 0.13 dB below that current times the load run's drain impedance. On the netlist merged before, the same bench run by hand gave 16.14 dB against 16.58 dB at tt, and there the drains' IF swing with ideal gate drive lay 0.41 dB above that product. The drains' common mode takes part too. With the drains shorted to each other and free in common mode, the IF current was 1.1 dB (honest netlist) and 1.5 dB (netlist merged before) above the current into individually held drains, so the drains' RF common mode also turns into IF current through the switching pair. These paths are of a few tenths of a dB each, partly cancel, and change with the circuit.
 
+## Model gain 1.4 dB above the schematic
+
+On the schematic of every cell the model bench gave errors of 1.38, 1.16 and 1.26 dB at tt, ss_cold and ff_hot, while on the extracted core it gave 0.63, 0.44 and 0.35 dB. A term that the model lacked had to differ between the two netlists. Scratch decks at tt, on the netlists that `signoff sim` wrote for the model bench and with the core's pins at the top level as in the block runs, took the circuit apart path by path with a -40 dBm tone at 2.40 GHz and the LO's sine at the gates at the whole circuit's amplitude.
+
+| Path at tt | Schematic (dB) | Extraction (dB) | In the model before |
+|---|---|---|---|
+| RF conversion into held drains, transistors over the model's product | +0.04 | -0.14 | Yes |
+| Drains tied to each other and free in common mode, over held drains | -0.50 | +1.17 | No |
+| Drains' IF impedance with the LO at the gates, over the load run's | -0.83 | -1.19 | No |
+| RF common mode added at ideal gates that carry the LO and the circuit's IF | -0.09 | -0.46 | No |
+| IF fed back through the gates, ideal gates carrying the circuit's IF | -0.55 | -0.88 | -0.54 and -0.96 |
+
+The drains' RF common mode is the term that differs. The pair's RF current raises a common mode at the drains, 12.7 mV on the schematic and 8.7 mV on the extraction, with a phase against the pin's of 27 and 2 degrees, and the switches turn it into IF current. It takes 0.50 dB on the schematic and adds 1.17 dB on the extraction, which also has about 100 fF from each drain to X that the schematic lacks. At each LO crossing both switches conduct and join the drains through X, so with the LO running the drains' IF impedance is 0.8 to 1.2 dB below the load run's, where the gates are held at the LO's peak. On the extraction the two terms cancelled and the model came within 0.63 dB without either, while on the schematic both lowered the gain.
+
+The model bench now has five more block runs. Transients with the LO's sine at the gates and the -40 dBm tone at the pin give the IF current into held drains, into tied drains, and into tied drains with the gates' RF common mode added, which a run with the LO at its pins and the drains tied measures. Their ratios are the model's drain and gate common-mode terms, which scale the RF current in the pair. A transient with the LO's sine at the gates and an IF current into the drains gives the drain and IF output impedances at the IF with the LO running. Their ratios to the AC load run's fits at the IF scale the drain resistance of the feedback and the signal's load. The LO's own harmonic keeps the load with the gates held, which already gave the LO leakage within 0.26 dB. The IIP3 still comes from the compression sweep's third-order coefficient. `signoff sim signoff/downmixer.toml model --corner C --samples 0` with and without `--schematic`, one corner a run, gave these figures.
+
+| Corner | Schematic model (dB) | Schematic transistors (dB) | Error before, after (dB) | Extraction model (dB) | Extraction transistors (dB) | Error before, after (dB) |
+|---|---|---|---|---|---|---|
+| tt | 16.51 | 16.55 | 1.38, 0.05 | 16.52 | 16.23 | 0.63, 0.30 |
+| ss_cold | 16.33 | 16.30 | 1.16, 0.03 | 16.28 | 15.93 | 0.44, 0.35 |
+| ff_hot | 15.40 | 15.66 | 1.26, 0.26 | 15.66 | 15.62 | 0.35, 0.04 |
+
 ## Model decks defined the core twice
 
 The compression sweep's deck included `netlist/downmixer.spice`, which includes `netlist/core.spice` after the extracted core that signoff supplies, and every model run logged "redefinition of .subckt core, ignored". The run was right only because ngspice keeps the first definition. The model bench's decks now take bias, core and buffer from signoff's netlist alone and add the coil, mixer and downmixer subcircuits from the project's files, after checking that the netlist defines the listed cells and none of those levels. Any ngspice log that reports a redefinition fails the bench.
