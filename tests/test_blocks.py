@@ -279,3 +279,19 @@ def test_common_mode_refuses_a_conversion_in_opposite_phase(tmp_path, monkeypatc
     fake_runs(monkeypatch, {"conversion_held": 0.021, "conversion_tied": -0.024})
     with pytest.raises(MeasurementError, match="not in phase"):
         blocks.common_mode(tmp_path, "header.lib", cells, BIAS, 0.30)
+
+
+def test_switching_load_reads_both_impedances_against_the_injected_current(tmp_path, monkeypatch, cells):
+    def simulate(folder, name, text):
+        time = np.arange(0, round((blocks.IF_SETTLE + 1 / blocks.F_IF) / 5e-12) + 1) * 5e-12
+        injected = blocks.IF_CURRENT * np.sin(2 * np.pi * blocks.F_IF * time)
+        drain = 365 * blocks.IF_CURRENT * np.sin(2 * np.pi * blocks.F_IF * time - 0.2)
+        response = 300 * blocks.IF_CURRENT * np.sin(2 * np.pi * blocks.F_IF * time - 0.5)
+        body = "\n".join(f"{moment:.6e} {a:.9e} {b:.9e} {c:.9e}"
+                         for moment, a, b, c in zip(time, drain, response, injected))
+        (folder / "switching_load.txt").write_text(f" time drain response injected\n{body}\n")
+        return ""
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    drain, response = blocks.switching_load(tmp_path, "header.lib", cells, BIAS, 0.30)
+    assert abs(drain) == pytest.approx(365, rel=1e-3) and np.angle(drain) == pytest.approx(-0.2, abs=1e-3)
+    assert abs(response) == pytest.approx(300, rel=1e-3)

@@ -93,7 +93,7 @@ On the schematic of every cell the model bench gave errors of 1.38, 1.16 and 1.2
 | RF common mode added at ideal gates that carry the LO and the circuit's IF | -0.09 | -0.46 | No |
 | IF fed back through the gates, ideal gates carrying the circuit's IF | -0.55 | -0.88 | -0.54 and -0.96 |
 
-The drains' RF common mode is the term that differs. The pair's RF current raises a common mode at the drains, 12.7 mV on the schematic and 8.7 mV on the extraction, with a phase against the pin's of 27 and 2 degrees, and the switches turn it into IF current. It takes 0.50 dB on the schematic and adds 1.17 dB on the extraction, which also has about 100 fF from each drain to X that the schematic lacks. At each LO crossing both switches conduct and join the drains through X, so with the LO running the drains' IF impedance is 0.8 to 1.2 dB below the load run's, where the gates are held at the LO's peak. On the extraction the two terms cancelled and the model came within 0.63 dB without either, while on the schematic both lowered the gain.
+The drains' RF common mode is the term that differs. The pair's RF current raises a common mode at the drains, 12.7 mV on the schematic and 8.7 mV on the extraction, with a phase against the pin's of 27 and 2 degrees, and the switches turn it into IF current. It takes 0.50 dB on the schematic and adds 1.17 dB on the extraction, which also has about 100 fF from each drain to X that the schematic lacks. At each LO crossing both switches conduct and join the drains through X, so with the LO running the drains' IF impedance at tt is 0.83 dB (schematic) and 1.19 dB (extraction) below the load run's, where the gates are held at the LO's peak. On the extraction the two terms cancelled and the model came within 0.63 dB without either, while on the schematic both lowered the gain.
 
 The model bench now has five more block runs. Transients with the LO's sine at the gates and the -40 dBm tone at the pin give the IF current into held drains, into tied drains, and into tied drains with the gates' RF common mode added, which a run with the LO at its pins and the drains tied measures. Their ratios are the model's drain and gate common-mode terms, which scale the RF current in the pair. A transient with the LO's sine at the gates and an IF current into the drains gives the drain and IF output impedances at the IF with the LO running. Their ratios to the AC load run's fits at the IF scale the drain resistance of the feedback and the signal's load. The LO's own harmonic keeps the load with the gates held, which already gave the LO leakage within 0.26 dB. The IIP3 still comes from the compression sweep's third-order coefficient. `signoff sim signoff/downmixer.toml model --corner C --samples 0` with and without `--schematic`, one corner a run, gave these figures.
 
