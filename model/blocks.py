@@ -348,7 +348,9 @@ def gate_common_deck(corner_header: str, netlist: str) -> str:
 
     The RF reaches the AC-coupled gates from X through the switches' gate-source capacitance and
     from the drains through their gate-drain capacitance. Tied drains keep their RF common mode
-    and hold the drains' IF, which would otherwise come back to the gates as well.
+    and hold the drains' IF, which would otherwise come back to the gates as well. The LO at the
+    gates comes out about 9% larger than in the whole circuit with the drains tied, so only the
+    RF common mode is taken from this run.
     """
     stop = IF_SETTLE + 1 / F_IF
     return f"""* Greenband Downmixer block run, RF common mode at the AC-coupled gates
