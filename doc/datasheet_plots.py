@@ -73,6 +73,11 @@ MODEL_FIGURES = {
     "gate_coupling": ("Share of the drains' IF swing at the gates", "transistors"),
     "gate_transconductance_ms": ("IF transconductance of the pair from its gates (mS)", "transistors"),
     "gate_loop_gain": ("Loop gain from the drains through the gates", "model"),
+    "drain_switching_db": ("Drain impedance at the IF with the LO running, against the load run (dB)", "transistors"),
+    "load_switching_db": ("IF output with the LO running, against the load run (dB)", "transistors"),
+    "drain_common_mode_db": ("IF current into tied drains, against held drains (dB)", "transistors"),
+    "gate_common_mode_db": ("IF current with the gates' RF common mode, against without (dB)", "transistors"),
+    "gate_common_mv": ("RF common mode at the gates (mV)", "transistors"),
 }
 
 OPERATING_FIGURES = (

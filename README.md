@@ -84,7 +84,7 @@ In a device deck at the pair's bias (gate 0.79 V, source 0.36 V, drain 0.81 V, t
 
 `model/downmixer.sv` is a real-number SystemVerilog model of the whole mixer, and `model/testbench.cpp` drives it in Verilator (`make model`). It steps at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The drains' IF swing reaches the AC-coupled switch gates through the switches' gate-drain capacitance, and the pair turns that gate voltage back into IF current against the swing, so the model feeds its signal's drain voltage back through the gates. The testbench prints the model's gain at -40 dBm, its LO leakage, its IF poles and the two-tone IIP3 of both sides.
 
-The model bench, `model/bench.py`, gives the model its terms at its corner. Its decks (`model/blocks.py`) take bias, core and buffer from signoff's netlist alone and add the coil, mixer and downmixer levels from the project, so each cell is defined once, and a redefinition in any ngspice log fails the bench. The core's pins x, gate_p, gate_n, out_p, out_n and vdd_bleed are nets that sources reach on the schematic and on the extracted core alike. The transconductance comes from an AC run at 2.40 GHz with the drains held at AC ground, the commutation curves from a DC sweep of the gates with a step of the current at X, the switch current from a transient with the LO's sine at the gates, the load and buffer response and the drains' own response from an AC run with the gates at the LO's peak, and the third-order coefficient from the whole-circuit compression staircase. Two transients measure the feedback: one with the LO at its pins and an IF current into the drains gives the share of the drains' IF swing at the gates, and one with the LO's sine and a small IF at the gates, the drains held, gives the pair's IF transconductance from its gates. The model's gain is the product of these terms and is set beside the transistors' gain from the staircase's first window, which is the conversion bench's transient.
+The model bench, `model/bench.py`, gives the model its terms at its corner. Its decks (`model/blocks.py`) take bias, core and buffer from signoff's netlist alone and add the coil, mixer and downmixer levels from the project, so each cell is defined once, and a redefinition in any ngspice log fails the bench. The core's pins x, gate_p, gate_n, out_p, out_n and vdd_bleed are nets that sources reach on the schematic and on the extracted core alike. The transconductance comes from an AC run at 2.40 GHz with the drains held at AC ground, the commutation curves from a DC sweep of the gates with a step of the current at X, the switch current from a transient with the LO's sine at the gates, the load and buffer response and the drains' own response from an AC run with the gates at the LO's peak, and the third-order coefficient from the whole-circuit compression staircase. Two transients measure the feedback: one with the LO at its pins and an IF current into the drains gives the share of the drains' IF swing at the gates, and one with the LO's sine and a small IF at the gates, the drains held, gives the pair's IF transconductance from its gates. The pair's RF current also raises a common mode at the drains, which both switches turn into IF current at each LO crossing, and the drains' IF impedance with the LO running is lower than with the gates held. Transients with an ideal LO sine at the gates measure both on transistors: the IF current into tied drains against held ones, with and without the gates' own RF common mode, and the drains' and output's IF response to an injected current against the AC load run's. The model's gain is the product of these terms and is set beside the transistors' gain from the staircase's first window, which is the conversion bench's transient.
 
 | Figure | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|

@@ -89,6 +89,8 @@ The model, `model/downmixer.sv`, runs in Verilator at 32 samples per LO period. 
 | Drain resistance and pole | the same AC run's response at the drains, fitted with one pole |
 | Share of the drains' IF swing at the gates | transient with the LO at its pins and an IF current into the drains |
 | IF transconductance of the pair from its gates | transient with the LO's sine and a 5 mV IF at the gates, the drains held |
+| Loads with the LO running | transient with an ideal LO sine at the gates and an IF current into the drains, against the AC load run |
+| RF common mode at the drains and gates | transients with an ideal LO sine at the gates and the -40 dBm tone, into held drains, into tied drains, and into tied drains with the gates' RF common mode added, and one with the LO at its pins that measures that common mode |
 
 The model's gain is the product of these terms, and it is compared with the transistors' gain in the staircase's first window, which is the conversion bench's transient (-40 dBm, 100 MHz IF). The three poles come out together, because the buffer's follower gives the response a complex pair that real poles can follow only as a triple pole. They still match the transistor response within 0.14 dB from 10 to 150 MHz, and the model's LO leakage lies within 0.17 dB of the transistors'.
 
