@@ -343,6 +343,12 @@ are not kept in the project.
      - Two block runs measure the loop on transistors (the share of the drains' IF swing at the
        gates, and the pair's IF transconductance from the gates), and the load run's drain
        response gives the drain resistance and pole. The model feeds its signal's drain voltage
-       back through these terms, so its gain stays a product of block terms.
-     - The model_gain row at every corner in the sign-off run, and ``make -j4 crossings``, where
-       the model lies within 0.77 dB of the transistors at every crossing.
+       back through these terms. That brought the model within 0.63 dB of the extraction, but it
+       stayed 1.16 to 1.38 dB above the schematic, because two more paths cancelled on the
+       extraction and not on the schematic: the drains' RF common mode, which both switches turn
+       into IF current at each LO crossing, and the drains' lower IF impedance with the LO
+       running. Block runs with an ideal LO sine at the gates now measure both, so the model's
+       gain stays a product of block terms on either netlist.
+     - The model_gain row at every corner in the sign-off run (0.30, 0.35 and 0.04 dB on commit 843ff9b), the model
+       bench with ``--schematic`` at the three corners on commit b938601 (0.05, 0.03 and 0.26 dB), and ``make -j4
+       crossings`` (CROSSING_MODEL_FIGURE).

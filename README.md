@@ -27,12 +27,12 @@ A common-source NMOS with inductive degeneration turns the RF pin voltage into c
 | Supply current | at most 6 mA | 5.21 mA | tt only | extracted core |
 | Supply current after a 10 us ramp | at least 1 mA | 4.38 mA | ss_cold | extracted core |
 | Two-tone IIP3 | at least -10 dBm | -6.25 dBm | ss_cold | model |
-| Model against transistors, gain | at most 1 dB | 0.63 dB | tt | model and extracted core |
+| Model against transistors, gain | at most 1 dB | 0.35 dB | ss_cold | model and extracted core |
 | DSB noise figure, estimate (stretch) | at most 12 dB | 7.94 dB | ff_hot | extracted core, .noise with the switches frozen |
 | Input 1 dB compression (stretch) | at least -20 dBm | -16.03 dBm | ss_cold | extracted core |
 | Gain lost for 3 dB less LO (stretch, the project's own) | at most 1 dB | 1.94 dB, missed | ff_hot | extracted core |
 
-The figures are from `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run` on commit aaf9ede, which ends in SIGNOFF PASS. "Extracted core" means the drawn core (transconductor, bleed source, switching pair and loads) simulated from its extraction, with the bias and buffer from their schematics, because those two cells are not drawn yet. signoff's own table labels every downmixer row "met on the schematic" for that reason, and its run note names bias and buffer as the only cells simulated from SPICE. The datasheet, doc/datasheet.md, gives every row at every corner with its limit, the operating point, the model's terms and the curves, and `make plots` prints its tables from the last sign-off run. The core's own configuration, `signoff run signoff/core.toml`, also ends in SIGNOFF PASS with zero DRC errors, an LVS match, the layout fault caught and conversion gain of 16.23, 15.93 and 15.62 dB at tt, ss_cold and ff_hot.
+The figures are from `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run` on commit 843ff9b, which ends in SIGNOFF PASS. "Extracted core" means the drawn core (transconductor, bleed source, switching pair and loads) simulated from its extraction, with the bias and buffer from their schematics, because those two cells are not drawn yet. signoff's own table labels every downmixer row "met on the schematic" for that reason, and its run note names bias and buffer as the only cells simulated from SPICE. The datasheet, doc/datasheet.md, gives every row at every corner with its limit, the operating point, the model's terms and the curves, and `make plots` prints its tables from the last sign-off run. The core's own configuration, `signoff run signoff/core.toml`, also ends in SIGNOFF PASS with zero DRC errors, an LVS match, the layout fault caught and conversion gain of 16.23, 15.93 and 15.62 dB at tt, ss_cold and ff_hot.
 
 Every row stated at every corner also holds at the nine crossings of the specification's ranges that the locked corners do not reach, where the lowest gain is 14.44 dB and the lowest intercept -6.59 dBm, both at ss, 1.08 V, -40 C with bcs passives (Crossings document). The supply current is stated at tt, but it reaches 6.38 mA at ff_hot and 8.34 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 8.4 mA.
 
@@ -89,14 +89,15 @@ The model bench, `model/bench.py`, gives the model its terms at its corner. Its 
 | Figure | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|
 | Two-tone IIP3, worse side (dBm) | -5.59 | -6.25 | -4.47 | model |
-| Conversion gain (dB) | 16.86 | 16.36 | 15.97 | model |
+| Conversion gain (dB) | 16.52 | 16.28 | 15.66 | model |
 | Conversion gain (dB) | 16.23 | 15.93 | 15.62 | transistors, extracted core |
-| Model against transistors (dB) | 0.63 | 0.44 | 0.35 | both |
-| Loop gain from the drains through the gates | 0.12 | 0.09 | 0.16 | model, from block runs |
+| Model against transistors (dB) | 0.30 | 0.35 | 0.04 | both |
+| Loop gain from the drains through the gates | 0.11 | 0.08 | 0.14 | model, from block runs |
+| IF current into tied drains, against held drains (dB) | 1.16 | 1.19 | 1.22 | transistors, extracted core |
 | LO leakage (dBV rms) | -42.9 | -42.9 | -41.1 | model |
 | LO leakage (dBV rms) | -42.7 | -42.7 | -41.2 | transistors, extracted core |
 
-The figures are from the sign-off run above. At the nine crossings the model lies within 0.77 dB of the transistors (Crossings document). MODEL_SCHEMATIC_SENTENCE
+The figures are from the sign-off run above. The same bench with `--schematic` (the core's schematic without its estimated wire loads, `signoff sim signoff/downmixer.toml model --corner C --samples 0 --schematic` on commit b938601) gave errors of 0.05, 0.03 and 0.26 dB at tt, ss_cold and ff_hot, where the model had lain 1.16 to 1.38 dB above the schematic before it took the drains' common mode and the loads with the LO running from block runs (Design failures, "Model gain 1.4 dB above the schematic"). CROSSING_MODEL_SENTENCE
 
 ## Planted faults
 
@@ -106,11 +107,11 @@ The figures are from the sign-off run above. At the nine crossings the model lie
 | The bias cell's vbp diode with six fingers instead of three, so the switches and loads carry current that the bleed should take and the pair compresses early | `tests/faults/bleed_diode.patch` | spec:iip3, through the model's third-order coefficient |
 | One load segment of `layout/core.tcl` wired to the other side | `tests/faults/load_side.patch` | lvs of the core |
 
-In the sign-off run on commit aaf9ede the start-up fault left 0.13 to 0.21 mA after the ramp at the three corners, against at least 1 mA. The bias fault gave an intercept of -10.18 dBm at ss_cold, against at least -10 dBm, so it is caught there by 0.18 dB only. The smaller gate-to-source MIM of the gain margin work lowered the correct circuit's intercept at ss_cold by about 1.3 dB, which brings the faulted circuit close to the row there. The plan's bias fault was the vbp diode with two thirds of its fingers, but that version raised the intercept (Design review, row 30), so the planted slip is the diode with twice its fingers.
+In the sign-off run on commit 843ff9b the start-up fault left 0.13 to 0.21 mA after the ramp at the three corners, against at least 1 mA. The bias fault gave an intercept of -10.18 dBm at ss_cold, against at least -10 dBm, so it is caught there by 0.18 dB only. The smaller gate-to-source MIM of the gain margin work lowered the correct circuit's intercept at ss_cold by about 1.3 dB, which brings the faulted circuit close to the row there. The plan's bias fault was the vbp diode with two thirds of its fingers, but that version raised the intercept (Design review, row 30), so the planted slip is the diode with twice its fingers.
 
 ## Offset over 300 samples
 
-`make mismatch JOBS=3` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit aaf9ede, with the extracted core and schematic bias and buffer, outside CI. The CI figure beside it is the sign-off run's 30 samples on the same commit.
+`make mismatch JOBS=3` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit aaf9ede, with the extracted core and schematic bias and buffer, outside CI. The CI figure beside it is the sign-off run's 30 samples, on commit 843ff9b with the same circuit.
 
 | Figure | Samples | Worst | Mean | Sigma |
 |---|---|---|---|---|
@@ -167,7 +168,7 @@ Wires that carry DC are drawn at 1 mA per um of width or less (X and src 3.5 mA 
 
 ## Operating point
 
-The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the sign-off run on commit aaf9ede, extracted core with schematic bias and buffer, beside the plan's headroom and switch-current budget. I_gm is read at the source coil and I_bleed at the core's own bleed supply pin, so the same deck serves the schematic and the extracted netlist.
+The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the sign-off run on commit 843ff9b, extracted core with schematic bias and buffer, beside the plan's headroom and switch-current budget. I_gm is read at the source coil and I_bleed at the core's own bleed supply pin, so the same deck serves the schematic and the extracted netlist.
 
 | Quantity | ss_cold | tt | ff_hot | Budget (ss_cold, tt, ff_hot) |
 |---|---|---|---|---|

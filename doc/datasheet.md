@@ -39,7 +39,7 @@ The results are given at the three corners below. The other combinations that th
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run` on commit aaf9ede, whose verdict is PASS, and the plots name that run. It simulates the drawn core from its extraction, with its wiring capacitance, the per-finger gate fringe that merging the fingers drops put back, and the kit's pre-layout gate capacitance, and the bias and buffer from their schematics. Its note names bias and buffer as the only cells simulated from SPICE, so every transistor figure here is marked "extracted core with schematic bias and buffer". The sign-off command's own table labels these rows "met on the schematic" because bias and buffer have no layout, and that label is not used here. The tables are printed by `make plots` from the run, and the status is the one the run gave each row.
+The figures below come from the sign-off run `signoff run signoff/downmixer.toml` in a clean clone's `.ci/run` on commit 843ff9b, whose verdict is PASS, and the plots name that run. It simulates the drawn core from its extraction, with its wiring capacitance, the per-finger gate fringe that merging the fingers drops put back, and the kit's pre-layout gate capacitance, and the bias and buffer from their schematics. Its note names bias and buffer as the only cells simulated from SPICE, so every transistor figure here is marked "extracted core with schematic bias and buffer". The sign-off command's own table labels these rows "met on the schematic" because bias and buffer have no layout, and that label is not used here. The tables are printed by `make plots` from the run, and the status is the one the run gave each row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
 |---|---|---|---|---|---|---|
@@ -52,16 +52,16 @@ The figures below come from the sign-off run `signoff run signoff/downmixer.toml
 | Supply current (mA) | at most 6 | 5.21 |  |  | met | extracted core with schematic bias and buffer |
 | Supply current after a 10 us ramp (mA) | at least 1 | 5.12 | 4.38 | 6.23 | met | extracted core with schematic bias and buffer |
 | Two-tone IIP3 (dBm) | at least -10 | -5.59 | -6.25 | -4.47 | met | model |
-| Model against transistors, gain (dB) | at most 1 | 0.63 | 0.44 | 0.35 | met | model against extracted core with schematic bias and buffer |
+| Model against transistors, gain (dB) | at most 1 | 0.30 | 0.35 | 0.04 | met | model against extracted core with schematic bias and buffer |
 | DSB noise figure, estimate from .noise with the switches frozen (dB) | at most 12 (stretch) | 7.03 | 5.01 | 7.94 | met (stretch) | extracted core with schematic bias and buffer |
 | Input 1 dB compression (dBm) | at least -20 (stretch) | -15.27 | -16.03 | -13.96 | met (stretch) | extracted core with schematic bias and buffer |
 | Gain lost for 3 dB less LO (dB) | at most 1 (stretch) | 1.33 | 0.80 | 1.94 | missed (stretch) | extracted core with schematic bias and buffer |
 
-Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. The supply current rises with the constant-gm reference's current as rsil falls, to 6.38 mA at ff_hot and 8.34 mA at fs, 1.32 V, -40 C with bcs passives, the highest over every corner and crossing in the Crossings document, so a supply budget over the specification's ranges should allow 8.4 mA. Over 300 fixed-seed samples at tt, run by `make mismatch` outside CI on the same commit, the supply current had a mean of 5.20 mA, a sigma of 0.30 mA and a worst sample of 6.00 mA, and the worst offset was 16.81 mV. The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at tt and ff_hot (see the LO drive table below).
+Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. The supply current rises with the constant-gm reference's current as rsil falls, to 6.38 mA at ff_hot and 8.34 mA at fs, 1.32 V, -40 C with bcs passives, the highest over every corner and crossing in the Crossings document, so a supply budget over the specification's ranges should allow 8.4 mA. Over 300 fixed-seed samples at tt, run by `make mismatch` outside CI on commit aaf9ede with the same circuit, the supply current had a mean of 5.20 mA, a sigma of 0.30 mA and a worst sample of 6.00 mA, and the worst offset was 16.81 mV. The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at tt and ff_hot (see the LO drive table below).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It comes from .noise with the pair frozen at the LO peak, taken at the pair's drains, with the excess noise scaled by pi squared over 8 for commutation and double-sideband detection. The buffer's own noise is left out.
 
-IIP3 comes from the real-number model, not from a transistor two-tone run. The model takes a third-order coefficient from that corner's transistor compression sweep and its other terms from block runs on transistors at the same corner (next section), and its two tones sit at 2.400 and 2.410 GHz. The model's gain agrees with the transistors' within 0.63 dB at every corner.
+IIP3 comes from the real-number model, not from a transistor two-tone run. The model takes a third-order coefficient from that corner's transistor compression sweep and its other terms from block runs on transistors at the same corner (next section), and its two tones sit at 2.400 and 2.410 GHz. The model's gain agrees with the transistors' within 0.35 dB at every corner.
 
 ### Operating point
 
@@ -96,9 +96,9 @@ The model's gain is the product of these terms, and it is compared with the tran
 
 | Figure | tt | ss_cold | ff_hot | Netlists |
 |---|---|---|---|---|
-| Conversion gain (dB) | 16.86 | 16.36 | 15.97 | model |
+| Conversion gain (dB) | 16.52 | 16.28 | 15.66 | model |
 | Conversion gain (dB), transistors | 16.23 | 15.93 | 15.62 | extracted core with schematic bias and buffer |
-| Model against transistors, gain (dB) | 0.63 | 0.44 | 0.35 | model against extracted core with schematic bias and buffer |
+| Model against transistors, gain (dB) | 0.30 | 0.35 | 0.04 | model against extracted core with schematic bias and buffer |
 | LO leakage (dBV rms) | -42.87 | -42.90 | -41.10 | model |
 | LO leakage (dBV rms), transistors | -42.70 | -42.73 | -41.18 | extracted core with schematic bias and buffer |
 | First IF pole (MHz) | 555.46 | 592.12 | 564.85 | model |
@@ -124,7 +124,12 @@ The model's gain is the product of these terms, and it is compared with the tran
 | Largest error of the drain pole, 10 to 150 MHz (dB) | 0.14 | 0.13 | 0.14 | model against extracted core with schematic bias and buffer |
 | Share of the drains' IF swing at the gates | 0.05 | 0.05 | 0.06 | extracted core with schematic bias and buffer |
 | IF transconductance of the pair from its gates (mS) | 5.19 | 4.66 | 6.35 | extracted core with schematic bias and buffer |
-| Loop gain from the drains through the gates | 0.12 | 0.09 | 0.16 | model |
+| Loop gain from the drains through the gates | 0.11 | 0.08 | 0.14 | model |
+| Drain impedance at the IF with the LO running, against the load run (dB) | -1.19 | -0.91 | -1.22 | extracted core with schematic bias and buffer |
+| IF output with the LO running, against the load run (dB) | -1.23 | -0.98 | -1.25 | extracted core with schematic bias and buffer |
+| IF current into tied drains, against held drains (dB) | 1.16 | 1.19 | 1.22 | extracted core with schematic bias and buffer |
+| IF current with the gates' RF common mode, against without (dB) | -0.39 | -0.37 | -0.44 | extracted core with schematic bias and buffer |
+| RF common mode at the gates (mV) | 1.85 | 1.73 | 1.86 | extracted core with schematic bias and buffer |
 
 ### LO drive
 
