@@ -113,7 +113,8 @@ build/crossings/%.txt: netlists layout model $(PACKAGES)
 	  signoff sim crossings/downmixer.toml $$bench --corner $* --samples 0 --out build/crossings/$*/$$bench \
 	    > build/crossings/$*/$$bench.log 2>&1 \
 	    || { cat build/crossings/$*/$$bench.log; echo "$$bench $*: run failed" >> $@.part; }; \
-	  grep "^$$bench $*:" build/crossings/$*/$$bench.log >> $@.part; \
+	  python3 crossings/table.py --collect $$bench $* build/crossings/$*/$$bench/spec/$$bench/$* >> $@.part \
+	    || echo "$$bench $*: run failed" >> $@.part; \
 	done; mv $@.part $@
 
 # Conversion gain at tt on Magic's per-finger netlist with the kit's pre-layout gate capacitance

@@ -3,6 +3,7 @@
 
 import re
 import sys
+from pathlib import Path
 
 ROWS = (
     ("conversion", "gain_db", "Conversion gain (dB)", "{:.2f}"),
@@ -23,6 +24,26 @@ ROWS = (
 )
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+LOGS = ("run.log", "post.log", "command.log")
+
+
+def collect(bench: str, corner: str, folder: str) -> int:
+    """One line of every figure that a bench's run printed. signoff's own summary line lists only
+    the first 30 figures, and the model bench prints more."""
+    figures = {}
+    for name in LOGS:
+        path = Path(folder) / name
+        if path.exists():
+            for line in path.read_text().splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = match.group(2)
+    if not figures:
+        print(f"{folder}: no figures in {', '.join(LOGS)}", file=sys.stderr)
+        return 1
+    print(f"{bench} {corner}: " + ", ".join(f"{key}={value}" for key, value in figures.items()))
+    return 0
 
 
 def main(path: str) -> int:
@@ -57,7 +78,9 @@ def main(path: str) -> int:
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 5 and sys.argv[1] == "--collect":
+        sys.exit(collect(*sys.argv[2:]))
     if len(sys.argv) != 2:
-        print("usage: table.py FIGURES", file=sys.stderr)
+        print("usage: table.py FIGURES, or table.py --collect BENCH CORNER RUN_FOLDER", file=sys.stderr)
         sys.exit(2)
     sys.exit(main(sys.argv[1]))

@@ -351,4 +351,4 @@ are not kept in the project.
        gain stays a product of block terms on either netlist.
      - The model_gain row at every corner in the sign-off run (0.30, 0.35 and 0.04 dB on commit 843ff9b), the model
        bench with ``--schematic`` at the three corners on commit b938601 (0.05, 0.03 and 0.26 dB), and ``make -j4
-       crossings`` (CROSSING_MODEL_FIGURE).
+       crossings`` on commit 843ff9b (within 0.34 dB at every crossing).

@@ -97,7 +97,7 @@ The model bench, `model/bench.py`, gives the model its terms at its corner. Its 
 | LO leakage (dBV rms) | -42.9 | -42.9 | -41.1 | model |
 | LO leakage (dBV rms) | -42.7 | -42.7 | -41.2 | transistors, extracted core |
 
-The figures are from the sign-off run above. The same bench with `--schematic` (the core's schematic without its estimated wire loads, `signoff sim signoff/downmixer.toml model --corner C --samples 0 --schematic` on commit b938601) gave errors of 0.05, 0.03 and 0.26 dB at tt, ss_cold and ff_hot, where the model had lain 1.16 to 1.38 dB above the schematic before it took the drains' common mode and the loads with the LO running from block runs (Design failures, "Model gain 1.4 dB above the schematic"). CROSSING_MODEL_SENTENCE
+The figures are from the sign-off run above. The same bench with `--schematic` (the core's schematic without its estimated wire loads, `signoff sim signoff/downmixer.toml model --corner C --samples 0 --schematic` on commit b938601) gave errors of 0.05, 0.03 and 0.26 dB at tt, ss_cold and ff_hot, where the model had lain 1.16 to 1.38 dB above the schematic before it took the drains' common mode and the loads with the LO running from block runs (Design failures, "Model gain 1.4 dB above the schematic"). At the nine crossings the model lies within 0.34 dB of the transistors (Crossings document).
 
 ## Planted faults
 

@@ -66,11 +66,11 @@ The lowest gain was 12.58 dB, at ss, 1.08 V, -40 C and at fs, 1.32 V, -40 C, bot
 
 ### After
 
-On commit aaf9ede, with the final input (a 0.65 pF gate-to-source MIM, coils of 5.64 and 1.16 nH and the gm replica's source resistor at 27.8 Ohm), the redrawn symmetric pair and the model's drain-to-gate feedback. The crossings come from `make -j4 crossings` on that commit, and the locked corners from the sign-off run of a clean clone's `.ci/run` on the same commit.
+With the final input (a 0.65 pF gate-to-source MIM, coils of 5.64 and 1.16 nH and the gm replica's source resistor at 27.8 Ohm), the redrawn symmetric pair and the model's drain-to-gate feedback, common-mode and switching-load terms. The crossings come from `make -j4 crossings` on commit 843ff9b, and the locked corners from the sign-off run of a clean clone's `.ci/run` on the same commit.
 
 | Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs | fs_hivdd_cold_bcs | sf_hivdd_hot_bcs | fs_lovdd_hot_wcs | sf_lovdd_cold_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| Conversion gain (dB) | 16.58 | 14.92 | 16.07 | 14.44 | 16.20 | 14.49 | 15.80 | 16.07 | 15.88 |
+| Conversion gain (dB) | 16.58 | 14.92 | 16.08 | 14.44 | 16.20 | 14.49 | 15.80 | 16.07 | 15.88 |
 | IF droop, 10 to 150 MHz (dB) | 1.56 | 0.92 | 2.34 | 0.78 | 2.30 | 0.94 | 0.90 | 2.33 | 1.63 |
 | S11, worst in band (dB) | -18.4 | -14.4 | -12.0 | -16.3 | -12.4 | -16.1 | -15.8 | -12.1 | -16.8 |
 | LO leakage (dBV rms) | -40.6 | -42.9 | -49.7 | -36.3 | -50.9 | -32.9 | -41.7 | -50.1 | -42.3 |
@@ -81,8 +81,8 @@ On commit aaf9ede, with the final input (a 0.65 pF gate-to-source MIM, coils of 
 | I_gm (mA) | 3.77 | 3.63 | 2.69 | 3.92 | 2.28 | 5.60 | 4.06 | 2.52 | 3.26 |
 | I_bleed (mA) | 1.98 | 1.79 | 1.36 | 1.98 | 1.13 | 2.91 | 2.11 | 1.24 | 1.68 |
 | I_sw (mA) | 1.79 | 1.84 | 1.33 | 1.94 | 1.15 | 2.69 | 1.95 | 1.28 | 1.59 |
-| Two-tone IIP3, model (dBm) | -4.81 | -6.00 | -5.06 | -6.59 | -5.42 | -5.07 | -5.14 | -5.08 | -6.39 |
-| Model against transistors, gain (dB) | 0.31 | 0.45 | 0.57 | 0.20 | 0.77 | 0.18 | 0.59 | 0.65 | 0.49 |
+| Two-tone IIP3, model (dBm) | -4.81 | -6.00 | -5.07 | -6.59 | -5.42 | -5.07 | -5.14 | -5.08 | -6.39 |
+| Model against transistors, gain (dB) | 0.33 | 0.04 | 0.03 | 0.16 | 0.34 | 0.00 | 0.23 | 0.13 | 0.31 |
 | LO leakage, model (dBV rms) | -40.4 | -43.3 | -51.1 | -35.6 | -52.6 | -31.8 | -41.7 | -51.6 | -42.5 |
 | Input 1 dB compression (dBm) | -14.58 | -15.57 | -15.04 | -16.11 | -15.21 | -14.54 | -14.72 | -15.02 | -16.17 |
 
@@ -102,13 +102,13 @@ The locked corners, from the sign-off run.
 | I_bleed (mA) | 1.79 | 1.53 | 2.22 |
 | I_sw (mA) | 1.72 | 1.53 | 2.08 |
 | Two-tone IIP3, model (dBm) | -5.59 | -6.25 | -4.47 |
-| Model against transistors, gain (dB) | 0.63 | 0.44 | 0.35 |
+| Model against transistors, gain (dB) | 0.30 | 0.35 | 0.04 |
 | LO leakage, model (dBV rms) | -42.9 | -42.9 | -41.1 |
 | Input 1 dB compression (dBm) | -15.27 | -16.03 | -13.96 |
 
 The smaller MIM raises the transconductor's w_T, and the coils keep the input matched to 50 Ohm. The transconductance from the pin that the model bench measures rose by 1.2 to 2.1 dB (29.6 to 36.6 mS at tt) while the load transimpedance stayed within 0.4 Ohm, and the conversion gain rose with it by 1.1 to 2.0 dB. It rose most at the cold crossings with bcs passives, where it was lowest, and least at the hot crossings with wcs passives, where the larger wcs MIM keeps w_T lowest. The worst gain is now 14.44 dB at ss, 1.08 V, -40 C with bcs passives, and the worst intercept -6.59 dBm at the same crossing. A run of the crossings with the input changed but the pair not yet redrawn and the model not yet changed gave 14.49 dB and -6.75 dBm there, so the redrawn gate lines cost about 0.05 dB of gain. Every DC level and current stayed within 5 mV and 0.05 mA of the run before, since only capacitance and coils changed. The IF droop rose by up to 0.40 dB, most with wcs passives, whose larger MIMs pull the higher-Q input's resonance down and tilt the gain between the 2.31 and 2.45 GHz tones. Its worst is 2.34 dB at ff, 1.08 V, 85 C with wcs passives. The S11 at the three hot crossings with wcs passives moved from about -13 to about -12 dB (worst -12.0 dB), and the LO leakage moved by 0.2 dB at most.
 
-Before the model's change its gain lay 0.87 to 1.56 dB above the transistors' on the honest extraction, and 1.00 to 1.70 dB above once the input was changed. With the drain-to-gate feedback (Design failures, "Model gain 1.4 dB above the honest extraction") it lies 0.18 to 0.77 dB above at the crossings and 0.35 to 0.63 dB above at the locked corners.
+Before the model's changes its gain lay 0.87 to 1.56 dB above the transistors' on the honest extraction, and 1.00 to 1.70 dB above once the input was changed. With the drain-to-gate feedback and the drains' common mode and loads with the LO running taken from block runs (Design failures, "Model gain 1.4 dB above the honest extraction" and "Model gain 1.4 dB above the schematic"), it lies within 0.34 dB of the transistors at every crossing and within 0.35 dB at the locked corners.
 
 ### Supply current
 

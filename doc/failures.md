@@ -139,3 +139,7 @@ A trial with the gate lines higher still failed the extraction's match with "por
 ## Main command stopped on a fresh clone
 
 `make tt` built the netlists and the model but not the layout, so on a fresh clone every bench stopped within 11 s with "schematic of core: there is no file build/lvs/core.spice". It also failed when only a stretch row was missed, because it judged each bench by its exit status. The target now builds the layout and its extraction, reads the verdict of every row from signoff's row lines, takes the stretch rows from the configuration, prints the missed stretch rows and the pending list, and fails only on a missed binding row, a row with no verdict or a bench with no figure.
+
+## Crossing table lost the model's last figures
+
+After the model bench took its common-mode and switching-load terms, `make crossings` printed "missing" for the intercept and the model's gain error at every crossing. The rule took each bench's figures from the summary line of `signoff sim`, which lists the first 30 figures and ends with "and 4 more", and the model bench now prints 34. The rule now takes every figure from the logs in the bench's own run folder (`crossings/table.py --collect`), and the table was written again from the same runs without simulating them again.
