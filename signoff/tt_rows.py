@@ -14,7 +14,8 @@ from pathlib import Path
 CORNER = "tt"
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 EXIT = re.compile(r"^exit status (\d+)$")
-FIGURES = r"^{bench} {corner}: \w+=[^,\s]+(, \w+=[^,\s]+)*$"
+# signoff lists the first 30 figures and ends a longer line with " and N more"
+FIGURES = r"^{bench} {corner}: \w+=[^,\s]+(, \w+=[^,\s]+)*( and \d+ more)?$"
 
 
 class RowsError(Exception):

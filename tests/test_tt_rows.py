@@ -51,6 +51,14 @@ def test_bench_without_figure_fails():
     assert failures == ["lo_drive: no figure printed"]
 
 
+def test_long_figure_line_counts_in_both_lengths():
+    long = log("model", GAIN_MET).replace("value=1.0", "value=1.0 and 4 more")
+    assert tt_rows.judge(ROWS, {"conversion": log("conversion", GAIN_MET), "model": long})[1] == []
+    cut = log("model", GAIN_MET).replace("value=1.0", "value=1.0 and more")
+    assert tt_rows.judge(ROWS, {"conversion": log("conversion", GAIN_MET), "model": cut})[1] == [
+        "model: no figure printed"]
+
+
 def test_error_message_is_no_figure():
     text = log("s11", "row s11, not measured: 1 of 1 runs gave no value", status=1, figure=False)
     text = "s11 tt: ngspice: measure s11_db max(TRIG) : no such vector as 'v=1'\n" + text

@@ -142,4 +142,4 @@ A trial with the gate lines higher still failed the extraction's match with "por
 
 ## Crossing table lost the model's last figures
 
-After the model bench took its common-mode and switching-load terms, `make crossings` printed "missing" for the intercept and the model's gain error at every crossing. The rule took each bench's figures from the summary line of `signoff sim`, which lists the first 30 figures and ends with "and 4 more", and the model bench now prints 34. The rule now takes every figure from the logs in the bench's own run folder (`crossings/table.py --collect`), and the table was written again from the same runs without simulating them again.
+After the model bench took its common-mode and switching-load terms, `make crossings` printed "missing" for the intercept and the model's gain error at every crossing. The rule took each bench's figures from the summary line of `signoff sim`, which lists the first 30 figures and ends with "and 4 more", and the model bench now prints 34. The rule now takes every figure from the logs in the bench's own run folder (`crossings/table.py --collect`), and the table was written again from the same runs without simulating them again. `make tt` on a fresh clone failed for the same reason with "model: no figure printed", because `signoff/tt_rows.py` did not accept the "and N more" ending, and it now does.
