@@ -303,7 +303,7 @@ are not kept in the project.
        signoff's own row lines, with the stretch rows taken from the configuration. It fails on
        a missed binding row, a row with no verdict or a bench with no figure, and prints the
        missed stretch rows and the pending list.
-     - ``HOME= make tt JOBS=2`` in a fresh clone of commit 1ae60d7, which exited 0 and listed
+     - ``HOME= make tt JOBS=4`` in a fresh clone of commit 74c8a25, which exited 0 and listed
        the missed lo_drive_loss stretch row and the pending list, and tests/test_tt_rows.py.
    * - 34
      - The README opened with prose and no table of results.
