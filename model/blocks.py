@@ -178,16 +178,11 @@ def switching_deck(corner_header: str, netlist: str, gate_dc: float, out_dc: flo
     period = 1 / F_LO
     start = SETTLE_PERIODS * period
     stop = (SETTLE_PERIODS + AVERAGE_PERIODS) * period
+    drive = f"vdrive drive 0 dc 0 sin(0 {gate_peak:.6f} {F_LO:.6e})\n"
     return f"""* Greenband Downmixer block run, switch current with the LO at the gates
 {header(corner_header, netlist)}
 rrf rf 0 50
-vcommon common 0 dc {gate_dc:.6f}
-vdrive drive 0 dc 0 sin(0 {gate_peak:.6f} {F_LO:.6e})
-egate_p gate_p common drive 0 0.5
-egate_n gate_n common drive 0 -0.5
-vhold_p out_p 0 dc {out_dc:.6f}
-vhold_n out_n 0 dc {out_dc:.6f}
-{TERMINATIONS}
+{split_gates(gate_dc, drive)}{drain_holds("held", out_dc)}{TERMINATIONS}
 .control
 {live_check("switching")}
 tran {period / STEPS_PER_PERIOD:.6e} {stop:.6e} 0 {period / STEPS_PER_PERIOD:.6e}
@@ -241,17 +236,12 @@ wrdata coupling.txt gate drain
 def gate_deck(corner_header: str, netlist: str, gate_dc: float, out_dc: float, gate_peak: float) -> str:
     """Drain current from an IF voltage at the gates, with the LO's sine at the gates and the drains held."""
     stop = IF_SETTLE + 1 / F_IF
+    drive = (f"vlo lo 0 dc 0 sin(0 {gate_peak:.6f} {F_LO:.6e})\n"
+             f"vintermediate drive lo dc 0 sin(0 {IF_GATE:.6e} {F_IF:.6e})\n")
     return f"""* Greenband Downmixer block run, gate-to-drain IF transconductance with the LO running
 {header(corner_header, netlist)}
 rrf rf 0 50
-vcommon common 0 dc {gate_dc:.6f}
-vlo lo 0 dc 0 sin(0 {gate_peak:.6f} {F_LO:.6e})
-vintermediate drive lo dc 0 sin(0 {IF_GATE:.6e} {F_IF:.6e})
-egate_p gate_p common drive 0 0.5
-egate_n gate_n common drive 0 -0.5
-vhold_p out_p 0 dc {out_dc:.6f}
-vhold_n out_n 0 dc {out_dc:.6f}
-{TERMINATIONS}
+{split_gates(gate_dc, drive)}{drain_holds("held", out_dc)}{TERMINATIONS}
 .control
 {live_check("gate")}
 tran {IF_STEP:.3e} {stop:.6e} 0 {IF_STEP:.3e}
@@ -305,6 +295,14 @@ vgate_common common base sin(0 {abs(gate_common):.6e} {F_RF:.6e} 0 0 {phase:.4f}
 vlo lo 0 dc 0 sin(0 {gate_peak:.6f} {F_LO:.6e})
 egate_p gate_p common lo 0 0.5
 egate_n gate_n common lo 0 -0.5
+"""
+
+
+def split_gates(gate_dc: float, drive: str) -> str:
+    """Each gate at its bias plus half of the differential drive, which the given lines set on net drive."""
+    return f"""vcommon common 0 dc {gate_dc:.6f}
+{drive}egate_p gate_p common drive 0 0.5
+egate_n gate_n common drive 0 -0.5
 """
 
 
@@ -494,16 +492,11 @@ wrdata load.txt response_re response_im drain_re drain_im
 def pair_deck(corner_header: str, netlist: str, gate_dc: float, out_dc: float) -> str:
     """DC commutation of the pair: gates forced about their bias, drains held at their bias, and
     X's current stepped by a source at x for the incremental steering."""
+    drive = "vdrive drive 0 dc 0\n"
     return f"""* Greenband Downmixer block run, DC commutation of the switching pair
 {header(corner_header, netlist)}
 rrf rf 0 50
-vcommon common 0 dc {gate_dc:.6f}
-vdrive drive 0 dc 0
-egate_p gate_p common drive 0 0.5
-egate_n gate_n common drive 0 -0.5
-vhold_p out_p 0 dc {out_dc:.6f}
-vhold_n out_n 0 dc {out_dc:.6f}
-istep x 0 dc 0
+{split_gates(gate_dc, drive)}{drain_holds("held", out_dc)}istep x 0 dc 0
 {TERMINATIONS}
 .control
 dc vdrive {-GATE_SPAN} {GATE_SPAN} {GATE_STEP} istep 0 {CURRENT_STEP} {CURRENT_STEP}
