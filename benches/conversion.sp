@@ -1,8 +1,9 @@
 Greenband Downmixer conversion gain, -40 dBm at 2.40 GHz, 100 MHz IF
 .include netlist/downmixer.spice
-* bias and buffer for a configuration that does not list them as cells
-.include build/xschem/bias.spice
-.include build/xschem/buffer.spice
+* the drawn blocks that a configuration does not list, as extracted
+.include build/extracted/bias_merged.spice
+.include build/extracted/core_merged.spice
+.include build/extracted/buffer_merged.spice
 
 .param f_lo=2.3e9 f_rf=2.4e9 p_rf=-40 t_start=200n t_stop=210n
 .param a_rf={sqrt(8*50*1e-3*10**(p_rf/10))}

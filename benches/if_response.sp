@@ -1,5 +1,9 @@
 Greenband Downmixer IF response, RF at 2.31 and 2.45 GHz
 .include netlist/downmixer.spice
+* the drawn blocks that a configuration does not list, as extracted
+.include build/extracted/bias_merged.spice
+.include build/extracted/core_merged.spice
+.include build/extracted/buffer_merged.spice
 
 .param f_lo=2.3e9 f_low=2.31e9 f_high=2.45e9 p_rf=-40 t_start=200n t_stop=300n
 .param a_rf={sqrt(8*50*1e-3*10**(p_rf/10))}

@@ -1,5 +1,9 @@
 Greenband Downmixer conversion gain against LO drive, -40 dBm at 2.40 GHz
 .include netlist/downmixer.spice
+* the drawn blocks that a configuration does not list, as extracted
+.include build/extracted/bias_merged.spice
+.include build/extracted/core_merged.spice
+.include build/extracted/buffer_merged.spice
 
 * LO levels are peak differential EMF from 100 ohm, 3 dB apart around the nominal 400 mV
 .param f_lo=2.3e9 f_rf=2.4e9 p_rf=-40 t_start=200n t_stop=210n t_step=20n t_ramp=1n

@@ -1,5 +1,9 @@
 Greenband Downmixer noise figure estimate, switches frozen
 .include netlist/downmixer.spice
+* the drawn blocks that a configuration does not list, as extracted
+.include build/extracted/bias_merged.spice
+.include build/extracted/core_merged.spice
+.include build/extracted/buffer_merged.spice
 
 vsupply vdd 0 {vdd}
 
@@ -11,9 +15,9 @@ rlon lo_n 0 50
 xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer
 
 * Freeze the pair at the LO peak by forcing its gates through the internal nets, which the
-* flattened netlist names xdut.xmixer.gate_p and xdut.xmixer.gate_n.
-vfreeze_p xdut.xmixer.gate_p 0 {vdd}
-vfreeze_n xdut.xmixer.gate_n 0 0
+* flattened netlist names xdut.xmixer.xip.gate_p and xdut.xmixer.xip.gate_n.
+vfreeze_p xdut.xmixer.xip.gate_p 0 {vdd}
+vfreeze_n xdut.xmixer.xip.gate_n 0 0
 
 rload_p if_p 0 10k
 cload_p if_p 0 200f
@@ -33,7 +37,7 @@ end
 
 * Output at the pair's drains, ahead of the IF poles, so that the RF-side sources are weighed
 * against the signal at the same node. The buffer's own noise is left out of this estimate.
-noise v(xdut.xmixer.out_p, xdut.xmixer.out_n) vrf lin 3 2.39e9 2.41e9
+noise v(xdut.xmixer.xip.out_p, xdut.xmixer.xip.out_n) vrf lin 3 2.39e9 2.41e9
 setplot noise1
 let noise_factor_frozen = inoise_spectrum^2/(4*1.380649e-23*290*50)
 let nf_frozen_db = 10*log10(noise_factor_frozen[1])

@@ -1,5 +1,9 @@
 Greenband Downmixer device operating points, LO only, schematic only
 .include netlist/downmixer.spice
+* the drawn blocks that a configuration does not list, as extracted
+.include build/extracted/bias_merged.spice
+.include build/extracted/core_merged.spice
+.include build/extracted/buffer_merged.spice
 
 * Per-device probes need the schematic's instance names, so run this bench with --schematic.
 * It carries no row.
@@ -28,17 +32,17 @@ cload_n if_n 0 200f
 .option method=gear reltol=1e-4
 .control
 save vbleed#branch l.xdut.xls.l1#branch
-+ @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[gm]
-+ @n.xdut.xcore.xbleed.xm1.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xswitch.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xswitch.xm2.nsg13_lv_nmos[ids]
++ @n.xdut.xip.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xip.xcore.xgm.xm1.nsg13_lv_nmos[gm]
++ @n.xdut.xip.xcore.xbleed.xm1.nsg13_lv_pmos[ids]
++ @n.xdut.xip.xcore.xswitch.xm1.nsg13_lv_nmos[ids] @n.xdut.xip.xcore.xswitch.xm2.nsg13_lv_nmos[ids]
 tran 5p $&t_stop 0 5p
 
 * devices
-meas tran gm_device avg @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
-meas tran gm_device_gm avg @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[gm] from=$&t_start to=$&t_stop
-meas tran bleed_device avg @n.xdut.xcore.xbleed.xm1.nsg13_lv_pmos[ids] from=$&t_start to=$&t_stop
-meas tran switch_p_device avg @n.xdut.xcore.xswitch.xm1.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
-meas tran switch_n_device avg @n.xdut.xcore.xswitch.xm2.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
+meas tran gm_device avg @n.xdut.xip.xcore.xgm.xm1.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
+meas tran gm_device_gm avg @n.xdut.xip.xcore.xgm.xm1.nsg13_lv_nmos[gm] from=$&t_start to=$&t_stop
+meas tran bleed_device avg @n.xdut.xip.xcore.xbleed.xm1.nsg13_lv_pmos[ids] from=$&t_start to=$&t_stop
+meas tran switch_p_device avg @n.xdut.xip.xcore.xswitch.xm1.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
+meas tran switch_n_device avg @n.xdut.xip.xcore.xswitch.xm2.nsg13_lv_nmos[ids] from=$&t_start to=$&t_stop
 let gm_device_ma = 1000*gm_device
 let gm_device_ms = 1000*gm_device_gm
 let bleed_device_ma = 1000*abs(bleed_device)

@@ -1,5 +1,9 @@
 Greenband Downmixer quiescent point, LO only, RF terminated
 .include netlist/downmixer.spice
+* the drawn blocks that a configuration does not list, as extracted
+.include build/extracted/bias_merged.spice
+.include build/extracted/core_merged.spice
+.include build/extracted/buffer_merged.spice
 
 .param f_lo=2.3e9 t_start=200n t_stop=210n
 
@@ -32,7 +36,7 @@ cload_n if_n 0 200f
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(if_p) v(if_n) vsupply#branch vbleed#branch l.xdut.xls.l1#branch
-+ v(xdut.x) v(xdut.out_p) v(xdut.gate_p) v(xdut.vgm) v(xdut.vbp) v(xdut.vbn)
++ v(xdut.xip.x) v(xdut.xip.out_p) v(xdut.xip.gate_p) v(xdut.xip.vgm) v(xdut.xip.vbp) v(xdut.xip.vbn)
 tran 5p $&t_stop 0 5p
 
 meas tran idd_avg avg vsupply#branch from=$&t_start to=$&t_stop
@@ -40,13 +44,13 @@ let idd_ma = -1000*idd_avg
 print idd_ma
 
 * operating levels for the headroom table
-meas tran x_dc_v avg v(xdut.x) from=$&t_start to=$&t_stop
-meas tran out_dc_v avg v(xdut.out_p) from=$&t_start to=$&t_stop
+meas tran x_dc_v avg v(xdut.xip.x) from=$&t_start to=$&t_stop
+meas tran out_dc_v avg v(xdut.xip.out_p) from=$&t_start to=$&t_stop
 meas tran if_dc_v avg v(if_p) from=$&t_start to=$&t_stop
-meas tran gate_dc_v avg v(xdut.gate_p) from=$&t_start to=$&t_stop
-meas tran vgm_v avg v(xdut.vgm) from=$&t_start to=$&t_stop
-meas tran vbp_v avg v(xdut.vbp) from=$&t_start to=$&t_stop
-meas tran vbn_v avg v(xdut.vbn) from=$&t_start to=$&t_stop
+meas tran gate_dc_v avg v(xdut.xip.gate_p) from=$&t_start to=$&t_stop
+meas tran vgm_v avg v(xdut.xip.vgm) from=$&t_start to=$&t_stop
+meas tran vbp_v avg v(xdut.xip.vbp) from=$&t_start to=$&t_stop
+meas tran vbn_v avg v(xdut.xip.vbn) from=$&t_start to=$&t_stop
 
 * Currents for the switch-current budget. The source coil lies outside the core and carries the
 * transconductor's current, so I_sw = I_gm - I_bleed holds on any netlist of the core.

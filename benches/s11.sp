@@ -1,5 +1,9 @@
 Greenband Downmixer RF input match, LO pins at DC so the switches sit balanced
 .include netlist/downmixer.spice
+* the drawn blocks that a configuration does not list, as extracted
+.include build/extracted/bias_merged.spice
+.include build/extracted/core_merged.spice
+.include build/extracted/buffer_merged.spice
 
 vsupply vdd 0 {vdd}
 

@@ -36,7 +36,7 @@ def transistor_figures(wave) -> dict[str, float]:
     """Gain, LO leakage and gate drive in the staircase's first window, the conversion bench's set-up."""
     window = sweep.windows()[0]
     output = wave.differential("v(if_p)", "v(if_n)")
-    gate = wave.differential("v(xdut.xmixer.gate_p)", "v(xdut.xmixer.gate_n)")
+    gate = wave.differential("v(xdut.xmixer.xip.gate_p)", "v(xdut.xmixer.xip.gate_n)")
     pin = amplitude(wave.time, wave["v(rf)"], sweep.F_RF, *window)
     tone = amplitude(wave.time, output, if_frequency(sweep.F_RF, sweep.F_LO), *window)
     return {
@@ -128,7 +128,7 @@ def write_response(folder: Path, response, gain, poles) -> None:
 
 def measure(folder: Path, corner_header: str, netlist: str) -> list[tuple[str, float]]:
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    levels = blocks.levels(netlist, ("coil", "mixer", "downmixer"))
+    levels = blocks.levels(netlist, ("coil", "ip", "mixer", "downmixer"))
     blocks.simulate(folder, "sweep", sweep.deck(corner_header, netlist, levels))
     wave = parse_wave(read_text(folder / sweep.WAVE_NAME), source=str(folder / sweep.WAVE_NAME))
     compression = sweep.measure(wave)

@@ -20,6 +20,7 @@ from model.sweep import F_LO, LEVELS_DBM, LO_PEAK
 
 ROOT = Path(__file__).resolve().parent.parent
 MIXER = ROOT / "netlist" / "downmixer.spice"
+IP = ROOT / "netlist" / "ip.spice"
 COIL = ROOT / "netlist" / "coil.spice"
 
 F_RF = 2.40e9
@@ -50,7 +51,7 @@ FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "error:", "singu
 
 # Cells that signoff supplies through $SIGNOFF_NETLIST, and the project's levels above them
 LISTED_CELLS = ("bias", "core", "buffer")
-LEVELS = {"coil": COIL, "mixer": MIXER, "downmixer": MIXER}
+LEVELS = {"coil": COIL, "ip": IP, "mixer": MIXER, "downmixer": MIXER}
 
 # IF runs with the LO at the gates: settling, then one IF period
 IF_SETTLE = 100e-9
@@ -75,20 +76,39 @@ cload_n if_n 0 200f
 """
 
 
-def mixer_body(path: Path = MIXER) -> str:
-    """The mixer subcircuit's instances with its pins as top-level nets, vss as ground and trims low."""
-    text = read_text(path)
-    match = re.search(r"^\.subckt\s+mixer\s+([^\n]*)\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+def subcircuit_body(text: str, name: str, source: str) -> tuple[list[str], list[str]]:
+    """Pins and instance lines of one subcircuit, comments left out."""
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
-        raise MeasurementError(f"{path}: no mixer subcircuit")
-    pins = match.group(1).split()
+        raise MeasurementError(f"{source}: no {name} subcircuit")
+    lines = [line for line in match.group(2).splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    return match.group(1).split(), lines
+
+
+def mixer_body(path: Path = MIXER, ip_path: Path = IP) -> str:
+    """The mixer's instances, with the IP's own instances in place of the IP, its pins as top-level
+    nets, vss as ground and trims low."""
+    pins, lines = subcircuit_body(read_text(path), "mixer", str(path))
     if pins != ["vdd", "vss", "vdd_bleed", "rf", "lo_p", "lo_n", "if_p", "if_n", "trim0", "trim1"]:
         raise MeasurementError(f"{path}: mixer pins changed to {' '.join(pins)}")
-    lines = [line for line in match.group(2).splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    body = "\n".join(lines)
+    ip_pins, ip_lines = subcircuit_body(read_text(ip_path), "ip", str(ip_path))
+    body, placed = [], False
+    for line in lines:
+        fields = line.split()
+        if fields[-1].lower() != "ip":
+            body.append(line)
+            continue
+        # The IP's inner nets keep their names, so its pins must reach nets of the same names.
+        if fields[1:-1] != ip_pins:
+            raise MeasurementError(f"{path}: {fields[0]} wires the IP's pins {' '.join(ip_pins)} to {' '.join(fields[1:-1])}")
+        body.extend(ip_lines)
+        placed = True
+    if not placed:
+        raise MeasurementError(f"{path}: the mixer has no IP instance")
+    text = "\n".join(body)
     for net, replacement in (("vss", "0"), ("trim0", "0"), ("trim1", "0")):
-        body = re.sub(rf"(?<=\s){net}(?=\s|$)", replacement, body)
-    return body + "\n"
+        text = re.sub(rf"(?<=\s){net}(?=\s|$)", replacement, text)
+    return text + "\n"
 
 
 def subcircuits(text: str, source: str) -> dict[str, str]:

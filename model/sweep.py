@@ -71,11 +71,11 @@ cload_n if_n 0 200f
 .tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}
 
 .control
-save v(rf) v(if_p) v(if_n) v(xdut.xmixer.gate_p) v(xdut.xmixer.gate_n)
+save v(rf) v(if_p) v(if_n) v(xdut.xmixer.xip.gate_p) v(xdut.xmixer.xip.gate_n)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {WAVE_NAME} v(rf) v(if_p) v(if_n) v(xdut.xmixer.gate_p) v(xdut.xmixer.gate_n)
+wrdata {WAVE_NAME} v(rf) v(if_p) v(if_n) v(xdut.xmixer.xip.gate_p) v(xdut.xmixer.xip.gate_n)
 .endc
 .end
 """

@@ -44,6 +44,36 @@ def test_mixer_body_refuses_changed_pins(tmp_path):
         blocks.mixer_body(netlist)
 
 
+MIXER_PINS = "vdd vss vdd_bleed rf lo_p lo_n if_p if_n trim0 trim1"
+IP_PINS = "vdd vss vdd_bleed rf rfb gate src lo_p lo_n if_p if_n trim0 trim1"
+
+
+def test_mixer_body_puts_the_ip_instances_in_place_of_the_ip(tmp_path):
+    mixer = tmp_path / "downmixer.spice"
+    mixer.write_text(f".subckt mixer {MIXER_PINS}\nxip {IP_PINS} ip\nxls src vss coil l=1n\n.ends mixer\n")
+    ip = tmp_path / "ip.spice"
+    ip.write_text(f".subckt ip {IP_PINS}\n* blocks\nxcore vdd vss x core\n.ends ip\n")
+    assert blocks.mixer_body(mixer, ip).splitlines() == ["xcore vdd 0 x core", "xls src 0 coil l=1n"]
+
+
+def test_mixer_body_refuses_an_ip_wired_to_other_nets(tmp_path):
+    mixer = tmp_path / "downmixer.spice"
+    mixer.write_text(f".subckt mixer {MIXER_PINS}\nxip {IP_PINS.replace('rfb gate', 'gate rfb')} ip\n.ends mixer\n")
+    ip = tmp_path / "ip.spice"
+    ip.write_text(f".subckt ip {IP_PINS}\nxcore vdd vss x core\n.ends ip\n")
+    with pytest.raises(MeasurementError, match="wires the IP"):
+        blocks.mixer_body(mixer, ip)
+
+
+def test_mixer_body_needs_an_ip(tmp_path):
+    mixer = tmp_path / "downmixer.spice"
+    mixer.write_text(f".subckt mixer {MIXER_PINS}\nxcore vdd vss x core\n.ends mixer\n")
+    ip = tmp_path / "ip.spice"
+    ip.write_text(f".subckt ip {IP_PINS}\nxcore vdd vss x core\n.ends ip\n")
+    with pytest.raises(MeasurementError, match="no IP instance"):
+        blocks.mixer_body(mixer, ip)
+
+
 def test_three_poles_come_back_from_their_response():
     poles = [300e6, 700e6, 2e9]
     response = blocks.Response(FREQUENCY, blocks.pole_response(FREQUENCY, 420.0, poles))
@@ -105,10 +135,10 @@ def test_switching_run_refuses_a_pair_with_no_current(tmp_path, monkeypatch, cel
 
 
 def test_levels_are_the_project_subcircuits_once(cells):
-    text = blocks.levels(cells, ("coil", "mixer", "downmixer"))
+    text = blocks.levels(cells, ("coil", "ip", "mixer", "downmixer"))
     assert ".include" not in text
     names = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
-    assert names == ["coil", "mixer", "downmixer"]
+    assert names == ["coil", "ip", "mixer", "downmixer"]
 
 
 def test_levels_refuse_a_netlist_without_a_listed_cell(tmp_path):
@@ -122,14 +152,14 @@ def test_levels_refuse_a_netlist_that_defines_a_project_level(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS + ".subckt mixer a b\n.ends mixer\n")
     with pytest.raises(MeasurementError, match="defines mixer"):
-        blocks.levels(str(netlist), ("coil", "mixer", "downmixer"))
+        blocks.levels(str(netlist), ("coil", "ip", "mixer", "downmixer"))
 
 
 def test_sweep_deck_defines_each_level_once(cells):
-    deck = sweep.deck("header.lib", cells, blocks.levels(cells, ("coil", "mixer", "downmixer")))
+    deck = sweep.deck("header.lib", cells, blocks.levels(cells, ("coil", "ip", "mixer", "downmixer")))
     includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
     assert includes == ["header.lib", cells]
-    assert [line.split()[1] for line in deck.splitlines() if line.startswith(".subckt")] == ["coil", "mixer", "downmixer"]
+    assert [line.split()[1] for line in deck.splitlines() if line.startswith(".subckt")] == ["coil", "ip", "mixer", "downmixer"]
 
 
 def test_a_redefined_subcircuit_fails_the_run(tmp_path, monkeypatch):
