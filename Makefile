@@ -8,7 +8,7 @@ export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 SAMPLES ?= 300
 
 .PHONY: all netlists packages layout layout-picture model test tt check mismatch crossings plots finger-comparison clean
-.PRECIOUS: build/crossings/%.txt
+.PRECIOUS: build/crossings/%.txt build/magic/%.spice
 
 all: netlists layout
 

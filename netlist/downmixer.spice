@@ -1,6 +1,7 @@
 * Greenband Downmixer
+* The blocks under the IP come from signoff for the cells that a configuration lists, and from
+* the decks' includes of their extractions for the others.
 .include coil.spice
-.include core.spice
 .include ip.spice
 
 * The bleed source's supply is a pin of mixer, so that the quiescent bench can feed it through a
