@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Wiring capacitance of the core's differential nets, from its extracted netlist."""
+"""Wiring capacitance of a drawn cell's differential nets, from its extracted netlist."""
 
 # LO self-mixing through unequal wiring on the two sides of the pair gives the IF a DC offset,
-# so each side of a pair is set beside the other, and so are the couplings that cross over.
-# The merge's Cfringe_ capacitors are left out: they are the devices' own fringe, which the kit's
-# model loses when fingers merge, and they are equal on both sides by construction.
+# and unequal wiring in the buffer sets its two halves' poles apart, so each side of a pair is
+# set beside the other, and so are the couplings that cross over. The cell comes from the
+# netlist's .subckt line. The merge's Cfringe_ capacitors are left out: they are the devices'
+# own fringe, which the kit's model loses when fingers merge, and they are equal on both sides
+# by construction.
 
 from __future__ import annotations
 
@@ -12,17 +14,33 @@ import re
 import sys
 from pathlib import Path
 
-PAIRS = (("gate_p", "gate_n"), ("out_p", "out_n"), ("lo_p", "lo_n"))
-
-# Couplings that carry the LO to the outputs or back to the other gate, side by side
-COUPLINGS = (
-    (("gate_p", "out_p"), ("gate_n", "out_n")),
-    (("gate_p", "out_n"), ("gate_n", "out_p")),
-    (("gate_p", "x"), ("gate_n", "x")),
-    (("out_p", "x"), ("out_n", "x")),
-    (("lo_p", "gate_n"), ("lo_n", "gate_p")),
-    (("lo_p", "gate"), ("lo_n", "gate")),
-)
+# Pairs, and the couplings set side by side, by cell
+CELLS = {
+    # couplings that carry the LO to the outputs or back to the other gate
+    "core": (
+        (("gate_p", "gate_n"), ("out_p", "out_n"), ("lo_p", "lo_n")),
+        (
+            (("gate_p", "out_p"), ("gate_n", "out_n")),
+            (("gate_p", "out_n"), ("gate_n", "out_p")),
+            (("gate_p", "x"), ("gate_n", "x")),
+            (("out_p", "x"), ("out_n", "x")),
+            (("lo_p", "gate_n"), ("lo_n", "gate_p")),
+            (("lo_p", "gate"), ("lo_n", "gate")),
+        ),
+    ),
+    # couplings that bypass the poles, cross to the other half or reach the shared bias
+    "buffer": (
+        (("in_p", "in_n"), ("gate_p", "gate_n"), ("if_p", "if_n")),
+        (
+            (("in_p", "if_p"), ("in_n", "if_n")),
+            (("gate_p", "if_n"), ("gate_n", "if_p")),
+            (("in_p", "if_n"), ("in_n", "if_p")),
+            (("in_p", "vbn"), ("in_n", "vbn")),
+            (("gate_p", "vbn"), ("gate_n", "vbn")),
+            (("if_p", "vbn"), ("if_n", "vbn")),
+        ),
+    ),
+}
 
 MERGE_FRINGE = "cfringe_"
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -55,6 +73,17 @@ def capacitors(text: str, source: str = "netlist") -> dict[frozenset, float]:
     return between
 
 
+def cell(text: str, source: str = "netlist") -> str:
+    """The one cell of CELLS that the netlist defines."""
+    defined = [line.split()[1].lower() for line in text.splitlines()
+               if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    known = [name for name in defined if name in CELLS]
+    if len(known) != 1:
+        found = ", ".join(defined) if defined else "no subcircuit"
+        raise BalanceError(f"{source} must define exactly one of {', '.join(CELLS)}, and defines {found}")
+    return known[0]
+
+
 def net_totals(between: dict[frozenset, float]) -> dict[str, float]:
     totals: dict[str, float] = {}
     for nets, farads in between.items():
@@ -70,14 +99,15 @@ def difference_percent(first: float, second: float) -> float:
 
 def balance(text: str, source: str = "netlist") -> tuple[list[tuple[str, float]], list[str]]:
     """Figures as (name, value), and lines for the reader."""
+    pairs, couplings = CELLS[cell(text, source)]
     between = capacitors(text, source)
     totals = net_totals(between)
-    missing = [net for pair in PAIRS for net in pair if totals.get(net, 0.0) <= 0.0]
+    missing = [net for pair in pairs for net in pair if totals.get(net, 0.0) <= 0.0]
     if missing:
         raise BalanceError(f"{source} has no wiring capacitance on {', '.join(missing)}")
     figures, lines = [], []
     worst = 0.0
-    for first, second in PAIRS:
+    for first, second in pairs:
         percent = difference_percent(totals[first], totals[second])
         worst = max(worst, percent)
         name = first.rsplit("_", 1)[0]
@@ -85,7 +115,7 @@ def balance(text: str, source: str = "netlist") -> tuple[list[tuple[str, float]]
                     (f"{name}_pair_percent", percent)]
         lines.append(f"{first} {totals[first] * 1e15:.2f} fF, {second} {totals[second] * 1e15:.2f} fF, "
                      f"{percent:.2f} % apart")
-    for left, right in COUPLINGS:
+    for left, right in couplings:
         left_ff = between.get(frozenset(left), 0.0) * 1e15
         right_ff = between.get(frozenset(right), 0.0) * 1e15
         figures += [(f"{left[0]}_{left[1]}_ff", left_ff), (f"{right[0]}_{right[1]}_ff", right_ff)]

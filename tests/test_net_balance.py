@@ -81,3 +81,74 @@ def test_command_prints_figures(tmp_path, capsys):
 
 def test_command_fails_on_a_missing_file(tmp_path):
     assert net_balance.main(["net_balance.py", str(tmp_path / "none.spice")]) == 1
+
+
+BUFFER_HEADER = ".subckt buffer vdd vss in_p in_n if_p if_n vbn\n"
+BUFFER_FOOTER = ".ends buffer\n"
+
+
+def buffer_netlist(*capacitors):
+    return BUFFER_HEADER + "".join(f"{line}\n" for line in capacitors) + BUFFER_FOOTER
+
+
+def buffer_balanced(input_ff="1f", gate="20f", output="50f"):
+    return [f"Cw0 in_p vss {input_ff}", f"Cw1 in_n vss {input_ff}", f"Cw2 gate_p vss {gate}",
+            f"Cw3 gate_n vss {gate}", f"Cw4 if_p vss {output}", f"Cw5 if_n vss {output}"]
+
+
+def test_buffer_equal_sides_give_zero():
+    values = figures(buffer_netlist(*buffer_balanced()))
+    assert values["worst_pair_percent"] == 0
+    assert values["if_n_ff"] == pytest.approx(50)
+    assert "lo_pair_percent" not in values
+
+
+def test_buffer_unequal_sides_in_both_orders():
+    more_p = figures(buffer_netlist(*buffer_balanced(), "Cw6 gate_p vss 0.5f"))
+    more_n = figures(buffer_netlist(*buffer_balanced(), "Cw6 gate_n vss 0.5f"))
+    assert more_p["gate_pair_percent"] == pytest.approx(200 * 0.5 / 40.5)
+    assert more_n["gate_pair_percent"] == pytest.approx(200 * 0.5 / 40.5)
+    assert more_p["gate_p_ff"] == pytest.approx(20.5)
+    assert more_n["gate_n_ff"] == pytest.approx(20.5)
+
+
+def test_buffer_worst_is_the_largest_pair_in_both_orders():
+    input_worse = figures(buffer_netlist(*buffer_balanced(), "Cw6 in_n vss 0.1f", "Cw7 if_p vss 1f"))
+    output_worse = figures(buffer_netlist(*buffer_balanced(), "Cw6 in_p vss 0.01f", "Cw7 if_n vss 2f"))
+    assert input_worse["worst_pair_percent"] == pytest.approx(200 * 0.1 / 2.1)
+    assert input_worse["in_pair_percent"] > input_worse["if_pair_percent"] > 0
+    assert output_worse["worst_pair_percent"] == pytest.approx(200 * 2 / 102)
+    assert output_worse["if_pair_percent"] > output_worse["in_pair_percent"] > 0
+
+
+def test_buffer_crossed_coupling_counts_on_both_nets():
+    values = figures(buffer_netlist(*buffer_balanced(), "Cw6 gate_p if_n 2f"))
+    assert values["gate_p_if_n_ff"] == pytest.approx(2)
+    assert values["gate_n_if_p_ff"] == 0
+    assert values["if_n_ff"] == pytest.approx(52)
+    assert values["gate_pair_percent"] == pytest.approx(200 * 2 / 42)
+
+
+def test_buffer_missing_net_fails():
+    with pytest.raises(BalanceError, match="if_n"):
+        net_balance.balance(buffer_netlist(*buffer_balanced()[:5]))
+
+
+def test_unknown_cell_fails():
+    text = ".subckt bias vdd vss vbn\n" + "".join(f"{line}\n" for line in buffer_balanced()) + ".ends\n"
+    with pytest.raises(BalanceError, match="bias"):
+        net_balance.balance(text)
+
+
+def test_two_known_cells_fail():
+    with pytest.raises(BalanceError, match="exactly one"):
+        net_balance.balance(netlist(*balanced()) + buffer_netlist(*buffer_balanced()))
+
+
+def test_command_prints_buffer_figures(tmp_path, capsys):
+    path = tmp_path / "buffer.spice"
+    path.write_text(buffer_netlist(*buffer_balanced(), "Cw6 if_n vss 1f"))
+    assert net_balance.main(["net_balance.py", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "worst_pair_percent = 1.9802" in printed
+    assert "if_p_vbn_ff = 0.0000" in printed
