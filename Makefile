@@ -164,8 +164,9 @@ finger-comparison: build/finger/core_per_finger.spice build/extracted/core_merge
 plots: $(PACKAGES)
 	python3 doc/datasheet_plots.py
 
-layout-picture: build/layout/core.gds $(PACKAGES)
+layout-picture: build/layout/core.gds build/layout/ip.gds $(PACKAGES)
 	python3 doc/layout_png.py
+	python3 doc/layout_png.py build/layout/ip.gds doc/ip_layout.png
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Draws doc/layout.png of the drawn core from build/layout/core.gds with KLayout."""
+"""Draws a built layout as a PNG for the documents, by default doc/layout.png of the core, with KLayout."""
 
 import sys
 
@@ -19,6 +19,7 @@ LAYERS = [
     ((67, 0), 0xa1887f, 0x4e342e, 13),  # Metal5
     ((36, 0), 0x90a4ae, 0x37474f, 3),   # MIM
     ((126, 0), 0xbdbdbd, 0x424242, 13), # TopMetal1
+    ((134, 0), 0xffab91, 0xbf360c, 9),  # TopMetal2
 ]
 
 

@@ -56,46 +56,9 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 file mkdir $out
 
 # Helpers
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
-        [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
-proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
+source layout/draw.tcl
 
 # Via stack between two metal levels (1 to 6) over an area
-proc stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-        rect via$level $x1 $y1 $x2 $y2
-        if {$level == 5} {
-            rect metal6 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
-        }
-    }
-    rect metal$to $x1 $y1 $x2 $y2
-}
-
-proc spot {from to x y {half 0.3}} {
-    stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
-}
-
-set wide_lines {}
-proc wide {name layer width current space} {
-    global wide_lines
-    lappend wide_lines [list $name $layer $width $current $space]
-}
-
-set ndiff {}
-set ties {}
 
 # MOS instance by its origin: the generator places the bounding box at the box corner,
 # so the corner is worked out from the finger pitch and the contact on one side. Under
@@ -159,10 +122,6 @@ proc unit {name type w_finger l nf x_left y_bar} {
     return [mos $name $type $w_finger $l $nf [expr {$x_left + $width / 2.0}] $oy]
 }
 
-proc strip_x {dev k} {
-    return [expr {[dict get $dev ox] + ($k - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}]
-}
-
 proc bar {dev} { return [dict get $dev bar] }
 
 # Source and drain strips of one parity run on Metal2 to a bus, with a via where they cross it
@@ -197,20 +156,6 @@ proc gate_line {dev x1 x2} {
     lassign [bar $dev] b1 b2
     rect metal1 $x1 $b1 $x2 [expr {$b1 + 0.5}]
     return [expr {$b1 + 0.25}]
-}
-
-proc ptap {x1 y1 x2 y2} {
-    global ties
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 $x1 $y1 $x2 $y2
-    lappend ties [list $x1 $y1 $x2 $y2]
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    rect nsubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 $x1 $y1 $x2 $y2
 }
 
 # rsil segment centred at x with its lower end at y0; returns the Metal2 pads of both ends
@@ -683,35 +628,4 @@ foreach net {vgm vbp vbn} {
 }
 wide vgm metal3 $bus_h(vgm) 0.27 0.6
 
-# Report
-select top cell
-set bb [box values]
-set area [expr {([lindex $bb 2] - [lindex $bb 0]) * ([lindex $bb 3] - [lindex $bb 1])}]
-puts [format "bias: %.1f um x %.1f um, %.0f um2" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}] $area]
-
-# Planned largest distance from N+ active (the MOS diffusions) to a tie: the farthest corner
-proc rect_distance {x y r} {
-    lassign $r x1 y1 x2 y2
-    set dx [expr {max(0.0, max($x1 - $x, $x - $x2))}]
-    set dy [expr {max(0.0, max($y1 - $y, $y - $y2))}]
-    return [expr {hypot($dx, $dy)}]
-}
-set worst 0.0
-set worst_name ""
-foreach entry $ndiff {
-    lassign $entry name x1 y1 x2 y2
-    foreach corner [list [list $x1 $y1] [list $x1 $y2] [list $x2 $y1] [list $x2 $y2]] {
-        set nearest 1e9
-        foreach tie $ties { set nearest [expr {min($nearest, [rect_distance {*}$corner $tie])}] }
-        if {$nearest > $worst} { set worst $nearest; set worst_name $name }
-    }
-}
-puts [format "planned N+ to tie, largest: %.2f um (%s)" $worst $worst_name]
-foreach line $wide_lines {
-    lassign $line name layer width current space
-    puts [format "line %s on %s: %.1f um for %.2f mA (%.1f mA allowed), %.2f um kept beside it" \
-        $name $layer $width $current [expr {$width * $metal_ma_per_um}] $space]
-}
-
-gds write $out/bias.gds
-quit -noprompt
+finish bias

@@ -17,41 +17,10 @@ foreach block {core bias buffer} {
 }
 
 # Helpers
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
-        [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
-proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
+source layout/draw.tcl
 
 # Via stack between two metal levels (1 to 7) over an area. TopVia1 and TopVia2 need wider
 # metal around them than the lower vias, and at least 1.9 um of cut area.
-proc stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-        if {$level >= 5} {
-            rect metal[expr {$level + 1}] [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
-            if {$level == 6} {
-                rect metal6 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
-            }
-        }
-        rect via$level $x1 $y1 $x2 $y2
-    }
-    rect metal$to $x1 $y1 $x2 $y2
-}
-
-proc spot {from to x y {half 0.3}} {
-    stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
-}
 
 # Port labels of each built block, from layout/pins.py: layer and point
 proc read_pins {block} {

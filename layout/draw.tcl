@@ -1,0 +1,101 @@
+# Drawing procedures shared by the layout scripts of Greenband Downmixer
+
+set wide_lines {}
+set ndiff {}
+set ties {}
+
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+        [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
+
+# Via stack between two metal levels (1 to 7) over an area. TopVia1 and TopVia2 need wider
+# metal around them than the lower vias, and TopVia2 at least 1.9 um of cut area.
+proc stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+        if {$level >= 5} {
+            rect metal[expr {$level + 1}] [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+            if {$level == 6} {
+                rect metal6 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+            }
+        }
+        rect via$level $x1 $y1 $x2 $y2
+    }
+    rect metal$to $x1 $y1 $x2 $y2
+}
+
+proc spot {from to x y {half 0.3}} {
+    stack $from $to [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+        [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
+    label $name c $layer
+}
+
+proc wide {name layer width current space} {
+    global wide_lines
+    lappend wide_lines [list $name $layer $width $current $space]
+}
+
+proc strip_x {dev k} {
+    return [expr {[dict get $dev ox] + ($k - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}]
+}
+
+proc ptap {x1 y1 x2 y2} {
+    global ties
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+    lappend ties [list [expr {min($x1,$x2)}] $y1 [expr {max($x1,$x2)}] $y2]
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect nsubdiff $x1 $y1 $x2 $y2
+    rect nsubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc rect_distance {x y r} {
+    lassign $r x1 y1 x2 y2
+    set dx [expr {max(0.0, max($x1 - $x, $x - $x2))}]
+    set dy [expr {max(0.0, max($y1 - $y, $y - $y2))}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# Size, the planned largest distance from N+ active (the MOS diffusions) to a tie at their
+# farthest corner, and the wide lines, then the GDS
+proc finish {cell} {
+    global ndiff ties wide_lines metal_ma_per_um out
+    select top cell
+    set bb [box values]
+    set width [expr {[lindex $bb 2] - [lindex $bb 0]}]
+    set height [expr {[lindex $bb 3] - [lindex $bb 1]}]
+    puts [format "%s: %.1f um x %.1f um, %.0f um2" $cell $width $height [expr {$width * $height}]]
+    set worst 0.0
+    set worst_name ""
+    foreach entry $ndiff {
+        lassign $entry name x1 y1 x2 y2
+        foreach corner [list [list $x1 $y1] [list $x1 $y2] [list $x2 $y1] [list $x2 $y2]] {
+            set nearest 1e9
+            foreach tie $ties { set nearest [expr {min($nearest, [rect_distance {*}$corner $tie])}] }
+            if {$nearest > $worst} { set worst $nearest; set worst_name $name }
+        }
+    }
+    puts [format "planned N+ to tie, largest: %.2f um (%s)" $worst $worst_name]
+    foreach line $wide_lines {
+        lassign $line name layer width current space
+        puts [format "wide line %s on %s: %.1f um for %.2f mA (%.1f mA allowed), %.2f um kept beside it" \
+            $name $layer $width $current [expr {$width * $metal_ma_per_um}] $space]
+    }
+    gds write $out/$cell.gds
+    quit -noprompt
+}
