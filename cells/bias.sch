@@ -36,10 +36,22 @@ C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 2120 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 2120 0 0 1 {name=l16 lab=vdd}
 T {equal to M3} 2040 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2800 0 0 0 {name=R1 w=0.5e-6 l=119.9e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 -30 0 0 {name=l17 lab=resistor}
-C {lab_pin.sym} 2800 30 0 0 {name=l18 lab=segment1}
-T {1.66 kOhm, with the segments 3.4 mA in the transconductor at tt} 2740 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2800 0 0 0 {name=R1 w=0.5e-6 l=22.91e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -30 0 0 {name=l103 lab=resistor}
+C {lab_pin.sym} 2800 30 0 0 {name=l104 lab=reference1}
+C {sg13g2_pr/rsil.sym} 2880 0 0 0 {name=R1B w=0.5e-6 l=22.91e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2880 -30 0 0 {name=l105 lab=reference1}
+C {lab_pin.sym} 2880 30 0 0 {name=l106 lab=reference2}
+C {sg13g2_pr/rsil.sym} 2960 0 0 0 {name=R1C w=0.5e-6 l=22.91e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2960 -30 0 0 {name=l107 lab=reference2}
+C {lab_pin.sym} 2960 30 0 0 {name=l108 lab=reference3}
+C {sg13g2_pr/rsil.sym} 3040 0 0 0 {name=R1D w=0.5e-6 l=22.91e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3040 -30 0 0 {name=l109 lab=reference3}
+C {lab_pin.sym} 3040 30 0 0 {name=l110 lab=reference4}
+C {sg13g2_pr/rsil.sym} 3120 0 0 0 {name=R1E w=0.5e-6 l=22.91e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 -30 0 0 {name=l111 lab=reference4}
+C {lab_pin.sym} 3120 30 0 0 {name=l112 lab=segment1}
+T {five segments as drawn, 1.63 kOhm with their heads; with R2 and R3 3.4 mA in the transconductor at tt} 2740 60 0 0 0.2 0.2 {}
 T {trim} -200 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R2 w=2e-6 l=29.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l19 lab=segment1}

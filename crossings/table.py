@@ -21,6 +21,8 @@ ROWS = (
     ("model", "gain_error_db", "Model against transistors, gain (dB)", "{:.2f}"),
     ("model", "model_lo_leak_dbv", "LO leakage, model (dBV rms)", "{:.1f}"),
     ("model", "p1db_dbm", "Input 1 dB compression (dBm)", "{:.2f}"),
+    ("noise", "nf_dsb_db", "DSB noise figure, estimate (dB)", "{:.2f}"),
+    ("lo_drive", "lo_loss_db", "Gain lost for 3 dB less LO (dB)", "{:.2f}"),
 )
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -67,7 +69,11 @@ def main(path: str) -> int:
     print("| Figure | " + " | ".join(corners) + " |")
     print("|---|" + "---|" * len(corners))
     missing = False
+    ran = {bench for bench, _ in figures}
     for bench, key, label, form in ROWS:
+        # rows of a bench that this run did not include are left out
+        if bench not in ran:
+            continue
         cells = []
         for corner in corners:
             value = figures.get((bench, corner), {}).get(key)

@@ -25,7 +25,7 @@ device gm_copy       4     0.13  2   ;# M17, two 25ths of the transconductor, fo
 device switch_feed   7.2   0.5   3   ;# M18, the same feed as the switch cell's replica
 device switch_copy   60    0.13  30  ;# M19, the same scaled switch
 device long_diode    108   1     27  ;# M20, the same long diode, xdiode copies X
-resistor reference   0.5   119.9     ;# R1, 1.66 kOhm, with R2 and R3 3.4 mA in the transconductor at tt
+resistor reference   0.5   114.55    ;# R1, five segments of 22.91 um, 1.63 kOhm with their heads, with R2 and R3 3.4 mA in the transconductor at tt
 resistor trim1       2     29.6      ;# R2, 108 Ohm, trim1 step of +6%
 resistor trim0       2     14.2      ;# R3, 54 Ohm, trim0 step of +3%
 resistor degeneration 2    6.7       ;# R4, 27.8 Ohm, 12.5 times the source coil

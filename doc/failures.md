@@ -143,3 +143,35 @@ A trial with the gate lines higher still failed the extraction's match with "por
 ## Crossing table lost the model's last figures
 
 After the model bench took its common-mode and switching-load terms, `make crossings` printed "missing" for the intercept and the model's gain error at every crossing. The rule took each bench's figures from the summary line of `signoff sim`, which lists the first 30 figures and ends with "and 4 more", and the model bench now prints 34. The rule now takes every figure from the logs in the bench's own run folder (`crossings/table.py --collect`), and the table was written again from the same runs without simulating them again. `make tt` on a fresh clone failed for the same reason with "model: no figure printed", because `signoff/tt_rows.py` did not accept the "and N more" ending, and it now does.
+
+## Drawn reference resistor 4% high
+
+With the bias first drawn, the whole mixer at tt drew 4.99 mA against 5.21 mA with the bias from its schematic, and the transconductor carried 3.36 mA instead of 3.52 mA. The schematic had R1 as one rsil of 119.9 um, and the layout drew it as five segments of 23.98 um to fit the bias's height. The kit's rsil model adds 4.5 Ohm um / w at each end of every resistor, 9 Ohm at 0.5 um, so the four extra pairs of ends added 72 Ohm. A device run at tt gave 1632 Ohm for the single resistor and 1704 Ohm for the five segments. The beta multiplier sets its current by that resistor, so the drawn bias ran about 4% low, and the lower switch current made the LO leakage look 0.4 dB better than the design. R1 is now five segments of 22.91 um in both the schematic and the layout, 1632 Ohm with their ends, and the extracted mixer draws 5.22 mA at tt with 3.52 mA in the transconductor.
+
+## Bias and buffer configurations defined the core twice
+
+`signoff/bias.toml` and `signoff/buffer.toml` list only their own block, so the core came from the decks. `netlist/downmixer.spice` still included the hierarchical core level and the decks included the core's extraction as well, and ngspice stopped on "unknown subckt gm" because it kept the hierarchical copy, whose leaves no deck defines. The hierarchical core level is now used only where signoff supplies it (a configuration that lists core), and every other configuration takes the core from its extraction.
+
+## Device cells of two blocks shared names in the IP
+
+The first assembly of the IP read the three built GDS files into one Magic session, which printed "cell definition reused" for three transistor cells. The kit's generators name their cells in the same sequence in every Magic session, so the core and the bias each held a different sg13_lv_nmos_8P3PGU, sg13_lv_nmos_JT5R98 and sg13_lv_nmos_YE6RKU, and the IP would have drawn the core's devices in place of the bias's. `gds unique` did not rename them. `layout/ip.tcl` now renames every cell of a block with the block's name before it reads the next one, and the IP's LVS matches.
+
+## Narrow start-up PMOS broke the kit generator's gate bar
+
+The start-up pull-up M8 is 0.15 um wide. Below 0.3 um the kit's generator widens the diffusion under the contacts, and its gate bar came 0.12 um from the contacts' Metal1 (M1.b), while that Metal1 fell under the minimum area (M1.d). M8 is drawn without the generator's gate bar, its gate is contacted once in the middle of the channel, and the contacts' Metal1 is extended.
+
+## Short diode fingers left Metal2 under its minimum area
+
+The reference diode M1 has 0.5 um fingers, and the generator's Metal2 on them fell under the minimum area (M2.d). The diode connection in `layout/bias.tcl` extends that Metal2 on fingers under 1 um.
+
+## rsil segments drawn 0.18 um off
+
+In the buffer's first layout, twelve M2.a errors came from slivers between the thin Metal2 jumpers and the R2 segments. The rsil generator puts the resistor body's corner at the box, not the corner of its 0.18 um surround, so every segment sat 0.18 um left of and below where the script expected it. `layout/buffer.tcl` places the box at the body's corner. `layout/core.tcl` has the same offset, but its wider jumpers cover it, and its DRC is clean.
+
+## TopMetal1 notches beside the MIM pads
+
+The 2.0 um TopMetal1 joins between a via stack and a MIM top plate left notches under the 1.64 um TM1.b space in the buffer and the bias. Each join is now as tall as the stack's TopMetal1 pad.
+
+## IP port strip short of its plate
+
+The first IP layout ran the rf strip on TopMetal1 up to 10 um below the DC block's label, which was 0.24 um short of the capacitor's TopMetal1 sheet. DRC flagged the gap (MIM.e and TM1.b), and LVS found the rf port without its capacitor. Each port strip now runs up to its label inside the plate. The vss straps turned 1.05 um from the vdd ring, under the 2 um TM2.b space, and now turn 4 um inside it.
