@@ -7,8 +7,9 @@ design carries, and the test or run that covers it. Rows 10 and 11 come from a s
 the plan and the specification. Rows 12 to 15 were found in the first transistor runs. Rows 16 to
 22 come from a review of the first circuit's netlists and benches and its runs at the crossings,
 rows 23 to 27 from a review of the corner, layout and model steps, rows 28 to 30 from the
-model's first runs, and rows 31 to 37 from a review of the drawn core, its extraction and the
-model, with device runs of the kit's model and runs of the project's decks at corners outside CI.
+model's first runs, rows 31 to 37 from a review of the drawn core, its extraction and the
+model, with device runs of the kit's model and runs of the project's decks at corners outside CI,
+and rows 38 to 47 from drawing the bias and the buffer and assembling the IP.
 
 Figures in rows 1 to 15 are from the first circuit's schematic, in the sign-off run ``signoff run
 signoff/downmixer.toml`` of that circuit, unless another run is named. Later rows name their run. The block runs named below simulated
@@ -352,3 +353,101 @@ are not kept in the project.
      - The model_gain row at every corner in the sign-off run (0.30, 0.35 and 0.04 dB on commit 843ff9b), the model
        bench with ``--schematic`` at the three corners on commit b938601 (0.05, 0.03 and 0.26 dB), and ``make -j4
        crossings`` on commit 843ff9b (within 0.34 dB at every crossing).
+   * - 38
+     - Both circuit faults patched the bias schematic alone. Once the bias is simulated from its
+       extraction, a schematic patch no longer reaches the rows that must catch it, and only LVS
+       would see it.
+     - serious
+     - Each circuit fault patches ``cells/bias.sch`` and ``layout/bias.tcl`` alike and rebuilds the
+       bias's merged extraction, so the extracted circuit carries the slip. The layout script keeps
+       the start-up drain's net and every size in one line each, so that a fault is one line.
+     - The faults stage of the sign-off run on commit b7a0c35: the start-up fault left 0.17, 0.13
+       and 0.21 mA after the ramp at tt, ss_cold and ff_hot (spec:startup), and the bias fault gave
+       -7.20, -10.48 and -2.01 dBm (spec:iip3, caught at ss_cold by 0.48 dB).
+   * - 39
+     - The drawn bias ran 4% low. The reference resistor R1 was one rsil of 119.9 um in the
+       schematic and five segments in the layout, and the kit's model adds 9 Ohm at each end of
+       every 0.5 um resistor, so the drawn run had 72 Ohm more (1704 against 1632 Ohm in a device
+       run at tt). The extracted mixer drew 4.99 mA against 5.21 mA, its LO leakage looked 0.4 dB
+       better than the design, and the bias fault's intercept stayed at -9.37 dBm at ss_cold, above
+       the row, because the lower switch current left the loads more headroom.
+     - serious
+     - R1 is five segments of 22.91 um in both the schematic and the layout, 1632 Ohm with their
+       ends, so the drawn reference has its designed value and the schematic describes what is
+       drawn.
+     - The quiescent bench at tt with every block extracted (5.22 mA, 3.52 mA in the
+       transconductor), and the bias fault caught at ss_cold.
+   * - 40
+     - A configuration that lists only the bias or the buffer takes the other blocks from the decks,
+       and the decks defined the core twice, as its hierarchical level and as its extraction, so
+       ngspice stopped on the missing leaves.
+     - serious
+     - The decks include the merged extraction of every drawn block, and signoff drops the copy of
+       each block that a configuration lists and simulates its own. The hierarchical core level
+       reaches a simulation only through the configurations that list core.
+     - ``signoff run`` on ``signoff/bias.toml`` and ``signoff/buffer.toml``, each with its own block
+       extracted and the others as drawn.
+   * - 41
+     - The kit's generators name their cells in the same sequence in every Magic session, so the
+       built core and bias each held different transistors named sg13_lv_nmos_8P3PGU,
+       sg13_lv_nmos_JT5R98 and sg13_lv_nmos_YE6RKU, and reading both into the IP would have
+       drawn one block's devices in place of the other's.
+     - serious
+     - ``layout/ip.tcl`` renames every cell of a block with the block's name before it reads the
+       next block.
+     - LVS of ``signoff/ip.toml``.
+   * - 42
+     - The extracted buffer's IF droop is about 0.3 dB above its schematic's (1.63, 1.90 and 1.26
+       dB against 1.32, 1.64 and 0.93 dB at tt, ss_cold and ff_hot, buffer.toml's own run). The
+       restored gate fringe adds 23 fF from each follower's gate to vdd and 23 fF to its output, the gate wiring
+       carries 19 fF against the schematic's 3 fF estimate, and R2's seven segments add their ends.
+     - minor
+     - None needed: the row's 3 dB leaves 1.1 dB at the worst corner, and the figure is the true
+       one.
+     - The if_bandwidth row of ``signoff/buffer.toml`` and of the whole mixer.
+   * - 43
+     - With every block extracted the LO leakage is about 5 dB below the schematic's, better than
+       the schematic, which needs a cause. The core's output wiring gives 2.6 to 3.3 dB (row 31).
+       The buffer gives 2.0 dB at tt: -42.70 dBV with the buffer from its schematic, -43.86 dBV
+       with its extraction less the wiring capacitors, and -44.72 dBV with the wiring. The
+       followers' restored fringe and their 19 fF of gate wiring deepen the input pole at 2.30 GHz.
+     - minor
+     - None: both are capacitance that the schematic understates, not capacitance that the
+       extraction drops.
+     - The quiescent bench at tt on scratch copies of the configuration with the buffer's netlist
+       exchanged, outside CI, recorded in the README.
+   * - 44
+     - The nets between the blocks carry wiring that no block's own extraction sees, and an
+       unequal route of out_p and out_n to the buffer would turn LO self-mixing into offset as the
+       pair's own wiring did.
+     - minor
+     - out_p and out_n leave the pair's tracks at the same level and reach the buffer on Metal5
+       with the same turns and lengths within 2.5 um. The IP's configuration holds the two nets
+       within 2% in extracted capacitance and prints what the assembly adds to every net between
+       blocks.
+     - The out_pair row and the block_wiring bench of ``signoff/ip.toml`` (182.42 and 181.72 fF,
+       0.38% apart), and conv_gain on the IP extracted as one netlist.
+   * - 45
+     - signoff runs no bench that no row uses, so a figure printed only for the record, such as the
+       wiring between blocks, never appears in a sign-off run.
+     - minor
+     - The wiring bench carries the out_pair row.
+     - The sign-off run of ``signoff/ip.toml``.
+   * - 46
+     - With every block extracted the IF droop at ff, 1.08 V, 85 C with wcs passives is 2.86 dB,
+       0.14 dB inside the specification's 3 dB. It was 2.34 dB with the buffer from its
+       schematic, and the extracted buffer's lower input pole (row 42) costs most where every RC
+       is at its largest.
+     - minor
+     - None in this step: the row holds at every corner and crossing. The droop is the first
+       figure to watch when the buffer or the IF poles change.
+     - ``make -j3 crossings`` on commit b7a0c35 (Crossings document, "Every block drawn").
+   * - 47
+     - The model's LO leakage lies 0.95 to 1.12 dB under the transistors' with every block
+       extracted, and up to 2.6 dB under at the hot crossings with wcs passives, where it agreed
+       within 0.24 dB on the schematics and within 0.2 dB with the buffer from its schematic. An
+       integrator reading the model's leakage would be told about 1 dB too little.
+     - minor
+     - Not traced yet. No row depends on the model's leakage, and the datasheet sets both figures
+       side by side.
+     - The model bench at every corner in the sign-off run and at the crossings.

@@ -14,7 +14,7 @@ The locked corners pair fast transistors with bcs passives and slow transistors 
 | fs_lovdd_hot_wcs | fs | 1.08 | 85 | wcs |
 | sf_lovdd_cold_wcs | sf | 1.08 | -40 | wcs |
 
-In fs the NMOS devices are fast and the PMOS devices slow, and sf is the reverse. `make -j4 crossings` runs the conversion, if_response, s11, quiescent, startup and model benches at each crossing, four crossings at a time, and prints the table with `crossings/table.py`. Each block is reached by one of these benches (bias by startup, gm by s11, bleed and switch by quiescent, buffer by if_response). The core is simulated from its extraction and the bias and buffer from their schematics, and the model takes its terms from block runs at each crossing.
+In fs the NMOS devices are fast and the PMOS devices slow, and sf is the reverse. `make -j4 crossings` runs the conversion, if_response, s11, quiescent, startup and model benches at each crossing, four crossings at a time, and prints the table with `crossings/table.py`. Each block is reached by one of these benches (bias by startup, gm by s11, bleed and switch by quiescent, buffer by if_response). Every block is now simulated from its extraction, and the model takes its terms from block runs at each crossing. The tables before the last one were run with the core alone drawn and the bias and buffer from their schematics.
 
 ## Results
 
@@ -110,9 +110,53 @@ The smaller MIM raises the transconductor's w_T, and the coils keep the input ma
 
 Before the model's changes its gain lay 0.87 to 1.56 dB above the transistors' on the honest extraction, and 1.00 to 1.70 dB above once the input was changed. With the drain-to-gate feedback and the drains' common mode and loads with the LO running taken from block runs (Design failures, "Model gain 1.4 dB above the honest extraction" and "Model gain 1.4 dB above the schematic"), it lies within 0.34 dB of the transistors at every crossing and within 0.35 dB at the locked corners.
 
+### Every block drawn
+
+With the bias, core and buffer each simulated from its merged extraction, and the reference resistor drawn as five segments of 22.91 um in both the schematic and the layout (Design failures, "Drawn reference resistor 4% high"). The crossings come from `make -j3 crossings` on commit b7a0c35, and the locked corners from `signoff run signoff/downmixer.toml` on the same commit.
+
+| Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs | fs_hivdd_cold_bcs | sf_hivdd_hot_bcs | fs_lovdd_hot_wcs | sf_lovdd_cold_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| Conversion gain (dB) | 16.51 | 14.81 | 15.85 | 14.41 | 15.99 | 14.47 | 15.69 | 15.84 | 15.80 |
+| IF droop, 10 to 150 MHz (dB) | 1.79 | 1.25 | 2.86 | 0.92 | 2.82 | 1.08 | 1.21 | 2.85 | 1.87 |
+| S11, worst in band (dB) | -18.4 | -14.4 | -12.0 | -16.3 | -12.5 | -16.1 | -15.8 | -12.1 | -16.8 |
+| LO leakage (dBV rms) | -42.5 | -45.0 | -51.5 | -38.6 | -52.8 | -35.2 | -43.9 | -51.9 | -44.2 |
+| Supply current (mA) | 5.65 | 5.31 | 4.00 | 5.75 | 3.39 | 8.28 | 5.98 | 3.75 | 4.81 |
+| Supply current after the 10 us ramp (mA) | 5.58 | 5.15 | 3.88 | 5.67 | 3.33 | 8.16 | 5.87 | 3.65 | 4.73 |
+| X (V) | 0.435 | 0.271 | 0.267 | 0.381 | 0.328 | 0.379 | 0.356 | 0.279 | 0.379 |
+| IF DC (V) | 0.475 | 0.354 | 0.385 | 0.314 | 0.358 | 0.479 | 0.477 | 0.382 | 0.325 |
+| I_gm (mA) | 3.80 | 3.60 | 2.70 | 3.90 | 2.29 | 5.55 | 4.02 | 2.53 | 3.28 |
+| I_bleed (mA) | 1.99 | 1.78 | 1.36 | 1.97 | 1.14 | 2.89 | 2.09 | 1.25 | 1.69 |
+| I_sw (mA) | 1.80 | 1.82 | 1.34 | 1.93 | 1.15 | 2.66 | 1.93 | 1.28 | 1.59 |
+| Two-tone IIP3, model (dBm) | -4.89 | -5.99 | -5.14 | -6.61 | -5.51 | -5.10 | -5.16 | -5.16 | -6.51 |
+| Model against transistors, gain (dB) | 0.32 | 0.04 | 0.03 | 0.15 | 0.34 | 0.01 | 0.23 | 0.13 | 0.30 |
+| LO leakage, model (dBV rms) | -43.2 | -46.4 | -53.7 | -38.8 | -55.4 | -35.0 | -45.0 | -54.2 | -45.2 |
+| Input 1 dB compression (dBm) | -14.65 | -15.55 | -15.10 | -16.13 | -15.27 | -14.56 | -14.74 | -15.08 | -16.29 |
+
+The locked corners, from the sign-off run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Conversion gain (dB) | 16.11 | 15.85 | 15.51 |
+| IF droop, 10 to 150 MHz (dB) | 1.63 | 1.88 | 1.26 |
+| S11, worst in band (dB) | -19.8 | -16.4 | -15.3 |
+| LO leakage (dBV rms) | -44.7 | -44.6 | -43.3 |
+| Supply current (mA) | 5.22 | 4.48 | 6.34 |
+| Supply current after the 10 us ramp (mA) | 5.12 | 4.40 | 6.19 |
+| X (V) | 0.351 | 0.389 | 0.303 |
+| IF DC (V) | 0.423 | 0.317 | 0.510 |
+| I_gm (mA) | 3.52 | 3.07 | 4.27 |
+| I_bleed (mA) | 1.79 | 1.54 | 2.21 |
+| I_sw (mA) | 1.72 | 1.54 | 2.06 |
+| Two-tone IIP3, model (dBm) | -5.64 | -6.38 | -4.51 |
+| Model against transistors, gain (dB) | 0.30 | 0.34 | 0.05 |
+| LO leakage, model (dBV rms) | -45.8 | -45.7 | -44.3 |
+| Input 1 dB compression (dBm) | -15.30 | -16.14 | -13.99 |
+
+Every row of the specification holds at every crossing. The lowest gain is 14.41 dB and the lowest intercept -6.61 dBm, both at ss, 1.08 V, -40 C with bcs passives, and the model lies within 0.34 dB of the transistors' gain everywhere. Drawing the bias and the buffer lowered the gain by 0.02 to 0.23 dB, most at the hot crossings with wcs passives, and moved every DC level and current by less than 5 mV and 0.06 mA, since the reference keeps its designed resistance. The IF droop rose by 0.1 to 0.5 dB, most with wcs passives, because the extracted buffer's input pole is lower than its schematic's (Design review, row 42). Its worst is 2.86 dB at ff, 1.08 V, 85 C with wcs passives, 0.14 dB inside the specification's 3 dB. The same capacitance lowers the LO leakage by 1.8 to 2.3 dB. The model's LO leakage now lies from 0.2 dB above to 2.6 dB under the transistors', most under at the hot crossings with wcs passives, where it lay 1.4 to 1.7 dB under before. The cause is not traced, and no row depends on it.
+
 ### Supply current
 
-The supply row is stated at tt, where the current is 5.21 mA. Over every corner and crossing the current reaches 8.34 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget that much. The constant-gm reference raises the transconductor current to 5.60 mA there, because its rsil is at its lowest with bcs passives at -40 C, and the slow PMOS bleed takes only 2.91 mA of it, so the switches carry 2.69 mA. The current changed by less than 0.05 mA with the gain margin work.
+The supply row is stated at tt, where the current is 5.22 mA with every block drawn. Over every corner and crossing the current reaches 8.28 mA at fs, 1.32 V, -40 C with bcs passives (8.34 mA before the bias and buffer were drawn), so an integrator should budget 8.4 mA. The constant-gm reference raises the transconductor current to 5.55 mA there, because its rsil is at its lowest with bcs passives at -40 C, and the slow PMOS bleed takes only 2.89 mA of it, so the switches carry 2.66 mA. The current changed by less than 0.05 mA with the gain margin work.
 
 The plan asks for a switch current of at least Gm times 40 mV, which was 1.3 mA with the Gm of its budget. With the Gm that the model bench measures on the final sizes, that floor is 1.46 mA at tt and 1.16 to 1.64 mA over the corners and crossings. The switch current meets it everywhere but at ss, 1.08 V, 85 C with wcs passives, where it is 1.15 mA against a floor of 1.16 mA (the floor was 1.00 mA there before the change, with the lower Gm). The 1.3 mA figure itself is missed there and at fs, 1.08 V, 85 C with wcs passives (1.28 mA). Both are hot with wcs passives, where the reference current and Gm fall together (see "Switch current at ss, 1.08 V, 85 C, wcs" below), and the compression sweep there shows no starved pair (P1dB -15.21 dBm and intercept -5.42 dBm at ss, 1.08 V, 85 C with wcs passives).
 
