@@ -19,9 +19,6 @@ foreach block {core bias buffer} {
 # Helpers
 source layout/draw.tcl
 
-# Via stack between two metal levels (1 to 7) over an area. TopVia1 and TopVia2 need wider
-# metal around them than the lower vias, and at least 1.9 um of cut area.
-
 # Port labels of each built block, from layout/pins.py: layer and point
 proc read_pins {block} {
     global out pin
@@ -195,7 +192,7 @@ stack 5 7 [expr {$strap_x - 1.0}] [expr {$core_vdd_y - 1.0}] [expr {$strap_x + 1
 hwire metal7 [lindex $vdd_ring 0] [expr {$strap_x + 1.0}] $core_vdd_y 2.5
 
 set vss_strap_x 205.0
-set vss_rail_y 27.305
+lassign [at core vss] core_vss_x vss_rail_y
 stack 1 5 [expr {$vss_strap_x - 0.5}] [expr {$vss_rail_y - 0.5}] [expr {$vss_strap_x + 0.5}] [expr {$vss_rail_y + 0.5}]
 stack 5 7 [expr {$vss_strap_x - 1.0}] [expr {$vss_rail_y - 1.0}] [expr {$vss_strap_x + 1.0}] [expr {$vss_rail_y + 1.0}]
 set turn_y [expr {[lindex $vdd_ring 1] + $ring_w + 4.0}]
