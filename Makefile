@@ -111,6 +111,21 @@ mismatch: netlists layout $(PACKAGES)
 	signoff sim signoff/downmixer.toml quiescent --corner tt --samples $(SAMPLES) $(if $(JOBS),-j $(JOBS)) --out build/mismatch; \
 	  status=$$?; python3 benches/mismatch.py build/mismatch/spec/quiescent $(SAMPLES) && exit $$status
 
+# Each bench of $(2) at the corner $* from the configuration $(1), each in its own folder under
+# build/$(3)/$*, with every figure that it printed collected into $@. A failed run is written as
+# such, and the table refuses it.
+define corner_runs
+@mkdir -p build/$(3)/$*
+@rm -f $@.part
+@for bench in $(2); do \
+  signoff sim $(1) $$bench --corner $* --samples 0 --out build/$(3)/$*/$$bench \
+    > build/$(3)/$*/$$bench.log 2>&1 \
+    || { cat build/$(3)/$*/$$bench.log; echo "$$bench $*: run failed" >> $@.part; }; \
+  python3 crossings/table.py --collect $$bench $* build/$(3)/$*/$$bench/spec/$$bench/$* >> $@.part \
+    || echo "$$bench $*: run failed" >> $@.part; \
+done; mv $@.part $@
+endef
+
 # Crossings of the specification's ranges that the locked corners miss, outside CI. Each
 # crossing runs in its own folder, so `make -j4 crossings` runs four side by side.
 CROSSINGS := ss_hivdd_cold ff_lovdd_hot_bcs ff_lovdd_hot_wcs ss_lovdd_cold_bcs ss_lovdd_hot_wcs \
@@ -122,15 +137,7 @@ crossings: $(CROSSINGS:%=build/crossings/%.txt)
 	@python3 crossings/table.py build/crossings/figures.txt
 
 build/crossings/%.txt: netlists layout model $(PACKAGES)
-	@mkdir -p build/crossings/$*
-	@rm -f $@.part
-	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/downmixer.toml $$bench --corner $* --samples 0 --out build/crossings/$*/$$bench \
-	    > build/crossings/$*/$$bench.log 2>&1 \
-	    || { cat build/crossings/$*/$$bench.log; echo "$$bench $*: run failed" >> $@.part; }; \
-	  python3 crossings/table.py --collect $$bench $* build/crossings/$*/$$bench/spec/$$bench/$* >> $@.part \
-	    || echo "$$bench $*: run failed" >> $@.part; \
-	done; mv $@.part $@
+	$(call corner_runs,crossings/downmixer.toml,$(CROSSING_BENCHES),crossings)
 
 # The whole mixer on the schematics of every block with their estimated wire loads, at the three
 # corners, for the datasheet's schematic figures. Outside CI; `make -j3 schematic` runs the
@@ -148,15 +155,7 @@ schematic: $(SCHEMATIC_CORNERS:%=build/schematic/%.txt)
 	@python3 crossings/table.py build/schematic/figures.txt
 
 build/schematic/%.txt: build/schematic/core.spice netlists layout model $(PACKAGES)
-	@mkdir -p build/schematic/$*
-	@rm -f $@.part
-	@for bench in $(SCHEMATIC_BENCHES); do \
-	  signoff sim schematic/downmixer.toml $$bench --corner $* --samples 0 --out build/schematic/$*/$$bench \
-	    > build/schematic/$*/$$bench.log 2>&1 \
-	    || { cat build/schematic/$*/$$bench.log; echo "$$bench $*: run failed" >> $@.part; }; \
-	  python3 crossings/table.py --collect $$bench $* build/schematic/$*/$$bench/spec/$$bench/$* >> $@.part \
-	    || echo "$$bench $*: run failed" >> $@.part; \
-	done; mv $@.part $@
+	$(call corner_runs,schematic/downmixer.toml,$(SCHEMATIC_BENCHES),schematic)
 
 # Conversion gain at tt on Magic's per-finger netlist with the kit's pre-layout gate capacitance
 # on every finger, beside the merged netlist. The per-finger run takes about 6 minutes.
