@@ -58,8 +58,6 @@ file mkdir $out
 # Helpers
 source layout/draw.tcl
 
-# Via stack between two metal levels (1 to 6) over an area
-
 # MOS instance by its origin: the generator places the bounding box at the box corner,
 # so the corner is worked out from the finger pitch and the contact on one side. Under
 # 0.3 um the generator widens the diffusion under the contacts, which moves the contacts
