@@ -116,15 +116,15 @@ The two circuit faults patch `cells/bias.sch` and `layout/bias.tcl` alike and re
 
 ## Offset over 300 samples
 
-`make mismatch JOBS=3` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit aaf9ede, with the extracted core and schematic bias and buffer, outside CI. The CI figure beside it is the sign-off run's 30 samples, on commit 843ff9b with the same circuit.
+`make mismatch JOBS=6` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit b7a0c35, with every block extracted, outside CI. The CI figure beside it is the sign-off run's 30 samples on the same commit.
 
 | Figure | Samples | Worst | Mean | Sigma |
 |---|---|---|---|---|
-| IF offset, magnitude (mV) | 300 | 16.81 | 3.86 | 2.98 |
-| IF offset, magnitude (mV), sign-off run | 30 | 9.03 | | |
-| Supply current (mA) | 300 | 6.00 | 5.20 | 0.30 |
+| IF offset, magnitude (mV) | 300 | 16.15 | 3.69 | 2.93 |
+| IF offset, magnitude (mV), sign-off run | 30 | 8.42 | | |
+| Supply current (mA) | 300 | 5.94 | 5.22 | 0.28 |
 
-Every sample meets the 30 mV offset row. The nominal circuit has 0.035 mV of offset at tt since the pair was redrawn symmetric (Layout), so the offset is now mismatch alone, and the mean of the magnitudes fell from 4.44 to 3.86 mV against the record on the earlier layout (commit 89680a7). The switch current ranged from 1.29 to 2.17 mA over the samples, and the supply current from 4.40 to 6.00 mA. The supply current row is stated at the nominal circuit, where it is 5.21 mA, and the worst sample draws 6.002 mA, just above its 6 mA. The nominal sits 2.6 sigma below the row, so an integrator who budgets the supply over mismatch at tt should allow about 6.1 mA, and over the specification's ranges 8.4 mA (Results).
+Every sample meets the 30 mV offset row. The nominal circuit has 0.035 mV of offset at tt since the pair was redrawn symmetric (Layout), so the offset is mismatch alone. Against the record with the bias and buffer from their schematics (commit aaf9ede: worst 16.81 mV, mean 3.86 mV, sigma 2.98 mV), drawing them moved the offset by less than the spread of the draw. The switch current ranged from 1.34 to 2.19 mA over the samples, and the supply current from 4.45 to 5.94 mA, so every sample also meets the 6 mA supply row, which is stated at the nominal circuit (5.22 mA). The nominal sits 2.8 sigma below the row, so an integrator who budgets the supply over mismatch at tt should allow 6 mA, and over the specification's ranges 8.4 mA (Results).
 
 ## Layout
 
