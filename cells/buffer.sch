@@ -15,7 +15,7 @@ T {Positive side} -200 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} -200 0 0 0 {name=R2P w=0.5e-6 l=150e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -30 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} -200 30 0 0 {name=l2 lab=gate_p}
-T {R2 2.1 kohm, four times Rd keeps the poles apart} -190 50 0 0 0.2 0.2 {}
+T {R2 2.1 kohm, near five times Rd, keeps the poles apart} -190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C2P model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=gate_p}
 C {lab_pin.sym} 100 30 0 0 {name=l4 lab=vss}

@@ -8,7 +8,7 @@ set size(follower_ng) 24   ;# 5 um fingers
 set size(sink_w) 40         ;# 0.4 mA, ten times the vbn diode
 set size(sink_l) 1          ;# the vbn diode's length
 set size(sink_ng) 20        ;# 2 um fingers, as the vbn diode's
-set size(pole_w) 0.5        ;# R2 2.1 kOhm, four times Rd keeps the poles apart
+set size(pole_w) 0.5        ;# R2 2.1 kOhm, near five times Rd, keeps the poles apart
 set size(pole_l) 150
 set size(pole_segments) 7   ;# odd, so that in and gate leave at opposite ends
 set size(pole_c) 3          ;# C2 14 fF, the follower input adds about 0.1 pF
