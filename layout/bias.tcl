@@ -136,19 +136,6 @@ proc strips_to {dev parity y_end bus_y1 bus_y2 {via via2}} {
     }
 }
 
-# Diode connection: Metal1 from the strips of one parity up to the gate bar. The Metal2 that
-# the generator puts on a short strip is under its minimum area, so it grows downward.
-proc diode {dev parity} {
-    lassign [bar $dev] b1 b2
-    for {set k $parity} {$k <= [dict get $dev nf]} {incr k 2} {
-        set x [strip_x $dev $k]
-        rect metal1 [expr {$x - 0.15}] [expr {[dict get $dev dtop] - 0.2}] [expr {$x + 0.15}] $b2
-        if {[dict get $dev w] < 1.0} {
-            rect metal2 [expr {$x - 0.14}] [expr {[dict get $dev dbottom] - 0.3}] [expr {$x + 0.14}] [dict get $dev dtop]
-        }
-    }
-}
-
 # Gate line over the bars of a group of units, from x1 to x2
 proc gate_line {dev x1 x2} {
     lassign [bar $dev] b1 b2

@@ -94,15 +94,6 @@ proc strips_to {dev parity y_end bus_y1 bus_y2 {via via2} {width 0.28}} {
     }
 }
 
-# Diode connection: Metal1 from the strips of one parity up to the gate bar
-proc diode {dev parity} {
-    lassign [bar $dev] b1 b2
-    for {set k $parity} {$k <= [dict get $dev nf]} {incr k 2} {
-        set x [strip_x $dev $k]
-        rect metal1 [expr {$x - 0.15}] [expr {[dict get $dev dtop] - 0.2}] [expr {$x + 0.15}] $b2
-    }
-}
-
 # rsil segment centred at x with its lower end at y0; returns the Metal2 pads of both ends
 proc rsil {name w l x y0} {
     set cy [expr {$y0 + $l / 2.0 + 0.53}]

@@ -64,6 +64,20 @@ proc ntap {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# Diode connection: Metal1 from the strips of one parity up to the gate bar, which each
+# script's own bar gives. The Metal2 that
+# the generator puts on a short strip is under its minimum area, so it grows downward.
+proc diode {dev parity} {
+    lassign [bar $dev] b1 b2
+    for {set k $parity} {$k <= [dict get $dev nf]} {incr k 2} {
+        set x [strip_x $dev $k]
+        rect metal1 [expr {$x - 0.15}] [expr {[dict get $dev dtop] - 0.2}] [expr {$x + 0.15}] $b2
+        if {[dict get $dev w] < 1.0} {
+            rect metal2 [expr {$x - 0.14}] [expr {[dict get $dev dbottom] - 0.3}] [expr {$x + 0.14}] [dict get $dev dtop]
+        }
+    }
+}
+
 proc rect_distance {x y r} {
     lassign $r x1 y1 x2 y2
     set dx [expr {max(0.0, max($x1 - $x, $x - $x2))}]
