@@ -143,17 +143,6 @@ proc gate_line {dev x1 x2} {
     return [expr {$b1 + 0.25}]
 }
 
-# rsil segment centred at x with its lower end at y0; returns the Metal2 pads of both ends
-proc rsil {name w l x y0} {
-    set cy [expr {$y0 + $l / 2.0 + 0.53}]
-    box values [snap [expr {$x - $w/2.0 - 0.18}]] [snap $y0] [snap [expr {$x - $w/2.0 - 0.18}]] [snap $y0]
-    magic::gencell sg13g2::rsil $name w $w l $l bar 0 guard 0
-    set half [expr {$w / 2.0 - 0.07}]
-    return [dict create x $x half $half \
-        top [list [expr {$cy + $l/2.0 + 0.055}] [expr {$cy + $l/2.0 + 0.345}]] \
-        bottom [list [expr {$cy - $l/2.0 - 0.345}] [expr {$cy - $l/2.0 - 0.055}]]]
-}
-
 # Metal2 from a resistor end to a Metal3 track, with via2 on the track
 proc res_to_track {res end track_y track_w} {
     set x [dict get $res x]

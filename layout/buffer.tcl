@@ -77,7 +77,7 @@ proc strips_to {dev parity y_end bus_y1 bus_y2 {via via2} {width 0.28}} {
 
 # rsil segment centred at x with its lower end at y0; returns the Metal2 pads of both ends.
 # The generator puts the body's corner, not the resistor block's, at the box.
-proc rsil {name w l x y0} {
+proc rsil_body {name w l x y0} {
     set cy [expr {$y0 + $l / 2.0 + 0.53}]
     box values [snap [expr {$x - $w/2.0}]] [snap [expr {$y0 + 0.18}]] [snap [expr {$x - $w/2.0}]] [snap [expr {$y0 + 0.18}]]
     magic::gencell sg13g2::rsil $name w $w l $l bar 0 guard 0
@@ -201,7 +201,7 @@ foreach side {p n} {
     # and the bottom, so that in enters at the input edge and gate leaves at the top
     set parts {}
     for {set i 0} {$i < $size(pole_segments)} {incr i} {
-        lappend parts [rsil r2_${side}_$i $size(pole_w) $pole_seg [expr {$s * ($u_chain + $i * $chain_pitch)}] $y_chain]
+        lappend parts [rsil_body r2_${side}_$i $size(pole_w) $pole_seg [expr {$s * ($u_chain + $i * $chain_pitch)}] $y_chain]
     }
     for {set i 0} {$i < $size(pole_segments) - 1} {incr i} {
         set end [expr {$i % 2 ? "bottom" : "top"}]

@@ -94,17 +94,6 @@ proc strips_to {dev parity y_end bus_y1 bus_y2 {via via2} {width 0.28}} {
     }
 }
 
-# rsil segment centred at x with its lower end at y0; returns the Metal2 pads of both ends
-proc rsil {name w l x y0} {
-    set cy [expr {$y0 + $l / 2.0 + 0.53}]
-    box values [snap [expr {$x - $w/2.0 - 0.18}]] [snap $y0] [snap [expr {$x - $w/2.0 - 0.18}]] [snap $y0]
-    magic::gencell sg13g2::rsil $name w $w l $l bar 0 guard 0
-    set half [expr {$w / 2.0 - 0.07}]
-    return [dict create x $x half $half \
-        top [list [expr {$cy + $l/2.0 + 0.055}] [expr {$cy + $l/2.0 + 0.345}]] \
-        bottom [list [expr {$cy - $l/2.0 - 0.345}] [expr {$cy - $l/2.0 - 0.055}]]]
-}
-
 # Metal2 from a resistor end to a Metal3 track, with via2 on the track
 proc res_to_track {res end track_y track_w {width 0}} {
     set x [dict get $res x]

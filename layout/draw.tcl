@@ -64,6 +64,19 @@ proc ntap {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# rsil segment about x with its lower end about y0; returns the Metal2 pads of both ends. The
+# generator puts the body's corner, not the resistor block's, at the box, so the body sits
+# 0.18 um left of and below that place, and the core's and the bias's wide jumpers cover it.
+proc rsil {name w l x y0} {
+    set cy [expr {$y0 + $l / 2.0 + 0.53}]
+    box values [snap [expr {$x - $w/2.0 - 0.18}]] [snap $y0] [snap [expr {$x - $w/2.0 - 0.18}]] [snap $y0]
+    magic::gencell sg13g2::rsil $name w $w l $l bar 0 guard 0
+    set half [expr {$w / 2.0 - 0.07}]
+    return [dict create x $x half $half \
+        top [list [expr {$cy + $l/2.0 + 0.055}] [expr {$cy + $l/2.0 + 0.345}]] \
+        bottom [list [expr {$cy - $l/2.0 - 0.345}] [expr {$cy - $l/2.0 - 0.055}]]]
+}
+
 # Diode connection: Metal1 from the strips of one parity up to the gate bar, which each
 # script's own bar gives. The Metal2 that
 # the generator puts on a short strip is under its minimum area, so it grows downward.
