@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.lo_drive import drive_gains, drive_loss_db, staircase_windows  # noqa: E402
+from measure.quadrature import Pair, lo_leak_dbv, offset_mv, pair_conversion, worse_channel  # noqa: E402
 from measure.spectrum import (  # noqa: E402
     MeasurementError, amplitude, check_periods, check_window, dbv_rms, decibels, if_frequency, mean, read_text, read_wave,
 )
@@ -18,7 +19,10 @@ from measure.spectrum import (  # noqa: E402
 SINGLE_KEYS = ("bench", "f_lo", "t_start", "t_stop")
 STAIRCASE_KEYS = ("t_step", "lo_emf")
 LIST_KEYS = ("f_rf", "lo_emf")
-RF_TONES = {"conversion": 1, "if_response": 2, "quiescent": 0, "lo_drive": 1}
+RF_TONES = {
+    "conversion": 1, "if_response": 2, "quiescent": 0, "lo_drive": 1,
+    "iq_conversion": 1, "iq_mismatch": 1, "iq_if_response": 2, "iq_quiescent": 0,
+}
 STAIRCASES = ("lo_drive",)
 
 # The specification's LO, peak differential EMF
@@ -136,7 +140,83 @@ def lo_drive(wave, params) -> list[tuple[str, float]]:
     return figures + [("lo_loss_db", drive_loss_db(levels, NOMINAL_LO_EMF))]
 
 
-BENCHES = {"conversion": conversion, "if_response": if_response, "quiescent": quiescent, "lo_drive": lo_drive}
+# I/Q pair
+
+def iq_outputs(wave) -> tuple:
+    return wave.differential("v(if_i_p)", "v(if_i_n)"), wave.differential("v(if_q_p)", "v(if_q_n)")
+
+
+def iq_pair(wave, params, f_rf: float) -> Pair:
+    output_i, output_q = iq_outputs(wave)
+    pin = wave.differential("v(rf_p)", "v(rf_n)")
+    window = (params["t_start"], params["t_stop"])
+    return pair_conversion(wave.time, pin, output_i, output_q, f_rf, params["f_lo"], *window)
+
+
+def bounded_rejection(pair: Pair) -> float:
+    """Image rejection, refused where unbounded, as a real simulation never gives that."""
+    rejection = pair.image_rejection_db
+    if math.isinf(rejection):
+        arrangement = "quadrature" if rejection > 0 else "reversed quadrature"
+        raise MeasurementError(
+            f"image rejection is unbounded: the I and Q IF tones are in exact balance and exact {arrangement}, "
+            "which no simulation gives, so check the IF columns")
+    return rejection
+
+
+def iq_quiescent(wave, params) -> list[tuple[str, float]]:
+    window = (params["t_start"], params["t_stop"])
+    output_i, output_q = iq_outputs(wave)
+    leak_i = lo_leak_dbv(wave.time, output_i, params["f_lo"], *window)
+    leak_q = lo_leak_dbv(wave.time, output_q, params["f_lo"], *window)
+    offset_i = offset_mv(wave.time, output_i, *window)
+    offset_q = offset_mv(wave.time, output_q, *window)
+    return [
+        ("lo_leak_dbv", worse_channel(leak_i, leak_q)[1]),
+        ("offset_mv", worse_channel(offset_i, offset_q)[1]),
+        ("lo_leak_i_dbv", leak_i),
+        ("lo_leak_q_dbv", leak_q),
+        ("offset_i_mv", offset_i),
+        ("offset_q_mv", offset_q),
+    ]
+
+
+def iq_conversion(wave, params) -> list[tuple[str, float]]:
+    pair = iq_pair(wave, params, params["f_rf"][0])
+    return [
+        ("gain_i_db", pair.gain_i_db),
+        ("gain_q_db", pair.gain_q_db),
+        ("gain_balance_db", pair.gain_balance_db),
+        ("phase_signed_deg", pair.phase_signed_deg),
+        ("phase_error_deg", pair.phase_error_deg),
+        ("image_rejection_db", bounded_rejection(pair)),
+    ] + iq_quiescent(wave, params)
+
+
+def iq_if_response(wave, params) -> list[tuple[str, float]]:
+    pairs = {}
+    for f_rf in params["f_rf"]:
+        pairs[round(abs(if_frequency(f_rf, params["f_lo"])) / 1e6)] = iq_pair(wave, params, f_rf)
+    if sorted(pairs) != [10, 150]:
+        raise MeasurementError(f"iq_if_response expects IF tones at 10 and 150 MHz, found {sorted(pairs)} MHz")
+    droop_i = abs(pairs[10].gain_i_db - pairs[150].gain_i_db)
+    droop_q = abs(pairs[10].gain_q_db - pairs[150].gain_q_db)
+    return [
+        ("gain_i_10_db", pairs[10].gain_i_db),
+        ("gain_i_150_db", pairs[150].gain_i_db),
+        ("gain_q_10_db", pairs[10].gain_q_db),
+        ("gain_q_150_db", pairs[150].gain_q_db),
+        ("droop_i_db", droop_i),
+        ("droop_q_db", droop_q),
+        ("droop_db", worse_channel(droop_i, droop_q)[1]),
+    ]
+
+
+BENCHES = {
+    "conversion": conversion, "if_response": if_response, "quiescent": quiescent, "lo_drive": lo_drive,
+    "iq_conversion": iq_conversion, "iq_mismatch": iq_conversion, "iq_if_response": iq_if_response,
+    "iq_quiescent": iq_quiescent,
+}
 
 
 def measure(folder: Path) -> list[tuple[str, float]]:

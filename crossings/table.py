@@ -23,6 +23,23 @@ ROWS = (
     ("model", "p1db_dbm", "Input 1 dB compression (dBm)", "{:.2f}"),
     ("noise", "nf_dsb_db", "DSB noise figure, estimate (dB)", "{:.2f}"),
     ("lo_drive", "lo_loss_db", "Gain lost for 3 dB less LO (dB)", "{:.2f}"),
+    ("iq_conversion", "gain_i_db", "I channel gain (dB)", "{:.2f}"),
+    ("iq_conversion", "gain_q_db", "Q channel gain (dB)", "{:.2f}"),
+    ("iq_conversion", "gain_balance_db", "Gain of I over Q, magnitude (dB)", "{:.3f}"),
+    ("iq_conversion", "phase_signed_deg", "Phase error, signed (degree)", "{:.3f}"),
+    ("iq_if_response", "droop_db", "IF droop of the worse channel, 10 to 150 MHz (dB)", "{:.2f}"),
+    ("iq_s11", "s11_db", "Differential S11, worst in band (dB)", "{:.1f}"),
+    ("iq_quiescent", "idd_ma", "Supply current (mA)", "{:.2f}"),
+    ("iq_startup", "idd_ma", "Supply current after the 10 us ramp (mA)", "{:.2f}"),
+    ("iq_quiescent", "x_dc_v", "X (V)", "{:.3f}"),
+    ("iq_quiescent", "out_dc_v", "Quad drains (V)", "{:.3f}"),
+    ("iq_quiescent", "if_dc_v", "IF DC (V)", "{:.3f}"),
+    ("iq_quiescent", "i_gm_p_ma", "I_gm a side (mA)", "{:.2f}"),
+    ("iq_quiescent", "i_bleed_ip_ma", "I_bleed a node (mA)", "{:.3f}"),
+    ("iq_quiescent", "i_sw_ip_ma", "I_sw at x_ip (mA)", "{:.3f}"),
+    ("iq_quiescent", "i_sw_in_ma", "I_sw at x_in (mA)", "{:.3f}"),
+    ("iq_quiescent", "i_sw_qp_ma", "I_sw at x_qp (mA)", "{:.3f}"),
+    ("iq_quiescent", "i_sw_qn_ma", "I_sw at x_qn (mA)", "{:.3f}"),
 )
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")

@@ -20,14 +20,15 @@ class Summary:
     sigma: float
 
 
-def summary(values) -> Summary:
-    """Worst is the largest value, as for a row with an upper limit. Sigma is the sample deviation (N - 1)."""
+def summary(values, lowest: bool = False) -> Summary:
+    """Worst is the largest value, as for a row with an upper limit, or with lowest the smallest, as
+    for a row with a lower limit. Sigma is the sample deviation (N - 1)."""
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < 2:
         raise MeasurementError(f"{values.size} values, need at least 2 samples")
     if not np.all(np.isfinite(values)):
         raise MeasurementError("NaN or infinite value among the samples")
-    return Summary(count=int(values.size), worst=float(values.max()), mean=float(values.mean()),
+    return Summary(count=int(values.size), worst=float(values.min() if lowest else values.max()), mean=float(values.mean()),
                    sigma=float(values.std(ddof=1)))
 
 

@@ -28,6 +28,11 @@ def test_summary_worst_is_largest_not_largest_magnitude():
     assert summary([-8.0, 2.0]).worst == 2.0
 
 
+@pytest.mark.parametrize("values", [[31.0, 45.0, 38.0], [45.0, 38.0, 31.0]])
+def test_summary_worst_of_a_lower_limit_is_smallest(values):
+    assert summary(values, lowest=True).worst == 31.0
+
+
 @pytest.mark.parametrize("values, message", [
     ([], "need at least 2"),
     ([4.0], "need at least 2"),
@@ -109,3 +114,32 @@ def test_script_refuses_bad_folders(tmp_path, damage, count, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert result.stdout == ""
+
+
+# The I/Q pair's samples
+
+def iq_sample_folders(folder, rejections=(41.0, 33.5, 52.0), phases=(0.4, 1.7, 0.2)):
+    for number, (rejection, phase) in enumerate(zip(rejections, phases), start=1):
+        sample = folder / f"tt_sample_{number}"
+        sample.mkdir()
+        (sample / "post.log").write_text(
+            f"gain_balance_db = 0.05\nphase_error_deg = {phase}\nimage_rejection_db = {rejection}\n"
+            f"lo_leak_dbv = -70.0\noffset_mv = 3.0\n")
+        (sample / "run.log").write_text("idd_ma = 9.7\n")
+
+
+def test_script_takes_the_least_image_rejection(tmp_path):
+    iq_sample_folders(tmp_path)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "3", "iq_mismatch"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    rows = {line.split()[0]: line.split()[1:5] for line in result.stdout.splitlines()[1:]}
+    assert float(rows["image_rejection_db"][1]) == pytest.approx(33.5)
+    assert float(rows["phase_error_deg"][1]) == pytest.approx(1.7)
+
+
+def test_script_refuses_an_unknown_bench(tmp_path):
+    iq_sample_folders(tmp_path)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "3", "nobench"], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "usage" in result.stderr

@@ -1,0 +1,67 @@
+Greenband Downmixer I/Q pair, IF response, RF at 2.31 and 2.45 GHz
+.include netlist/iq_downmixer.spice
+* the drawn blocks that a configuration does not list, as extracted
+.include build/extracted/bias_merged.spice
+.include build/extracted/buffer_merged.spice
+
+.param f_lo=2.3e9 f_low=2.31e9 f_high=2.45e9 p_rf=-40 t_start=200n t_stop=300n
+.param a_rf={sqrt(8*50*1e-3*10**(p_rf/10))}
+
+* supply ramp with RF and LO running
+vsupply vdd 0 pwl(0 0 20n {vdd})
+
+* two small tones in one run, 10 and 150 MHz IF, from a 50 ohm differential source
+vrf_low_p emf_low_p 0 sin(0 {a_rf/2} {f_low})
+vrf_high_p emf_p emf_low_p sin(0 {a_rf/2} {f_high})
+vrf_low_n emf_low_n 0 sin(0 {-a_rf/2} {f_low})
+vrf_high_n emf_n emf_low_n sin(0 {-a_rf/2} {f_high})
+rrf_p emf_p rf_p 25
+rrf_n emf_n rf_n 25
+
+* Q lags I by 90 degrees at the LO
+vlo_i_p elo_i_p 0 sin(0 0.2 {f_lo})
+vlo_i_n elo_i_n 0 sin(0 -0.2 {f_lo})
+vlo_q_p elo_q_p 0 sin(0 0.2 {f_lo} 0 0 -90)
+vlo_q_n elo_q_n 0 sin(0 -0.2 {f_lo} 0 0 -90)
+rlo_i_p elo_i_p lo_i_p 50
+rlo_i_n elo_i_n lo_i_n 50
+rlo_q_p elo_q_p lo_q_p 50
+rlo_q_n elo_q_n lo_q_n 50
+
+xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n 0 0 iq_downmixer
+
+* next stages
+rload_i_p if_i_p 0 10k
+cload_i_p if_i_p 0 200f
+rload_i_n if_i_n 0 10k
+cload_i_n if_i_n 0 200f
+rload_q_p if_q_p 0 10k
+cload_q_p if_q_p 0 200f
+rload_q_n if_q_n 0 10k
+cload_q_n if_q_n 0 200f
+
+* the same values reach the control block and post.py
+.csparam f_lo={f_lo}
+.csparam f_low={f_low}
+.csparam f_high={f_high}
+.csparam t_start={t_start}
+.csparam t_stop={t_stop}
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) vsupply#branch
+tran 5p $&t_stop 0 5p
+meas tran idd_avg avg vsupply#branch from=$&t_start to=$&t_stop
+let idd_ma = -1000*idd_avg
+print idd_ma
+wrdata wave.txt v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
+echo "bench iq_if_response" > params.txt
+echo "f_lo $&f_lo" >> params.txt
+echo "f_rf $&f_low" >> params.txt
+echo "f_rf $&f_high" >> params.txt
+echo "t_start $&t_start" >> params.txt
+echo "t_stop $&t_stop" >> params.txt
+.endc
+.end

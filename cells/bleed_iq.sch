@@ -1,0 +1,19 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=x}
+C {iopin.sym} -300 -140 0 0 {name=p3 lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=x}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {0.9 mA, 40 fingers of the vbp diode's 1 um, leaves 0.86 mA through the quad for the single-balanced load drop} 30 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=x}
+C {lab_pin.sym} 200 30 0 0 {name=l6 lab=vdd}
+T {wire load} 210 50 0 0 0.2 0.2 {}
