@@ -30,3 +30,15 @@ def figures(stdout):
         if equals:
             found[name] = float(value)
     return found
+
+
+def tones(time, parts):
+    """Sum of peak * cos(2 pi f t + phase) over (f, peak, phase)."""
+    return sum(peak * np.cos(2 * np.pi * frequency * time + phase) for frequency, peak, phase in parts)
+
+
+def wave_text(time, columns):
+    names = " ".join(columns)
+    rows = np.column_stack([time] + list(columns.values()))
+    body = "\n".join(" ".join(f"{value: .10e}" for value in row) for row in rows)
+    return f" time {names}\n{body}\n"

@@ -14,7 +14,7 @@ from measure.quadrature import (  # noqa: E402
     worse_channel, wrap_degrees,
 )
 from measure.spectrum import MeasurementError  # noqa: E402
-from tests.runs import POST, figures, ragged_time, run_post  # noqa: E402
+from tests.runs import POST, figures, ragged_time, run_post, tones, wave_text  # noqa: E402
 
 F_LO = 2.3e9
 F_RF = 2.4e9
@@ -25,18 +25,6 @@ RF_PHASE = 0.7
 WINDOW = (200e-9, 210e-9)
 GAIN_ERROR_DB = 0.3
 PHASE_ERROR_DEG = 2.0
-
-
-def tones(time, parts):
-    """Sum of peak * cos(2 pi f t + phase) over (f, peak, phase)."""
-    return sum(peak * np.cos(2 * np.pi * frequency * time + phase) for frequency, peak, phase in parts)
-
-
-def wave_text(time, columns):
-    names = " ".join(columns)
-    rows = np.column_stack([time] + list(columns.values()))
-    body = "\n".join(" ".join(f"{value: .10e}" for value in row) for row in rows)
-    return f" time {names}\n{body}\n"
 
 
 def sideband_rejection_db(ratio, error_deg):

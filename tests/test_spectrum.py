@@ -12,19 +12,7 @@ from measure.spectrum import (  # noqa: E402
     MeasurementError, amplitude, dbm_to_emf, dbv_rms, emf_to_dbm, if_frequency, iip3_dbm, mean, parse_wave,
     phasor, read_wave, two_tone, worst,
 )
-from tests.runs import figures, ragged_time, run_post  # noqa: E402
-
-
-def tones(time, parts):
-    """Sum of peak * cos(2 pi f t + phase) over (f, peak, phase)."""
-    return sum(peak * np.cos(2 * np.pi * frequency * time + phase) for frequency, peak, phase in parts)
-
-
-def wave_text(time, columns):
-    names = " ".join(columns)
-    rows = np.column_stack([time] + list(columns.values()))
-    body = "\n".join(" ".join(f"{value: .10e}" for value in row) for row in rows)
-    return f" time {names}\n{body}\n"
+from tests.runs import figures, ragged_time, run_post, tones, wave_text  # noqa: E402
 
 
 # Tone amplitude
