@@ -16,7 +16,7 @@ rlo_i_n lo_i_n 0 50
 rlo_q_p lo_q_p 0 50
 rlo_q_n lo_q_n 0 50
 
-xdut vdd 0 vdd vdd vdd vdd vdd vdd rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n 0 0 iq_mixer
+xdut vdd 0 vdd vdd vdd vdd vdd vdd 0 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n 0 0 iq_mixer
 
 * The I channel's X nodes held at AC ground by 1 uF each, which leaves their DC to the circuit,
 * so the sense sources read the RF current that the halves deliver.

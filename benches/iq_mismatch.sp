@@ -45,8 +45,8 @@ cload_q_n if_q_n 0 200f
 
 .option method=gear reltol=1e-4
 .control
-* Stop when the supply current shows the reference dead (under 0.5 mA dead, 8 to 12 mA live),
-* because the transient starts from this point and would give figures of a dead circuit.
+* Stop when the supply current shows the reference dead (a live pair draws 8 to 12 mA at the
+* corners), because the transient starts from this point and would give figures of a dead circuit.
 op
 let idd_op_ma = -1000*vsupply#branch
 if idd_op_ma < 2

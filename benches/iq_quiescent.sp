@@ -16,6 +16,9 @@ vbleed_qp vdd vdd_bleed_qp 0
 vbleed_qn vdd vdd_bleed_qn 0
 vload_i vdd vdd_load_i 0
 vload_q vdd vdd_load_q 0
+* each side's current, at the source coil's ground end
+vsource_p src_return_p 0 0
+vsource_n src_return_n 0 0
 
 rrf_p rf_p 0 25
 rrf_n rf_n 0 25
@@ -29,7 +32,7 @@ rlo_q_p elo_q_p lo_q_p 50
 rlo_q_n elo_q_n lo_q_n 50
 
 xdut vdd 0 vdd_bleed_ip vdd_bleed_in vdd_bleed_qp vdd_bleed_qn vdd_load_i vdd_load_q
-+ rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n 0 0 iq_mixer
++ src_return_p src_return_n rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n 0 0 iq_mixer
 
 rload_i_p if_i_p 0 10k
 cload_i_p if_i_p 0 200f
@@ -51,7 +54,7 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) vsupply#branch
 + vbleed_ip#branch vbleed_in#branch vbleed_qp#branch vbleed_qn#branch vload_i#branch vload_q#branch
-+ l.xdut.xls_p.l1#branch l.xdut.xls_n.l1#branch
++ vsource_p#branch vsource_n#branch
 + v(xdut.x_ip) v(xdut.x_qn) v(xdut.out_i_p) v(xdut.out_q_p) v(xdut.gate_i_p) v(xdut.gate_q_p)
 + v(xdut.vgm) v(xdut.vbp) v(xdut.vbn)
 tran 5p $&t_stop 0 5p
@@ -75,8 +78,8 @@ meas tran vbn_v avg v(xdut.vbn) from=$&t_start to=$&t_stop
 * The source coils carry each side's current. The I and Q halves of a side share gate and source,
 * so I_sw per X node is half the side's current less that node's bleed. The quads' load currents
 * give each channel's two X nodes together, as a check on that split.
-meas tran gm_p_avg avg l.xdut.xls_p.l1#branch from=$&t_start to=$&t_stop
-meas tran gm_n_avg avg l.xdut.xls_n.l1#branch from=$&t_start to=$&t_stop
+meas tran gm_p_avg avg vsource_p#branch from=$&t_start to=$&t_stop
+meas tran gm_n_avg avg vsource_n#branch from=$&t_start to=$&t_stop
 meas tran bleed_ip_avg avg vbleed_ip#branch from=$&t_start to=$&t_stop
 meas tran bleed_in_avg avg vbleed_in#branch from=$&t_start to=$&t_stop
 meas tran bleed_qp_avg avg vbleed_qp#branch from=$&t_start to=$&t_stop

@@ -26,13 +26,13 @@ T {6 pF DC block, 11 ohm at 2.44 GHz, cancelled by Lg} -190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=143e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=vgm}
 C {lab_pin.sym} 0 30 0 0 {name=l4 lab=rfb_p}
-T {2 kohm gate feed, 1.3% of the 25 ohm side} 10 50 0 0 0.2 0.2 {}
+T {2 kohm gate feed, about 1.3% loss at the 25 ohm side} 10 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=x_ip}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=gate_p}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=src_p}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-T {I half, 12 of the vgm replica's 2 um fingers, 1.7 mA} 210 50 0 0 0.2 0.2 {}
+T {I half, 12 of the vgm replica's 2 um fingers, 1.76 mA at tt} 210 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=x_qp}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=gate_p}

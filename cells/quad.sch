@@ -45,7 +45,7 @@ T {LO coupling} -200 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -200 250 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 220 0 0 {name=l17 lab=lo_p}
 C {lab_pin.sym} -200 280 0 0 {name=l18 lab=gate_p}
-T {3 pF, each gate drives two switches, the single-balanced gate's 304 um} -190 300 0 0 0.2 0.2 {}
+T {3 pF, each gate drives two switches, 304 um like the single-balanced gate's 300 um} -190 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=C2 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 220 0 0 {name=l19 lab=lo_n}
 C {lab_pin.sym} 100 280 0 0 {name=l20 lab=gate_n}
@@ -81,7 +81,7 @@ T {loads and first IF pole} -200 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} -200 550 0 0 {name=R3 w=2e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 520 0 0 {name=l37 lab=vdd_load}
 C {lab_pin.sym} -200 580 0 0 {name=l38 lab=out_p}
-T {Rd 440 ohm at 0.85 mA, the single-balanced load drop} -190 600 0 0 0.2 0.2 {}
+T {Rd 440 ohm at 0.87 mA, the single-balanced load drop} -190 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 100 550 0 0 {name=R4 w=2e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 520 0 0 {name=l39 lab=vdd_load}
 C {lab_pin.sym} 100 580 0 0 {name=l40 lab=out_n}
@@ -89,7 +89,7 @@ T {matched to R3} 110 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 550 0 0 {name=C3 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 520 0 0 {name=l41 lab=out_p}
 C {lab_pin.sym} 300 580 0 0 {name=l42 lab=out_n}
-T {0.1 pF across the outputs, the four drains add the rest of the first pole} 310 600 0 0 0.2 0.2 {}
+T {0.1 pF across the outputs, the switch drains add the rest of the first pole} 310 600 0 0 0.2 0.2 {}
 T {wire loads} -200 750 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -200 850 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -200 820 0 0 {name=l43 lab=x_p}

@@ -9,7 +9,8 @@ the plan and the specification. Rows 12 to 15 were found in the first transistor
 rows 23 to 27 from a review of the corner, layout and model steps, rows 28 to 30 from the
 model's first runs, rows 31 to 37 from a review of the drawn core, its extraction and the
 model, with device runs of the kit's model and runs of the project's decks at corners outside CI,
-and rows 38 to 47 from drawing the bias and the buffer and assembling the IP.
+rows 38 to 47 from drawing the bias and the buffer and assembling the IP, and rows 48 to 60
+from building the I/Q pair on transistors, rows 48 to 58 answering the plan review of the pair.
 
 Figures in rows 1 to 15 are from the first circuit's schematic, in the sign-off run ``signoff run
 signoff/downmixer.toml`` of that circuit, unless another run is named. Later rows name their run. The block runs named below simulated
@@ -451,3 +452,106 @@ are not kept in the project.
      - Not traced yet. No row depends on the model's leakage, and the datasheet sets both figures
        side by side.
      - The model bench at every corner in the sign-off run and at the crossings.
+   * - 48
+     - The plan budgeted each I/Q channel's Gm 1 to 1.6 dB under half the single-balanced Gm
+       because of the coils' loss, and an Rd of about 520 Ohm with 59% bleeding to win it back.
+     - serious
+     - At the match Gm is w_T/(w Rin) whatever share of Rin the coils take, so at 25 Ohm a side
+       each half keeps the single-balanced Gm per X node. The block run gives a channel's Gm of
+       37.3, 35.1 and 34.4 mS at tt, ss_cold and ff_hot against the single-balanced 36.6 mS at
+       tt, so Rd stays at 440 Ohm and the bleed takes 51%, the single-balanced load drop.
+     - The iq_gm bench (``signoff sim signoff/iq.toml iq_gm`` at each corner, no row), the
+       iq_gain_i and iq_gain_q rows at every corner (at least 15.43 dB) and ``make iq-crossings``
+       (at least 14.03 dB). I_sw at each X node in iq_quiescent and the iq_switch_current stretch
+       row.
+   * - 49
+     - At 25 Ohm a side the -8 dB row allows 21.7 Ohm of reactance, and a match copied from the
+       single-balanced input would sit near it at ff_hot.
+     - serious
+     - Ls of 0.45 nH and Lg of 6.18 nH centre each side at 2.44 GHz at tt (24.4 - j0.9 Ohm). At
+       ff_hot the reactance is -13.8 Ohm at 2.40 GHz.
+     - The iq_s11 row at every corner (-22.7, -12.9 and -12.0 dB) and at the crossings (worst
+       -11.1 dB at ff, 1.08 V, 85 C with wcs passives).
+   * - 50
+     - The pair's samples, corner runs and faults could push CI past 30 minutes.
+     - serious
+     - One iq_mismatch bench over 30 samples serves the offset, leakage, supply and balance rows,
+       from the operating point with 50 ns of settling. One sample took 14.6 s on one thread at
+       tt, and the whole sign-off run of ``signoff/iq.toml`` 4 minutes 12 seconds on 8 cores.
+     - The CI time of the landing, in the closing record of the step.
+   * - 51
+     - An unsigned phase error reads a swapped Q sideband as perfect.
+     - serious
+     - ``measure/quadrature.py`` gives the Q IF phase less the I IF phase less 90 degrees, wrapped
+       to plus or minus 180, with pytest cases at +90 and -90 degrees in both orders.
+     - iq_phase_nominal at every corner (0.009 degree at worst), and the swapped-LO fault, caught
+       at 180 degrees.
+   * - 52
+     - On the nominal circuit the LO fundamental cancels, so a nominal leakage row cannot fail.
+     - minor
+     - The leakage row is the worst of the 30 samples (-66.8 dBV), and the conversion bench prints
+       the nominal floor (-141 dBV at tt).
+     - iq_lo_leakage; the drawn core later.
+   * - 53
+     - An odd finger count cannot be halved or split for a cross-quad.
+     - minor
+     - Each half is 12 fingers of 2 um, the vgm replica's finger, and each switch 76 fingers.
+     - iq_gain_nominal, 0.0008 dB at worst.
+   * - 54
+     - The plan's supply budget was low.
+     - minor
+     - 9.76 mA at tt on the nominal circuit, and 10.65 mA at worst over 30 samples. Over 300
+       samples the worst is 11.21 mA with a sigma of 0.53 mA, against the 12 mA row at tt. The
+       crossings reach 15.6 mA at fs, 1.32 V, -40 C with bcs passives.
+     - iq_supply; ``make iq-mismatch``; ``make iq-crossings``.
+   * - 55
+     - I_sw per X node cannot be read when the bleeds and the loads share vdd.
+     - minor
+     - Each bleed and each quad's loads have their own pin in iq_core, joined to vdd in
+       iq_downmixer, and the source coils' ground ends are pins of the iq_mixer level, so the
+       bench reads each side's current at a sense source of its own and probes no device by its
+       instance name. I_sw a node is half the side's current less its bleed, and the quad's two
+       loads carry the sum of its two nodes, which checks that split (1.732 mA against twice
+       0.866 mA at tt).
+     - iq_quiescent at every corner and crossing.
+   * - 56
+     - A MIM on vbp would only slow the bleeds' start-up.
+     - minor
+     - No MIM on vbp. At ss_cold the conversion bench's gain is within 0.08 dB and its phase error
+       within 0.1 degree of their 200 ns values from 150 ns on, and moves 0.005 dB over the last
+       10 ns before the window.
+     - iq_startup at every corner, and the conversion bench's waveform at ss_cold in the sign-off
+       run.
+   * - 57
+     - A configuration without locked limits might fail signoff's lock check.
+     - minor
+     - The rows stay the project's own. The lock check passes and notes that the limits are the
+       configuration's own.
+     - The lock check of ``signoff/iq.toml``.
+   * - 58
+     - The model's block runs will need the quads' gate nodes.
+     - minor
+     - gate_i_p, gate_i_n, gate_q_p and gate_q_n are iq_core pins, with x_ip, x_in, x_qp and x_qn.
+     - The model's block runs, later.
+   * - 59
+     - The plan expected under 0.1 degree of phase error from mismatch. The 30 samples give a
+       worst of 1.85 degrees against the 2 degree row, with a sigma of about 0.5 degree, and 300
+       samples give the same worst. With the transconductor halves' mismatch switched off the
+       sigma is 0.11 degree, and with the switches' or the bleeds' off it stays at 0.55. A half's
+       DC mismatch moves I_sw by twice its share, and the X node's current divides between the
+       switches' conductance and its own capacitance, so I_sw turns into phase (0.6 degree for a
+       4% step of the Q bleeds).
+     - minor
+     - None in this step. The halves stay at the shared vgm replica's minimum length, and the row
+       holds over 300 samples with 0.15 degree to spare. Less capacitance at X, or more I_sw for
+       the same load drop, would lower the sensitivity once the core is drawn.
+     - iq_phase_balance and iq_image_rejection (35.5 dB at worst); ``make iq-mismatch`` on commit
+       049d167; the runs with the kit's ``mm_ok=0`` on scratch copies outside CI, recorded in the
+       README.
+   * - 60
+     - I_sw falls to 0.54 mA a node at ss, 1.08 V, 85 C with wcs passives, under the 0.65 mA
+       stretch floor, and the droop reaches 2.80 dB at ff, 1.08 V, 85 C with wcs passives, as the
+       single-balanced mixer's 1.15 mA and 2.86 dB at the same crossings.
+     - minor
+     - None: both follow the shared bias and buffer. The gain there is 15.58 and 15.85 dB.
+     - ``make -j8 iq-crossings`` on commit c26c6b9 (Crossings document, "I/Q pair").

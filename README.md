@@ -1,6 +1,6 @@
 # Greenband Downmixer
 
-Greenband Downmixer is a 2.4 GHz receive mixer IP for a ZigBee and Bluetooth low-energy radio in IHP SG13G2. It is a single-balanced active down-converter from the 2.400 to 2.4835 GHz band to a 100 MHz IF, driven by a 2.30 GHz low-side LO, and runs from 1.08 to 1.32 V over -40 to 85 C.
+Greenband Downmixer is a 2.4 GHz receive mixer IP for a ZigBee and Bluetooth low-energy radio in IHP SG13G2. It is a single-balanced active down-converter from the 2.400 to 2.4835 GHz band to a 100 MHz IF, driven by a 2.30 GHz low-side LO, and runs from 1.08 to 1.32 V over -40 to 85 C. A double-balanced I/Q pair that shares its bias, for a quadrature IF, is built on transistors beside it (I/Q pair).
 
 A common-source NMOS with inductive degeneration turns the RF pin voltage into current at node X. A PMOS bleed source feeds about half of that current into X, so the switching pair and its rsil loads carry only 1.7 mA of the transconductor's 3.5 mA. This keeps the LO fundamental at the IF output low and leaves headroom at 1.08 V. The pair biases itself from a replica, and a differential long-channel source follower drives the next stage's 10 kOhm in parallel with 200 fF per side. A beta-multiplier reference with start-up sets every current. Its two trim pins are static levels and every figure below holds at the default code (both low). The whole IP is drawn, bias, core and buffer in one layout of 339.1 um by 251.9 um with a TopMetal2 supply ring, and the gate and source coils sit outside it.
 
@@ -219,9 +219,118 @@ The quiescent bench prints the DC levels and branch currents at each corner. The
 
 The supply row is stated at tt only. The constant-gm reference raises its current as rsil falls, so the supply current is 6.34 mA at ff_hot and reaches 8.28 mA at fs, 1.32 V, -40 C with bcs passives. The switch current falls to 1.15 mA at ss, 1.08 V, 85 C with wcs passives and 1.28 mA at fs, 1.08 V, 85 C with wcs passives, under the plan's 1.3 mA. That floor is Gm times 40 mV at tt, and Gm falls with the same reference current there, so the floor falls with it (the Crossings document gives the figures and the compression at both crossings).
 
+## I/Q pair
+
+The double-balanced I/Q pair gives the radio a quadrature IF, so that image rejection can be done after the mixer. It is two double-balanced current-bleeding mixers, I and Q, that share one bias cell and one differential transconductor. Each side of the transconductor is two NMOS halves with a common gate and source, and each half feeds one X node of one channel. Each channel is the single-balanced mixer's signal path made fully differential, with the same Rd, load drop, X level and switch density, and two buffers drive the IF outputs. The pair is on transistors and signed off by `signoff/iq.toml`. Its core (gm_iq, four bleed_iq and two quads) is simulated from the xschem leaves with their estimated wire loads, and the bias and buffers are the drawn blocks' merged extractions. Its layout, its model, its IIP3 and its noise figure are not built yet (`signoff/pending`).
+
+```
+                         vdd ─┬──────────────┬────────────────────────────┐
+                              │          Rd ×2 (I)   Rd ×2 (Q)       bleed ×4 (vbp)
+  rf_p ─ Cdc ─ Lg ─ gate_p ─ gm I+ ─ x_ip ─┐  quad I ◄─ lo_i_p/lo_i_n    │
+                           └ gm Q+ ─ x_qp ─┼─ quad Q ◄─ lo_q_p/lo_q_n    │
+  rf_n ─ Cdc ─ Lg ─ gate_n ─ gm I- ─ x_in ─┘                             │
+                           └ gm Q- ─ x_qn      out_i_p/n ─ buffer I ─ if_i_p/if_i_n
+          src_p ─ Ls ─ vss, src_n ─ Ls ─ vss   out_q_p/n ─ buffer Q ─ if_q_p/if_q_n
+  bias (shared): vgm to both gate feeds, vbp to four bleeds and two quad replicas, vbn to four follower tails
+```
+
+### Ports
+
+The pins of `iq_downmixer` in `netlist/iq_downmixer.spice`, in its order.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V, and ground |
+| rf_p, rf_n | input | 2.400 to 2.4835 GHz from a 50 Ohm differential source (25 Ohm a side), DC blocked on chip by about 6 pF a side |
+| lo_i_p, lo_i_n | input | 2.30 GHz differential LO of the I channel, 400 mV peak EMF from 100 Ohm, AC coupled by 3 pF a side |
+| lo_q_p, lo_q_n | input | the same for the Q channel, lagging the I LO by 90 degrees |
+| if_i_p, if_i_n | output | I channel's differential IF at about 0.43 V DC, for 10 kOhm in parallel with 200 fF a side |
+| if_q_p, if_q_n | output | Q channel's differential IF, the same load; the wanted Q IF leads the I IF by 90 degrees |
+| trim0, trim1 | input | static bias trim shared by both channels, default both at vss |
+
+The gate and source coils (Lg 6.18 nH and Ls 0.45 nH a side, Q of 8) sit outside the core, as for the single-balanced mixer. `iq_core` brings out each bleed's and each quad's load supply (joined to vdd above it, so the quiescent bench reads every branch current) and the x and quad gate nodes for block runs. The `iq_mixer` level between them also brings out the source coils' ground ends, where the bench reads each side's current.
+
+### Budget and block runs
+
+At the match a transconductor delivers Gm = w_T/(w Rin), whatever share of Rin its coils' loss takes. Each side of the pair sees half the single-balanced source, so at the same current and gate-to-source capacitance each side's Gm doubles, and each half, which carries half of it into its X node, keeps the single-balanced Gm per X node. The coils' loss only sets how small Ls may be, because w_T Ls must make up the rest of the 25 Ohm. The plan had budgeted 1 to 1.6 dB less Gm and an Rd of about 520 Ohm to win it back. The block run `signoff sim signoff/iq.toml iq_gm` holds the I channel's X nodes at AC ground and gives the channel's Gm (its differential X current over the differential pin voltage), which compares directly with the single-balanced mixer's 36.6 mS from the pin at tt (Crossings document, "Switch current at ss, 1.08 V, 85 C, wcs"). Rd therefore stays at 440 Ohm, and the bleed takes 51% of each half's current, so that each load carries the single-balanced load drop.
+
+| Term | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|
+| Gm of a channel at 2.40 GHz (mS) | 37.3 | 35.1 | 34.4 | iq_gm block run |
+| Input a side at 2.44 GHz (Ohm) | 24.4 - j0.9 | 23.8 + j7.3 | 24.3 - j10.4 | iq_gm block run |
+| Reactance a side at 2.40 and 2.48 GHz (Ohm) | -4.1, +2.4 | +4.2, +10.4 | -13.8, -7.1 | iq_gm block run |
+| Transconductor current a side (mA) | 3.52 | 3.06 | 4.32 | iq_quiescent |
+| Bleed a node (mA) | 0.896 | 0.767 | 1.103 | iq_quiescent |
+| I_sw a node, half the side less its bleed (mA) | 0.866 | 0.765 | 1.056 | iq_quiescent |
+| Both loads of a quad (mA) | 1.732 | 1.531 | 2.112 | iq_quiescent |
+
+The block runs are `signoff sim signoff/iq.toml iq_gm --corner C` on commit c26c6b9, which the sign-off run does not execute because no row uses that bench. The quiescent figures are from the sign-off run below. Each side carries 3.52 mA at tt although its 48 um is 24/25 of the single-balanced transconductor's width on the same vgm, because its 0.45 nH source coil drops less DC than the 1.16 nH one that the bias replica copies. Ls of 0.45 nH and Lg of 6.18 nH centre each side's resonance at 2.44 GHz at tt, so the -8 dB row's 21.7 Ohm of reactance a side keeps 8 Ohm to spare at ff_hot. I_sw a node reads half the side's current less that node's bleed. Each quad's two loads together carry both of its X nodes' switch current, 1.732 mA at tt against 2 x 0.866 mA, which checks that split.
+
+### Headroom
+
+From the sign-off run's iq_quiescent bench, beside the single-balanced mixer's schematic levels of the same bench.
+
+| Level (V) | ss_cold | tt | ff_hot | Single-balanced, tt |
+|---|---|---|---|---|
+| Quad gates | 0.921 | 0.790 | 0.652 | 0.790 |
+| X | 0.404 | 0.366 | 0.319 | 0.351 |
+| Quad drains | 0.775 | 0.818 | 0.846 | 0.813 |
+| IF DC | 0.322 | 0.427 | 0.510 | 0.423 |
+
+### Results
+
+The figures are from `signoff run signoff/iq.toml` on commit c26c6b9, which ends in SIGNOFF PASS. Every figure is on the schematic leaves of the core with the drawn bias and buffers extracted. The mismatch rows take one iq_mismatch bench over 30 fixed-seed samples at tt. These are the project's own rows, carrying the specification's per-channel limits, because the specification names no row for the pair.
+
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| I channel converts after power-up | at least 12 dB | 16.47 dB | | | schematic |
+| I channel gain, -40 dBm at 2.40 GHz | at least 12 dB | 16.47 dB | 15.43 dB | 15.77 dB | schematic |
+| Q channel gain | at least 12 dB | 16.47 dB | 15.43 dB | 15.77 dB | schematic |
+| IF droop of the worse channel, 10 to 150 MHz | at most 3 dB | 0.54 dB | 1.68 dB | 0.59 dB | schematic |
+| Differential S11, 2.40 to 2.4835 GHz | at most -8 dB | -22.7 dB | -12.9 dB | -12.0 dB | schematic |
+| Supply current after a 10 us ramp | at least 1 mA | 9.53 mA | 8.20 mA | 11.54 mA | schematic |
+| Gain of I over Q, nominal | at most 0.1 dB | 0.00003 dB | 0.0008 dB | 0.0001 dB | schematic |
+| Phase error, nominal | at most 0.5 degree | 0.005 | 0.009 | 0.001 | schematic |
+| LO leakage, worst of 30 samples | at most -25 dBV | -66.8 dBV | | | schematic |
+| IF offset of the worse channel, worst of 30 samples | at most 30 mV | 5.73 mV | | | schematic |
+| Supply current, LO running, worst of 30 samples | at most 12 mA | 10.65 mA | | | schematic |
+| Gain of I over Q, worst of 30 samples | at most 0.3 dB | 0.105 dB | | | schematic |
+| Phase error, worst of 30 samples | at most 2 degrees | 1.85 | | | schematic |
+| Image rejection, worst of 30 samples | at least 30 dB | 35.5 dB | | | schematic |
+| Least I_sw of the four X nodes (stretch) | at least 0.65 mA | 0.866 mA | 0.765 mA | 1.056 mA | schematic |
+
+On the nominal circuit the LO fundamental cancels in each quad, and the conversion bench prints it as a floor check, -141, -134 and -154 dBV at tt, ss_cold and ff_hot. The supply current with both LOs running is 9.76 mA at tt on the nominal circuit. The IF droop at ss_cold is larger than the single-balanced mixer's 1.12 dB on its schematic because each side's input works at 25 Ohm with the same reactance, so its Q is twice as high and the gain tilts more between the 2.31 and 2.45 GHz tones.
+
+`make iq-mismatch JOBS=8` ran the same bench over 300 samples on commit 049d167 (the same circuit), outside CI. Every sample meets every row.
+
+| Figure | Samples | Worst | Mean | Sigma |
+|---|---|---|---|---|
+| IF offset of the worse channel (mV) | 300 | 8.76 | 3.09 | 1.73 |
+| LO leakage of the worse channel (dBV rms) | 300 | -65.2 | -76.6 | 5.7 |
+| Supply current (mA) | 300 | 11.21 | 9.79 | 0.53 |
+| Gain of I over Q, magnitude (dB) | 300 | 0.153 | 0.038 | 0.030 |
+| Phase error, magnitude (degree) | 300 | 1.85 | 0.40 | 0.34 |
+| Image rejection (dB), worst is least | 300 | 35.5 | 48.6 | 5.8 |
+
+The phase error is the figure closest to its row. The plan expected under 0.1 degree from mismatch. Its cause lies in the transconductor halves. The same 30 samples run with the mismatch of the halves switched off (the kit's `mm_ok=0` on those four instances, scratch copies outside CI) gave a sigma of 0.11 degree, against 0.55 with the switches' mismatch off and 0.55 with the bleeds' off. A half's DC mismatch moves I_sw by twice its share, because I_sw is about half the half's current, and the X node's current divides between the switches' conductance and its own capacitance at 2.4 GHz, so I_sw turns into phase. Stepping both Q bleeds by 36 uA (4% of the bleed) on the nominal circuit moved the phase by 0.6 degree. The halves stay at the minimum length because the shared bias's vgm replica sets their current with the same device, and the row holds over 300 samples with 0.15 degree to spare (Design review, row 59).
+
+### Crossings
+
+`make -j8 iq-crossings` runs the conversion, IF response, S11, quiescent and start-up benches of `crossings/iq.toml` at the nine crossings of the single-balanced mixer, outside CI. On commit c26c6b9 every row that holds at every corner holds there too. The lowest gain is 14.03 dB at ss, 1.08 V, -40 C with bcs passives, the worst droop 2.80 dB at ff, 1.08 V, 85 C with wcs passives, and the worst S11 -11.1 dB at the same crossing. The whole table, with I_sw at every X node, is in the Crossings document. The supply current reaches 15.6 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 15.7 mA for the pair, and I_sw falls to 0.54 mA a node at ss, 1.08 V, 85 C with wcs passives, where the single-balanced mixer has 1.15 mA for its one X node.
+
+### Faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| One load of the Q quad 10% short, an rsil of nine times its length across it | `tests/faults/iq_load_short.patch` | spec:iq_gain_nominal, 0.34 to 0.40 dB |
+| The Q LO pins wired to the I quad's coupling MIMs, so both quads run in phase | `tests/faults/iq_lo_in_phase.patch` | spec:iq_phase_nominal, 90 degrees |
+| lo_q_p and lo_q_n swapped at the Q quad, so the pair keeps the image band | `tests/faults/iq_lo_swap.patch` | spec:iq_phase_nominal, 180 degrees |
+
+The quads are one cell for both channels, so the load fault sits in `netlist/iq_core.spice` beside the Q quad rather than in the leaf. Each fault is caught at tt, ss_cold and ff_hot in the sign-off run above. One iq_mismatch sample took 14.6 s on one thread at tt, and the whole sign-off run of the pair 4 minutes 12 seconds on 8 cores.
+
 ## Using it
 
-Required tools are GNU make, ngspice, xschem, Magic, Verilator with a C++ compiler, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. The Python packages (numpy, pytest, matplotlib and the klayout module) are listed in `requirements.txt`. Each make target that runs Python installs them first with `python3 -m pip install -r requirements.txt`, and again after that file changes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. All five configurations (downmixer, core, bias, buffer and ip) end in `SIGNOFF PASS` today. `signoff/pending` lists the missed LO-drive stretch row, two checks that the sign-off command does not make as the specification and the kit ask, and the later work that is not built yet.
+Required tools are GNU make, ngspice, xschem, Magic, Verilator with a C++ compiler, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. The Python packages (numpy, pytest, matplotlib and the klayout module) are listed in `requirements.txt`. Each make target that runs Python installs them first with `python3 -m pip install -r requirements.txt`, and again after that file changes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. All six configurations (downmixer, core, bias, buffer, ip and iq) end in `SIGNOFF PASS` today. `signoff/pending` lists the missed LO-drive stretch row, two checks that the sign-off command does not make as the specification and the kit ask, and what the I/Q pair still lacks.
 
 The main job simulates the whole circuit at the typical corner and prints its figures:
 
@@ -237,11 +346,17 @@ The offset record runs the quiescent bench over 300 fixed-seed mismatch samples 
 
     make mismatch
 
-A shorter draw, for trying the target, is `make mismatch SAMPLES=10`, and `JOBS=N` passes `-j N` to signoff.
+A shorter draw, for trying the target, is `make mismatch SAMPLES=10`, and `JOBS=N` passes `-j N` to signoff. The I/Q pair's mismatch bench runs over the same number of samples and prints every figure of its mismatch rows:
+
+    make iq-mismatch
 
 The nine crossings of the specification's ranges that the locked corners do not reach run from `crossings/downmixer.toml`, four side by side, and print a table for doc/crossings.md:
 
     make -j4 crossings
+
+The I/Q pair's shorter benches run at the same crossings from `crossings/iq.toml`, whose corners `crossings/corners.toml` holds for both:
+
+    make -j8 iq-crossings
 
 The schematic figures that the datasheet sets beside the extracted ones come from `schematic/downmixer.toml`, the same benches at the three corners on the xschem leaves with their estimated wire loads, one corner a job:
 
@@ -259,14 +374,14 @@ The bench `operating` prints the currents of the transconductor, bleed and switc
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics: bias, gm, bleed, switch, buffer |
-| `netlist/` | hand-written SPICE above the leaves: core, the IP, downmixer, and the lumped Q = 8 coil |
+| `cells/` | xschem leaf schematics: bias, gm, bleed, switch, buffer, and the I/Q pair's gm_iq, bleed_iq and quad |
+| `netlist/` | hand-written SPICE above the leaves: core, the IP, downmixer, the I/Q pair's iq_core and iq_downmixer, and the lumped Q = 8 coil |
 | `benches/` | ngspice decks, one a bench, and `post.py`, which turns their waveforms into figures |
-| `measure/` | tone, two-tone and compression measurement code |
+| `measure/` | tone, two-tone, compression and I/Q balance measurement code |
 | `model/` | the real-number model and its Verilator testbench, and the model bench with its block runs and compression sweep |
 | `signoff/` | the sign-off configurations, their copies of the locked limits, the pending list, and `tt_rows.py`, which reads signoff's row lines for `make tt` |
 | `layout/` | the Magic scripts that draw the core, the bias and the buffer and assemble the IP, their shared drawing procedures, the finger merge of the extractions, the IP's port reader, and the tie-distance, net-balance and block-wiring measurements |
-| `crossings/` | the configuration of the crossings, run outside CI by `make crossings`, and the table script that `make schematic` shares |
+| `crossings/` | the configurations of the crossings, run outside CI by `make crossings` and `make iq-crossings`, their shared corners, and the table script that `make schematic` shares |
 | `schematic/` | the configuration of the schematic figures, run outside CI by `make schematic` |
 | `tests/` | pytest cases and the planted faults |
 | `doc/` | the datasheet and its plot script, the layout pictures and their script, the design review table, the design failures met so far, the crossing record, and the attempts at the gain margin and at rows still missed |

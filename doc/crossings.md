@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair fast transistors with bcs passives and slow transistors with wcs passives, at the matching ends of supply and temperature. The specification's ranges also allow the mixed cases below, where the bleed, the IF poles and the bias move against each other, and the process-skew cases, where the NMOS transconductor and switches move one way and the PMOS bleed the other. We run them from `crossings/downmixer.toml`, which declares each one as a corner and lists the same cells and benches as the sign-off configuration. It lives outside `signoff/`, so CI does not run it.
+The locked corners pair fast transistors with bcs passives and slow transistors with wcs passives, at the matching ends of supply and temperature. The specification's ranges also allow the mixed cases below, where the bleed, the IF poles and the bias move against each other, and the process-skew cases, where the NMOS transconductor and switches move one way and the PMOS bleed the other. We run them from `crossings/downmixer.toml`, which takes each one as a corner from `crossings/corners.toml` and lists the same cells and benches as the sign-off configuration. Both live outside `signoff/`, so CI does not run them.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -14,7 +14,7 @@ The locked corners pair fast transistors with bcs passives and slow transistors 
 | fs_lovdd_hot_wcs | fs | 1.08 | 85 | wcs |
 | sf_lovdd_cold_wcs | sf | 1.08 | -40 | wcs |
 
-In fs the NMOS devices are fast and the PMOS devices slow, and sf is the reverse. `make -j4 crossings` runs the conversion, if_response, s11, quiescent, startup and model benches at each crossing, four crossings at a time, and prints the table with `crossings/table.py`. Each block is reached by one of these benches (bias by startup, gm by s11, bleed and switch by quiescent, buffer by if_response). Every block is now simulated from its extraction, and the model takes its terms from block runs at each crossing. The tables before the last one were run with the core alone drawn and the bias and buffer from their schematics.
+The I/Q pair's `crossings/iq.toml` includes the same corners. In fs the NMOS devices are fast and the PMOS devices slow, and sf is the reverse. `make -j4 crossings` runs the conversion, if_response, s11, quiescent, startup and model benches at each crossing, four crossings at a time, and prints the table with `crossings/table.py`. Each block is reached by one of these benches (bias by startup, gm by s11, bleed and switch by quiescent, buffer by if_response). Every block is now simulated from its extraction, and the model takes its terms from block runs at each crossing. The tables before the last one were run with the core alone drawn and the bias and buffer from their schematics.
 
 ## Results
 
@@ -159,6 +159,51 @@ Every row of the specification holds at every crossing. The lowest gain is 14.41
 The supply row is stated at tt, where the current is 5.22 mA with every block drawn. Over every corner and crossing the current reaches 8.28 mA at fs, 1.32 V, -40 C with bcs passives (8.34 mA before the bias and buffer were drawn), so an integrator should budget 8.4 mA. The constant-gm reference raises the transconductor current to 5.55 mA there, because its rsil is at its lowest with bcs passives at -40 C, and the slow PMOS bleed takes only 2.89 mA of it, so the switches carry 2.66 mA. The current changed by less than 0.05 mA with the gain margin work.
 
 The plan asks for a switch current of at least Gm times 40 mV, which was 1.3 mA with the Gm of its budget. With the Gm that the model bench measures on the final sizes, that floor is 1.46 mA at tt and 1.16 to 1.64 mA over the corners and crossings. The switch current meets it everywhere but at ss, 1.08 V, 85 C with wcs passives, where it is 1.15 mA against a floor of 1.16 mA (the floor was 1.00 mA there before the change, with the lower Gm). The 1.3 mA figure itself is missed there and at fs, 1.08 V, 85 C with wcs passives (1.28 mA). Both are hot with wcs passives, where the reference current and Gm fall together (see "Switch current at ss, 1.08 V, 85 C, wcs" below), and the compression sweep there shows no starved pair (P1dB -15.21 dBm and intercept -5.42 dBm at ss, 1.08 V, 85 C with wcs passives).
+
+### I/Q pair
+
+The I/Q pair runs its conversion, IF response, S11, quiescent and start-up benches at the same nine crossings from `crossings/iq.toml`, whose corners `crossings/corners.toml` holds for both mixers. Its core is on the schematic leaves with their estimated wire loads, and its bias and buffers are the drawn blocks' merged extractions. The crossings come from `make -j8 iq-crossings` on commit c26c6b9, and the locked corners from `signoff run signoff/iq.toml` on the same commit. I_sw at a node is half its side's current less that node's bleed.
+
+| Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs | fs_hivdd_cold_bcs | sf_hivdd_hot_bcs | fs_lovdd_hot_wcs | sf_lovdd_cold_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| I channel gain (dB) | 16.23 | 14.93 | 15.85 | 14.03 | 15.58 | 14.89 | 15.73 | 15.73 | 15.54 |
+| Q channel gain (dB) | 16.23 | 14.93 | 15.84 | 14.03 | 15.57 | 14.89 | 15.73 | 15.72 | 15.54 |
+| Gain of I over Q, magnitude (dB) | 0.000 | 0.000 | 0.006 | 0.000 | 0.017 | 0.000 | 0.000 | 0.008 | 0.001 |
+| Phase error, signed (degree) | 0.005 | 0.002 | 0.032 | 0.000 | 0.044 | 0.000 | 0.001 | 0.036 | 0.007 |
+| IF droop of the worse channel, 10 to 150 MHz (dB) | 1.57 | 0.64 | 2.80 | 0.79 | 2.71 | 0.57 | 0.63 | 2.78 | 1.69 |
+| Differential S11, worst in band (dB) | -13.3 | -11.8 | -11.1 | -11.8 | -11.5 | -11.9 | -11.7 | -11.2 | -12.9 |
+| Supply current (mA) | 10.57 | 9.98 | 7.42 | 10.80 | 6.21 | 15.63 | 11.20 | 6.93 | 8.99 |
+| Supply current after the 10 us ramp (mA) | 10.39 | 9.59 | 7.22 | 10.58 | 6.18 | 15.30 | 10.93 | 6.78 | 8.80 |
+| X (V) | 0.450 | 0.286 | 0.281 | 0.399 | 0.343 | 0.397 | 0.372 | 0.294 | 0.394 |
+| Quad drains (V) | 0.958 | 0.663 | 0.692 | 0.785 | 0.757 | 0.903 | 0.883 | 0.712 | 0.761 |
+| IF DC (V) | 0.479 | 0.356 | 0.398 | 0.316 | 0.379 | 0.473 | 0.482 | 0.398 | 0.329 |
+| I_gm a side (mA) | 3.80 | 3.64 | 2.67 | 3.92 | 2.22 | 5.65 | 4.04 | 2.49 | 3.28 |
+| I_bleed a node (mA) | 0.995 | 0.889 | 0.680 | 0.984 | 0.566 | 1.442 | 1.045 | 0.621 | 0.842 |
+| I_sw at x_ip (mA) | 0.907 | 0.928 | 0.655 | 0.977 | 0.544 | 1.383 | 0.975 | 0.621 | 0.799 |
+| I_sw at x_in (mA) | 0.907 | 0.928 | 0.655 | 0.977 | 0.544 | 1.383 | 0.975 | 0.621 | 0.799 |
+| I_sw at x_qp (mA) | 0.907 | 0.928 | 0.655 | 0.977 | 0.544 | 1.383 | 0.975 | 0.621 | 0.799 |
+| I_sw at x_qn (mA) | 0.907 | 0.928 | 0.655 | 0.977 | 0.544 | 1.383 | 0.975 | 0.621 | 0.799 |
+
+The locked corners, from the sign-off run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I channel gain (dB) | 16.47 | 15.43 | 15.77 |
+| Q channel gain (dB) | 16.47 | 15.43 | 15.77 |
+| Gain of I over Q, magnitude (dB) | 0.000 | 0.001 | 0.000 |
+| Phase error, signed (degree) | 0.005 | 0.009 | 0.001 |
+| IF droop of the worse channel, 10 to 150 MHz (dB) | 0.54 | 1.68 | 0.59 |
+| Differential S11, worst in band (dB) | -22.7 | -12.9 | -12.0 |
+| Supply current (mA) | 9.76 | 8.37 | 11.94 |
+| Supply current after the 10 us ramp (mA) | 9.53 | 8.20 | 11.54 |
+| X (V) | 0.366 | 0.404 | 0.319 |
+| Quad drains (V) | 0.818 | 0.775 | 0.846 |
+| IF DC (V) | 0.427 | 0.322 | 0.510 |
+| I_gm a side (mA) | 3.52 | 3.06 | 4.32 |
+| I_bleed a node (mA) | 0.896 | 0.767 | 1.103 |
+| I_sw at each X node (mA) | 0.866 | 0.765 | 1.056 |
+
+Every row of the pair holds at every crossing. The lowest gain is 14.03 dB at ss, 1.08 V, -40 C with bcs passives, where the single-balanced mixer has 14.41 dB. The worst droop is 2.80 dB at ff, 1.08 V, 85 C with wcs passives, beside the single-balanced 2.86 dB, since both use the drawn buffer and the same IF poles. The worst S11 is -11.1 dB at the same crossing, 3.1 dB inside the row, because the wcs MIMs pull each side's resonance down against the 25 Ohm source. The nominal balance stays within 0.017 dB and 0.044 degree. The supply current reaches 15.63 mA at fs, 1.32 V, -40 C with bcs passives, and I_sw falls to 0.544 mA a node at ss, 1.08 V, 85 C with wcs passives, under the 0.65 mA stretch floor, as the single-balanced mixer's I_sw falls to 1.15 mA for its one node there (see "Switch current at ss, 1.08 V, 85 C, wcs" below).
 
 ## Earlier runs
 

@@ -221,3 +221,40 @@ Magic extracts each finger as a transistor of its own, 469 in the core, 279 in t
 - signoff's extraction writes the devices with `pre_layout=0`, which shortens dlq and lov and leaves the gate-to-contact coupling to the extractor. Magic extracts only 10 to 16 fF of it per switch side against about 87 fF that the model then leaves out. The merged devices keep `pre_layout=1`, the kit's pre-layout value. The coupling that Magic did extract is then counted twice, which errs towards less gain. The `extracted_gate_coupling` row of `signoff/pending` records this.
 
 In a device deck at the pair's bias (gate 0.79 V, source 0.36 V, drain 0.81 V, tt), 300 um of switch had 282.0 fF of gate capacitance as the schematic's device, 400.6 fF as 150 single fingers with `pre_layout=1`, and 401.2 fF merged with the added fringe. On the circuit before the gain margin work, the merged netlist without the fix gave 16.58 dB of conversion gain at tt against 14.75 dB on the schematic, about 1.9 dB too much, and 14.63 dB with the fix (`signoff sim signoff/downmixer.toml conversion --corner tt` on commit a8dedc1). `make finger-comparison` runs the conversion bench at tt on Magic's per-finger netlist with `pre_layout=1` on every finger (about 6 minutes) and on the merged netlist. On commit aaf9ede it gave 16.228 dB per finger and 16.227 dB merged.
+
+## I/Q pair
+
+The double-balanced I/Q pair, `iq_downmixer` in `netlist/iq_downmixer.spice`, gives a quadrature IF so that image rejection can be done after the mixer. Two double-balanced current-bleeding mixers share one bias cell and one differential transconductor, and each channel has the single-balanced mixer's Rd, load drop and switch density and a buffer of its own. It is built on transistors. Its core is simulated from the xschem leaves with their estimated wire loads, and its bias and buffers are the drawn blocks' merged extractions, so every figure below is marked "schematic". Its layout, its model, its IIP3 and its noise figure are not built yet.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V, and ground |
+| rf_p, rf_n | input | RF from a 50 Ohm differential source (25 Ohm a side), DC blocked on chip by about 6 pF a side |
+| lo_i_p, lo_i_n | input | I channel's 2.30 GHz LO, 400 mV peak differential EMF from 100 Ohm, AC coupled by 3 pF a side |
+| lo_q_p, lo_q_n | input | Q channel's LO, the same, lagging the I LO by 90 degrees |
+| if_i_p, if_i_n | output | I channel's differential IF, 0.32 to 0.51 V DC over the corners, for 10 kOhm in parallel with 200 fF a side |
+| if_q_p, if_q_n | output | Q channel's differential IF, the same load; the wanted Q IF leads the I IF by 90 degrees |
+| trim0, trim1 | input | static bias trim shared by both channels, default both at vss |
+
+Each side needs a gate coil of 6.18 nH and a source coil of 0.45 nH with a Q of 8 at 2.44 GHz. The operating conditions and corners are those of the single-balanced mixer above, with the RF source differential.
+
+The figures come from `signoff run signoff/iq.toml` on commit c26c6b9, whose verdict is PASS. Its rows are the project's own, carrying the specification's per-channel limits, because the specification names no row for the pair. Gain is the differential IF amplitude of a channel over the differential RF pin amplitude. The phase error is the Q IF phase less the I IF phase less 90 degrees, and the mismatch rows take the worst of 30 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
+|---|---|---|---|---|---|---|
+| I channel converts after power-up (dB) | at least 12 | 16.47 |  |  | met | schematic |
+| I channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.47 | 15.43 | 15.77 | met | schematic |
+| Q channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.47 | 15.43 | 15.77 | met | schematic |
+| IF droop of the worse channel, 10 to 150 MHz (dB) | at most 3 | 0.54 | 1.68 | 0.59 | met | schematic |
+| Differential S11, worst over the band (dB) | at most -8 | -22.7 | -12.9 | -12.0 | met | schematic |
+| Supply current after a 10 us ramp (mA) | at least 1 | 9.53 | 8.20 | 11.54 | met | schematic |
+| Gain of I over Q, nominal (dB) | at most 0.1 | 0.00003 | 0.0008 | 0.0001 | met | schematic |
+| Phase error, nominal (degree) | at most 0.5 | 0.005 | 0.009 | 0.001 | met | schematic |
+| LO leakage of either channel, worst of 30 samples (dBV rms) | at most -25 | -66.8 |  |  | met | schematic |
+| IF offset of the worse channel, worst of 30 samples (mV) | at most 30 | 5.73 |  |  | met | schematic |
+| Supply current with both LOs, worst of 30 samples (mA) | at most 12 | 10.65 |  |  | met | schematic |
+| Gain of I over Q, worst of 30 samples (dB) | at most 0.3 | 0.105 |  |  | met | schematic |
+| Phase error, worst of 30 samples (degree) | at most 2 | 1.85 |  |  | met | schematic |
+| Image rejection, worst of 30 samples (dB) | at least 30 | 35.5 |  |  | met | schematic |
+
+Over 300 fixed-seed samples at tt (`make iq-mismatch` on commit 049d167, the same circuit, outside CI) every sample meets every row. The phase error has a worst of 1.85 degrees and a mean magnitude of 0.40 degree, the image rejection a worst of 35.5 dB and a mean of 48.6 dB, the gain of I over Q a worst of 0.153 dB, and the supply current a mean of 9.79 mA, a sigma of 0.53 mA and a worst of 11.21 mA. The supply current reaches 15.6 mA at fs, 1.32 V, -40 C with bcs passives (`make -j8 iq-crossings` on commit c26c6b9), so a supply budget over the specification's ranges should allow 15.7 mA for the pair. The lowest gain over the nine crossings is 14.03 dB and the worst droop 2.80 dB.

@@ -175,3 +175,7 @@ The 2.0 um TopMetal1 joins between a via stack and a MIM top plate left notches 
 ## IP port strip short of its plate
 
 The first IP layout ran the rf strip on TopMetal1 up to 10 um below the DC block's label, which was 0.24 um short of the capacitor's TopMetal1 sheet. DRC flagged the gap (MIM.e and TM1.b), and LVS found the rf port without its capacitor. Each port strip now runs up to its label inside the plate. The vss straps turned 1.05 um from the vdd ring, under the 2 um TM2.b space, and now turn 4 um inside it.
+
+## I/Q bleed sized for the width ratio's current
+
+The first bleed_iq had 36 fingers, sized for the 3.36 mA a side that the transconductor's 48 um against the single-balanced 50 um implied on the same vgm. The quiescent bench at tt gave 3.51 mA a side, so I_sw was 0.95 mA a node and each load dropped 30 mV more than the single-balanced one. The I/Q side's 0.45 nH source coil drops less DC than the 1.16 nH coil that the bias's replica copies, so the halves sit at a higher Vgs. The bleed now has 40 fingers, 0.90 mA, which leaves 0.87 mA a node and the single-balanced load drop (quad drains 0.818 V against 0.813 V at tt).
