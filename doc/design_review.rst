@@ -10,7 +10,8 @@ rows 23 to 27 from a review of the corner, layout and model steps, rows 28 to 30
 model's first runs, rows 31 to 37 from a review of the drawn core, its extraction and the
 model, with device runs of the kit's model and runs of the project's decks at corners outside CI,
 rows 38 to 47 from drawing the bias and the buffer and assembling the IP, and rows 48 to 60
-from building the I/Q pair on transistors, rows 48 to 58 answering the plan review of the pair.
+from building the I/Q pair on transistors. Rows 48 to 58 answer rows 23 to 33 of the plan's review
+of the pair, in the same order.
 
 Figures in rows 1 to 15 are from the first circuit's schematic, in the sign-off run ``signoff run
 signoff/downmixer.toml`` of that circuit, unless another run is named. Later rows name their run. The block runs named below simulated
@@ -476,9 +477,11 @@ are not kept in the project.
      - The pair's samples, corner runs and faults could push CI past 30 minutes.
      - serious
      - One iq_mismatch bench over 30 samples serves the offset, leakage, supply and balance rows,
-       from the operating point with 50 ns of settling. One sample took 14.6 s on one thread at
-       tt, and the whole sign-off run of ``signoff/iq.toml`` 4 minutes 12 seconds on 8 cores.
-     - The CI time of the landing, in the closing record of the step.
+       from the operating point with 50 ns of settling. One run of the bench took 14.6 s on one
+       thread at tt for the nominal circuit, and the whole sign-off run of ``signoff/iq.toml`` 4
+       minutes 12 seconds on 8 cores before the pair's first commit.
+     - ``.ci/run`` on a clean clone of commit e3c0786 took 1293 s on 8 cores, with the pair's
+       spec check at 148 s and its faults at 92 s.
    * - 51
      - An unsigned phase error reads a swapped Q sideband as perfect.
      - serious

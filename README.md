@@ -268,7 +268,7 @@ The block runs are `signoff sim signoff/iq.toml iq_gm --corner C` on commit c26c
 
 ### Headroom
 
-From the sign-off run's iq_quiescent bench, beside the single-balanced mixer's schematic levels of the same bench.
+From the sign-off run's iq_quiescent bench, beside the single-balanced mixer's levels at tt from its quiescent bench in the sign-off run on commit b7a0c35, every block extracted (Operating point).
 
 | Level (V) | ss_cold | tt | ff_hot | Single-balanced, tt |
 |---|---|---|---|---|
@@ -299,7 +299,7 @@ The figures are from `signoff run signoff/iq.toml` on commit c26c6b9, which ends
 | Image rejection, worst of 30 samples | at least 30 dB | 35.5 dB | | | schematic |
 | Least I_sw of the four X nodes (stretch) | at least 0.65 mA | 0.866 mA | 0.765 mA | 1.056 mA | schematic |
 
-On the nominal circuit the LO fundamental cancels in each quad, and the conversion bench prints it as a floor check, -141, -134 and -154 dBV at tt, ss_cold and ff_hot. The supply current with both LOs running is 9.76 mA at tt on the nominal circuit. The IF droop at ss_cold is larger than the single-balanced mixer's 1.12 dB on its schematic because each side's input works at 25 Ohm with the same reactance, so its Q is twice as high and the gain tilts more between the 2.31 and 2.45 GHz tones.
+On the nominal circuit the LO fundamental cancels in each quad, and the conversion bench prints it as a floor check, -141, -134 and -154 dBV at tt, ss_cold and ff_hot. The supply current with both LOs running is 9.76 mA at tt on the nominal circuit. The IF droop at ss_cold is larger than the single-balanced mixer's 1.12 dB on its schematic (`make -j3 schematic` on commit b7a0c35) because each side's input works at 25 Ohm with the same reactance, so its Q is twice as high and the gain tilts more between the 2.31 and 2.45 GHz tones.
 
 `make iq-mismatch JOBS=8` ran the same bench over 300 samples on commit 049d167 (the same circuit), outside CI. Every sample meets every row.
 
@@ -326,7 +326,7 @@ The phase error is the figure closest to its row. The plan expected under 0.1 de
 | The Q LO pins wired to the I quad's coupling MIMs, so both quads run in phase | `tests/faults/iq_lo_in_phase.patch` | spec:iq_phase_nominal, 90 degrees |
 | lo_q_p and lo_q_n swapped at the Q quad, so the pair keeps the image band | `tests/faults/iq_lo_swap.patch` | spec:iq_phase_nominal, 180 degrees |
 
-The quads are one cell for both channels, so the load fault sits in `netlist/iq_core.spice` beside the Q quad rather than in the leaf. Each fault is caught at tt, ss_cold and ff_hot in the sign-off run above. One iq_mismatch sample took 14.6 s on one thread at tt, and the whole sign-off run of the pair 4 minutes 12 seconds on 8 cores.
+The quads are one cell for both channels, so the load fault sits in `netlist/iq_core.spice` beside the Q quad rather than in the leaf. Each fault is caught at tt, ss_cold and ff_hot in the sign-off run above. One run of the iq_mismatch bench takes about 15 s on one thread at tt (14.6 s for the nominal circuit with `signoff sim`), and the pair's sign-off run takes about 4 minutes of the 21.5 minutes (1293 s) that `.ci/run` took on a clean clone of commit e3c0786 on 8 cores.
 
 ## Using it
 
