@@ -56,7 +56,7 @@ build/lvs/ip.spice: $(SINGLE_CELLS:%=build/xschem/%.spice) netlist/core.spice ne
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := core bias buffer ip
 
-layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%_merged.spice)
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%_merged.spice) build/lef/ip.lef
 
 # Magic's extraction through signoff, then its fingers merged into the devices that the
 # configurations simulate (layout/merge_fingers.py says why)
@@ -75,6 +75,13 @@ build/layout/%.gds: layout/%.tcl
 
 # The IP places the three built blocks
 build/layout/ip.gds: build/layout/core.gds build/layout/bias.gds build/layout/buffer.gds
+
+# The IP's abstract, written by Magic from its built layout
+build/lef/ip.lef: build/layout/ip.gds layout/ip_lef.tcl
+	@mkdir -p build/lef
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ip_lef.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # Real-number model and its testbench, built by Verilator at -O2
 model: build/model/downmixer

@@ -376,6 +376,7 @@ The bench `operating` prints the currents of the transconductor, bleed and switc
 |---|---|
 | `cells/` | xschem leaf schematics: bias, gm, bleed, switch, buffer, and the I/Q pair's gm_iq, bleed_iq and quad |
 | `netlist/` | hand-written SPICE above the leaves: core, the IP, downmixer, the I/Q pair's iq_core and iq_downmixer, and the lumped Q = 8 coil |
+| `symbols/` | xschem symbols of the IP and of the whole mixer, whose instances call the `ip` and `downmixer` subcircuits of `netlist/` |
 | `benches/` | ngspice decks, one a bench, and `post.py`, which turns their waveforms into figures |
 | `measure/` | tone, two-tone, compression and I/Q balance measurement code |
 | `model/` | the real-number model and its Verilator testbench, and the model bench with its block runs and compression sweep |

@@ -8,7 +8,7 @@ The whole IP is drawn: the bias, the core (transconductor, bleed source, switchi
 
 ## Pins
 
-The IP's pins, in the order of the `ip` subcircuit in `netlist/ip.spice`. Places are measured from the IP's lower-left corner.
+The IP's pins, in the order of the `ip` subcircuit in `netlist/ip.spice`, which the xschem symbol `symbols/ip.sym` carries too, and `symbols/downmixer.sym` keeps for the whole mixer without vdd_bleed, rfb, gate and src. Places are measured from the IP's lower-left corner.
 
 | Pin | Direction | Function | Metal and place |
 |---|---|---|---|
