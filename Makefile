@@ -9,8 +9,8 @@ PACKAGES := build/packages.stamp
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 SAMPLES ?= 300
 
-.PHONY: all netlists packages layout layout-picture model test tt check mismatch iq-mismatch crossings iq-crossings schematic plots finger-comparison clean
-.PRECIOUS: build/crossings/%.txt build/iq_crossings/%.txt build/schematic/%.txt build/magic/%.spice
+.PHONY: all netlists packages layout layout-picture model test tt check mismatch iq-mismatch crossings iq-crossings two-tone schematic plots finger-comparison clean
+.PRECIOUS: build/crossings/%.txt build/iq_crossings/%.txt build/two_tone/%.txt build/schematic/%.txt build/magic/%.spice
 
 all: netlists layout
 
@@ -152,6 +152,17 @@ crossings: $(CROSSINGS:%=build/crossings/%.txt)
 
 build/crossings/%.txt: netlists layout model $(PACKAGES)
 	$(call corner_runs,crossings/downmixer.toml,$(CROSSING_BENCHES),crossings)
+
+# Transistor two-tone beside the model's intercept at the locked corners and at the crossing with
+# the lowest model intercept, outside CI. `make -j4 two-tone` runs the corners side by side.
+TWO_TONE_CORNERS := tt ss_cold ff_hot ss_lovdd_cold_bcs
+
+two-tone: $(TWO_TONE_CORNERS:%=build/two_tone/%.txt)
+	@cat $^ > build/two_tone/figures.txt
+	@python3 crossings/table.py build/two_tone/figures.txt
+
+build/two_tone/%.txt: netlists layout model $(PACKAGES)
+	$(call corner_runs,$(if $(filter $*,$(CROSSINGS)),crossings/downmixer.toml,signoff/downmixer.toml),two_tone model,two_tone)
 
 # The I/Q pair at the same crossings, outside CI, its benches short enough for every crossing
 IQ_CROSSING_BENCHES := iq_conversion iq_if_response iq_s11 iq_quiescent iq_startup

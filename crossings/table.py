@@ -18,6 +18,8 @@ ROWS = (
     ("quiescent", "i_bleed_ma", "I_bleed (mA)", "{:.2f}"),
     ("quiescent", "i_switch_ma", "I_sw (mA)", "{:.2f}"),
     ("model", "iip3_dbm", "Two-tone IIP3, model (dBm)", "{:.2f}"),
+    ("two_tone", "iip3_30_dbm", "Two-tone IIP3, transistors, -30 dBm a tone (dBm)", "{:.2f}"),
+    ("two_tone", "iip3_35_dbm", "Two-tone IIP3, transistors, -35 dBm a tone (dBm)", "{:.2f}"),
     ("model", "gain_error_db", "Model against transistors, gain (dB)", "{:.2f}"),
     ("model", "model_lo_leak_dbv", "LO leakage, model (dBV rms)", "{:.1f}"),
     ("model", "p1db_dbm", "Input 1 dB compression (dBm)", "{:.2f}"),
@@ -40,6 +42,12 @@ ROWS = (
     ("iq_quiescent", "i_sw_in_ma", "I_sw at x_in (mA)", "{:.3f}"),
     ("iq_quiescent", "i_sw_qp_ma", "I_sw at x_qp (mA)", "{:.3f}"),
     ("iq_quiescent", "i_sw_qn_ma", "I_sw at x_qn (mA)", "{:.3f}"),
+)
+
+# Differences of two figures, printed where both benches ran
+DIFFERENCES = (
+    (("model", "iip3_dbm"), ("two_tone", "iip3_30_dbm"), "Model above transistors, -30 dBm a tone (dB)", "{:+.2f}"),
+    (("model", "iip3_dbm"), ("two_tone", "iip3_35_dbm"), "Model above transistors, -35 dBm a tone (dB)", "{:+.2f}"),
 )
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -96,6 +104,16 @@ def main(path: str) -> int:
             value = figures.get((bench, corner), {}).get(key)
             missing |= value is None
             cells.append("missing" if value is None else form.format(value))
+        print(f"| {label} | " + " | ".join(cells) + " |")
+    for (bench, key), (other, other_key), label, form in DIFFERENCES:
+        if bench not in ran or other not in ran:
+            continue
+        cells = []
+        for corner in corners:
+            value = figures.get((bench, corner), {}).get(key)
+            subtracted = figures.get((other, corner), {}).get(other_key)
+            missing |= value is None or subtracted is None
+            cells.append("missing" if value is None or subtracted is None else form.format(value - subtracted))
         print(f"| {label} | " + " | ".join(cells) + " |")
     return 1 if missing else 0
 

@@ -1,5 +1,6 @@
 // Real-number model of the Greenband Downmixer, one sample per rising clock edge.
-// The RF pin voltage drives an odd cubic transconductor, and the switching pair
+// The RF pin voltage drives an odd cubic transconductor whose third-order term has a part
+// in quadrature with the linear one (AM-PM), and the switching pair
 // steers both the DC switch current and the small-signal RF current by table curves
 // of the differential gate voltage. Three unity-gain first-order IF poles and the
 // load transimpedance turn the pair's differential current into the IF output.
@@ -21,7 +22,9 @@ module downmixer #(
     // Block parameters
     input  real  pin_ratio,
     input  real  transconductance,
-    input  real  a3_relative,
+    input  real  a3_in_phase,
+    input  real  a3_quadrature,
+    input  real  quadrature_frequency,
     input  real  gate_ratio,
     input  real  switch_current,
     input  real  transimpedance,
@@ -65,12 +68,20 @@ module downmixer #(
         end
     end
 
-    // Transconductor
-    real pin_now;
+    // Transconductor. The quadrature part is a central difference of the cube, which leads
+    // the cube one sample back by exactly 90 degrees at every frequency, so the linear and
+    // in-phase terms take that sample too. It is scaled to unity at quadrature_frequency.
+    real pin_now, pin_last, pin_before;
+    real quadrature_scale;
+    real quadrature;
     real rf_current;
     always_comb begin
-        pin_now    = pin_ratio * rf_emf;
-        rf_current = transconductance * (pin_now + a3_relative * pin_now * pin_now * pin_now);
+        pin_now          = pin_ratio * rf_emf;
+        quadrature_scale = 1.0 / (2.0 * $sin(2.0 * PI * quadrature_frequency / sample_rate));
+        quadrature       = quadrature_scale * (pin_now * pin_now * pin_now
+                                               - pin_before * pin_before * pin_before);
+        rf_current       = transconductance * (pin_last + a3_in_phase * pin_last * pin_last * pin_last
+                                               + a3_quadrature * quadrature);
     end
 
     // Switching pair
@@ -151,6 +162,8 @@ module downmixer #(
 
     always_ff @(posedge clock) begin
         if (reset) begin
+            pin_last        <= 0.0;
+            pin_before      <= 0.0;
             signal_previous <= 0.0;
             drain_section   <= 0.0;
             pair_previous   <= 0.0;
@@ -160,6 +173,8 @@ module downmixer #(
             pin             <= 0.0;
             if_out          <= 0.0;
         end else begin
+            pin_last        <= pin_now;
+            pin_before      <= pin_last;
             signal_previous <= signal_current;
             drain_section   <= drain_section_next;
             pair_previous   <= pair_current;

@@ -35,7 +35,7 @@ const double SPECTRUM_FLOOR_DBV = -300.0;
 
 const char* const SCALAR_KEYS[] = {
     "sample_rate", "rf_frequency", "second_frequency", "lo_frequency", "rf_level",
-    "two_tone_level", "lo_emf", "pin_ratio", "transconductance", "a3_relative",
+    "two_tone_level", "lo_emf", "pin_ratio", "transconductance", "a3_in_phase", "a3_quadrature",
     "gate_ratio", "switch_current", "transimpedance", "drain_resistance", "drain_pole",
     "gate_coupling", "gate_transconductance", "drain_common_mode", "gate_common_mode",
     "switching_load",
@@ -214,7 +214,9 @@ public:
 
         model_->pin_ratio = parameters["pin_ratio"];
         model_->transconductance = parameters["transconductance"];
-        model_->a3_relative = parameters["a3_relative"];
+        model_->a3_in_phase = parameters["a3_in_phase"];
+        model_->a3_quadrature = parameters["a3_quadrature"];
+        model_->quadrature_frequency = parameters["rf_frequency"];
         model_->gate_ratio = parameters["gate_ratio"];
         model_->switch_current = parameters["switch_current"];
         model_->transimpedance = parameters["transimpedance"];

@@ -104,11 +104,12 @@ def test_staircase_windows_match_levels(tmp_path):
     (tmp_path / sweep.WAVE_NAME).write_text(" time v(rf) v(if_p) v(if_n)\n" + body + "\n")
 
     result = sweep.measure(read_wave(tmp_path / sweep.WAVE_NAME))
-    expected = compression_sweep(sweep.LEVELS_DBM, peaks, [soft_limit(peak) for peak in peaks])
+    expected = compression_sweep(sweep.LEVELS_DBM, peaks, [soft_limit(peak) for peak in peaks],
+                                 require_point=False, fit_drop_db=sweep.FIT_DROP_DB)
     assert [level.dbm for level in result.levels] == list(sweep.LEVELS_DBM)
     for level, peak in zip(result.levels, peaks):
         assert level.pin == pytest.approx(peak, rel=2e-3)
-        assert level.output == pytest.approx(soft_limit(peak), rel=2e-3)
+        assert abs(level.output) == pytest.approx(soft_limit(peak), rel=2e-3)
     assert result.fitted == expected.fitted
     assert result.p1db_dbm == pytest.approx(expected.p1db_dbm, abs=0.02)
     assert result.cubic.a3_relative == pytest.approx(expected.cubic.a3_relative, rel=1e-2)
@@ -121,3 +122,60 @@ def test_sweep_short_of_one_db_still_fits_when_asked():
     assert result.p1db_dbm is None
     assert result.fitted == 3
     assert result.cubic.a3_relative == pytest.approx(CUBIC.a3_relative, rel=1e-6)
+
+
+# Third order in quadrature (AM-PM)
+
+TURNING = OddCubic(a1=5.0 * np.exp(0.7j), a3=-500.0 * np.exp(0.7j) * np.exp(0.6j))
+
+
+def test_fit_recovers_quadrature_part():
+    pins = np.geomspace(3e-3, 0.05, 8)
+    fitted = fit_odd_cubic(pins, TURNING.fundamental(pins))
+    assert fitted.a3_relative == pytest.approx(-100.0 * np.exp(0.6j), rel=1e-9)
+    # The gain's magnitude shows only the in-phase part, the products the whole
+    assert fitted.iip3_amplitude == pytest.approx(CUBIC.iip3_amplitude, rel=1e-9)
+    assert fitted.p1db_amplitude > CUBIC.p1db_amplitude
+
+
+def test_complex_p1db_is_where_the_magnitude_falls_1_db():
+    one_db = TURNING.p1db_amplitude
+    gain = abs(TURNING.fundamental(one_db)) / (abs(TURNING.a1) * one_db)
+    assert 20 * math.log10(gain) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_fit_stops_at_its_own_drop():
+    # A fifth order that expands pulls a cubic fitted up to the 1 dB point away from a3
+    levels = np.arange(-40.0, -9.0, 2.0)
+    pins = np.array([dbm_to_emf(level) / 2 for level in levels])
+    outputs = CUBIC.fundamental(pins) + 5.0 * 1e4 * pins ** 5
+    wide = compression_sweep(levels, pins, outputs)
+    narrow = compression_sweep(levels, pins, outputs, fit_drop_db=0.25)
+    assert narrow.fitted < wide.fitted
+    assert narrow.p1db_dbm == wide.p1db_dbm
+    assert abs(narrow.cubic.a3_relative.real + 100) < abs(wide.cubic.a3_relative.real + 100)
+    drops = [narrow.drop_db(level) for level in narrow.levels]
+    assert drops[narrow.fitted - 1] >= 0.25 > drops[narrow.fitted - 2]
+
+
+def test_staircase_keeps_the_phase_that_the_if_loses(tmp_path):
+    """Under the low-side LO the IF carries the RF's phase, so a gain that turns with level comes out
+    as the fitted a3's quadrature part, whatever phase the LO and the chain add."""
+    sweep = sweep_module()
+    time = np.arange(0, round(sweep.windows()[-1][1] / 4e-12) + 1) * 4e-12
+    pin = np.zeros_like(time)
+    output = np.zeros_like(time)
+    peaks = [dbm_to_emf(level) / 2 for level in sweep.LEVELS_DBM]
+    turn = -100.0 * np.exp(-0.6j)
+    for (start, stop), peak in zip(sweep.windows(), peaks):
+        inside = (time >= start - 2e-9) & (time <= stop)
+        gain = 5.0 * np.exp(1.1j) * (1 + 0.75 * turn * peak ** 2)
+        pin[inside] = peak * np.cos(2 * np.pi * sweep.F_RF * time[inside] + 0.3)
+        output[inside] = np.real(gain * peak * np.exp(1j * (2 * np.pi * (sweep.F_RF - sweep.F_LO) * time[inside] + 0.3)))
+
+    rows = np.column_stack([time, pin, 0.7 + output / 2, 0.7 - output / 2])
+    body = "\n".join(" ".join(f"{value: .10e}" for value in row) for row in rows)
+    (tmp_path / sweep.WAVE_NAME).write_text(" time v(rf) v(if_p) v(if_n)\n" + body + "\n")
+
+    result = sweep.measure(read_wave(tmp_path / sweep.WAVE_NAME))
+    assert result.cubic.a3_relative == pytest.approx(turn, rel=2e-2)

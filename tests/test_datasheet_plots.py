@@ -38,7 +38,7 @@ COMPRESSION = """compression sweep at corner {corner}, RF 2.40 GHz, LO 2.30 GHz
 """ + "".join(f"{level:10.1f} {pin:10.3f} {pin * 7:10.3f} {gain:9.3f} {17.5 - gain:8.3f}\n" for level, pin, gain in (
     (-40, 3.0, 17.5), (-30, 9.5, 17.4), (-25, 16.9, 17.3), (-20, 30.0, 17.0),
     (-18, 37.8, 16.6), (-16, 47.4, 15.9), (-14, 59.5, 14.8), (-12, 74.6, 13.3),
-)) + "p1db_dbm = -17.7\na3_rel_per_v2 = -99.2\n"
+)) + "p1db_dbm = -17.7\na3_in_phase_per_v2 = -86.1\na3_quadrature_per_v2 = -49.0\n"
 
 
 def write_run(folder: Path, cells: str = EXTRACTED_CORE, notes=(NOTE,)) -> Path:

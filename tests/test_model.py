@@ -156,10 +156,11 @@ def test_tanh_lo_leak_follows_the_table_fundamental(binary):
 
 # Two-tone intercept
 
-@pytest.mark.parametrize("case", ["square.txt", "tanh.txt"])
+@pytest.mark.parametrize("case", ["square.txt", "tanh.txt", "quadrature.txt"])
 def test_iip3_follows_the_cubic(binary, case):
     scalars, poles, _ = parameters(case)
-    a3 = scalars["a3_relative"]
+    # The products carry the quadrature part in full
+    a3 = complex(scalars["a3_in_phase"], scalars["a3_quadrature"])
     level = scalars["two_tone_level"]
     intercept = 10 * math.log10((math.sqrt(4 / (3 * abs(a3))) / scalars["pin_ratio"]) ** 2 / (8 * 50) / 1e-3)
 
@@ -224,7 +225,7 @@ def test_spectrum_holds_both_tones_and_products(binary, tmp_path):
 # Error exits
 
 @pytest.mark.parametrize("case, message", [
-    ("missing_key.txt", "missing key a3_relative"),
+    ("missing_key.txt", "missing key a3_in_phase"),
     ("repeated_key.txt", "lo_emf repeated"),
     ("unknown_key.txt", "unknown key lo_phase"),
     ("non_numeric.txt", "is not a number"),

@@ -16,7 +16,8 @@ SCALARS = [
     ("lo_emf", "0.4"),
     ("pin_ratio", "0.47"),
     ("transconductance", "0.03"),
-    ("a3_relative", "-99"),
+    ("a3_in_phase", "-99"),
+    ("a3_quadrature", "0"),
     ("gate_ratio", "1.1"),
     ("switch_current", "1.73e-3"),
     ("transimpedance", "420"),
@@ -83,9 +84,17 @@ def common_mode_scalars():
     return [(name, changes.get(name, value)) for name, value in SCALARS]
 
 
+def quadrature_scalars():
+    """The same |a3/a1| of 99 as the other cases, 40 degrees of it in quadrature."""
+    changes = {"a3_in_phase": f"{-99 * math.cos(math.radians(40)):.6f}",
+               "a3_quadrature": f"{-99 * math.sin(math.radians(40)):.6f}"}
+    return [(name, changes.get(name, value)) for name, value in SCALARS]
+
+
 def cases():
     faint = replaced("transconductance", "1e-9")
     yield "square.txt", text()
+    yield "quadrature.txt", text(scalars=quadrature_scalars(), table=tanh_table())
     yield "feedback.txt", text(scalars=feedback_scalars())
     yield "tanh.txt", text(table=tanh_table())
     yield "common_mode.txt", text(scalars=common_mode_scalars())
@@ -94,11 +103,11 @@ def cases():
     yield "faint.txt", text(scalars=faint, table=tanh_table(1e-6))
 
     # Each of these must end in an error exit
-    yield "missing_key.txt", text(scalars=[item for item in SCALARS if item[0] != "a3_relative"])
+    yield "missing_key.txt", text(scalars=[item for item in SCALARS if item[0] != "a3_in_phase"])
     yield "repeated_key.txt", text(extra=["lo_emf 0.3"])
     yield "unknown_key.txt", text(extra=["lo_phase 0"])
     yield "non_numeric.txt", text(scalars=replaced("lo_emf", "0.4V"))
-    yield "non_finite.txt", text(scalars=replaced("a3_relative", "nan"))
+    yield "non_finite.txt", text(scalars=replaced("a3_quadrature", "nan"))
     yield "two_poles.txt", text(poles=POLES[:2])
     yield "four_poles.txt", text(poles=POLES + ["5e9"])
     yield "negative_pole.txt", text(poles=["-350e6", "900e6", "2.5e9"])

@@ -179,3 +179,7 @@ The first IP layout ran the rf strip on TopMetal1 up to 10 um below the DC block
 ## I/Q bleed sized for the width ratio's current
 
 The first bleed_iq had 36 fingers, sized for the 3.36 mA a side that the transconductor's 48 um against the single-balanced 50 um implied on the same vgm. The quiescent bench at tt gave 3.51 mA a side, so I_sw was 0.95 mA a node and each load dropped 30 mV more than the single-balanced one. The I/Q side's 0.45 nH source coil drops less DC than the 1.16 nH coil that the bias's replica copies, so the halves sit at a higher Vgs. The bleed now has 40 fingers, 0.90 mA, which leaves 0.87 mA a node and the single-balanced load drop (quad drains 0.818 V against 0.813 V at tt).
+
+## Model intercept 1.1 to 1.6 dB above the transistor two-tone
+
+A transistor two-tone (`make two-tone`, tones at 2.400 and 2.410 GHz, on commit 470902d with every block extracted) gave -6.58, -6.37 and -6.14 dBm at tt, ss_cold and ff_hot at -30 dBm a tone, where the model gave -5.64, -6.38 and -4.51 dBm. The model fitted its cubic to the magnitude of the staircase's gain, which shows only the part of the third-order term in phase with the linear one. The IF phase falls with level (2.8 degrees at -16 dBm at tt), so the third-order term turns 30 to 45 degrees from plain compression, and the two-tone's products carry all of it. The fit also ran up to the 1 dB point, where the fifth order moved the coefficient by up to 0.4 dB of intercept. Two-tones with 2.5 and 5 MHz spacing gave the same intercept as 10 MHz within 0.1 dB, and holding vgm, vbp or vbn at their DC levels moved it by 0.3 dB at most, so neither the tone spacing nor the bias lines were the cause. The staircase now keeps each level's IF phasor against its pin's phase, the cubic is fitted as a phasor up to the first level whose gain has fallen by 0.25 dB, and the model's transconductor takes the quadrature part through a central difference of the cube. The model then lies 0.3 to 0.4 dB above the transistors at tt, ss_cold and ff_hot and 0.03 dB below at ss, 1.08 V, -40 C with bcs passives (Datasheet, Two-tone on transistors).
