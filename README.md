@@ -202,6 +202,8 @@ The IP's pins, in the order of the `ip` subcircuit in `netlist/ip.spice`. Places
 
 The whole mixer, `downmixer` in `netlist/downmixer.spice`, joins vdd_bleed to vdd and puts the two coils around the IP, so its pins are vdd, vss, rf, lo_p, lo_n, if_p, if_n, trim0 and trim1.
 
+An integrator places the IP from its abstract, `build/lef/ip.lef`, which `make layout` has Magic write from the built layout (`layout/ip_lef.tcl`). Each pin lies on its label's metal at the places above, vdd and vss on the whole of their rings, and everything else in the layout is obstruction, over the layout's 339.09 um by 251.87 um. `signoff/ip.toml` names it under `lef`, so the sign-off run checks its size, its pins and that no metal lies outside a pin or an obstruction. The LEF is a build product and is not committed. The xschem symbols `symbols/ip.sym` and `symbols/downmixer.sym` carry the pins of the `ip` and `downmixer` subcircuits in the same order, grouped as the table groups them, and each instance calls the subcircuit by name, so the schematic that uses one includes `netlist/ip.spice` or `netlist/downmixer.spice`. `tests/test_symbols.py` netlists a schematic with each symbol and checks the order of the call's nodes against the subcircuit.
+
 ## Operating point
 
 The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the sign-off run on commit b7a0c35, every block extracted, beside the plan's headroom and switch-current budget. I_gm is read at the source coil and I_bleed at the bleed source's own supply pin, so the same deck serves the schematic and the extracted netlist.
@@ -358,6 +360,10 @@ The I/Q pair's shorter benches run at the same crossings from `crossings/iq.toml
 
     make -j8 iq-crossings
 
+The transistor two-tone, tones at 2.400 and 2.410 GHz at -30 and -35 dBm each, runs with the model bench at tt, ss_cold, ff_hot and ss, 1.08 V, -40 C with bcs passives, and prints both intercepts beside the model's:
+
+    make -j4 two-tone
+
 The schematic figures that the datasheet sets beside the extracted ones come from `schematic/downmixer.toml`, the same benches at the three corners on the xschem leaves with their estimated wire loads, one corner a job:
 
     make -j3 schematic
@@ -377,12 +383,12 @@ The bench `operating` prints the currents of the transconductor, bleed and switc
 | `cells/` | xschem leaf schematics: bias, gm, bleed, switch, buffer, and the I/Q pair's gm_iq, bleed_iq and quad |
 | `netlist/` | hand-written SPICE above the leaves: core, the IP, downmixer, the I/Q pair's iq_core and iq_downmixer, and the lumped Q = 8 coil |
 | `symbols/` | xschem symbols of the IP and of the whole mixer, whose instances call the `ip` and `downmixer` subcircuits of `netlist/` |
-| `benches/` | ngspice decks, one a bench, and `post.py`, which turns their waveforms into figures |
+| `benches/` | ngspice decks, one a bench, `post.py`, which turns their waveforms into figures, and `two_tone.py`, the two-tone bench's intercepts |
 | `measure/` | tone, two-tone, compression and I/Q balance measurement code |
 | `model/` | the real-number model and its Verilator testbench, and the model bench with its block runs and compression sweep |
 | `signoff/` | the sign-off configurations, their copies of the locked limits, the pending list, and `tt_rows.py`, which reads signoff's row lines for `make tt` |
-| `layout/` | the Magic scripts that draw the core, the bias and the buffer and assemble the IP, their shared drawing procedures, the finger merge of the extractions, the IP's port reader, and the tie-distance, net-balance and block-wiring measurements |
-| `crossings/` | the configurations of the crossings, run outside CI by `make crossings` and `make iq-crossings`, their shared corners, and the table script that `make schematic` shares |
+| `layout/` | the Magic scripts that draw the core, the bias and the buffer, assemble the IP and write its LEF, their shared drawing procedures, the finger merge of the extractions, the IP's port reader, and the tie-distance, net-balance and block-wiring measurements |
+| `crossings/` | the configurations of the crossings, run outside CI by `make crossings`, `make iq-crossings` and `make two-tone`, their shared corners, and the table script that `make schematic` and `make two-tone` share |
 | `schematic/` | the configuration of the schematic figures, run outside CI by `make schematic` |
 | `tests/` | pytest cases and the planted faults |
 | `doc/` | the datasheet and its plot script, the layout pictures and their script, the design review table, the design failures met so far, the crossing record, and the attempts at the gain margin and at rows still missed |

@@ -23,6 +23,8 @@ The IP's pins, in the order of the `ip` subcircuit in `netlist/ip.spice`, which 
 | if_p, if_n | output | Differential IF, 0.32 to 0.51 V DC over the corners, for 10 kOhm in parallel with 200 fF per side | Metal4, top edge at x = 252.0 and 318.0 um |
 | trim0, trim1 | input | Static bias trim, default both at vss. trim0 raises the transconductor current by about 3% and trim1 by about 6% | Metal3, top edge at x = 207.1 and 242.9 um |
 
+The abstract for placement is `build/lef/ip.lef`, which `make layout` has Magic write from the built layout. It is 339.09 um by 251.87 um, each pin lies on its label's metal at the place above, vdd and vss take their whole rings, and the rest of the layout is obstruction. The sign-off run `signoff run signoff/ip.toml` checks it against the layout.
+
 Every figure in this datasheet is taken at the default trim code. The IF outputs sit at the follower's DC level, so the next stage must accept that common mode or be AC coupled.
 
 ## Operating conditions
