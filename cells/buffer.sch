@@ -12,14 +12,10 @@ C {iopin.sym} -400 -180 0 0 {name=p5 lab=if_p}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=if_n}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=vbn}
 T {Positive side} -200 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} -200 0 0 0 {name=R2P w=0.5e-6 l=150e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -200 0 0 0 {name=R2P w=0.5e-6 l=75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -30 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} -200 30 0 0 {name=l2 lab=gate_p}
-T {R2 2.1 kohm, near five times Rd, keeps the poles apart} -190 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C2P model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=gate_p}
-C {lab_pin.sym} 100 30 0 0 {name=l4 lab=vss}
-T {C2 14 fF, the follower input adds about 0.1 pF} 110 50 0 0 0.2 0.2 {}
+T {R2 1.2 kohm as drawn, low so the follower gate's 0.2 pF is the second pole, high enough to peak the follower into C3} -190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1P l=0.5u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=gate_p}
@@ -32,10 +28,10 @@ C {lab_pin.sym} 680 0 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 720 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l12 lab=vss}
 T {0.4 mA, 10x the vbn diode with its 2 um fingers} 710 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C3P model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C3P model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=if_p}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=vss}
-T {C3 0.6 pF, third pole with 1/gm and the load} 1010 50 0 0 0.2 0.2 {}
+T {C3 1.2 pF, R2 makes the follower's output inductive, so C3 peaks it near the band edge and deepens the LO's roll-off} 1010 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l15 lab=in_p}
 C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=vss}
@@ -47,14 +43,10 @@ C {lab_pin.sym} 1500 -30 0 0 {name=l19 lab=if_p}
 C {lab_pin.sym} 1500 30 0 0 {name=l20 lab=vss}
 T {wire loads} 1310 50 0 0 0.2 0.2 {}
 T {Negative side} -200 290 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} -200 400 0 0 {name=R2N w=0.5e-6 l=150e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -200 400 0 0 {name=R2N w=0.5e-6 l=75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 370 0 0 {name=l21 lab=in_n}
 C {lab_pin.sym} -200 430 0 0 {name=l22 lab=gate_n}
 T {matched to R2P} -190 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C2N model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 370 0 0 {name=l23 lab=gate_n}
-C {lab_pin.sym} 100 430 0 0 {name=l24 lab=vss}
-T {matched to C2P} 110 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M1N l=0.5u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 380 400 0 0 {name=l26 lab=gate_n}
@@ -67,7 +59,7 @@ C {lab_pin.sym} 680 400 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 720 430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 720 400 0 1 {name=l32 lab=vss}
 T {matched to M2P} 710 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=C3N model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=C3N model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l33 lab=if_n}
 C {lab_pin.sym} 1000 430 0 0 {name=l34 lab=vss}
 T {matched to C3P} 1010 450 0 0 0.2 0.2 {}

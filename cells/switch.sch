@@ -64,6 +64,7 @@ C {lab_pin.sym} 720 430 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 720 400 0 1 {name=l28 lab=vss}
 T {long-channel diode sets X near 0.35 V} 730 450 0 0 0.2 0.2 {}
 T {loads and first IF pole} -200 450 0 0 0.3 0.3 {}
+T {no pole MIM, the drains' wiring, switches and follower gates set the first pole with Rd} -200 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} -200 550 0 0 {name=R3 w=2e-6 l=126e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 520 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} -200 580 0 0 {name=l30 lab=out_p}
@@ -72,10 +73,6 @@ C {sg13g2_pr/rsil.sym} 100 550 0 0 {name=R4 w=2e-6 l=126e-6 model=rsil body=vss 
 C {lab_pin.sym} 100 520 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 100 580 0 0 {name=l32 lab=out_n}
 T {matched to R3} 110 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 550 0 0 {name=C3 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 520 0 0 {name=l33 lab=out_p}
-C {lab_pin.sym} 300 580 0 0 {name=l34 lab=out_n}
-T {C1, 0.1 pF across the outputs, the pair drains add the rest of the first pole} 310 600 0 0 0.2 0.2 {}
 T {wire loads} 700 550 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 700 650 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 700 620 0 0 {name=l35 lab=x}

@@ -8,11 +8,10 @@ set size(follower_ng) 24   ;# 5 um fingers
 set size(sink_w) 40         ;# 0.4 mA, ten times the vbn diode
 set size(sink_l) 1          ;# the vbn diode's length
 set size(sink_ng) 20        ;# 2 um fingers, as the vbn diode's
-set size(pole_w) 0.5        ;# R2 2.1 kOhm, near five times Rd, keeps the poles apart
-set size(pole_l) 150
+set size(pole_w) 0.5        ;# R2 1.2 kOhm with its segment ends, the follower's gate is its pole
+set size(pole_l) 75
 set size(pole_segments) 7   ;# odd, so that in and gate leave at opposite ends
-set size(pole_c) 3          ;# C2 14 fF, the follower input adds about 0.1 pF
-set size(out_c) 20          ;# C3 0.6 pF, third pole with 1/gm and the load
+set size(out_c) 28          ;# C3 1.2 pF, peaks the follower's inductive output near the band edge
 
 # Current per um of width assumed for Metal1 to Metal4 wires, with margin
 set metal_ma_per_um 1.0
@@ -118,8 +117,6 @@ set u_chain 3.0
 set chain_pitch 3.0
 set sink_width [expr {$size(sink_ng) * ($size(sink_l) + 0.38) + 0.3}]
 set follower_width [expr {$size(follower_ng) * ($size(follower_l) + 0.38) + 0.3}]
-set u_gate_stack [expr {$u_device + $follower_width + 1.6}]
-set u_pole [expr {$u_gate_stack + 1.9 + [mim_half $size(pole_c)]}]
 set u_out_tie [expr {$u_device + $sink_width + 1.1}]
 set u_riser [expr {$u_out_tie + 2.0}]
 set u_edge [expr {$u_riser + 2.5}]
@@ -213,7 +210,7 @@ foreach side {p n} {
     vwire metal2 [dict get $first x] 0 $p2 0.36
     port_label in_$side metal2 [expr {[dict get $first x] - 0.18}] 0 [expr {[dict get $first x] + 0.18}] 0.6
 
-    # gate: last segment up to the follower's gate bar and across to the input capacitor
+    # gate: last segment up to the follower's gate bar
     set last [lindex $parts end]
     set x_last [dict get $last x]
     lassign [dict get $last top] p1 p2
@@ -221,16 +218,6 @@ foreach side {p n} {
     spot 1 2 $x_last $y_land 0.25
     lassign [bar $follower($side)] bar_low bar_high
     rect metal1 [expr {$x_last - 0.25}] [expr {$y_land - 0.25}] [expr {$x_last + 0.25}] $bar_high
-    set x_gate [expr {$s * $u_gate_stack}]
-    hwire metal2 $x_last $x_gate $y_land 0.5
-    stack 2 6 [expr {$x_gate - 1.0}] [expr {$y_land - 1.0}] [expr {$x_gate + 1.0}] [expr {$y_land + 1.0}]
-    set pole [mim cpole_$side $size(pole_c) [expr {$s * $u_pole}] $y_land]
-    rect metal6 $x_gate [expr {$y_land - 1.45}] [expr {$s * $u_pole}] [expr {$y_land + 1.45}]
-
-    # Input capacitor's bottom plate up to the lower tie
-    set x_pole [expr {$s * $u_pole}]
-    spot 1 5 $x_pole [expr {$y_tie_low + 0.5}]
-    vwire metal5 $x_pole [expr {$y_land + [dict get $pole plate] - 0.5}] [expr {$y_tie_low + 0.8}] 0.6
 }
 wide if metal3 $if_w $follower_ma 0.6
 

@@ -16,7 +16,6 @@ array set size {
     block_c 63  block_columns 2  block_rows 5
     degen_c 20.8
     lo_c 44.7
-    pole_c 8.2
 }
 
 # Each load is three series segments, and every other resistor an odd number of segments
@@ -550,23 +549,6 @@ foreach {cap net} [list $lop lo_p $lon lo_n] {
     set cx [dict get $cap cx]; set cy [dict get $cap cy]
     port_label $net metal6 [expr {$cx - 2.0}] [expr {$cy - 2.0}] [expr {$cx + 2.0}] [expr {$cy + 2.0}]
 }
-
-# IF pole capacitor left of the pair: top plate to out_p, bottom plate to out_n
-set pole_half [mim_half $size(pole_c)]
-set pole_cy [expr {max(($y_out_low + $y_out_high + $out_w) / 2.0, $y_x + $x_bus_w + 1.0 + $pole_half)}]
-if {$pole_cy - $pole_half > $y_out_low - 0.45 || $pole_cy + $pole_half < $y_out_high + $out_w} {
-    error "the IF pole capacitor does not span both output tracks"
-}
-set pole [mim cpole $size(pole_c) [expr {1.0 + $pole_half}] $pole_cy]
-set pole_edge [expr {[dict get $pole cx] + [dict get $pole plate]}]
-set stack_x1 [expr {$pole_edge + 1.0}]
-set stack_x2 [expr {$x_out_left + 1.5}]
-set y_outp [out_level out_p $x_out_left]
-set y_outn [out_level out_n $x_out_left]
-rect metal5 [expr {$pole_edge - 0.5}] [expr {$y_outn + 0.15}] $stack_x2 [expr {$y_outn + $out_w - 0.15}]
-stack 3 5 [expr {$x_out_left - 0.2}] [expr {$y_outn + 0.15}] $stack_x2 [expr {$y_outn + $out_w - 0.15}]
-rect metal6 [expr {[dict get $pole cx] + [dict get $pole top] - 1.0}] [expr {$y_outp - 0.45}] [expr {$stack_x2 + 0.45}] [expr {$y_outp + $out_w + 0.45}]
-stack 3 6 [expr {$pole_edge + 0.7}] $y_outp $stack_x2 [expr {$y_outp + $out_w}]
 
 # DC block: units of equal size in parallel, in columns as tall as the rows beside them
 set units [expr {$size(block_columns) * $size(block_rows)}]
