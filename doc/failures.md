@@ -179,3 +179,37 @@ The first IP layout ran the rf strip on TopMetal1 up to 10 um below the DC block
 ## I/Q bleed sized for the width ratio's current
 
 The first bleed_iq had 36 fingers, sized for the 3.36 mA a side that the transconductor's 48 um against the single-balanced 50 um implied on the same vgm. The quiescent bench at tt gave 3.51 mA a side, so I_sw was 0.95 mA a node and each load dropped 30 mV more than the single-balanced one. The I/Q side's 0.45 nH source coil drops less DC than the 1.16 nH coil that the bias's replica copies, so the halves sit at a higher Vgs. The bleed now has 40 fingers, 0.90 mA, which leaves 0.87 mA a node and the single-balanced load drop (quad drains 0.818 V against 0.813 V at tt).
+
+## IF droop close to its row at the hot crossings with wcs passives
+
+With every block drawn, the IF droop reached 2.86, 2.85 and 2.82 dB at ff, fs and ss, 1.08 V, 85 C with wcs passives, against the specification's 3 dB (`signoff sim crossings/downmixer.toml if_response --corner C --samples 0` on commit 2c3ff68, extracted). We split it with two AC runs on each crossing's run folder. The model bench's load run (gates held at the LO's peak, a differential current into the drains) gives the IF chain from the drains to the output at 150 MHz against 10 MHz, and its transconductance run, swept from 2.31 to 2.45 GHz, gives the tilt of the input between the two RF tones. What is left is the drains' lower load with the LO switching, which no AC run sees.
+
+| Part of the droop (dB) | ff | fs | ss |
+|---|---|---|---|
+| Drains | 1.23 | 1.24 | 1.27 |
+| Buffer input (R2, C2 and the follower's gate) | 0.43 | 0.41 | 0.36 |
+| Follower output | 0.18 | 0.19 | 0.22 |
+| Transconductor, 2.31 against 2.45 GHz | 0.61 | 0.62 | 0.63 |
+| Rest, with the LO switching | 0.41 | 0.39 | 0.34 |
+| Whole circuit | 2.86 | 2.85 | 2.82 |
+
+The follower's gate loads the drains with about 0.2 pF a side (its bootstrapped gate-source capacitance, the restored fringe to vdd, its overlap and wiring), and R2 of 2.8 kOhm at wcs hides little of it at 150 MHz. In the load run at ff, 1.08 V, 85 C with wcs passives the drains lost 0.65 dB in place of 1.23 dB with the buffer disconnected, and 0.89 dB with the 8.2 um pole MIM across the drains removed. About 0.5 dB of the transconductor's tilt is the 1/w of a matched degenerated stage and stays. The buffer's two poles were a low-Q pair, so they cost droop in the band without deepening the LO's roll-off above it.
+
+Changes were tried on scratch copies of the crossings' run folders with the extracted netlist edited (commit 2c3ff68, outside CI). The droop is the if_response bench at ff, 1.08 V, 85 C with wcs passives, the gain the conversion bench and the intercept the model bench at ss, 1.08 V, -40 C with bcs passives, and the leakage the quiescent bench at fs, 1.32 V, -40 C with bcs passives.
+
+| Change | Droop (dB) | Gain (dB) | IIP3, model (dBm) | LO leakage (dBV) |
+|---|---|---|---|---|
+| None | 2.86 | 14.41 | -6.61 | -35.2 |
+| Buffer: C2 removed, R2 at 0.7 times, C3 1.2 pF | 2.21 | | | -35.8 |
+| Buffer: C2 removed, R2 at half, C3 1.2 pF | 2.07 | 14.41 | -6.65 | |
+| The same with the drain MIM at half its area | 1.95 | | | |
+| The same with no drain MIM | 1.84 | 14.31 | -7.27 | -31.5 |
+| No drain MIM, follower 90 um in place of 120 um | 1.78 | 14.21 | | |
+| Gate feeds 10 kOhm in place of 5 kOhm, nothing else | 2.74 | | | |
+| Gate feeds 20 kOhm, nothing else | 2.93 | | | |
+
+Through R2 the follower's output impedance is inductive, so a larger C3 peaks it near the band edge. In the load run at ff, 1.08 V, 85 C with wcs passives a C3 of 1.2 pF alone left the chain's loss at 150 MHz at 1.84 dB and deepened its attenuation at 2.30 GHz from 48.3 to 52.4 dB, which pays for a smaller R2. Removing C2 took 0.24 dB off the chain's loss and 0.4 dB off its attenuation at 2.30 GHz, since the follower's gate carries more than ten times its capacitance. The drain MIM is the costly part. Without it the gain falls by 0.1 to 0.2 dB at the cold crossings with bcs passives and the intercept by 0.6 to 1.0 dB, because the MIM also held down the LO's swing at the drains, whose headroom sets the compression ("Intercept short at ff, 1.08 V, 85 C"). It was removed all the same, because with half of it the droop at ff, 1.08 V, 85 C with wcs passives was still 1.95 dB, and ss at the same supply, temperature and passives runs about 0.05 dB above ff. The smaller follower lost gain where the margin is smallest, and the longer gate feeds gained 0.12 dB at 10 kOhm and lost at 20 kOhm, so neither was kept.
+
+The buffer's R2 is now seven segments of 10.72 um (1.2 kOhm with their ends at tt), C2 is gone, and C3 is 28 um (1.2 pF). The core has no pole MIM at the drains. With `make -j3 crossings` on commit 2c3175b the droop is 1.82, 1.84 and 1.88 dB at ff, fs and ss, 1.08 V, 85 C with wcs passives. The drains now lose 0.62 to 0.64 dB, the buffer's gate gains 0.42 to 0.43 dB, the follower's output loses 0.42 to 0.52 dB, the transconductor's tilt is unchanged and the rest is 0.53 to 0.59 dB (the same AC runs on that commit's crossing runs). The lowest gain is 14.24 dB at fs, 1.32 V, -40 C with bcs passives, the lowest intercept -7.54 dBm at sf, 1.08 V, -40 C with wcs passives, and the worst LO leakage -31.4 dBV at fs, 1.32 V, -40 C with bcs passives. The sign-off run `signoff run signoff/downmixer.toml` on the same commit gives 1.02, 1.36 and 0.64 dB at tt, ss_cold and ff_hot.
+
+The I/Q pair uses the same buffer. `signoff run signoff/iq.toml` on commit 2c3175b gives a worst droop of 1.29 dB at ss_cold against 1.68 dB before, with the pair's core on its schematic and the buffer extracted, and its lowest gain rose from 15.43 to 15.61 dB. Its quads keep their own pole MIM, and its crossings were not run again.
