@@ -9,8 +9,9 @@ the plan and the specification. Rows 12 to 15 were found in the first transistor
 rows 23 to 27 from a review of the corner, layout and model steps, rows 28 to 30 from the
 model's first runs, rows 31 to 37 from a review of the drawn core, its extraction and the
 model, with device runs of the kit's model and runs of the project's decks at corners outside CI,
-rows 38 to 47 from drawing the bias and the buffer and assembling the IP, and rows 48 to 60
-from building the I/Q pair on transistors. Rows 48 to 58 answer rows 23 to 33 of the plan's review
+rows 38 to 47 from drawing the bias and the buffer and assembling the IP, rows 48 to 60
+from building the I/Q pair on transistors, and rows 61 to 64 from the IP's integration views, a
+transistor two-tone beside the model and the droop at the crossings. Rows 48 to 58 answer rows 23 to 33 of the plan's review
 of the pair, in the same order.
 
 Figures in rows 1 to 15 are from the first circuit's schematic, in the sign-off run ``signoff run
@@ -558,3 +559,52 @@ are not kept in the project.
      - minor
      - None: both follow the shared bias and buffer. The gain there is 15.58 and 15.85 dB.
      - ``make -j8 iq-crossings`` on commit c26c6b9 (Crossings document, "I/Q pair").
+   * - 61
+     - The model's intercept lay 0.94, -0.01, 1.63 and 0.43 dB above a transistor two-tone (-30
+       dBm a tone, tones at 2.400 and 2.410 GHz) at tt, ss_cold, ff_hot and ss, 1.08 V, -40 C with
+       bcs passives, so an integrator's linearity budget built on it would be up to 1.6 dB
+       optimistic. The staircase's IF phase falls with level, so the third-order coefficient
+       turns 23 to 43 degrees from plain compression, and the fit of the gain's magnitude saw
+       only its part in phase. The fit also reached the 1 dB point, where the fifth order bent the
+       coefficient. The tone spacing (2.5, 5 and 10 MHz) and the bias lines (vgm, vbp and vbn held
+       at DC) moved the two-tone by 0.3 dB at most.
+     - serious
+     - The staircase keeps each level's IF phasor against its pin's phase, the coefficient is
+       fitted as a phasor up to 0.25 dB of compression, and the model's transconductor adds the
+       quadrature part through a central difference of the cube. The model now lies 0.10 to
+       0.57 dB above the transistors at the three corners and 0.13 to 0.29 dB below at the
+       crossing, and the bias fault is caught at ss_cold by 2.76 dB.
+     - ``make -j4 two-tone`` on commit 0de5db9 (Datasheet, "Two-tone on transistors"); the
+       bench's measurement cases in ``tests/test_two_tone.py``; the phasor fit's cases in
+       ``tests/test_compression.py`` and the quadrature case of ``tests/test_model.py``; the
+       bleed_diode fault in the sign-off run on the same commit.
+   * - 62
+     - The IP had no abstract, so an integrator could not place it from a LEF, and nothing
+       checked that its pins lie where the layout puts them.
+     - minor
+     - ``make layout`` has Magic write ``build/lef/ip.lef`` from the built layout: each pin on
+       its label's metal, vdd and vss on their whole rings, the rest as obstruction, 339.09 um by
+       251.87 um. ``signoff/ip.toml`` names it under ``lef``. The LEF is a build product.
+     - The lef check of ``signoff run signoff/ip.toml`` (size, 13 pins, no metal outside a pin or
+       an obstruction) on commit 5e966e4, and in every CI run.
+   * - 63
+     - The IP and the whole mixer had no xschem symbol, so an integrator would draw one, and a
+       symbol whose pin order differs from the subcircuit's swaps nets without any error.
+     - minor
+     - ``symbols/ip.sym`` and ``symbols/downmixer.sym`` carry the subcircuits' pins in their
+       order, grouped as the datasheet's Pins table, and call the subcircuits by name.
+     - ``tests/test_symbols.py`` netlists a schematic with each symbol in xschem and checks the
+       call's nodes against the ``.subckt`` line.
+   * - 64
+     - The IF droop reached 2.86, 2.85 and 2.82 dB at ff, fs and ss, 1.08 V, 85 C with wcs
+       passives, 0.14 dB inside the 3 dB row (row 46). The follower's gate loaded the drains
+       with about 0.2 pF a side, and the drain MIM added to it.
+     - minor
+     - No pole MIM across the drains, the buffer's R2 halved to 1.2 kOhm, no C2, and C3 at 1.2 pF,
+       which peaks the follower near the band edge and keeps the LO's roll-off. The worst droop
+       is 1.88 dB. It costs LO leakage (worst -31.4 dBV against -25), 0.37 to 0.95 dB of P1dB
+       at the crossings and 0.15 to 0.28 dB more gain lost for 3 dB less LO, and the lowest gain
+       (14.24 dB) and model intercept (-7.75 dBm) stay above the aims of 14 dB and -8 dBm.
+     - ``make -j4 crossings`` and the sign-off run on commit 0de5db9 (Crossings document, "IF
+       droop change and the model's phasor fit"); the attempts in Design failures, "IF droop close
+       to its row at the hot crossings with wcs passives".

@@ -11,67 +11,68 @@ A common-source NMOS with inductive degeneration turns the RF pin voltage into c
              │ vbp vbn │     switch pair ◄── lo_p/lo_n (MIM coupled, replica-biased gates)
   rf ─ 6 pF ─ rfb ─ Lg ─ gate ─ gm NMOS ─ x ────────┘
                               │
-                          src ─ Ls ─ vss      out_p/out_n ─ R2/C2 ─ follower ─ C3 ─ if_p/if_n
+                          src ─ Ls ─ vss      out_p/out_n ─ R2 ─ follower ─ C3 ─ if_p/if_n
 ```
 
 ## Results
 
 | Row | Limit | Worst over tt, ss_cold and ff_hot | Corner | From |
 |---|---|---|---|---|
-| Whole circuit converts after power-up | at least 12 dB | 16.11 dB | tt only | extracted |
-| Conversion gain, -40 dBm at 2.40 GHz | at least 12 dB | 15.51 dB | ff_hot | extracted |
-| IF droop, 10 to 150 MHz | at most 3 dB | 1.88 dB | ss_cold | extracted |
-| RF S11, 2.40 to 2.4835 GHz | at most -8 dB | -15.27 dB | ff_hot | extracted |
-| LO leakage at the IF output | at most -25 dBV | -43.33 dBV | ff_hot | extracted |
-| IF offset, worst of 30 samples | at most 30 mV | 8.42 mV | tt only | extracted |
-| Supply current | at most 6 mA | 5.22 mA | tt only | extracted |
+| Whole circuit converts after power-up | at least 12 dB | 16.16 dB | tt only | extracted |
+| Conversion gain, -40 dBm at 2.40 GHz | at least 12 dB | 15.46 dB | ff_hot | extracted |
+| IF droop, 10 to 150 MHz | at most 3 dB | 1.36 dB | ss_cold | extracted |
+| RF S11, 2.40 to 2.4835 GHz | at most -8 dB | -15.15 dB | ff_hot | extracted |
+| LO leakage at the IF output | at most -25 dBV | -39.06 dBV | ff_hot | extracted |
+| IF offset, worst of 30 samples | at most 30 mV | 6.97 mV | tt only | extracted |
+| Supply current | at most 6 mA | 5.21 mA | tt only | extracted |
 | Supply current after a 10 us ramp | at least 1 mA | 4.40 mA | ss_cold | extracted |
-| Two-tone IIP3 | at least -10 dBm | -6.38 dBm | ss_cold | model |
-| Model against transistors, gain | at most 1 dB | 0.34 dB | ss_cold | model and extracted |
-| DSB noise figure, estimate (stretch) | at most 12 dB | 7.96 dB | ff_hot | extracted, .noise with the switches frozen |
-| Input 1 dB compression (stretch) | at least -20 dBm | -16.14 dBm | ss_cold | extracted |
-| Gain lost for 3 dB less LO (stretch, the project's own) | at most 1 dB | 1.91 dB, missed | ff_hot | extracted |
+| Two-tone IIP3 | at least -10 dBm | -7.11 dBm | ss_cold | model |
+| Model against transistors, gain | at most 1 dB | 0.38 dB | ss_cold | model and extracted |
+| DSB noise figure, estimate (stretch) | at most 12 dB | 8.11 dB | ff_hot | extracted, .noise with the switches frozen |
+| Input 1 dB compression (stretch) | at least -20 dBm | -17.10 dBm | ss_cold | extracted |
+| Gain lost for 3 dB less LO (stretch, the project's own) | at most 1 dB | 2.19 dB, missed | ff_hot | extracted |
 
-The figures are from `signoff run signoff/downmixer.toml` on commit b7a0c35, which ends in SIGNOFF PASS. "Extracted" means every block (bias, core and buffer) simulated from its merged extraction, and the run's note names no cell as simulated from SPICE. The datasheet, doc/datasheet.md, gives every row at every corner with its limit, the operating point, the model's terms and the curves, and `make plots` prints its tables from the last sign-off run. The drawn blocks' own configurations, `signoff run` on `signoff/core.toml`, `signoff/bias.toml`, `signoff/buffer.toml` and `signoff/ip.toml`, each end in SIGNOFF PASS on the same commit with zero DRC errors and an LVS match. Their rows are conversion gain of 16.11, 15.85 and 15.51 dB at tt, ss_cold and ff_hot with the core extracted, start-up current of 5.12, 4.40 and 6.19 mA with the bias extracted, IF droop of 1.63, 1.88 and 1.26 dB with the buffer extracted, and conversion gain of 16.10, 15.83 and 15.51 dB with the IP extracted as one netlist.
+The figures are from `signoff run signoff/downmixer.toml` on commit 0de5db9, which ends in SIGNOFF PASS. "Extracted" means every block (bias, core and buffer) simulated from its merged extraction, and the run's note names no cell as simulated from SPICE. The datasheet, doc/datasheet.md, gives every row at every corner with its limit, the operating point, the model's terms and the curves, and `make plots` prints its tables from the last sign-off run. The drawn blocks' own configurations, `signoff run` on `signoff/core.toml`, `signoff/bias.toml`, `signoff/buffer.toml` and `signoff/ip.toml`, each end in SIGNOFF PASS on commit 2c3175b, the same circuit, with zero DRC errors and an LVS match, and `signoff/ip.toml` also checks the IP's LEF. Their rows are conversion gain of 16.16, 15.91 and 15.46 dB at tt, ss_cold and ff_hot with the core extracted, start-up current of 5.12, 4.40 and 6.19 mA with the bias extracted, IF droop of 1.02, 1.36 and 0.64 dB with the buffer extracted, and conversion gain of 16.16, 15.89 and 15.48 dB with the IP extracted as one netlist.
 
-Every row stated at every corner also holds at the nine crossings of the specification's ranges that the locked corners do not reach, where the lowest gain is 14.41 dB and the lowest intercept -6.61 dBm, both at ss, 1.08 V, -40 C with bcs passives (Crossings document). The IF droop comes closest to its row there, at 2.86 dB at ff, 1.08 V, 85 C with wcs passives. The supply current is stated at tt, but it reaches 6.34 mA at ff_hot and 8.28 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 8.4 mA.
+Every row stated at every corner also holds at the nine crossings of the specification's ranges that the locked corners do not reach (`make -j4 crossings` on commit 0de5db9, Crossings document). The lowest gain is 14.24 dB at fs, 1.32 V, -40 C with bcs passives, the lowest intercept -7.75 dBm at ss, 1.08 V, -40 C with bcs passives, the worst droop 1.88 dB at ss, 1.08 V, 85 C with wcs passives, and the worst LO leakage -31.4 dBV at fs, 1.32 V, -40 C with bcs passives. The droop reached 2.86 dB before the drains lost their pole MIM and the buffer's input was redrawn (Design failures, "IF droop close to its row at the hot crossings with wcs passives"). The supply current is stated at tt, but it reaches 6.33 mA at ff_hot and 8.27 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 8.4 mA.
 
 ![Conversion gain against RF level at the three corners, every block extracted, from the sign-off run's compression sweep](doc/datasheet_compression.png)
 
 ### Extracted and schematic figures
 
-The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every block with the leaves' estimated wire loads, `make -j3 schematic` on commit b7a0c35. That target simulates `schematic/downmixer.toml`, a configuration outside CI whose cells are the xschem leaves with their `cparasitic` loads, because `signoff sim --schematic` would take each block from its LVS schematic, which leaves the loads out.
+The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every block with the leaves' estimated wire loads, `make -j3 schematic` on commit 0de5db9. That target simulates `schematic/downmixer.toml`, a configuration outside CI whose cells are the xschem leaves with their `cparasitic` loads, because `signoff sim --schematic` would take each block from its LVS schematic, which leaves the loads out.
 
 | Figure | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain (dB) | extracted | 16.11 | 15.85 | 15.51 |
-| | schematic | 16.49 | 16.20 | 15.68 |
-| IF droop (dB) | extracted | 1.63 | 1.88 | 1.26 |
-| | schematic | 0.78 | 1.12 | 0.39 |
-| S11, worst in band (dB) | extracted | -19.81 | -16.38 | -15.27 |
-| | schematic | -19.05 | -16.93 | -14.21 |
-| LO leakage (dBV rms) | extracted | -44.71 | -44.61 | -43.33 |
-| | schematic | -39.73 | -40.05 | -37.91 |
-| Supply current, LO running (mA) | extracted | 5.22 | 4.48 | 6.34 |
-| | schematic | 5.22 | 4.48 | 6.35 |
+| Conversion gain (dB) | extracted | 16.16 | 15.91 | 15.46 |
+| | schematic | 16.37 | 16.03 | 15.44 |
+| IF droop (dB) | extracted | 1.02 | 1.36 | 0.64 |
+| | schematic | 0.45 | 0.85 | 0.05 |
+| S11, worst in band (dB) | extracted | -19.69 | -16.39 | -15.15 |
+| | schematic | -18.95 | -16.95 | -14.11 |
+| LO leakage (dBV rms) | extracted | -40.22 | -40.02 | -39.06 |
+| | schematic | -34.52 | -34.90 | -33.00 |
+| Supply current, LO running (mA) | extracted | 5.21 | 4.47 | 6.33 |
+| | schematic | 5.21 | 4.48 | 6.33 |
 | Supply current after the ramp (mA) | extracted | 5.12 | 4.40 | 6.19 |
 | | schematic | 5.12 | 4.41 | 6.19 |
-| Two-tone IIP3, model (dBm) | extracted | -5.64 | -6.38 | -4.51 |
-| | schematic | -6.73 | -7.36 | -4.60 |
-| Input 1 dB compression (dBm) | extracted | -15.30 | -16.14 | -13.99 |
-| | schematic | -15.86 | -16.96 | -14.05 |
-| DSB noise figure, estimate (dB) | extracted | 7.07 | 5.04 | 7.96 |
-| | schematic | 6.91 | 4.90 | 7.84 |
-| Gain lost for 3 dB less LO (dB) | extracted | 1.33 | 0.80 | 1.91 |
-| | schematic | 1.30 | 0.76 | 1.91 |
+| Two-tone IIP3, model (dBm) | extracted | -6.68 | -7.11 | -6.08 |
+| | schematic | -7.98 | -9.51 | -5.64 |
+| Input 1 dB compression (dBm) | extracted | -15.79 | -17.10 | -14.14 |
+| | schematic | -17.47 | -18.82 | -15.05 |
+| DSB noise figure, estimate (dB) | extracted | 7.21 | 5.16 | 8.11 |
+| | schematic | 6.97 | 5.00 | 7.89 |
+| Gain lost for 3 dB less LO (dB) | extracted | 1.56 | 0.95 | 2.19 |
+| | schematic | 1.62 | 0.85 | 2.39 |
 
-The extraction costs gain, droop, noise and LO drive everywhere, as it should, and the currents agree within 0.01 mA. Three figures come out better than on the schematic by more than 0.2 dB, and each has its cause in capacitance that the extraction adds and the schematic's estimate understates, not in capacitance that it drops.
+The extraction costs droop and noise everywhere and gain at tt and ss_cold, as it should, and the currents agree within 0.01 mA. The gain at ff_hot is 0.02 dB higher, within the step of the runs. Four figures come out better than on the schematic by more than 0.2 dB, and each has its cause in capacitance that the extraction adds and the schematic's estimate understates, not in capacitance that it drops.
 
-- LO leakage is 4.6 to 5.4 dB lower. Each extracted load output of the core carries about 171 fF of wiring against the 10 fF that the schematic estimates, which lowers the load impedance at 2.30 GHz and gives 2.6 to 3.3 dB. The buffer gives the other 2.0 dB at tt. The merge restores 23 fF of fringe from each follower's gate to vdd and to its output, which the schematic's 24-finger device keeps only once, and the gate wiring carries 19 fF against the schematic's 3 fF estimate, so the buffer's input pole is deeper at 2.30 GHz.
-- The intercept is 0.1 to 1.1 dB higher and P1dB 0.1 to 0.8 dB higher. The drains' headroom under their swing sets the compression at 1.08 V (Design failures, "Intercept short at ff, 1.08 V, 85 C"), and the same output capacitance lowers the LO's swing at the drains.
-- S11 is 0.8 dB better at tt and 1.1 dB better at ff_hot, and 0.5 dB worse at ss_cold, because the input's resonance moved down. The switches' per-finger fringe, which the schematic's ng = 150 devices keep only once, adds about 120 fF at X, and the transconductor's gate-drain capacitance carries it to the input.
+- LO leakage is 5.1 to 6.1 dB lower. Each extracted load output of the core carries about 171 fF of wiring against the 10 fF that the schematic estimates, and since the drains lost their pole MIM that wiring is most of their capacitance at 2.30 GHz. The buffer gives the rest. The merge restores 23 fF of fringe from each follower's gate to vdd and to its output, which the schematic's 24-finger device keeps only once, and the gate wiring carries 19 fF against the schematic's 3 fF estimate.
+- The intercept is 1.3 and 2.4 dB higher at tt and ss_cold and 0.4 dB lower at ff_hot, and P1dB is 0.9 to 1.7 dB higher. The drains' headroom under their swing sets the compression at 1.08 V (Design failures, "Intercept short at ff, 1.08 V, 85 C"), and the same wiring lowers the LO's swing at the drains.
+- The gain lost for 3 dB less LO is 0.20 dB lower at ff_hot, from the same LO swing at the drains.
+- S11 is 0.7 dB better at tt and 1.0 dB better at ff_hot, and 0.6 dB worse at ss_cold, because the input's resonance moved down. The switches' per-finger fringe, which the schematic's ng = 150 devices keep only once, adds about 120 fF at X, and the transconductor's gate-drain capacitance carries it to the input.
 
-Each cause was tried on scratch copies outside CI. With the schematic's estimated loads of out_p and out_n raised from 10 to 170 fF, the LO leakage came out at -42.04 and -42.51 dBV and the intercept at -5.19 and -6.13 dBm at tt and ss_cold, close to the extracted core's figures (commit f777d58, bias and buffer from their schematics). With the switches' added fringe capacitors taken out of the extracted netlist, S11 came out at -19.24, -17.83 and -14.27 dB, close to the schematic's. Taking out the wiring at rf and rfb, at gate and src or at x moved S11 by 1.2 dB at most and in no consistent direction. With the bias and core extracted, the quiescent bench at tt gave -42.70 dBV with the buffer from its schematic, -43.86 dBV with the buffer's extraction less its wiring capacitors and -44.72 dBV with them (commit b7a0c35).
+Each cause was tried on scratch copies outside CI. With the schematic's estimated loads of out_p and out_n raised from 10 to 170 fF, the LO leakage came out at -37.19 dBV at tt and the intercept at -5.95 and -6.96 dBm at tt and ss_cold (commit 0de5db9, the scratch configuration a copy of `schematic/downmixer.toml`). With the switches' added fringe capacitors taken out of the extracted netlist, S11 came out at -19.24, -17.83 and -14.27 dB, close to the schematic's (commit f777d58, before the drains lost their MIM). Taking out the wiring at rf and rfb, at gate and src or at x moved S11 by 1.2 dB at most and in no consistent direction. With the bias and core extracted, the quiescent bench at tt gave -42.70 dBV with the buffer from its schematic, -43.86 dBV with the buffer's extraction less its wiring capacitors and -44.72 dBV with them (commit b7a0c35, with the drain MIM and the buffer's first input).
 
 The extracted bias first drew 4% less current than its schematic, which made the supply current and the LO leakage look better. Its reference resistor was one rsil in the schematic and five segments in the layout, and the kit's model adds 9 Ohm at each end of a 0.5 um rsil, so the drawn run had 1704 Ohm against 1632 Ohm in a device run at tt. R1 is now five segments of 22.91 um in both, 1632 Ohm with their ends (Design failures, "Drawn reference resistor 4% high").
 
@@ -86,22 +87,25 @@ In a device deck at the pair's bias (gate 0.79 V, source 0.36 V, drain 0.81 V, t
 
 ## Model
 
-`model/downmixer.sv` is a real-number SystemVerilog model of the whole mixer, and `model/testbench.cpp` drives it in Verilator (`make model`). It steps at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The drains' IF swing reaches the AC-coupled switch gates through the switches' gate-drain capacitance, and the pair turns that gate voltage back into IF current against the swing, so the model feeds its signal's drain voltage back through the gates. The testbench prints the model's gain at -40 dBm, its LO leakage, its IF poles and the two-tone IIP3 of both sides.
+`model/downmixer.sv` is a real-number SystemVerilog model of the whole mixer, and `model/testbench.cpp` drives it in Verilator (`make model`). It steps at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor whose third-order term has a part in quadrature with the linear one, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The drains' IF swing reaches the AC-coupled switch gates through the switches' gate-drain capacitance, and the pair turns that gate voltage back into IF current against the swing, so the model feeds its signal's drain voltage back through the gates. The testbench prints the model's gain at -40 dBm, its LO leakage, its IF poles and the two-tone IIP3 of both sides.
 
-The model bench, `model/bench.py`, gives the model its terms at its corner. Its decks (`model/blocks.py`) take bias, core and buffer from signoff's netlist alone, which in the sign-off run holds their extractions, and add the coil, IP, mixer and downmixer levels from the project, so each cell is defined once, and a redefinition in any ngspice log fails the bench. The decks put the IP's own instances at their top level, so the core's pins x, gate_p, gate_n, out_p, out_n and vdd_bleed are nets that sources reach on the schematic and on the extracted blocks alike. The transconductance comes from an AC run at 2.40 GHz with the drains held at AC ground, the commutation curves from a DC sweep of the gates with a step of the current at X, the switch current from a transient with the LO's sine at the gates, the load and buffer response and the drains' own response from an AC run with the gates at the LO's peak, and the third-order coefficient from the whole-circuit compression staircase. Two transients measure the feedback: one with the LO at its pins and an IF current into the drains gives the share of the drains' IF swing at the gates, and one with the LO's sine and a small IF at the gates, the drains held, gives the pair's IF transconductance from its gates. The pair's RF current also raises a common mode at the drains, which both switches turn into IF current at each LO crossing, and the drains' IF impedance with the LO running is lower than with the gates held. Transients with an ideal LO sine at the gates measure both on transistors: the IF current into tied drains against held ones, with and without the gates' own RF common mode, and the drains' and output's IF response to an injected current against the AC load run's. The model's gain is the product of these terms and is set beside the transistors' gain from the staircase's first window, which is the conversion bench's transient.
+The model bench, `model/bench.py`, gives the model its terms at its corner. Its decks (`model/blocks.py`) take bias, core and buffer from signoff's netlist alone, which in the sign-off run holds their extractions, and add the coil, IP, mixer and downmixer levels from the project, so each cell is defined once, and a redefinition in any ngspice log fails the bench. The decks put the IP's own instances at their top level, so the core's pins x, gate_p, gate_n, out_p, out_n and vdd_bleed are nets that sources reach on the schematic and on the extracted blocks alike. The transconductance comes from an AC run at 2.40 GHz with the drains held at AC ground, the commutation curves from a DC sweep of the gates with a step of the current at X, the switch current from a transient with the LO's sine at the gates, the load and buffer response and the drains' own response from an AC run with the gates at the LO's peak, and the third-order coefficient from the whole-circuit compression staircase. The staircase keeps each level's IF phasor against its pin's phase, because under the low-side LO the IF carries the RF's phase, and the coefficient is fitted as a phasor up to the first level whose gain has fallen by 0.25 dB. Its part in quadrature is the AM-PM of the transconductor, which the gain's magnitude barely shows and a two-tone's products carry in full, and the model applies it through a central difference of the cube, which leads the cube by 90 degrees at every frequency. Two transients measure the feedback: one with the LO at its pins and an IF current into the drains gives the share of the drains' IF swing at the gates, and one with the LO's sine and a small IF at the gates, the drains held, gives the pair's IF transconductance from its gates. The pair's RF current also raises a common mode at the drains, which both switches turn into IF current at each LO crossing, and the drains' IF impedance with the LO running is lower than with the gates held. Transients with an ideal LO sine at the gates measure both on transistors: the IF current into tied drains against held ones, with and without the gates' own RF common mode, and the drains' and output's IF response to an injected current against the AC load run's. The model's gain is the product of these terms and is set beside the transistors' gain from the staircase's first window, which is the conversion bench's transient.
 
 | Figure | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|
-| Two-tone IIP3, worse side (dBm) | -5.64 | -6.38 | -4.51 | model |
-| Conversion gain (dB) | 16.41 | 16.19 | 15.56 | model |
-| Conversion gain (dB) | 16.11 | 15.85 | 15.51 | transistors, extracted |
-| Model against transistors (dB) | 0.30 | 0.34 | 0.05 | both |
-| Loop gain from the drains through the gates | 0.11 | 0.08 | 0.14 | model, from block runs |
-| IF current into tied drains, against held drains (dB) | 1.18 | 1.21 | 1.24 | transistors, extracted |
-| LO leakage (dBV rms) | -45.8 | -45.7 | -44.3 | model |
-| LO leakage (dBV rms) | -44.7 | -44.6 | -43.3 | transistors, extracted |
+| Two-tone IIP3, worse side (dBm) | -6.68 | -7.11 | -6.08 | model |
+| Two-tone IIP3, -30 dBm a tone (dBm) | -7.07 | -7.21 | -6.29 | transistors, extracted |
+| Two-tone IIP3, -35 dBm a tone (dBm) | -7.25 | -7.42 | -6.39 | transistors, extracted |
+| Third-order coefficient, in phase and in quadrature (1/V2) | -60.9, -41.1 | -76.3, -31.9 | -45.1, -42.0 | transistors, extracted |
+| Conversion gain (dB) | 16.50 | 16.29 | 15.58 | model |
+| Conversion gain (dB) | 16.16 | 15.91 | 15.46 | transistors, extracted |
+| Model against transistors (dB) | 0.34 | 0.38 | 0.12 | both |
+| Loop gain from the drains through the gates | 0.11 | 0.09 | 0.14 | model, from block runs |
+| IF current into tied drains, against held drains (dB) | 1.13 | 1.14 | 1.19 | transistors, extracted |
+| LO leakage (dBV rms) | -41.1 | -41.0 | -39.7 | model |
+| LO leakage (dBV rms) | -40.2 | -40.0 | -39.1 | transistors, extracted |
 
-The figures are from the sign-off run above. On the schematics of every block with their wire loads (`make -j3 schematic` on commit b7a0c35) the model lies 0.00, 0.09 and 0.22 dB from the transistors at tt, ss_cold and ff_hot. An earlier run of the same bench with `--schematic` (`signoff sim signoff/downmixer.toml model --corner C --samples 0 --schematic` on commit b938601, the core's schematic without its wire loads) gave 0.05, 0.03 and 0.26 dB, where the model had lain 1.16 to 1.38 dB above the schematic before it took the drains' common mode and the loads with the LO running from block runs (Design failures, "Model gain 1.4 dB above the schematic"). At the nine crossings the model lies within 0.34 dB of the transistors (Crossings document). The model's LO leakage lies 0.95 to 1.12 dB under the transistors' with every block extracted, where it agreed within 0.2 dB while the buffer was simulated from its schematic and still agrees within 0.24 dB on the schematics. The cause is not traced, and no row depends on the model's leakage.
+The figures are from the sign-off run above, and the transistor two-tones from `make -j4 two-tone` on the same commit (Datasheet, "Two-tone on transistors"). The model's intercept lies 0.10 to 0.57 dB above the transistor two-tone at the three corners and 0.13 to 0.29 dB under it at ss, 1.08 V, -40 C with bcs passives, the crossing with the lowest model intercept. Fitted to the gain's magnitude up to the 1 dB point, it had stood up to 1.63 dB above (Design failures, "Model intercept 1.1 to 1.6 dB above the transistor two-tone"). On the schematics of every block with their wire loads (`make -j3 schematic` on commit 0de5db9) the model's gain lies 0.16, 0.32 and 0.01 dB from the transistors at tt, ss_cold and ff_hot. An earlier run of the same bench with `--schematic` (`signoff sim signoff/downmixer.toml model --corner C --samples 0 --schematic` on commit b938601, the core's schematic without its wire loads) gave 0.05, 0.03 and 0.26 dB, where the model had lain 1.16 to 1.38 dB above the schematic before it took the drains' common mode and the loads with the LO running from block runs (Design failures, "Model gain 1.4 dB above the schematic"). At the nine crossings the model's gain lies within 0.40 dB of the transistors (Crossings document). Since the buffer's input was redrawn, its three real poles follow the peaked response within 0.31 dB at the three corners from 10 to 150 MHz and within 0.65 dB at the hot crossings with wcs passives. The model's LO leakage lies 0.60 to 0.96 dB under the transistors' with every block extracted and within 0.2 dB of them on the schematics. The cause is not traced, and no row depends on the model's leakage.
 
 ## Planted faults
 
@@ -112,7 +116,7 @@ The figures are from the sign-off run above. On the schematics of every block wi
 | One load segment of `layout/core.tcl` wired to the other side | `tests/faults/load_side.patch` | lvs of the core |
 | One trim switch of `layout/bias.tcl` landed on the wrong tap of the reference resistor | `tests/faults/bias_trim_tap.patch` | lvs of the bias |
 
-The two circuit faults patch `cells/bias.sch` and `layout/bias.tcl` alike and rebuild the bias's merged extraction, so the rows that catch them simulate the slip on the drawn bias. In the sign-off run on commit b7a0c35 the start-up fault left 0.17, 0.13 and 0.21 mA after the ramp at tt, ss_cold and ff_hot, against at least 1 mA. The bias fault gave intercepts of -7.20, -10.48 and -2.01 dBm, so it is caught at ss_cold by 0.48 dB against at least -10 dBm. While the drawn reference resistor ran 4% high, the same fault gave -9.37 dBm there and was missed, because the lower switch current left the loads more headroom (Design failures, "Drawn reference resistor 4% high"). The plan's bias fault was the vbp diode with two thirds of its fingers, but that version raised the intercept (Design review, row 30), so the planted slip is the diode with twice its fingers.
+The two circuit faults patch `cells/bias.sch` and `layout/bias.tcl` alike and rebuild the bias's merged extraction, so the rows that catch them simulate the slip on the drawn bias. In the sign-off run on commit 0de5db9 the start-up fault left 0.17, 0.13 and 0.21 mA after the ramp at tt, ss_cold and ff_hot, against at least 1 mA. The bias fault gave intercepts of -8.53, -12.76 and -2.07 dBm, so it is caught at ss_cold by 2.76 dB against at least -10 dBm. Before the drains lost their pole MIM and the model took the coefficient's quadrature part it gave -7.20, -10.48 and -2.01 dBm (commit b7a0c35). While the drawn reference resistor ran 4% high, the same fault gave -9.37 dBm there and was missed, because the lower switch current left the loads more headroom (Design failures, "Drawn reference resistor 4% high"). The plan's bias fault was the vbp diode with two thirds of its fingers, but that version raised the intercept (Design review, row 30), so the planted slip is the diode with twice its fingers.
 
 ## Offset over 300 samples
 
@@ -136,16 +140,16 @@ The core sits at the bottom. The bias lies above its left part, turned by 180 de
 
 | Block | Size | Largest N+ to tie distance | Pairs within | From |
 |---|---|---|---|---|
-| core | 309.1 um by 138.5 um | 12.40 um | 0.96 % (gate, out, lo) | `signoff run signoff/core.toml` |
+| core | 309.1 um by 138.5 um | 12.40 um | 0.23 % (gate, out, lo) | `signoff run signoff/core.toml` |
 | bias | 221.2 um by 72.3 um | 4.77 um | | `signoff run signoff/bias.toml` |
-| buffer | 71.0 um by 65.0 um | 6.00 um | 0.00 % (in, gate, if) | `signoff run signoff/buffer.toml` |
-| IP | 339.1 um by 251.9 um (85,407 um2) | 12.40 um | 0.38 % (out_p, out_n) | `signoff run signoff/ip.toml` |
+| buffer | 71.0 um by 62.3 um | 6.00 um | 0.00 % (in, gate, if) | `signoff run signoff/buffer.toml` |
+| IP | 339.1 um by 251.9 um (85,407 um2) | 12.40 um | 0.37 % (out_p, out_n) | `signoff run signoff/ip.toml` |
 
-The limit of the tie distance is 20 um and that of the pairs 2 %. Each configuration shows zero DRC errors (the kit's deck with the recommended rules) and an LVS match.
+The figures are from each configuration's run on commit 2c3175b, the circuit of the sign-off run above. The limit of the tie distance is 20 um and that of the pairs 2 %. Each configuration shows zero DRC errors (the kit's deck with the recommended rules) and an LVS match.
 
 **Bias.** The beta multiplier's pair is drawn as dummy, M2, M1, M2, M2, M1, M2, dummy in one row, common-centroid, with every dummy terminal on vss. The PMOS mirrors on pgate are interdigitated as M15, M3, M4, M15, M11, M15, M4, M3, M15, mirrored about M11, and M14 and M18 are interleaved as single fingers. Each replica (M12 and M13 for vbn and vbp, M19 and M20 for the switch gates, M16, M17 and R4 for vgm) sits beside the devices it copies. The reference resistor R1 and the trim segments R2 and R3 are one rsil run, with the trim switches M5 and M6 at its taps. The start-up devices and their capacitor sit at the far end from the reference pair, and neither MIM lies over active area.
 
-**Buffer.** The p half and the n half are exact mirror images about the cell's centre line. From its bottom edge up, R2 runs as seven rsil segments, then come the follower with C2 beside it, a substrate tie row, the vdd and IF buses, the sink, a second tie row and C3. vbn joins both sinks and runs down the centre line to the bottom edge, where it meets in_p and in_n. if_p and if_n leave at the top edge.
+**Buffer.** The p half and the n half are exact mirror images about the cell's centre line. From its bottom edge up, R2 runs as seven rsil segments of 10.72 um, then come the follower, a substrate tie row, the vdd and IF buses, the sink, a second tie row and the 28 um C3. The follower's gate has no capacitor of its own, since its gate capacitance sets the second IF pole with R2 (Design failures, "IF droop close to its row at the hot crossings with wcs passives"). vbn joins both sinks and runs down the centre line to the bottom edge, where it meets in_p and in_n. if_p and if_n leave at the top edge.
 
 **IP.** The nets between blocks carry wiring that no block's own extraction sees. The `block_wiring` bench of `signoff/ip.toml` sets each such net in the IP's extraction beside the same net in the blocks' extractions.
 
@@ -153,13 +157,13 @@ The limit of the tie distance is 20 um and that of the pairs 2 %. Each configura
 |---|---|---|
 | vgm | 98.02 | 7.48 |
 | vbp | 90.46 | 16.96 |
-| vbn | 48.74 | 6.67 |
-| out_p | 182.42 | 9.80 |
-| out_n | 181.72 | 10.74 |
-| vdd | 300.69 | 127.91 |
-| vss | 1067.20 | 167.24 |
+| vbn | 48.05 | 6.67 |
+| out_p | 176.70 | 9.72 |
+| out_n | 177.36 | 10.71 |
+| vdd | 300.41 | 127.83 |
+| vss | 1044.11 | 167.68 |
 
-The figures are from the `block_wiring` bench of `signoff run signoff/ip.toml` on commit b7a0c35. The IP's configuration holds out_p and out_n within 2 % of each other and meets conv_gain with the IP extracted as one netlist, 16.10, 15.83 and 15.51 dB at tt, ss_cold and ff_hot, within 0.02 dB of the blocks extracted one by one.
+The figures are from the `block_wiring` bench of `signoff run signoff/ip.toml` on commit 2c3175b. The IP's configuration holds out_p and out_n within 2 % of each other and meets conv_gain with the IP extracted as one netlist, 16.16, 15.89 and 15.48 dB at tt, ss_cold and ff_hot, within 0.02 dB of the blocks extracted one by one.
 
 ![The drawn core, from build/layout/core.gds](doc/layout.png)
 
@@ -177,7 +181,7 @@ The nominal circuit's IF offset comes from LO self-mixing through any difference
 | Gate to x, p and n | 10.60, 15.60 | 9.10, 9.00 |
 | Output to x, p and n | 101.94, 99.64 | 100.39, 100.18 |
 
-The nominal offset at tt fell from 2.21 to 0.035 mV (quiescent bench at tt, `--samples 0` before and the sign-off run after, extracted core). The redrawn gate lines cost about 0.05 dB of gain.
+The nominal offset at tt fell from 2.21 to 0.035 mV (quiescent bench at tt, `--samples 0` before and the sign-off run after, extracted core). The redrawn gate lines cost about 0.05 dB of gain. Without the pole MIM across the drains, out_p and out_n carry 166.76 and 166.44 fF, 0.20 % apart (`net_balance` bench of `signoff run signoff/core.toml` on commit 2c3175b), and the nominal offset at tt is 0.018 mV.
 
 Wires that carry DC are drawn at 1 mA per um of width or less (X and src 3.5 mA on 5 um, vdd_bleed and vdd 1.8 mA on 3 um, each load 0.9 mA on 1.5 um), and 0.6 um is kept beside every line wider than 1 um. In the IP the supply straps are 2.5 um of TopMetal2, each for at most 2 mA, and the rings 4 um. The 1 mA per um is our own design margin, not a figure read from the kit's documents. The kit's LU.b rule flags only an N+ area with no part within 20 um of a tie, while the specification asks it of every part, so `layout/tie_distance.py` measures the largest distance from any point of N+ active outside NWell to contacted P+ active outside NWell on the built GDS. It runs as the `tie_distance` bench of every drawn block's configuration and has its own pytest cases. The wide-metal spacing rules of the specification (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are judged by the kit's deck, which signoff runs with the recommended rules, so the project has no checker of its own for them.
 
@@ -206,20 +210,20 @@ An integrator places the IP from its abstract, `build/lef/ip.lef`, which `make l
 
 ## Operating point
 
-The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the sign-off run on commit b7a0c35, every block extracted, beside the plan's headroom and switch-current budget. I_gm is read at the source coil and I_bleed at the bleed source's own supply pin, so the same deck serves the schematic and the extracted netlist.
+The quiescent bench prints the DC levels and branch currents at each corner. The values below are from the sign-off run on commit 0de5db9, every block extracted, beside the plan's headroom and switch-current budget. I_gm is read at the source coil and I_bleed at the bleed source's own supply pin, so the same deck serves the schematic and the extracted netlist.
 
 | Quantity | ss_cold | tt | ff_hot | Budget (ss_cold, tt, ff_hot) |
 |---|---|---|---|---|
 | Switch gates (V) | 0.92 | 0.79 | 0.65 | 1.05, 0.87, 0.67 |
-| X (V) | 0.39 | 0.35 | 0.30 | 0.35, 0.32, 0.25 |
+| X (V) | 0.38 | 0.35 | 0.30 | 0.35, 0.32, 0.25 |
 | Load outputs out_p (V) | 0.77 | 0.81 | 0.85 | |
-| IF DC (V) | 0.32 | 0.42 | 0.51 | 0.25, 0.40, 0.55 (follower output) |
-| Transconductor current (mA) | 3.07 | 3.52 | 4.27 | 3.4 at tt |
+| IF DC (V) | 0.32 | 0.43 | 0.51 | 0.25, 0.40, 0.55 (follower output) |
+| Transconductor current (mA) | 3.07 | 3.51 | 4.26 | 3.4 at tt |
 | Bleed current (mA) | 1.54 | 1.79 | 2.21 | 1.8 at tt |
-| Switch current, both switches (mA) | 1.54 | 1.72 | 2.06 | at least 1.3 everywhere |
-| Supply current (mA) | 4.48 | 5.22 | 6.34 | 4.55 at tt |
+| Switch current, both switches (mA) | 1.53 | 1.71 | 2.05 | at least 1.3 everywhere |
+| Supply current (mA) | 4.47 | 5.21 | 6.33 | 4.55 at tt |
 
-The supply row is stated at tt only. The constant-gm reference raises its current as rsil falls, so the supply current is 6.34 mA at ff_hot and reaches 8.28 mA at fs, 1.32 V, -40 C with bcs passives. The switch current falls to 1.15 mA at ss, 1.08 V, 85 C with wcs passives and 1.28 mA at fs, 1.08 V, 85 C with wcs passives, under the plan's 1.3 mA. That floor is Gm times 40 mV at tt, and Gm falls with the same reference current there, so the floor falls with it (the Crossings document gives the figures and the compression at both crossings).
+The supply row is stated at tt only. The constant-gm reference raises its current as rsil falls, so the supply current is 6.33 mA at ff_hot and reaches 8.27 mA at fs, 1.32 V, -40 C with bcs passives. The switch current falls to 1.15 mA at ss, 1.08 V, 85 C with wcs passives and 1.27 mA at fs, 1.08 V, 85 C with wcs passives, under the plan's 1.3 mA. That floor is Gm times 40 mV at tt, and Gm falls with the same reference current there, so the floor falls with it (the Crossings document gives the figures and the compression at both crossings).
 
 ## I/Q pair
 
@@ -270,40 +274,40 @@ The block runs are `signoff sim signoff/iq.toml iq_gm --corner C` on commit c26c
 
 ### Headroom
 
-From the sign-off run's iq_quiescent bench, beside the single-balanced mixer's levels at tt from its quiescent bench in the sign-off run on commit b7a0c35, every block extracted (Operating point).
+From the sign-off run's iq_quiescent bench, beside the single-balanced mixer's levels at tt from its quiescent bench in the sign-off run on commit 0de5db9, every block extracted (Operating point).
 
 | Level (V) | ss_cold | tt | ff_hot | Single-balanced, tt |
 |---|---|---|---|---|
 | Quad gates | 0.921 | 0.790 | 0.652 | 0.790 |
-| X | 0.404 | 0.366 | 0.319 | 0.351 |
-| Quad drains | 0.775 | 0.818 | 0.846 | 0.813 |
-| IF DC | 0.322 | 0.427 | 0.510 | 0.423 |
+| X | 0.404 | 0.366 | 0.319 | 0.346 |
+| Quad drains | 0.775 | 0.818 | 0.846 | 0.815 |
+| IF DC | 0.322 | 0.427 | 0.510 | 0.426 |
 
 ### Results
 
-The figures are from `signoff run signoff/iq.toml` on commit c26c6b9, which ends in SIGNOFF PASS. Every figure is on the schematic leaves of the core with the drawn bias and buffers extracted. The mismatch rows take one iq_mismatch bench over 30 fixed-seed samples at tt. These are the project's own rows, carrying the specification's per-channel limits, because the specification names no row for the pair.
+The figures are from `signoff run signoff/iq.toml` on commit 0de5db9, which ends in SIGNOFF PASS. Every figure is on the schematic leaves of the core with the drawn bias and buffers extracted. The mismatch rows take one iq_mismatch bench over 30 fixed-seed samples at tt. These are the project's own rows, carrying the specification's per-channel limits, because the specification names no row for the pair.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| I channel converts after power-up | at least 12 dB | 16.47 dB | | | schematic |
-| I channel gain, -40 dBm at 2.40 GHz | at least 12 dB | 16.47 dB | 15.43 dB | 15.77 dB | schematic |
-| Q channel gain | at least 12 dB | 16.47 dB | 15.43 dB | 15.77 dB | schematic |
-| IF droop of the worse channel, 10 to 150 MHz | at most 3 dB | 0.54 dB | 1.68 dB | 0.59 dB | schematic |
+| I channel converts after power-up | at least 12 dB | 16.70 dB | | | schematic |
+| I channel gain, -40 dBm at 2.40 GHz | at least 12 dB | 16.70 dB | 15.61 dB | 16.02 dB | schematic |
+| Q channel gain | at least 12 dB | 16.70 dB | 15.61 dB | 16.02 dB | schematic |
+| IF droop of the worse channel, 10 to 150 MHz | at most 3 dB | 0.05 dB | 1.29 dB | 1.11 dB | schematic |
 | Differential S11, 2.40 to 2.4835 GHz | at most -8 dB | -22.7 dB | -12.9 dB | -12.0 dB | schematic |
 | Supply current after a 10 us ramp | at least 1 mA | 9.53 mA | 8.20 mA | 11.54 mA | schematic |
-| Gain of I over Q, nominal | at most 0.1 dB | 0.00003 dB | 0.0008 dB | 0.0001 dB | schematic |
-| Phase error, nominal | at most 0.5 degree | 0.005 | 0.009 | 0.001 | schematic |
-| LO leakage, worst of 30 samples | at most -25 dBV | -66.8 dBV | | | schematic |
-| IF offset of the worse channel, worst of 30 samples | at most 30 mV | 5.73 mV | | | schematic |
-| Supply current, LO running, worst of 30 samples | at most 12 mA | 10.65 mA | | | schematic |
-| Gain of I over Q, worst of 30 samples | at most 0.3 dB | 0.105 dB | | | schematic |
-| Phase error, worst of 30 samples | at most 2 degrees | 1.85 | | | schematic |
-| Image rejection, worst of 30 samples | at least 30 dB | 35.5 dB | | | schematic |
+| Gain of I over Q, nominal | at most 0.1 dB | 0.0001 dB | 0.0005 dB | 0.0001 dB | schematic |
+| Phase error, nominal | at most 0.5 degree | 0.004 | 0.010 | 0.001 | schematic |
+| LO leakage, worst of 30 samples | at most -25 dBV | -65.0 dBV | | | schematic |
+| IF offset of the worse channel, worst of 30 samples | at most 30 mV | 5.89 mV | | | schematic |
+| Supply current, LO running, worst of 30 samples | at most 12 mA | 10.64 mA | | | schematic |
+| Gain of I over Q, worst of 30 samples | at most 0.3 dB | 0.102 dB | | | schematic |
+| Phase error, worst of 30 samples | at most 2 degrees | 1.75 | | | schematic |
+| Image rejection, worst of 30 samples | at least 30 dB | 35.9 dB | | | schematic |
 | Least I_sw of the four X nodes (stretch) | at least 0.65 mA | 0.866 mA | 0.765 mA | 1.056 mA | schematic |
 
-On the nominal circuit the LO fundamental cancels in each quad, and the conversion bench prints it as a floor check, -141, -134 and -154 dBV at tt, ss_cold and ff_hot. The supply current with both LOs running is 9.76 mA at tt on the nominal circuit. The IF droop at ss_cold is larger than the single-balanced mixer's 1.12 dB on its schematic (`make -j3 schematic` on commit b7a0c35) because each side's input works at 25 Ohm with the same reactance, so its Q is twice as high and the gain tilts more between the 2.31 and 2.45 GHz tones.
+On the nominal circuit the LO fundamental cancels in each quad, and the conversion bench prints it as a floor check, -142, -134 and -153 dBV at tt, ss_cold and ff_hot. The supply current with both LOs running is 9.76 mA at tt on the nominal circuit. The IF droop at ss_cold and ff_hot is larger than the single-balanced mixer's 0.85 and 0.05 dB on its schematic (`make -j3 schematic` on commit 0de5db9) because each side's input works at 25 Ohm with the same reactance, so its Q is twice as high and the gain tilts more between the 2.31 and 2.45 GHz tones. The redrawn buffer input took the droop at ss_cold from 1.68 to 1.29 dB and raised it at ff_hot from 0.59 to 1.11 dB, where the follower's peak now lies past the 150 MHz tone (sign-off runs on commits c26c6b9 and 0de5db9).
 
-`make iq-mismatch JOBS=8` ran the same bench over 300 samples on commit 049d167 (the same circuit), outside CI. Every sample meets every row.
+`make iq-mismatch JOBS=8` ran the same bench over 300 samples on commit 049d167, outside CI, with the buffer's first input and the single-balanced core's drain MIM, which the pair does not use. Every sample meets every row.
 
 | Figure | Samples | Worst | Mean | Sigma |
 |---|---|---|---|---|
@@ -318,7 +322,7 @@ The phase error is the figure closest to its row. The plan expected under 0.1 de
 
 ### Crossings
 
-`make -j8 iq-crossings` runs the conversion, IF response, S11, quiescent and start-up benches of `crossings/iq.toml` at the nine crossings of the single-balanced mixer, outside CI. On commit c26c6b9 every row that holds at every corner holds there too. The lowest gain is 14.03 dB at ss, 1.08 V, -40 C with bcs passives, the worst droop 2.80 dB at ff, 1.08 V, 85 C with wcs passives, and the worst S11 -11.1 dB at the same crossing. The whole table, with I_sw at every X node, is in the Crossings document. The supply current reaches 15.6 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 15.7 mA for the pair, and I_sw falls to 0.54 mA a node at ss, 1.08 V, 85 C with wcs passives, where the single-balanced mixer has 1.15 mA for its one X node.
+`make -j8 iq-crossings` runs the conversion, IF response, S11, quiescent and start-up benches of `crossings/iq.toml` at the nine crossings of the single-balanced mixer, outside CI. On commit 0de5db9 every row that holds at every corner holds there too. The lowest gain is 14.14 dB at ss, 1.08 V, -40 C with bcs passives, the worst droop 1.97 dB at ss, 1.08 V, 85 C with wcs passives (2.80 dB before the buffer's input was redrawn, commit c26c6b9), and the worst S11 -11.1 dB at ff, 1.08 V, 85 C with wcs passives. The whole table, with I_sw at every X node, is in the Crossings document. The supply current reaches 15.6 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 15.7 mA for the pair, and I_sw falls to 0.54 mA a node at ss, 1.08 V, 85 C with wcs passives, where the single-balanced mixer has 1.15 mA for its one X node.
 
 ### Faults
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair fast transistors with bcs passives and slow transistors with wcs passives, at the matching ends of supply and temperature. The specification's ranges also allow the mixed cases below, where the bleed, the IF poles and the bias move against each other, and the process-skew cases, where the NMOS transconductor and switches move one way and the PMOS bleed the other. We run them from `crossings/downmixer.toml`, which takes each one as a corner from `crossings/corners.toml` and lists the same cells and benches as the sign-off configuration. Both live outside `signoff/`, so CI does not run them.
+The locked corners pair fast transistors with bcs passives and slow transistors with wcs passives, at the matching ends of supply and temperature. The specification's ranges also allow the mixed cases below, where the bleed, the IF poles and the bias move against each other, and the process-skew cases, where the NMOS transconductor and switches move one way and the PMOS bleed the other. They run from `crossings/downmixer.toml`, which takes each one as a corner from `crossings/corners.toml` and lists the same cells and benches as the sign-off configuration. Both live outside `signoff/`, so CI does not run them.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -154,25 +154,69 @@ The locked corners, from the sign-off run.
 
 Every row of the specification holds at every crossing. The lowest gain is 14.41 dB and the lowest intercept -6.61 dBm, both at ss, 1.08 V, -40 C with bcs passives, and the model lies within 0.34 dB of the transistors' gain everywhere. Drawing the bias and the buffer lowered the gain by 0.02 to 0.23 dB, most at the hot crossings with wcs passives, and moved every DC level and current by less than 5 mV and 0.06 mA, since the reference keeps its designed resistance. The IF droop rose by 0.1 to 0.5 dB, most with wcs passives, because the extracted buffer's input pole is lower than its schematic's (Design review, row 42). Its worst is 2.86 dB at ff, 1.08 V, 85 C with wcs passives, 0.14 dB inside the specification's 3 dB. The same capacitance lowers the LO leakage by 1.8 to 2.3 dB. The model's LO leakage now lies from 0.2 dB above to 2.6 dB under the transistors', most under at the hot crossings with wcs passives, where it lay 1.4 to 1.7 dB under before. The cause is not traced, and no row depends on it.
 
+### IF droop change and the model's phasor fit
+
+This run has the drains' pole MIM removed and the buffer's input redrawn (R2 halved, no C2, C3 at 1.2 pF), and the model fits its third-order coefficient as a phasor below 0.25 dB of compression (Design failures, "IF droop close to its row at the hot crossings with wcs passives" and "Model intercept 1.1 to 1.6 dB above the transistor two-tone"). The crossings come from `make -j4 crossings` on commit 0de5db9, and the locked corners from `signoff run signoff/downmixer.toml` on the same commit. Every block is extracted.
+
+| Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs | fs_hivdd_cold_bcs | sf_hivdd_hot_bcs | fs_lovdd_hot_wcs | sf_lovdd_cold_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| Conversion gain (dB) | 16.56 | 14.78 | 16.12 | 14.31 | 16.27 | 14.24 | 15.68 | 16.12 | 15.85 |
+| IF droop, 10 to 150 MHz (dB) | 1.26 | 0.62 | 1.82 | 0.63 | 1.88 | 0.79 | 0.62 | 1.84 | 1.34 |
+| S11, worst in band (dB) | -18.5 | -14.3 | -12.0 | -16.2 | -12.4 | -15.9 | -15.7 | -12.1 | -16.8 |
+| LO leakage (dBV rms) | -37.9 | -40.8 | -46.5 | -34.7 | -47.8 | -31.4 | -39.6 | -46.9 | -39.6 |
+| Supply current (mA) | 5.65 | 5.29 | 3.99 | 5.74 | 3.39 | 8.27 | 5.97 | 3.74 | 4.80 |
+| Supply current after the 10 us ramp (mA) | 5.58 | 5.15 | 3.88 | 5.67 | 3.33 | 8.16 | 5.87 | 3.65 | 4.73 |
+| X (V) | 0.430 | 0.267 | 0.264 | 0.378 | 0.325 | 0.375 | 0.351 | 0.276 | 0.375 |
+| IF DC (V) | 0.478 | 0.358 | 0.388 | 0.316 | 0.360 | 0.483 | 0.479 | 0.385 | 0.327 |
+| I_gm (mA) | 3.79 | 3.59 | 2.69 | 3.89 | 2.28 | 5.54 | 4.01 | 2.52 | 3.27 |
+| I_bleed (mA) | 1.99 | 1.78 | 1.36 | 1.97 | 1.14 | 2.89 | 2.09 | 1.25 | 1.69 |
+| I_sw (mA) | 1.80 | 1.81 | 1.33 | 1.92 | 1.15 | 2.65 | 1.92 | 1.27 | 1.59 |
+| Two-tone IIP3, model (dBm) | -6.48 | -6.93 | -5.59 | -7.75 | -5.49 | -6.34 | -6.49 | -5.47 | -7.34 |
+| Model against transistors, gain (dB) | 0.34 | 0.04 | 0.10 | 0.23 | 0.40 | 0.10 | 0.28 | 0.19 | 0.34 |
+| LO leakage, model (dBV rms) | -38.2 | -41.9 | -49.0 | -34.4 | -50.7 | -30.2 | -40.4 | -49.5 | -40.4 |
+| Input 1 dB compression (dBm) | -15.29 | -15.93 | -15.58 | -16.85 | -15.79 | -15.09 | -15.11 | -15.58 | -17.24 |
+
+The locked corners, from the sign-off run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Conversion gain (dB) | 16.16 | 15.91 | 15.46 |
+| IF droop, 10 to 150 MHz (dB) | 1.02 | 1.36 | 0.64 |
+| S11, worst in band (dB) | -19.7 | -16.4 | -15.2 |
+| LO leakage (dBV rms) | -40.2 | -40.0 | -39.1 |
+| Supply current (mA) | 5.21 | 4.47 | 6.33 |
+| Supply current after the 10 us ramp (mA) | 5.12 | 4.40 | 6.19 |
+| X (V) | 0.346 | 0.385 | 0.299 |
+| IF DC (V) | 0.426 | 0.319 | 0.514 |
+| I_gm (mA) | 3.51 | 3.07 | 4.26 |
+| I_bleed (mA) | 1.79 | 1.54 | 2.21 |
+| I_sw (mA) | 1.71 | 1.53 | 2.05 |
+| Two-tone IIP3, model (dBm) | -6.68 | -7.11 | -6.08 |
+| Model against transistors, gain (dB) | 0.34 | 0.38 | 0.12 |
+| LO leakage, model (dBV rms) | -41.1 | -41.0 | -39.7 |
+| Input 1 dB compression (dBm) | -15.79 | -17.10 | -14.14 |
+
+Every row of the specification holds at every crossing. The worst droop is 1.88 dB at ss, 1.08 V, 85 C with wcs passives, down from 2.86 dB, and the droop is under 2 dB at every crossing and corner. The lowest gain is 14.24 dB at fs, 1.32 V, -40 C with bcs passives (14.47 dB before), and the lowest intercept -7.75 dBm at ss, 1.08 V, -40 C with bcs passives, which is also the crossing that `make two-tone` runs (Datasheet, "Two-tone on transistors"). The worst LO leakage is -31.4 dBV at fs, 1.32 V, -40 C with bcs passives, 6.4 dB inside the row, where it was -35.2 dBV. Without the drain MIM the LO's swing at the drains is larger, which lowers P1dB by 0.37 to 0.95 dB. The model's intercept fell by up to 1.6 dB, from that and from the phasor fit, which no longer leaves out the coefficient's quadrature part. With the magnitude fit the circuit change alone took it from -6.61 to -7.27 dBm at ss, 1.08 V, -40 C with bcs passives (scratch runs recorded in that design failure). The model's gain lies within 0.40 dB of the transistors everywhere. Every DC level and current moved by 5 mV and 0.02 mA at most.
+
 ### Supply current
 
-The supply row is stated at tt, where the current is 5.22 mA with every block drawn. Over every corner and crossing the current reaches 8.28 mA at fs, 1.32 V, -40 C with bcs passives (8.34 mA before the bias and buffer were drawn), so an integrator should budget 8.4 mA. The constant-gm reference raises the transconductor current to 5.55 mA there, because its rsil is at its lowest with bcs passives at -40 C, and the slow PMOS bleed takes only 2.89 mA of it, so the switches carry 2.66 mA. The current changed by less than 0.05 mA with the gain margin work.
+The supply row is stated at tt, where the current is 5.21 mA with every block drawn. Over every corner and crossing the current reaches 8.27 mA at fs, 1.32 V, -40 C with bcs passives (8.34 mA before the bias and buffer were drawn), so an integrator should budget 8.4 mA. The constant-gm reference raises the transconductor current to 5.55 mA there, because its rsil is at its lowest with bcs passives at -40 C, and the slow PMOS bleed takes only 2.89 mA of it, so the switches carry 2.66 mA. The current changed by less than 0.05 mA with the gain margin work.
 
 The plan asks for a switch current of at least Gm times 40 mV, which was 1.3 mA with the Gm of its budget. With the Gm that the model bench measures on the final sizes, that floor is 1.46 mA at tt and 1.16 to 1.64 mA over the corners and crossings. The switch current meets it everywhere but at ss, 1.08 V, 85 C with wcs passives, where it is 1.15 mA against a floor of 1.16 mA (the floor was 1.00 mA there before the change, with the lower Gm). The 1.3 mA figure itself is missed there and at fs, 1.08 V, 85 C with wcs passives (1.28 mA). Both are hot with wcs passives, where the reference current and Gm fall together (see "Switch current at ss, 1.08 V, 85 C, wcs" below), and the compression sweep there shows no starved pair (P1dB -15.21 dBm and intercept -5.42 dBm at ss, 1.08 V, 85 C with wcs passives).
 
 ### I/Q pair
 
-The I/Q pair runs its conversion, IF response, S11, quiescent and start-up benches at the same nine crossings from `crossings/iq.toml`, whose corners `crossings/corners.toml` holds for both mixers. Its core is on the schematic leaves with their estimated wire loads, and its bias and buffers are the drawn blocks' merged extractions. The crossings come from `make -j8 iq-crossings` on commit c26c6b9, and the locked corners from `signoff run signoff/iq.toml` on the same commit. I_sw at a node is half its side's current less that node's bleed.
+The I/Q pair runs its conversion, IF response, S11, quiescent and start-up benches at the same nine crossings from `crossings/iq.toml`, whose corners `crossings/corners.toml` holds for both mixers. Its core is on the schematic leaves with their estimated wire loads, and its bias and buffers are the drawn blocks' merged extractions. The crossings come from `make -j8 iq-crossings` on commit 0de5db9, and the locked corners from `signoff run signoff/iq.toml` on the same commit, both with the redrawn buffer input. I_sw at a node is half its side's current less that node's bleed.
 
 | Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs | fs_hivdd_cold_bcs | sf_hivdd_hot_bcs | fs_lovdd_hot_wcs | sf_lovdd_cold_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| I channel gain (dB) | 16.23 | 14.93 | 15.85 | 14.03 | 15.58 | 14.89 | 15.73 | 15.73 | 15.54 |
-| Q channel gain (dB) | 16.23 | 14.93 | 15.84 | 14.03 | 15.57 | 14.89 | 15.73 | 15.72 | 15.54 |
-| Gain of I over Q, magnitude (dB) | 0.000 | 0.000 | 0.006 | 0.000 | 0.017 | 0.000 | 0.000 | 0.008 | 0.001 |
-| Phase error, signed (degree) | 0.005 | 0.002 | 0.032 | 0.000 | 0.044 | 0.000 | 0.001 | 0.036 | 0.007 |
-| IF droop of the worse channel, 10 to 150 MHz (dB) | 1.57 | 0.64 | 2.80 | 0.79 | 2.71 | 0.57 | 0.63 | 2.78 | 1.69 |
+| I channel gain (dB) | 16.42 | 15.18 | 16.26 | 14.14 | 15.95 | 15.01 | 15.96 | 16.13 | 15.73 |
+| Q channel gain (dB) | 16.42 | 15.18 | 16.26 | 14.14 | 15.93 | 15.01 | 15.96 | 16.13 | 15.73 |
+| Gain of I over Q, magnitude (dB) | 0.000 | 0.000 | 0.005 | 0.000 | 0.015 | 0.000 | 0.000 | 0.007 | 0.000 |
+| Phase error, signed (degree) | 0.005 | 0.001 | 0.040 | 0.000 | 0.065 | 0.000 | 0.001 | 0.046 | 0.008 |
+| IF droop of the worse channel, 10 to 150 MHz (dB) | 1.17 | 1.16 | 1.95 | 1.02 | 1.97 | 0.81 | 1.12 | 1.96 | 1.28 |
 | Differential S11, worst in band (dB) | -13.3 | -11.8 | -11.1 | -11.8 | -11.5 | -11.9 | -11.7 | -11.2 | -12.9 |
-| Supply current (mA) | 10.57 | 9.98 | 7.42 | 10.80 | 6.21 | 15.63 | 11.20 | 6.93 | 8.99 |
+| Supply current (mA) | 10.57 | 9.98 | 7.42 | 10.80 | 6.21 | 15.63 | 11.19 | 6.93 | 8.99 |
 | Supply current after the 10 us ramp (mA) | 10.39 | 9.59 | 7.22 | 10.58 | 6.18 | 15.30 | 10.93 | 6.78 | 8.80 |
 | X (V) | 0.450 | 0.286 | 0.281 | 0.399 | 0.343 | 0.397 | 0.372 | 0.294 | 0.394 |
 | Quad drains (V) | 0.958 | 0.663 | 0.692 | 0.785 | 0.757 | 0.903 | 0.883 | 0.712 | 0.761 |
@@ -188,11 +232,11 @@ The locked corners, from the sign-off run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| I channel gain (dB) | 16.47 | 15.43 | 15.77 |
-| Q channel gain (dB) | 16.47 | 15.43 | 15.77 |
+| I channel gain (dB) | 16.70 | 15.61 | 16.02 |
+| Q channel gain (dB) | 16.70 | 15.61 | 16.02 |
 | Gain of I over Q, magnitude (dB) | 0.000 | 0.001 | 0.000 |
-| Phase error, signed (degree) | 0.005 | 0.009 | 0.001 |
-| IF droop of the worse channel, 10 to 150 MHz (dB) | 0.54 | 1.68 | 0.59 |
+| Phase error, signed (degree) | 0.004 | 0.010 | 0.001 |
+| IF droop of the worse channel, 10 to 150 MHz (dB) | 0.05 | 1.29 | 1.11 |
 | Differential S11, worst in band (dB) | -22.7 | -12.9 | -12.0 |
 | Supply current (mA) | 9.76 | 8.37 | 11.94 |
 | Supply current after the 10 us ramp (mA) | 9.53 | 8.20 | 11.54 |
@@ -201,9 +245,12 @@ The locked corners, from the sign-off run.
 | IF DC (V) | 0.427 | 0.322 | 0.510 |
 | I_gm a side (mA) | 3.52 | 3.06 | 4.32 |
 | I_bleed a node (mA) | 0.896 | 0.767 | 1.103 |
-| I_sw at each X node (mA) | 0.866 | 0.765 | 1.056 |
+| I_sw at x_ip (mA) | 0.866 | 0.765 | 1.056 |
+| I_sw at x_in (mA) | 0.866 | 0.765 | 1.056 |
+| I_sw at x_qp (mA) | 0.866 | 0.765 | 1.056 |
+| I_sw at x_qn (mA) | 0.866 | 0.765 | 1.056 |
 
-Every row of the pair holds at every crossing. The lowest gain is 14.03 dB at ss, 1.08 V, -40 C with bcs passives, where the single-balanced mixer has 14.41 dB. The worst droop is 2.80 dB at ff, 1.08 V, 85 C with wcs passives, beside the single-balanced 2.86 dB, since both use the drawn buffer and the same IF poles. The worst S11 is -11.1 dB at the same crossing, 3.1 dB inside the row, because the wcs MIMs pull each side's resonance down against the 25 Ohm source. The nominal balance stays within 0.017 dB and 0.044 degree. The supply current reaches 15.63 mA at fs, 1.32 V, -40 C with bcs passives, and I_sw falls to 0.544 mA a node at ss, 1.08 V, 85 C with wcs passives, under the 0.65 mA stretch floor, as the single-balanced mixer's I_sw falls to 1.15 mA for its one node there (see "Switch current at ss, 1.08 V, 85 C, wcs" below).
+Every row of the pair holds at every crossing. The lowest gain is 14.14 dB at ss, 1.08 V, -40 C with bcs passives, where the single-balanced mixer has 14.31 dB. The worst droop is 1.97 dB at ss, 1.08 V, 85 C with wcs passives, beside the single-balanced 1.88 dB there, since both use the drawn buffer. Before the buffer's input was redrawn it was 2.80 dB at ff, 1.08 V, 85 C with wcs passives (`make -j8 iq-crossings` on commit c26c6b9). The worst S11 is -11.1 dB at ff, 1.08 V, 85 C with wcs passives, 3.1 dB inside the row, because the wcs MIMs pull each side's resonance down against the 25 Ohm source. The nominal balance stays within 0.015 dB and 0.065 degree. The supply current reaches 15.63 mA at fs, 1.32 V, -40 C with bcs passives, and I_sw falls to 0.544 mA a node at ss, 1.08 V, 85 C with wcs passives, under the 0.65 mA stretch floor, as the single-balanced mixer's I_sw falls to 1.15 mA for its one node there (see "Switch current at ss, 1.08 V, 85 C, wcs" below).
 
 ## Earlier runs
 
@@ -214,6 +261,8 @@ The first crossing runs were on the schematic, and the later ones on the extract
 **IF droop.** The first circuit reached 2.78 dB at ff, 1.08 V, 85 C with wcs passives on the schematic. An AC run of the IF chain with the switches balanced showed most of it at the load nodes but not from the load pole. The 2 kOhm gate feeds and the LO coupling MIMs made a corner inside the IF band. With 5 kOhm feeds, C1 cut from 0.27 to 0.1 pF and the buffer's R2 and C3 reduced, the worst droop on the schematic fell to 1.58 dB.
 
 **Switching with a weaker LO.** The pair went from 60 to 300 um per side at the same switch current, with the coupling MIMs (0.6 to 3 pF) and both switch replicas scaled with it. On the schematic this cut the gain lost for 3 dB less LO from 2.49 to 1.38 dB at tt and from 2.99 to 2.04 dB at ff_hot. The RF current splits between the switches as their small-signal gm do, and a DC sweep of the pair alone puts that split in moderate inversion even at 300 um. Wider pairs gain little more, because their own gate capacitance carries RF current at 2.4 GHz. On the final sizes the lo_drive bench (`signoff sim signoff/downmixer.toml lo_drive`) gives 1.30, 0.78 and 1.90 dB at tt, ss_cold and ff_hot, the same as before the gain margin work.
+
+**IF droop, with every block drawn.** The droop rose to 2.86 dB at ff, 1.08 V, 85 C with wcs passives once the buffer was drawn. The follower's gate loaded the drains with about 0.2 pF a side, and the drain MIM added to it. With no drain MIM, R2 halved, no C2 and a 1.2 pF C3 that peaks the follower near the band edge, the worst droop is 1.88 dB (Design failures, "IF droop close to its row at the hot crossings with wcs passives").
 
 **Intercept.** The a3-implied intercept is the pin amplitude sqrt(4/(3|a3/a1|)) referred to the EMF with pin_to_emf_db and taken as available power from 50 Ohm. The two-tone intercept that the model prints is the binding figure, and its table rows above come from each crossing's own compression sweep.
 

@@ -48,44 +48,44 @@ The results are given at the three corners below. The other combinations that th
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/downmixer.toml` on commit b7a0c35, whose verdict is PASS, and the plots name that run. It simulates every block (bias, core and buffer) from its merged extraction, with its wiring capacitance, the per-finger gate fringe that merging the fingers drops put back, and the kit's pre-layout gate capacitance, so every transistor figure here is marked "extracted". The run's note names no cell as simulated from SPICE, and the sign-off command's own table marks every row met. The tables are printed by `make plots` from the run, and the status is the one the run gave each row.
+The figures below come from the sign-off run `signoff run signoff/downmixer.toml` on commit 0de5db9, whose verdict is PASS, and the plots name that run. It simulates every block (bias, core and buffer) from its merged extraction, with its wiring capacitance, the per-finger gate fringe that merging the fingers drops put back, and the kit's pre-layout gate capacitance, so every transistor figure here is marked "extracted". The run's note names no cell as simulated from SPICE, and the sign-off command's own table marks every row met. The tables are printed by `make plots` from the run, and the status is the one the run gave each row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
 |---|---|---|---|---|---|---|
-| Whole circuit converts after power-up (dB) | at least 12 | 16.11 |  |  | met | extracted |
-| Conversion gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.11 | 15.85 | 15.51 | met | extracted |
-| IF droop, 10 to 150 MHz (dB) | at most 3 | 1.63 | 1.88 | 1.26 | met | extracted |
-| S11, worst over the band (dB) | at most -8 | -19.81 | -16.38 | -15.27 | met | extracted |
-| LO leakage at the IF output (dBV rms) | at most -25 | -44.71 | -44.61 | -43.33 | met | extracted |
-| IF offset without trim, worst of 30 samples (mV) | at most 30 | 8.42 |  |  | met | extracted |
-| Supply current (mA) | at most 6 | 5.22 |  |  | met | extracted |
+| Whole circuit converts after power-up (dB) | at least 12 | 16.16 |  |  | met | extracted |
+| Conversion gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.16 | 15.91 | 15.46 | met | extracted |
+| IF droop, 10 to 150 MHz (dB) | at most 3 | 1.02 | 1.36 | 0.64 | met | extracted |
+| S11, worst over the band (dB) | at most -8 | -19.69 | -16.39 | -15.15 | met | extracted |
+| LO leakage at the IF output (dBV rms) | at most -25 | -40.22 | -40.02 | -39.06 | met | extracted |
+| IF offset without trim, worst of 30 samples (mV) | at most 30 | 6.97 |  |  | met | extracted |
+| Supply current (mA) | at most 6 | 5.21 |  |  | met | extracted |
 | Supply current after a 10 us ramp (mA) | at least 1 | 5.12 | 4.40 | 6.19 | met | extracted |
-| Two-tone IIP3 (dBm) | at least -10 | -5.64 | -6.38 | -4.51 | met | model |
-| Model against transistors, gain (dB) | at most 1 | 0.30 | 0.34 | 0.05 | met | model against extracted |
-| DSB noise figure, estimate from .noise with the switches frozen (dB) | at most 12 (stretch) | 7.07 | 5.04 | 7.96 | met (stretch) | extracted |
-| Input 1 dB compression (dBm) | at least -20 (stretch) | -15.30 | -16.14 | -13.99 | met (stretch) | extracted |
-| Gain lost for 3 dB less LO (dB) | at most 1 (stretch) | 1.33 | 0.80 | 1.91 | missed (stretch) | extracted |
+| Two-tone IIP3 (dBm) | at least -10 | -6.68 | -7.11 | -6.08 | met | model |
+| Model against transistors, gain (dB) | at most 1 | 0.34 | 0.38 | 0.12 | met | model against extracted |
+| DSB noise figure, estimate from .noise with the switches frozen (dB) | at most 12 (stretch) | 7.21 | 5.16 | 8.11 | met (stretch) | extracted |
+| Input 1 dB compression (dBm) | at least -20 (stretch) | -15.79 | -17.10 | -14.14 | met (stretch) | extracted |
+| Gain lost for 3 dB less LO (dB) | at most 1 (stretch) | 1.56 | 0.95 | 2.19 | missed (stretch) | extracted |
 
-Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. The supply current rises with the constant-gm reference's current as rsil falls, to 6.34 mA at ff_hot and 8.28 mA at fs, 1.32 V, -40 C with bcs passives, the highest over every corner and crossing in the Crossings document, so a supply budget over the specification's ranges should allow 8.4 mA. Over 300 fixed-seed samples at tt, run by `make mismatch` outside CI on commit b7a0c35 with the same circuit, the supply current had a mean of 5.22 mA, a sigma of 0.28 mA and a worst sample of 5.94 mA, and the worst offset was 16.15 mV. The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at tt and ff_hot (see the LO drive table below).
+Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. The supply current rises with the constant-gm reference's current as rsil falls, to 6.33 mA at ff_hot and 8.27 mA at fs, 1.32 V, -40 C with bcs passives, the highest over every corner and crossing in the Crossings document, so a supply budget over the specification's ranges should allow 8.4 mA. Over 300 fixed-seed samples at tt, run by `make mismatch` outside CI on commit b7a0c35, the supply current had a mean of 5.22 mA, a sigma of 0.28 mA and a worst sample of 5.94 mA, and the worst offset was 16.15 mV. That circuit still had the drain MIM and the buffer's first R2 and C2, none of which carries DC current. The sign-off run's 30 samples gave a worst offset of 8.42 mV on that circuit and 6.97 mV on this one. The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at tt and ff_hot (see the LO drive table below).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It comes from .noise with the pair frozen at the LO peak, taken at the pair's drains, with the excess noise scaled by pi squared over 8 for commutation and double-sideband detection. The buffer's own noise is left out.
 
-IIP3 comes from the real-number model, not from a transistor two-tone run. The model takes a third-order coefficient from that corner's transistor compression sweep and its other terms from block runs on transistors at the same corner (next section), and its two tones sit at 2.400 and 2.410 GHz. The model's gain agrees with the transistors' within 0.34 dB at every corner.
+IIP3 comes from the real-number model, as the specification's row asks. The model takes a third-order coefficient from that corner's transistor compression sweep and its other terms from block runs on transistors at the same corner (next section), and its two tones sit at 2.400 and 2.410 GHz. The model's gain agrees with the transistors' within 0.38 dB at every corner, and its intercept lies within 0.6 dB of a transistor two-tone at every corner (Two-tone on transistors, below).
 
 ### Operating point
 
 | Quantity | tt | ss_cold | ff_hot | Netlists |
 |---|---|---|---|---|
-| Supply current, LO running (mA) | 5.22 | 4.48 | 6.34 | extracted |
-| Switch current, both switches (mA) | 1.72 | 1.54 | 2.06 | extracted |
-| IF output DC level (V) | 0.42 | 0.32 | 0.51 | extracted |
-| Node X DC level (V) | 0.35 | 0.39 | 0.30 | extracted |
+| Supply current, LO running (mA) | 5.21 | 4.47 | 6.33 | extracted |
+| Switch current, both switches (mA) | 1.71 | 1.53 | 2.05 | extracted |
+| IF output DC level (V) | 0.43 | 0.32 | 0.51 | extracted |
+| Node X DC level (V) | 0.35 | 0.38 | 0.30 | extracted |
 
-The supply current rises to 6.34 mA at ff_hot because the constant-gm reference raises its current with temperature, as rsil does. The specification states the supply current at tt only.
+The supply current rises to 6.33 mA at ff_hot because the constant-gm reference raises its current with temperature, as rsil does. The specification states the supply current at tt only.
 
 ### Model and compression sweep
 
-The model, `model/downmixer.sv`, runs in Verilator at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The drains' IF swing reaches the AC-coupled switch gates through the switches' gate-drain capacitance, and the pair turns that gate voltage back into IF current against the swing, so the model feeds its signal's drain voltage back through the gates. The model bench takes every term from block runs on the transistors at the same corner, through the core's own pins.
+The model, `model/downmixer.sv`, runs in Verilator at 32 samples per LO period. The RF pin voltage drives an odd cubic transconductor whose third-order term has a part in quadrature with the linear one, the switching pair multiplies the RF current and the switch DC current by its commutation curves, and three first-order IF sections with the load transimpedance give the IF output. The drains' IF swing reaches the AC-coupled switch gates through the switches' gate-drain capacitance, and the pair turns that gate voltage back into IF current against the swing, so the model feeds its signal's drain voltage back through the gates. The model bench takes every term from block runs on the transistors at the same corner, through the core's own pins.
 
 | Term | Block run |
 |---|---|
@@ -94,51 +94,69 @@ The model, `model/downmixer.sv`, runs in Verilator at 32 samples per LO period. 
 | Commutation curves | DC sweep of the gates about their bias with the drains held, and a 50 uA step of the current at X for the small-signal share |
 | Switch current | transient with the LO's sine at the gates and the drains held, the transconductor current at the source coil less the bleed current at vdd_bleed, averaged over ten LO periods |
 | Transimpedance and poles | AC from a differential current at the drains to the IF output, with the gates held at the LO's peak, and three real poles fitted up to 1 GHz |
-| Third-order coefficient | the whole-circuit compression staircase, fitted up to its 1 dB point |
+| Third-order coefficient | the whole-circuit compression staircase, each level's IF phasor against its pin's phase, fitted as a phasor up to the first level whose gain has fallen by 0.25 dB |
 | Drain resistance and pole | the same AC run's response at the drains, fitted with one pole |
 | Share of the drains' IF swing at the gates | transient with the LO at its pins and an IF current into the drains |
 | IF transconductance of the pair from its gates | transient with the LO's sine and a 5 mV IF at the gates, the drains held |
 | Loads with the LO running | transient with an ideal LO sine at the gates and an IF current into the drains, against the AC load run |
 | RF common mode at the drains and gates | transients with an ideal LO sine at the gates and the -40 dBm tone, into held drains, into tied drains, and into tied drains with the gates' RF common mode added, and one with the LO at its pins that measures that common mode |
 
-The model's gain is the product of these terms, and it is compared with the transistors' gain in the staircase's first window, which is the conversion bench's transient (-40 dBm, 100 MHz IF). The three poles come out together, because the buffer's follower gives the response a complex pair that real poles can follow only as a triple pole. They still match the transistor response within 0.14 dB from 10 to 150 MHz. The model's LO leakage lies 0.95 to 1.12 dB under the transistors', where it agreed within 0.17 dB while the buffer was simulated from its schematic. The cause is not traced, and no row depends on the model's leakage.
+The model's gain is the product of these terms, and it is compared with the transistors' gain in the staircase's first window, which is the conversion bench's transient (-40 dBm, 100 MHz IF). The three poles come out together, because the buffer's follower gives the response a complex pair that real poles can follow only as a triple pole. They match the transistor response within 0.31 dB from 10 to 150 MHz. The model's LO leakage lies 0.60 to 0.96 dB under the transistors'. The cause is not traced, and no row depends on the model's leakage.
+
+The IF phase falls with level in the staircase (3.3 degrees at -16 dBm at tt), so the third-order coefficient turns 23 to 43 degrees away from plain compression. The gain's magnitude shows only the part in phase with the linear term, while a two-tone's products carry all of it, so the model takes both parts and its transconductor applies the quadrature part through a central difference of the cube. The fit stops at 0.25 dB of compression because the fifth order of the higher levels bent the coefficient by up to 0.4 dB of intercept (Design failures, "Model intercept 1.1 to 1.6 dB above the transistor two-tone").
 
 | Figure | tt | ss_cold | ff_hot | Netlists |
 |---|---|---|---|---|
-| Conversion gain (dB) | 16.41 | 16.19 | 15.56 | model |
-| Conversion gain (dB), transistors | 16.11 | 15.85 | 15.51 | extracted |
-| Model against transistors, gain (dB) | 0.30 | 0.34 | 0.05 | model against extracted |
-| LO leakage (dBV rms) | -45.84 | -45.69 | -44.28 | model |
-| LO leakage (dBV rms), transistors | -44.72 | -44.61 | -43.33 | extracted |
-| First IF pole (MHz) | 494.65 | 529.61 | 499.89 | model |
-| Second IF pole (MHz) | 494.65 | 529.61 | 499.89 | model |
-| Third IF pole (MHz) | 494.65 | 529.61 | 499.89 | model |
-| IF bandwidth, -3 dB (MHz) | 252.21 | 270.04 | 254.88 | model |
-| IF bandwidth of the load and buffer run, -3 dB (MHz) | 268.67 | 294.32 | 269.89 | extracted |
-| Largest error of the three poles, 10 to 150 MHz (dB) | 0.12 | 0.12 | 0.14 | model against extracted |
-| IIP3, lower IM3 at 90 MHz (dBm) | -5.64 | -6.38 | -4.51 | model |
-| IIP3, upper IM3 at 120 MHz (dBm) | -5.54 | -6.29 | -4.41 | model |
-| Two-tone IIP3, worse side (dBm) | -5.64 | -6.38 | -4.51 | model |
+| Conversion gain (dB) | 16.50 | 16.29 | 15.58 | model |
+| Conversion gain (dB), transistors | 16.16 | 15.91 | 15.46 | extracted |
+| Model against transistors, gain (dB) | 0.34 | 0.38 | 0.12 | model against extracted |
+| LO leakage (dBV rms) | -41.12 | -40.98 | -39.66 | model |
+| LO leakage (dBV rms), transistors | -40.22 | -40.02 | -39.06 | extracted |
+| First IF pole (MHz) | 596.93 | 639.33 | 602.26 | model |
+| Second IF pole (MHz) | 596.93 | 639.33 | 602.26 | model |
+| Third IF pole (MHz) | 596.93 | 639.33 | 602.26 | model |
+| IF bandwidth, -3 dB (MHz) | 304.38 | 326.01 | 307.10 | model |
+| IF bandwidth of the load and buffer run, -3 dB (MHz) | 370.00 | 398.78 | 374.03 | extracted |
+| Largest error of the three poles, 10 to 150 MHz (dB) | 0.29 | 0.24 | 0.31 | model against extracted |
+| IIP3, lower IM3 at 90 MHz (dBm) | -6.68 | -7.11 | -6.08 | model |
+| IIP3, upper IM3 at 120 MHz (dBm) | -6.63 | -7.05 | -6.04 | model |
+| Two-tone IIP3, worse side (dBm) | -6.68 | -7.11 | -6.08 | model |
 | RF pin voltage over source EMF, AC run (dB) | -6.82 | -6.92 | -6.65 | extracted |
 | Transconductance, RF pin to the pair (mS) | 36.58 | 35.52 | 35.55 | extracted |
-| LO at the switch gates, peak differential (mV) | 296.05 | 301.89 | 286.43 | extracted |
-| Switch current, both switches (mA) | 1.73 | 1.54 | 2.08 | extracted |
-| Load and buffer transimpedance (Ohm) | 372.02 | 343.67 | 367.34 | extracted |
-| Input 1 dB compression (dBm) | -15.30 | -16.14 | -13.99 | extracted |
-| Small-signal gain of the cubic fit (dB) | 16.13 | 15.87 | 15.51 | extracted |
-| Third-order coefficient a3/a1 at the pin (1/V2) | -57.49 | -69.72 | -42.68 | extracted |
-| RF pin voltage over source EMF, compression sweep (dB) | -6.68 | -6.74 | -6.64 | extracted |
-| Drain resistance of the load run, one-pole fit (Ohm) | 425.57 | 390.74 | 421.02 | extracted |
-| Drain pole of the load run (MHz) | 475.45 | 498.04 | 500.25 | extracted |
-| Largest error of the drain pole, 10 to 150 MHz (dB) | 0.18 | 0.17 | 0.19 | model against extracted |
+| LO at the switch gates, peak differential (mV) | 284.12 | 290.48 | 273.88 | extracted |
+| Switch current, both switches (mA) | 1.73 | 1.54 | 2.07 | extracted |
+| Load and buffer transimpedance (Ohm) | 378.56 | 349.24 | 373.65 | extracted |
+| Input 1 dB compression (dBm) | -15.79 | -17.10 | -14.14 | extracted |
+| Small-signal gain of the cubic fit (dB) | 16.16 | 15.92 | 15.46 | extracted |
+| Third-order coefficient a3/a1 at the pin, in phase (1/V2) | -60.86 | -76.26 | -45.07 | extracted |
+| Third-order coefficient a3/a1 at the pin, in quadrature (1/V2) | -41.15 | -31.87 | -42.03 | extracted |
+| Third-order coefficient a3/a1 at the pin, magnitude (1/V2) | 73.47 | 82.65 | 61.63 | extracted |
+| RF pin voltage over source EMF, compression sweep (dB) | -6.70 | -6.76 | -6.68 | extracted |
+| Drain resistance of the load run, one-pole fit (Ohm) | 425.88 | 391.72 | 420.30 | extracted |
+| Drain pole of the load run (MHz) | 573.52 | 608.30 | 591.96 | extracted |
+| Largest error of the drain pole, 10 to 150 MHz (dB) | 0.17 | 0.15 | 0.18 | model against extracted |
 | Share of the drains' IF swing at the gates | 0.05 | 0.05 | 0.06 | extracted |
-| IF transconductance of the pair from its gates (mS) | 5.19 | 4.67 | 6.30 | extracted |
-| Loop gain from the drains through the gates | 0.11 | 0.08 | 0.14 | model |
-| Drain impedance at the IF with the LO running, against the load run (dB) | -1.20 | -0.92 | -1.21 | extracted |
-| IF output with the LO running, against the load run (dB) | -1.17 | -0.93 | -1.17 | extracted |
-| IF current into tied drains, against held drains (dB) | 1.18 | 1.21 | 1.24 | extracted |
-| IF current with the gates' RF common mode, against without (dB) | -0.40 | -0.37 | -0.44 | extracted |
-| RF common mode at the gates (mV) | 1.87 | 1.76 | 1.88 | extracted |
+| IF transconductance of the pair from its gates (mS) | 5.35 | 4.79 | 6.53 | extracted |
+| Loop gain from the drains through the gates | 0.11 | 0.09 | 0.14 | model |
+| Drain impedance at the IF with the LO running, against the load run (dB) | -1.20 | -0.91 | -1.21 | extracted |
+| IF output with the LO running, against the load run (dB) | -1.28 | -1.02 | -1.28 | extracted |
+| IF current into tied drains, against held drains (dB) | 1.13 | 1.14 | 1.19 | extracted |
+| IF current with the gates' RF common mode, against without (dB) | -0.36 | -0.34 | -0.41 | extracted |
+| RF common mode at the gates (mV) | 1.84 | 1.72 | 1.85 | extracted |
+
+### Two-tone on transistors
+
+The specification takes the intercept from the model. A transistor two-tone sets it beside the model at the three corners and at ss, 1.08 V, -40 C with bcs passives, the crossing with the lowest model intercept. `make -j4 two-tone` runs the bench `benches/two_tone.sp` with the model bench at each of them, outside CI. Two tones of -30 or -35 dBm each at 2.400 and 2.410 GHz come from 50 Ohm with the LO of the conversion bench, and after 200 ns of settling a 100 ns window gives the products at 90 and 120 MHz IF against their neighbouring tones. The intercept is that of the worse side. The products stand 32 to 55 dB above the median of the IF spectrum's bins from 5 to 500 MHz and rise 2.90 to 3.07 dB for each dB of tone, and the measurement fails under 20 dB or outside 2.5 to 3.5. The figures are from `make -j4 two-tone` on commit 0de5db9, every block extracted.
+
+| Figure | tt | ss_cold | ff_hot | ss, 1.08 V, -40 C, bcs |
+|---|---|---|---|---|
+| IIP3, transistors, -30 dBm a tone (dBm) | -7.07 | -7.21 | -6.29 | -7.63 |
+| IIP3, transistors, -35 dBm a tone (dBm) | -7.25 | -7.42 | -6.39 | -7.46 |
+| IIP3, model (dBm) | -6.68 | -7.11 | -6.08 | -7.75 |
+| Model above transistors, -30 dBm a tone (dB) | 0.38 | 0.10 | 0.21 | -0.13 |
+| Model above transistors, -35 dBm a tone (dB) | 0.57 | 0.32 | 0.31 | -0.29 |
+
+The model lies within 0.6 dB of the transistors everywhere, and its figure is the one that the intercept row judges. While it fitted the magnitude of the staircase's gain up to the 1 dB point, it stood 0.94, -0.01, 1.63 and 0.43 dB above the same bench at -30 dBm on the circuit before the IF droop change (the transistors gave -6.58, -6.37, -6.14 and -7.04 dBm, the model -5.64, -6.38, -4.51 and -6.61 dBm). On that circuit the phasor fit gave -6.14, -6.05, -5.82 and -7.07 dBm (model bench on commit b3b3b18).
 
 ### LO drive
 
@@ -146,12 +164,12 @@ Conversion gain at -40 dBm and 2.40 GHz for four LO levels 3 dB apart.
 
 | LO peak differential EMF (mV) | tt | ss_cold | ff_hot | Netlists |
 |---|---|---|---|---|
-| 200 | 12.23 | 13.02 | 10.65 | extracted |
-| 283 | 14.78 | 15.04 | 13.60 | extracted |
-| 400 | 16.11 | 15.85 | 15.51 | extracted |
-| 566 | 16.60 | 16.11 | 16.38 | extracted |
+| 200 | 11.73 | 12.57 | 10.08 | extracted |
+| 283 | 14.59 | 14.95 | 13.27 | extracted |
+| 400 | 16.16 | 15.91 | 15.46 | extracted |
+| 566 | 16.71 | 16.12 | 16.45 | extracted |
 
-The gain falls by 1.33 dB at tt, 0.80 dB at ss_cold and 1.91 dB at ff_hot when the LO drops to 283 mV. The pair sits in moderate inversion at balance and needs about 0.3 V of gate difference to steer 90% of the current, and the coupling capacitors pass only part of the LO EMF to the gates, 296 mV peak differential at tt. The LO should therefore be held at 400 mV peak differential EMF or above.
+The gain falls by 1.56 dB at tt, 0.95 dB at ss_cold and 2.19 dB at ff_hot when the LO drops to 283 mV. The pair sits in moderate inversion at balance and needs about 0.3 V of gate difference to steer 90% of the current, and the coupling capacitors pass only part of the LO EMF to the gates, 284 mV peak differential at tt. The LO should therefore be held at 400 mV peak differential EMF or above.
 
 ## Curves
 
@@ -173,47 +191,48 @@ Each plot is drawn by `doc/datasheet_plots.py` (`make plots`) from the sign-off 
 
 | Block | Size | Largest N+ to tie distance | Differential nets within | From |
 |---|---|---|---|---|
-| core | 309.1 um by 138.5 um | 12.40 um | 0.96 % | `signoff run signoff/core.toml` on commit b7a0c35 |
+| core | 309.1 um by 138.5 um | 12.40 um | 0.23 % | `signoff run signoff/core.toml` on commit 2c3175b |
 | bias | 221.2 um by 72.3 um | 4.77 um | | `signoff run signoff/bias.toml`, same commit |
-| buffer | 71.0 um by 65.0 um | 6.00 um | 0.00 % | `signoff run signoff/buffer.toml`, same commit |
-| IP | 339.1 um by 251.9 um (85,407 um2) | 12.40 um | 0.38 % (out_p and out_n) | `signoff run signoff/ip.toml`, same commit |
+| buffer | 71.0 um by 62.3 um | 6.00 um | 0.00 % | `signoff run signoff/buffer.toml`, same commit |
+| IP | 339.1 um by 251.9 um (85,407 um2) | 12.40 um | 0.37 % (out_p and out_n) | `signoff run signoff/ip.toml`, same commit |
 
-The tie distance's limit is 20 um and the differential nets' 2 %. Every configuration shows zero DRC errors in the kit's deck with the recommended rules and an LVS match. The core's switching pair is common-centroid with dummies at both ends, its gate lines and output tracks swap level at its centre so that both sides see the same wiring, and the loads are interdigitated rsil segments. The bias's reference pair is common-centroid with dummies, its PMOS mirrors are interdigitated, and its reference resistor and trim segments are one rsil run. The buffer's two halves are mirror images. The IP joins the blocks with straight wires and two TopMetal2 supply rings, vdd inside and vss outside. With the IP extracted as one netlist the conversion gain is 16.10, 15.83 and 15.51 dB at tt, ss_cold and ff_hot, within 0.02 dB of the blocks extracted one by one. The nominal IF offset at tt is 0.035 mV.
+The tie distance's limit is 20 um and the differential nets' 2 %. Every configuration shows zero DRC errors in the kit's deck with the recommended rules and an LVS match. The core's switching pair is common-centroid with dummies at both ends, its gate lines and output tracks swap level at its centre so that both sides see the same wiring, and the loads are interdigitated rsil segments. The bias's reference pair is common-centroid with dummies, its PMOS mirrors are interdigitated, and its reference resistor and trim segments are one rsil run. The buffer's two halves are mirror images. The IP joins the blocks with straight wires and two TopMetal2 supply rings, vdd inside and vss outside. Commit 2c3175b is the circuit of the sign-off run above. With the IP extracted as one netlist the conversion gain is 16.16, 15.89 and 15.48 dB at tt, ss_cold and ff_hot, within 0.02 dB of the blocks extracted one by one. The nominal IF offset at tt is 0.018 mV.
 
 ## Schematic and extracted figures
 
-The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every block with the leaves' estimated wire loads. That run is `make -j3 schematic` on commit b7a0c35, which simulates `schematic/downmixer.toml`, a configuration outside CI whose cells are the xschem leaves with their `cparasitic` loads. (`signoff sim --schematic` would take each block from its LVS schematic, which leaves the loads out.)
+The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every block with the leaves' estimated wire loads. That run is `make -j3 schematic` on commit 0de5db9, which simulates `schematic/downmixer.toml`, a configuration outside CI whose cells are the xschem leaves with their `cparasitic` loads. (`signoff sim --schematic` would take each block from its LVS schematic, which leaves the loads out.)
 
 | Figure | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain (dB) | extracted | 16.11 | 15.85 | 15.51 |
-| | schematic | 16.49 | 16.20 | 15.68 |
-| IF droop (dB) | extracted | 1.63 | 1.88 | 1.26 |
-| | schematic | 0.78 | 1.12 | 0.39 |
-| S11, worst in band (dB) | extracted | -19.81 | -16.38 | -15.27 |
-| | schematic | -19.05 | -16.93 | -14.21 |
-| LO leakage (dBV rms) | extracted | -44.71 | -44.61 | -43.33 |
-| | schematic | -39.73 | -40.05 | -37.91 |
-| Supply current, LO running (mA) | extracted | 5.22 | 4.48 | 6.34 |
-| | schematic | 5.22 | 4.48 | 6.35 |
+| Conversion gain (dB) | extracted | 16.16 | 15.91 | 15.46 |
+| | schematic | 16.37 | 16.03 | 15.44 |
+| IF droop (dB) | extracted | 1.02 | 1.36 | 0.64 |
+| | schematic | 0.45 | 0.85 | 0.05 |
+| S11, worst in band (dB) | extracted | -19.69 | -16.39 | -15.15 |
+| | schematic | -18.95 | -16.95 | -14.11 |
+| LO leakage (dBV rms) | extracted | -40.22 | -40.02 | -39.06 |
+| | schematic | -34.52 | -34.90 | -33.00 |
+| Supply current, LO running (mA) | extracted | 5.21 | 4.47 | 6.33 |
+| | schematic | 5.21 | 4.48 | 6.33 |
 | Supply current after the ramp (mA) | extracted | 5.12 | 4.40 | 6.19 |
 | | schematic | 5.12 | 4.41 | 6.19 |
-| Two-tone IIP3, model (dBm) | extracted | -5.64 | -6.38 | -4.51 |
-| | schematic | -6.73 | -7.36 | -4.60 |
-| Input 1 dB compression (dBm) | extracted | -15.30 | -16.14 | -13.99 |
-| | schematic | -15.86 | -16.96 | -14.05 |
-| DSB noise figure, estimate (dB) | extracted | 7.07 | 5.04 | 7.96 |
-| | schematic | 6.91 | 4.90 | 7.84 |
-| Gain lost for 3 dB less LO (dB) | extracted | 1.33 | 0.80 | 1.91 |
-| | schematic | 1.30 | 0.76 | 1.91 |
+| Two-tone IIP3, model (dBm) | extracted | -6.68 | -7.11 | -6.08 |
+| | schematic | -7.98 | -9.51 | -5.64 |
+| Input 1 dB compression (dBm) | extracted | -15.79 | -17.10 | -14.14 |
+| | schematic | -17.47 | -18.82 | -15.05 |
+| DSB noise figure, estimate (dB) | extracted | 7.21 | 5.16 | 8.11 |
+| | schematic | 6.97 | 5.00 | 7.89 |
+| Gain lost for 3 dB less LO (dB) | extracted | 1.56 | 0.95 | 2.19 |
+| | schematic | 1.62 | 0.85 | 2.39 |
 
-The extraction costs gain, droop, noise and LO drive everywhere, as it should, and the bias currents agree within 0.01 mA. Three figures come out better than on the schematic by more than 0.2 dB, and each has its cause in capacitance that the extraction adds and the schematic's estimate understates, not in capacitance that it drops.
+The extraction costs droop and noise everywhere and gain at tt and ss_cold, as it should, and the currents agree within 0.01 mA. The gain at ff_hot is 0.02 dB higher, within the step of the runs. Four figures come out better than on the schematic by more than 0.2 dB, and each has its cause in capacitance that the extraction adds and the schematic's estimate understates, not in capacitance that it drops.
 
-- LO leakage is 4.6 to 5.4 dB lower. Each extracted load output carries about 171 fF of wiring against the 10 fF that the schematic estimates, which lowers the load impedance at 2.30 GHz and gives 2.6 to 3.3 dB. The buffer gives the other 2.0 dB at tt: the merge restores 23 fF of fringe from each follower's gate to vdd and to its output, and the gate wiring carries 19 fF against the schematic's 3 fF estimate, which together deepen the buffer's input pole at 2.30 GHz.
-- The intercept is 0.1 to 1.1 dB higher and P1dB 0.1 to 0.8 dB higher. The drains' headroom under their swing sets the compression at 1.08 V (the design failures record of the project), and the same output capacitance lowers the LO's swing at the drains.
-- S11 is 0.8 dB better at tt and 1.1 dB better at ff_hot, and 0.5 dB worse at ss_cold, because the input's resonance moved down. The switches' per-finger fringe, which the schematic's ng = 150 devices keep only once, adds about 120 fF at X, and the transconductor's gate-drain capacitance carries it to the input.
+- LO leakage is 5.1 to 6.1 dB lower. Each extracted load output of the core carries about 171 fF of wiring against the 10 fF that the schematic estimates, and since the drains lost their pole MIM that wiring is most of their capacitance at 2.30 GHz. The buffer gives the rest. The merge restores 23 fF of fringe from each follower's gate to vdd and to its output, which the schematic's 24-finger device keeps only once, and the gate wiring carries 19 fF against the schematic's 3 fF estimate.
+- The intercept is 1.3 and 2.4 dB higher at tt and ss_cold and 0.4 dB lower at ff_hot, and P1dB is 0.9 to 1.7 dB higher. The drains' headroom under their swing sets the compression at 1.08 V (the design failures record of the project, "Intercept short at ff, 1.08 V, 85 C"), and the same wiring lowers the LO's swing at the drains.
+- The gain lost for 3 dB less LO is 0.20 dB lower at ff_hot, from the same LO swing at the drains.
+- S11 is 0.7 dB better at tt and 1.0 dB better at ff_hot, and 0.6 dB worse at ss_cold, because the input's resonance moved down. The switches' per-finger fringe, which the schematic's ng = 150 devices keep only once, adds about 120 fF at X, and the transconductor's gate-drain capacitance carries it to the input.
 
-Each cause was tried on scratch copies outside CI. With the schematic's estimated loads of out_p and out_n raised from 10 to 170 fF, the LO leakage came out at -42.04 and -42.51 dBV and the intercept at -5.19 and -6.13 dBm at tt and ss_cold, close to the extracted core's figures (commit f777d58). With the switches' added fringe capacitors taken out of the extracted netlist, S11 came out at -19.24, -17.83 and -14.27 dB, close to the schematic's. With the bias and core extracted, the quiescent bench at tt gave -42.70 dBV with the buffer from its schematic, -43.86 dBV with its extraction less the wiring capacitors and -44.72 dBV with them (commit b7a0c35).
+Each cause was tried on scratch copies outside CI. With the schematic's estimated loads of out_p and out_n raised from 10 to 170 fF, the LO leakage came out at -37.19 dBV at tt and the intercept at -5.95 and -6.96 dBm at tt and ss_cold (commit 0de5db9, the scratch configuration a copy of `schematic/downmixer.toml`). With the switches' added fringe capacitors taken out of the extracted netlist, S11 came out at -19.24, -17.83 and -14.27 dB, close to the schematic's (commit f777d58, before the drains lost their MIM). Taking out the wiring at rf and rfb, at gate and src or at x moved S11 by 1.2 dB at most and in no consistent direction. With the bias and core extracted, the quiescent bench at tt gave -42.70 dBV with the buffer from its schematic, -43.86 dBV with the buffer's extraction less its wiring capacitors and -44.72 dBV with them (commit b7a0c35, with the drain MIM and the buffer's first input).
 
 ### How the extraction is simulated
 
@@ -240,23 +259,23 @@ The double-balanced I/Q pair, `iq_downmixer` in `netlist/iq_downmixer.spice`, gi
 
 Each side needs a gate coil of 6.18 nH and a source coil of 0.45 nH with a Q of 8 at 2.44 GHz. The operating conditions and corners are those of the single-balanced mixer above, with the RF source differential.
 
-The figures come from `signoff run signoff/iq.toml` on commit c26c6b9, whose verdict is PASS. Its rows are the project's own, carrying the specification's per-channel limits, because the specification names no row for the pair. Gain is the differential IF amplitude of a channel over the differential RF pin amplitude. The phase error is the Q IF phase less the I IF phase less 90 degrees, and the mismatch rows take the worst of 30 fixed-seed samples at tt.
+The figures come from `signoff run signoff/iq.toml` on commit 0de5db9, whose verdict is PASS. Its rows are the project's own, carrying the specification's per-channel limits, because the specification names no row for the pair. Gain is the differential IF amplitude of a channel over the differential RF pin amplitude. The phase error is the Q IF phase less the I IF phase less 90 degrees, and the mismatch rows take the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
 |---|---|---|---|---|---|---|
-| I channel converts after power-up (dB) | at least 12 | 16.47 |  |  | met | schematic |
-| I channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.47 | 15.43 | 15.77 | met | schematic |
-| Q channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.47 | 15.43 | 15.77 | met | schematic |
-| IF droop of the worse channel, 10 to 150 MHz (dB) | at most 3 | 0.54 | 1.68 | 0.59 | met | schematic |
+| I channel converts after power-up (dB) | at least 12 | 16.70 |  |  | met | schematic |
+| I channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.70 | 15.61 | 16.02 | met | schematic |
+| Q channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.70 | 15.61 | 16.02 | met | schematic |
+| IF droop of the worse channel, 10 to 150 MHz (dB) | at most 3 | 0.05 | 1.29 | 1.11 | met | schematic |
 | Differential S11, worst over the band (dB) | at most -8 | -22.7 | -12.9 | -12.0 | met | schematic |
 | Supply current after a 10 us ramp (mA) | at least 1 | 9.53 | 8.20 | 11.54 | met | schematic |
-| Gain of I over Q, nominal (dB) | at most 0.1 | 0.00003 | 0.0008 | 0.0001 | met | schematic |
-| Phase error, nominal (degree) | at most 0.5 | 0.005 | 0.009 | 0.001 | met | schematic |
-| LO leakage of either channel, worst of 30 samples (dBV rms) | at most -25 | -66.8 |  |  | met | schematic |
-| IF offset of the worse channel, worst of 30 samples (mV) | at most 30 | 5.73 |  |  | met | schematic |
-| Supply current with both LOs, worst of 30 samples (mA) | at most 12 | 10.65 |  |  | met | schematic |
-| Gain of I over Q, worst of 30 samples (dB) | at most 0.3 | 0.105 |  |  | met | schematic |
-| Phase error, worst of 30 samples (degree) | at most 2 | 1.85 |  |  | met | schematic |
-| Image rejection, worst of 30 samples (dB) | at least 30 | 35.5 |  |  | met | schematic |
+| Gain of I over Q, nominal (dB) | at most 0.1 | 0.0001 | 0.0005 | 0.0001 | met | schematic |
+| Phase error, nominal (degree) | at most 0.5 | 0.004 | 0.010 | 0.001 | met | schematic |
+| LO leakage of either channel, worst of 30 samples (dBV rms) | at most -25 | -65.0 |  |  | met | schematic |
+| IF offset of the worse channel, worst of 30 samples (mV) | at most 30 | 5.89 |  |  | met | schematic |
+| Supply current with both LOs, worst of 30 samples (mA) | at most 12 | 10.64 |  |  | met | schematic |
+| Gain of I over Q, worst of 30 samples (dB) | at most 0.3 | 0.102 |  |  | met | schematic |
+| Phase error, worst of 30 samples (degree) | at most 2 | 1.75 |  |  | met | schematic |
+| Image rejection, worst of 30 samples (dB) | at least 30 | 35.9 |  |  | met | schematic |
 
-Over 300 fixed-seed samples at tt (`make iq-mismatch` on commit 049d167, the same circuit, outside CI) every sample meets every row. The phase error has a worst of 1.85 degrees and a mean magnitude of 0.40 degree, the image rejection a worst of 35.5 dB and a mean of 48.6 dB, the gain of I over Q a worst of 0.153 dB, and the supply current a mean of 9.79 mA, a sigma of 0.53 mA and a worst of 11.21 mA. The supply current reaches 15.6 mA at fs, 1.32 V, -40 C with bcs passives (`make -j8 iq-crossings` on commit c26c6b9), so a supply budget over the specification's ranges should allow 15.7 mA for the pair. The lowest gain over the nine crossings is 14.03 dB and the worst droop 2.80 dB.
+Over 300 fixed-seed samples at tt (`make iq-mismatch` on commit 049d167, outside CI, with the buffer's first input) every sample meets every row. The phase error has a worst of 1.85 degrees and a mean magnitude of 0.40 degree, the image rejection a worst of 35.5 dB and a mean of 48.6 dB, the gain of I over Q a worst of 0.153 dB, and the supply current a mean of 9.79 mA, a sigma of 0.53 mA and a worst of 11.21 mA. The supply current reaches 15.6 mA at fs, 1.32 V, -40 C with bcs passives (`make -j8 iq-crossings` on commit 0de5db9), so a supply budget over the specification's ranges should allow 15.7 mA for the pair. The lowest gain over the nine crossings is 14.14 dB and the worst droop 1.97 dB.

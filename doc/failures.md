@@ -182,7 +182,7 @@ The first bleed_iq had 36 fingers, sized for the 3.36 mA a side that the transco
 
 ## IF droop close to its row at the hot crossings with wcs passives
 
-With every block drawn, the IF droop reached 2.86, 2.85 and 2.82 dB at ff, fs and ss, 1.08 V, 85 C with wcs passives, against the specification's 3 dB (`signoff sim crossings/downmixer.toml if_response --corner C --samples 0` on commit 2c3ff68, extracted). We split it with two AC runs on each crossing's run folder. The model bench's load run (gates held at the LO's peak, a differential current into the drains) gives the IF chain from the drains to the output at 150 MHz against 10 MHz, and its transconductance run, swept from 2.31 to 2.45 GHz, gives the tilt of the input between the two RF tones. What is left is the drains' lower load with the LO switching, which no AC run sees.
+With every block drawn, the IF droop reached 2.86, 2.85 and 2.82 dB at ff, fs and ss, 1.08 V, 85 C with wcs passives, against the specification's 3 dB (`signoff sim crossings/downmixer.toml if_response --corner C --samples 0` on commit 2c3ff68, extracted). Two AC runs on each crossing's run folder split it. The model bench's load run (gates held at the LO's peak, a differential current into the drains) gives the IF chain from the drains to the output at 150 MHz against 10 MHz, and its transconductance run, swept from 2.31 to 2.45 GHz, gives the tilt of the input between the two RF tones. What is left is the drains' lower load with the LO switching, which no AC run sees.
 
 | Part of the droop (dB) | ff | fs | ss |
 |---|---|---|---|
@@ -210,9 +210,9 @@ Changes were tried on scratch copies of the crossings' run folders with the extr
 
 Through R2 the follower's output impedance is inductive, so a larger C3 peaks it near the band edge. In the load run at ff, 1.08 V, 85 C with wcs passives a C3 of 1.2 pF alone left the chain's loss at 150 MHz at 1.84 dB and deepened its attenuation at 2.30 GHz from 48.3 to 52.4 dB, which pays for a smaller R2. Removing C2 took 0.24 dB off the chain's loss and 0.4 dB off its attenuation at 2.30 GHz, since the follower's gate carries more than ten times its capacitance. The drain MIM is the costly part. Without it the gain falls by 0.1 to 0.2 dB at the cold crossings with bcs passives and the intercept by 0.6 to 1.0 dB, because the MIM also held down the LO's swing at the drains, whose headroom sets the compression ("Intercept short at ff, 1.08 V, 85 C"). It was removed all the same, because with half of it the droop at ff, 1.08 V, 85 C with wcs passives was still 1.95 dB, and ss at the same supply, temperature and passives runs about 0.05 dB above ff. The smaller follower lost gain where the margin is smallest, and the longer gate feeds gained 0.12 dB at 10 kOhm and lost at 20 kOhm, so neither was kept.
 
-The buffer's R2 is now seven segments of 10.72 um (1.2 kOhm with their ends at tt), C2 is gone, and C3 is 28 um (1.2 pF). The core has no pole MIM at the drains. With `make -j3 crossings` on commit 2c3175b the droop is 1.82, 1.84 and 1.88 dB at ff, fs and ss, 1.08 V, 85 C with wcs passives. The drains now lose 0.62 to 0.64 dB, the buffer's gate gains 0.42 to 0.43 dB, the follower's output loses 0.42 to 0.52 dB, the transconductor's tilt is unchanged and the rest is 0.53 to 0.59 dB (the same AC runs on that commit's crossing runs). The lowest gain is 14.24 dB at fs, 1.32 V, -40 C with bcs passives, the lowest intercept -7.54 dBm at sf, 1.08 V, -40 C with wcs passives, and the worst LO leakage -31.4 dBV at fs, 1.32 V, -40 C with bcs passives. The sign-off run `signoff run signoff/downmixer.toml` on the same commit gives 1.02, 1.36 and 0.64 dB at tt, ss_cold and ff_hot.
+The buffer's R2 is now seven segments of 10.72 um (1.2 kOhm with their ends at tt), C2 is gone, and C3 is 28 um (1.2 pF). The core has no pole MIM at the drains. With `make -j3 crossings` on commit 2c3175b the droop is 1.82, 1.84 and 1.88 dB at ff, fs and ss, 1.08 V, 85 C with wcs passives. The drains now lose 0.62 to 0.64 dB, the buffer's gate gains 0.42 to 0.43 dB, the follower's output loses 0.42 to 0.52 dB, the transconductor's tilt is unchanged and the rest is 0.53 to 0.59 dB (the same AC runs on that commit's crossing runs). The lowest gain is 14.24 dB at fs, 1.32 V, -40 C with bcs passives, the lowest intercept -7.54 dBm at sf, 1.08 V, -40 C with wcs passives from the model's magnitude fit of that commit and -7.75 dBm at ss, 1.08 V, -40 C with bcs passives from its phasor fit (`make -j4 crossings` on commit 0de5db9), and the worst LO leakage -31.4 dBV at fs, 1.32 V, -40 C with bcs passives. The sign-off run `signoff run signoff/downmixer.toml` on the same commit gives 1.02, 1.36 and 0.64 dB at tt, ss_cold and ff_hot.
 
 The I/Q pair uses the same buffer. `signoff run signoff/iq.toml` on commit 2c3175b gives a worst droop of 1.29 dB at ss_cold against 1.68 dB before, with the pair's core on its schematic and the buffer extracted, and its lowest gain rose from 15.43 to 15.61 dB. Its quads keep their own pole MIM, and its crossings were not run again.
 ## Model intercept 1.1 to 1.6 dB above the transistor two-tone
 
-A transistor two-tone (`make two-tone`, tones at 2.400 and 2.410 GHz, on commit 470902d with every block extracted) gave -6.58, -6.37 and -6.14 dBm at tt, ss_cold and ff_hot at -30 dBm a tone, where the model gave -5.64, -6.38 and -4.51 dBm. The model fitted its cubic to the magnitude of the staircase's gain, which shows only the part of the third-order term in phase with the linear one. The IF phase falls with level (2.8 degrees at -16 dBm at tt), so the third-order term turns 30 to 45 degrees from plain compression, and the two-tone's products carry all of it. The fit also ran up to the 1 dB point, where the fifth order moved the coefficient by up to 0.4 dB of intercept. Two-tones with 2.5 and 5 MHz spacing gave the same intercept as 10 MHz within 0.1 dB, and holding vgm, vbp or vbn at their DC levels moved it by 0.3 dB at most, so neither the tone spacing nor the bias lines were the cause. The staircase now keeps each level's IF phasor against its pin's phase, the cubic is fitted as a phasor up to the first level whose gain has fallen by 0.25 dB, and the model's transconductor takes the quadrature part through a central difference of the cube. The model then lies 0.3 to 0.4 dB above the transistors at tt, ss_cold and ff_hot and 0.03 dB below at ss, 1.08 V, -40 C with bcs passives (Datasheet, Two-tone on transistors).
+A transistor two-tone (bench `two_tone`, tones at 2.400 and 2.410 GHz, on the circuit of commit b3b3b18 with every block extracted) gave -6.58, -6.37 and -6.14 dBm at tt, ss_cold and ff_hot at -30 dBm a tone, where the model gave -5.64, -6.38 and -4.51 dBm. The model fitted its cubic to the magnitude of the staircase's gain, which shows only the part of the third-order term in phase with the linear one. The IF phase falls with level (2.8 degrees at -16 dBm at tt), so the third-order term turns 30 to 45 degrees from plain compression, and the two-tone's products carry all of it. The fit also ran up to the 1 dB point, where the fifth order moved the coefficient by up to 0.4 dB of intercept. Two-tones with 2.5 and 5 MHz spacing gave the same intercept as 10 MHz within 0.1 dB, and holding vgm, vbp or vbn at their DC levels moved it by 0.3 dB at most, so neither the tone spacing nor the bias lines were the cause (scratch copies of the tt run outside CI). The staircase now keeps each level's IF phasor against its pin's phase, the cubic is fitted as a phasor up to the first level whose gain has fallen by 0.25 dB, and the model's transconductor takes the quadrature part through a central difference of the cube. On the same circuit the model then gave -6.14, -6.05 and -5.82 dBm, and on the circuit after the IF droop change it lies 0.10 to 0.57 dB above the transistors at the three corners and 0.13 to 0.29 dB below at ss, 1.08 V, -40 C with bcs passives (`make -j4 two-tone` on commit 0de5db9, Datasheet, "Two-tone on transistors").

@@ -17,3 +17,5 @@ With the core drawn and extracted, attempt 2 loses 1.02, 0.50 and 1.59 dB at tt,
 With the loads shortened to 126 um for the intercept (doc/failures.md), the same sign-off run gives 0.97, 0.50 and 1.53 dB, so the row now holds at tt and ss_cold and is missed at ff_hot only.
 
 Those extracted figures were on a merged netlist that dropped the kit's per-finger fringe and pre-layout gate capacitance (README, Extraction). With that capacitance put back, the smaller gate-to-source MIM of the gain margin work and the redrawn pair, the sign-off run on commit aaf9ede gives 1.33, 0.80 and 1.94 dB at tt, ss_cold and ff_hot, so the row is missed at tt and ff_hot. The pair's larger gate capacitance takes more of the LO's swing in the coupling MIM's divider (296 against 324 mV peak differential at the gates at tt, extracted against schematic), and the schematic without wire loads gives nearly the same loss, 1.32, 0.77 and 1.96 dB. With the bias and the buffer drawn as well, the sign-off run on commit b7a0c35 gives 1.33, 0.80 and 1.91 dB, and the schematics of every block with their wire loads give 1.30, 0.76 and 1.91 dB (`make -j3 schematic` on the same commit).
+
+Without the pole MIM across the drains, which the IF droop change removed (Design failures, "IF droop close to its row at the hot crossings with wcs passives"), the LO's swing at the drains is larger and reaches the gates through the pair's gate-drain capacitance. The LO at the gates fell from 296 to 284 mV peak differential at tt, and the sign-off run on commit 0de5db9 gives 1.56, 0.95 and 2.19 dB at tt, ss_cold and ff_hot. The schematics of every block with their wire loads give 1.62, 0.85 and 2.39 dB (`make -j3 schematic` on the same commit). The row stays in the pending list with these figures.
