@@ -236,19 +236,27 @@ def measure(folder: Path) -> list[tuple[str, float]]:
     return figures
 
 
-def main() -> int:
+def report(measure_folder, program: str) -> int:
+    """Prints the figures that measure_folder takes from $SIGNOFF_DIR, or the reason it could not."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = measure(Path(folder))
+        figures = measure_folder(Path(folder))
     except MeasurementError as error:
-        print(f"post.py: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
+        if not math.isfinite(value):
+            print(f"{program}: {name} came out as {value}", file=sys.stderr)
+            return 1
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main() -> int:
+    return report(measure, "post.py")
 
 
 if __name__ == "__main__":

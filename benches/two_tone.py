@@ -3,13 +3,12 @@
 
 from __future__ import annotations
 
-import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.post import report  # noqa: E402
 from measure.spectrum import MeasurementError, read_text, read_wave  # noqa: E402
 from measure.two_tone import check_slopes, level  # noqa: E402
 
@@ -82,21 +81,7 @@ def measure(folder: Path) -> list[tuple[str, float]]:
 
 
 def main() -> int:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("two_tone.py: SIGNOFF_DIR not set", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(Path(folder))
-    except MeasurementError as error:
-        print(f"two_tone.py: {error}", file=sys.stderr)
-        return 1
-    for key, value in figures:
-        if not math.isfinite(value):
-            print(f"two_tone.py: {key} is not finite", file=sys.stderr)
-            return 1
-        print(f"{key} = {value:.6g}")
-    return 0
+    return report(measure, "two_tone.py")
 
 
 if __name__ == "__main__":
