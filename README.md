@@ -120,15 +120,15 @@ The two circuit faults patch `cells/bias.sch` and `layout/bias.tcl` alike and re
 
 ## Offset over 300 samples
 
-`make mismatch JOBS=6` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit b7a0c35, with every block extracted, outside CI. The CI figure beside it is the sign-off run's 30 samples on the same commit.
+`make mismatch JOBS=6` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit 9e85cdf (the circuit of commit 0de5db9), with every block extracted, outside CI. The CI figure beside it is the sign-off run's 30 samples on commit 0de5db9.
 
 | Figure | Samples | Worst | Mean | Sigma |
 |---|---|---|---|---|
-| IF offset, magnitude (mV) | 300 | 16.15 | 3.69 | 2.93 |
-| IF offset, magnitude (mV), sign-off run | 30 | 8.42 | | |
-| Supply current (mA) | 300 | 5.94 | 5.22 | 0.28 |
+| IF offset, magnitude (mV) | 300 | 15.79 | 3.83 | 2.95 |
+| IF offset, magnitude (mV), sign-off run | 30 | 6.97 | | |
+| Supply current (mA) | 300 | 5.94 | 5.21 | 0.28 |
 
-Every sample meets the 30 mV offset row. The nominal circuit has 0.035 mV of offset at tt since the pair was redrawn symmetric (Layout), so the offset is mismatch alone. Against the record with the bias and buffer from their schematics (commit aaf9ede: worst 16.81 mV, mean 3.86 mV, sigma 2.98 mV), drawing them moved the offset by less than the spread of the draw. The switch current ranged from 1.34 to 2.19 mA over the samples, and the supply current from 4.45 to 5.94 mA, so every sample also meets the 6 mA supply row, which is stated at the nominal circuit (5.22 mA). The nominal sits 2.8 sigma below the row, so an integrator who budgets the supply over mismatch at tt should allow 6 mA, and over the specification's ranges 8.4 mA (Results).
+Every sample meets the 30 mV offset row. The nominal circuit has 0.018 mV of offset at tt since the pair was redrawn symmetric (Layout), so the offset is mismatch alone. Against the record before the IF droop change (commit b7a0c35: worst 16.15 mV, mean 3.69 mV, sigma 2.93 mV), the change moved the offset by less than the spread of the draw, as its capacitors and R2 carry no DC current. The switch current ranged from 1.33 to 2.18 mA over the samples, and the supply current from 4.44 to 5.94 mA, so every sample also meets the 6 mA supply row, which is stated at the nominal circuit (5.21 mA). The nominal sits 2.9 sigma below the row, so an integrator who budgets the supply over mismatch at tt should allow 6 mA, and over the specification's ranges 8.4 mA (Results).
 
 ## Layout
 

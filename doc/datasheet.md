@@ -66,7 +66,7 @@ The figures below come from the sign-off run `signoff run signoff/downmixer.toml
 | Input 1 dB compression (dBm) | at least -20 (stretch) | -15.79 | -17.10 | -14.14 | met (stretch) | extracted |
 | Gain lost for 3 dB less LO (dB) | at most 1 (stretch) | 1.56 | 0.95 | 2.19 | missed (stretch) | extracted |
 
-Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. The supply current rises with the constant-gm reference's current as rsil falls, to 6.33 mA at ff_hot and 8.27 mA at fs, 1.32 V, -40 C with bcs passives, the highest over every corner and crossing in the Crossings document, so a supply budget over the specification's ranges should allow 8.4 mA. Over 300 fixed-seed samples at tt, run by `make mismatch` outside CI on commit b7a0c35, the supply current had a mean of 5.22 mA, a sigma of 0.28 mA and a worst sample of 5.94 mA, and the worst offset was 16.15 mV. That circuit still had the drain MIM and the buffer's first R2 and C2, none of which carries DC current. The sign-off run's 30 samples gave a worst offset of 8.42 mV on that circuit and 6.97 mV on this one. The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at tt and ff_hot (see the LO drive table below).
+Conversion gain is the differential IF amplitude over the RF pin amplitude, with the source's EMF at -40 dBm available. The supply current and offset rows are stated at tt alone, and the offset is the worst of 30 fixed-seed mismatch samples. The supply current rises with the constant-gm reference's current as rsil falls, to 6.33 mA at ff_hot and 8.27 mA at fs, 1.32 V, -40 C with bcs passives, the highest over every corner and crossing in the Crossings document, so a supply budget over the specification's ranges should allow 8.4 mA. Over 300 fixed-seed samples at tt, run by `make mismatch` outside CI on commit 9e85cdf with the same circuit, the supply current had a mean of 5.21 mA, a sigma of 0.28 mA and a worst sample of 5.94 mA, and the worst offset was 15.79 mV. The gain lost for 3 dB less LO is a stretch row of the project's own and is missed at tt and ff_hot (see the LO drive table below).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It comes from .noise with the pair frozen at the LO peak, taken at the pair's drains, with the excess noise scaled by pi squared over 8 for commutation and double-sideband detection. The buffer's own noise is left out.
 
