@@ -126,3 +126,20 @@ proc finish {cell} {
     gds write $out/$cell.gds
     quit -noprompt
 }
+
+# Supply strap from its segments, each {layer length width} in um: squares on each layer and
+# the IR drop in mV at the strap's current in mA, from the kit's sheet resistance
+array set sheet_ohms {metal1 0.135 metal2 0.103 metal3 0.103 metal4 0.103 metal5 0.103 metal6 0.021 metal7 0.0145}
+proc strap_drop {current_ma segments} {
+    global sheet_ohms
+    set ohms 0.0
+    set squares {}
+    foreach segment $segments {
+        lassign $segment layer length width
+        set n [expr {double($length) / $width}]
+        dict incr squares $layer 0
+        dict set squares $layer [expr {[dict get $squares $layer] + $n}]
+        set ohms [expr {$ohms + $n * $sheet_ohms($layer)}]
+    }
+    return [list $squares $ohms [expr {$current_ma * $ohms}]]
+}
