@@ -81,7 +81,7 @@ proc dev {name type wf l nf ox v gate} {
         set margin [expr {$side eq "top" ? 0.18 : 0.37}]
     } else {
         set half_x [expr {($nf * $pitch + 0.92) / 2.0}]
-        set margin [expr {$side eq "top" ? 0.31 : 0.5}]
+        set margin [expr {$side eq "top" ? 0.31 : 0.37}]
     }
     box values [snap [expr {$ox - $half_x}]] [snap [expr {$oy - $wf / 2.0 - $margin}]] \
         [snap [expr {$ox - $half_x}]] [snap [expr {$oy - $wf / 2.0 - $margin}]]
@@ -309,8 +309,8 @@ foreach {side sx} {p -1 n 1} {
     set first [lindex $units 1 1]
     set last [lindex $units 4 1]
     set u_join [expr {$sx * ($gm_end($side) - $gm_dummy_width - 0.5)}]
-    set xa [expr {min([strip_x $first 0], [strip_x $last $gm_nf], $u_join - 0.2) - 0.15}]
-    set xb [expr {max([strip_x $first 0], [strip_x $last $gm_nf], $u_join + 0.2) + 0.15}]
+    set xa [expr {min([strip_x $first 0] - 0.15, [strip_x $last $gm_nf] - 0.15, $u_join - 0.2)}]
+    set xb [expr {max([strip_x $first 0] + 0.15, [strip_x $last $gm_nf] + 0.15, $u_join + 0.2)}]
     set sy 1
     foreach bar_side {far near} {
         lassign [bar $first $bar_side] b1 b2
@@ -481,7 +481,7 @@ proc channel {ch} {
         }
         # gate to vbp
         lassign [bar $d far] b1 b2
-        set gb [expr {$sx * ($u_bleed_out - 0.2)}]
+        set gb [expr {$sx * ($u_bleed_out - 0.8)}]
         R metal1 $gb $b1 [expr {$sx * ($u_vbp + 0.3)}] $b2
         R metal1 [expr {$sx * ($u_vbp - 0.3)}] [expr {$b1 - 0.15}] [expr {$sx * ($u_vbp + 0.3)}] [expr {$b2 + 0.15}]
         SP 1 5 [expr {$sx * $u_vbp}] [expr {($b1 + $b2) / 2.0}] 0.3
@@ -524,7 +524,7 @@ proc channel {ch} {
 
     # Replica stack right of the pole capacitor: feed (vbp over vreplica), copy (vreplica
     # diode over xcopy), long diode (xcopy over vss)
-    set u0 9.5
+    set u0 14.5
     set copy_width [mos_width nmos $size(copy_l) $size(copy_ng)]
     set diode_width [mos_width nmos $size(diode_l) $size(diode_ng)]
     set feed_width [mos_width pmos $size(feed_l) $size(feed_ng)]
@@ -562,6 +562,16 @@ proc channel {ch} {
     R metal1 [expr {$u3 - 0.2}] $v_top [expr {$u3 + 3.5}] [expr {$v_top + 0.8}]
     ST 1 6 [expr {$u3 + 2.0}] [expr {$v_top - 0.6}] [expr {$u3 + 4.0}] [expr {$v_top + 1.4}]
     set vdd_x [expr {$u3 + 3.0}]
+    # the long diode's source strip nearest the output riser joins the tie between the quad's
+    # rows, and that tie the other channel's, on Metal4 and Metal2 outside the quad
+    set k 1
+    while {[strip_x $diode $k] < $u_riser + 1.4} { incr k 2 }
+    set vss_x [strip_x $diode $k]
+    SP 1 4 $vss_x [expr {$v_top + 0.4}]
+    SP 1 4 $vss_x $v_tie
+    VW metal4 $vss_x $v_tie [expr {$v_top + 0.4}] 0.6
+    R metal1 [expr {$u_dummy + 0.5}] [expr {$v_tie - 0.4}] [expr {$vss_x + 0.3}] [expr {$v_tie + 0.4}]
+    VW metal2 $vss_x 0.0 $v_tie 0.6
 
     # Resistor row: loads interdigitated in the middle, each gate feed beside them
     set seg_l [snap [expr {$size(load_l) / 3.0}]]
@@ -661,9 +671,9 @@ foreach {side sx} {p -1 n 1} {
     vwire metal4 $gx 0.0 [expr {$dv + 1.0}] 0.6
     set sxx $gm_src_x($side)
     set low [expr {$dv - $degen_half}]
-    stack 3 5 [expr {$sxx - 0.5}] [expr {$low - 2.5}] [expr {$sxx + 0.5}] [expr {$low - 1.5}]
-    vwire metal3 $sxx 0.0 [expr {$low - 1.5}] 1.0
-    rect metal5 [expr {$sxx - 0.5}] [expr {$low - 2.5}] $dx [expr {$low + 2.0}]
+    stack 3 5 [expr {$sxx - 0.5}] [expr {$low - 2.2}] [expr {$sxx + 0.5}] [expr {$low - 1.2}]
+    vwire metal3 $sxx 0.0 [expr {$low - 1.2}] 1.0
+    rect metal5 [expr {$sxx - 0.5}] [expr {$low - 2.2}] $dx [expr {$low + 2.0}]
     # feed from vgm to rfb below the block
     set sy -1
     set fv0 [expr {$block_half + 6.0}]
@@ -677,7 +687,7 @@ foreach {side sx} {p -1 n 1} {
     HW metal3 [dict get $last x] [expr {$rx + $sx * 3.0}] [expr {$fv0 - 3.4}] 0.6
     SP 3 5 [expr {$rx + $sx * 3.0}] [expr {$fv0 - 3.4}] 0.4
     VW metal5 [expr {$rx + $sx * 3.0}] [expr {$block_half - 1.0}] [expr {$fv0 - 3.4}] 1.0
-    port_label rfb_$side metal5 [expr {$rx + $sx * 3.0 - 0.5}] [Y [expr {$fv0 - 3.0}]] [expr {$rx + $sx * 3.0 + 0.5}] [Y [expr {$fv0 - 2.0}]]
+    LB rfb_$side metal5 [expr {$rx + $sx * 3.0 - 0.5}] [expr {$block_half + 0.5}] [expr {$rx + $sx * 3.0 + 0.5}] [expr {$block_half + 1.5}]
     # vgm: the far end, down to the line along the bottom
     set vx [dict get $first x]
     lassign [dict get $first farpad] p1 p2
