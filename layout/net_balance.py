@@ -28,6 +28,30 @@ CELLS = {
             (("lo_p", "gate"), ("lo_n", "gate")),
         ),
     ),
+    # every differential pair and every I/Q pair of the same net; couplings that carry the LO
+    # to the outputs or onto an X node unequally from the two gates
+    "iq_core": (
+        (
+            ("x_ip", "x_in"), ("x_qp", "x_qn"), ("out_i_p", "out_i_n"), ("out_q_p", "out_q_n"),
+            ("gate_i_p", "gate_i_n"), ("gate_q_p", "gate_q_n"), ("lo_i_p", "lo_i_n"),
+            ("lo_q_p", "lo_q_n"), ("gate_p", "gate_n"),
+            ("x_ip", "x_qp"), ("x_in", "x_qn"), ("out_i_p", "out_q_p"), ("out_i_n", "out_q_n"),
+            ("gate_i_p", "gate_q_p"), ("gate_i_n", "gate_q_n"), ("lo_i_p", "lo_q_p"),
+            ("lo_i_n", "lo_q_n"),
+        ),
+        tuple(
+            coupling
+            for channel in ("i", "q")
+            for coupling in (
+                ((f"gate_{channel}_p", f"out_{channel}_p"), (f"gate_{channel}_n", f"out_{channel}_n")),
+                ((f"gate_{channel}_p", f"out_{channel}_n"), (f"gate_{channel}_n", f"out_{channel}_p")),
+                ((f"lo_{channel}_p", f"out_{channel}_p"), (f"lo_{channel}_n", f"out_{channel}_n")),
+                ((f"lo_{channel}_p", f"out_{channel}_n"), (f"lo_{channel}_n", f"out_{channel}_p")),
+                ((f"gate_{channel}_p", f"x_{channel}p"), (f"gate_{channel}_n", f"x_{channel}p")),
+                ((f"gate_{channel}_p", f"x_{channel}n"), (f"gate_{channel}_n", f"x_{channel}n")),
+            )
+        ),
+    ),
     # couplings that bypass the poles, cross to the other half or reach the shared bias
     "buffer": (
         (("in_p", "in_n"), ("gate_p", "gate_n"), ("if_p", "if_n")),
@@ -92,6 +116,13 @@ def net_totals(between: dict[frozenset, float]) -> dict[str, float]:
     return totals
 
 
+def pair_name(first: str, second: str) -> str:
+    """gate for gate_p and gate_n; both names where the pair is not the two sides of one net."""
+    if first.endswith("_p") and second == first[:-2] + "_n":
+        return first[:-2]
+    return f"{first}_{second}"
+
+
 def difference_percent(first: float, second: float) -> float:
     """Difference of the two sides against their mean."""
     return 200.0 * abs(first - second) / (first + second)
@@ -107,12 +138,12 @@ def balance(text: str, source: str = "netlist") -> tuple[list[tuple[str, float]]
         raise BalanceError(f"{source} has no wiring capacitance on {', '.join(missing)}")
     figures, lines = [], []
     worst = 0.0
+    for net in dict.fromkeys(net for pair in pairs for net in pair):
+        figures.append((f"{net}_ff", totals[net] * 1e15))
     for first, second in pairs:
         percent = difference_percent(totals[first], totals[second])
         worst = max(worst, percent)
-        name = first.rsplit("_", 1)[0]
-        figures += [(f"{first}_ff", totals[first] * 1e15), (f"{second}_ff", totals[second] * 1e15),
-                    (f"{name}_pair_percent", percent)]
+        figures.append((f"{pair_name(first, second)}_pair_percent", percent))
         lines.append(f"{first} {totals[first] * 1e15:.2f} fF, {second} {totals[second] * 1e15:.2f} fF, "
                      f"{percent:.2f} % apart")
     for left, right in couplings:
