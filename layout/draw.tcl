@@ -137,8 +137,8 @@ proc strap_drop {current_ma segments} {
     foreach segment $segments {
         lassign $segment layer length width
         set n [expr {double($length) / $width}]
-        dict incr squares $layer 0
-        dict set squares $layer [expr {[dict get $squares $layer] + $n}]
+        set before [expr {[dict exists $squares $layer] ? [dict get $squares $layer] : 0.0}]
+        dict set squares $layer [expr {$before + $n}]
         set ohms [expr {$ohms + $n * $sheet_ohms($layer)}]
     }
     return [list $squares $ohms [expr {$current_ma * $ohms}]]

@@ -152,3 +152,48 @@ def test_command_prints_buffer_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "worst_pair_percent = 1.9802" in printed
     assert "if_p_vbn_ff = 0.0000" in printed
+
+
+IQ_NETS = ("x_ip", "x_in", "x_qp", "x_qn", "out_i_p", "out_i_n", "out_q_p", "out_q_n",
+           "gate_i_p", "gate_i_n", "gate_q_p", "gate_q_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n",
+           "gate_p", "gate_n")
+
+
+def iq_netlist(*extra):
+    lines = [f"Cw{index} {net} vss 50f" for index, net in enumerate(IQ_NETS)]
+    return (".subckt iq_core " + " ".join(IQ_NETS) + " vss\n"
+            + "".join(f"{line}\n" for line in (*lines, *extra)) + ".ends iq_core\n")
+
+
+def test_iq_core_equal_nets_give_zero():
+    values = figures(iq_netlist())
+    assert values["worst_pair_percent"] == 0
+    assert values["x_ip_x_qp_pair_percent"] == 0
+    assert values["out_i_pair_percent"] == 0
+
+
+def test_iq_core_figure_names_are_unique():
+    names = [name for name, _ in net_balance.balance(iq_netlist())[0]]
+    assert len(names) == len(set(names))
+    assert names.count("x_ip_ff") == 1
+
+
+def test_iq_core_q_channel_against_i():
+    values = figures(iq_netlist("Cw99 x_qp vss 1.5f"))
+    assert values["x_ip_x_qp_pair_percent"] == pytest.approx(200 * 1.5 / 101.5)
+    assert values["x_qp_x_qn_pair_percent"] == pytest.approx(200 * 1.5 / 101.5)
+    assert values["x_ip_x_in_pair_percent"] == 0
+    assert values["worst_pair_percent"] == pytest.approx(200 * 1.5 / 101.5)
+
+
+def test_iq_core_lo_coupling_to_outputs():
+    values = figures(iq_netlist("Cw99 lo_q_p out_q_n 0.2f"))
+    assert values["lo_q_p_out_q_n_ff"] == pytest.approx(0.2)
+    assert values["lo_q_n_out_q_p_ff"] == 0
+    assert values["lo_i_p_out_i_n_ff"] == 0
+
+
+def test_iq_core_missing_pair_net_fails():
+    text = iq_netlist().replace("Cw17 gate_n vss 50f\n", "")
+    with pytest.raises(BalanceError, match="gate_n"):
+        net_balance.balance(text)
