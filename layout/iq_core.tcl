@@ -6,9 +6,9 @@
 array set size {
     gm_w 24      gm_l 0.13   gm_ng 12
     bleed_w 40   bleed_l 0.5 bleed_ng 40
-    switch_w 152 switch_l 0.13 switch_ng 76
+    switch_w 56  switch_l 0.13 switch_ng 28
     feed_w 7.2   feed_l 0.5  feed_ng 3
-    copy_w 60    copy_l 0.13 copy_ng 30
+    copy_w 22    copy_l 0.13 copy_ng 11
     diode_w 108  diode_l 1   diode_ng 27
     dummy_ng 2
     bias_w 0.5   bias_l 143
@@ -19,8 +19,9 @@ array set size {
 }
 # gm: each half 12 fingers of 2 um, drawn as two units of 6 for I Q Q I
 # bleed: the vbp diode's finger, 1.0 mA per X node
-# switch: single-balanced density at 0.71 mA, even for the cross-quad
-# feed, copy, diode: the single-balanced replica stack
+# switch: narrowed for the X pole's phase budget, even for two halves on a diagonal
+# copy: the switches' density ratio to the replica, as in the single-balanced stack
+# feed, diode: the single-balanced replica stack
 # dummy: two fingers at each row end
 # bias, gatebias, load: rsil feeds and loads of the leaves
 # block, degen, lo, pole: MIM sides in um from the leaves
@@ -29,9 +30,18 @@ array set size {
 set bleed_ma 1.0
 set load_ma 1.42
 
-# Output track that each quad row's drains land on: row A (beside the transconductor) on the
-# inner track, row B on the outer one, the two tracks crossing at the centre line
-array set drain_track {A,p t1 A,n t1 B,p t2 B,n t2}
+# Cross-quad of quad.sch's switches, each as two halves: row A beside the transconductor, row B
+# beyond the output tracks, inner columns beside the centre line
+array set cross_quad {
+    A,p,inner M1  A,p,outer M2  A,n,inner M3  A,n,outer M4
+    B,p,inner M2  B,p,outer M1  B,n,inner M4  B,n,outer M3
+}
+
+# Output track that each half's drains land on: row A's on t1, row B's on t2
+array set drain_track {
+    A,p,inner t1  A,p,outer t1  A,n,inner t1  A,n,outer t1
+    B,p,inner t2  B,p,outer t2  B,n,inner t2  B,n,outer t2
+}
 
 # Current per um of width assumed for Metal1 to Metal4 wires, with margin
 set metal_ma_per_um 1.0
@@ -253,33 +263,44 @@ set v_src 2.7
 set v_x 4.55
 set x_w 1.5
 set v_row_a 7.0
-set v_t1 9.75
-set v_t2 11.85
+set v_ga1 8.75
+set v_ga2 9.35
+set v_t1 10.75
 set out_w 1.5
-set v_tie 10.8
-set v_row_b 14.3
-set v_x2 16.75
-set v_out 18.85
-set v_rep 25.0
-set v_xcopy 29.7
-set v_vrep 31.3
-set v_vbp 33.2
-set v_res 38.0
+set v_tie 11.8
+set v_t2 12.85
+set v_gb2 14.25
+set v_gb1 14.85
+set v_row_b 16.6
+set v_x2 19.15
+set v_out 21.25
+set v_rep [expr {$v_out + 6.15}]
+set v_xcopy [expr {$v_rep + 4.7}]
+set v_vrep [expr {$v_rep + 6.3}]
+set v_vbp [expr {$v_rep + 8.2}]
+set v_res [expr {$v_rep + 13.0}]
 set v_b3 [expr {$v_res - 4.9}]
 set v_b2 [expr {$v_res - 3.4}]
 set v_b1 [expr {$v_res - 1.6}]
 
 # Columns, as distance from the centre line x = 0
 set u_gap 3.0
-set sw_width [mos_width nmos $size(switch_l) $size(switch_ng)]
+set half_nf [expr {$size(switch_ng) / 2}]
+set half_width [mos_width nmos $size(switch_l) $half_nf]
 set dummy_width [mos_width nmos $size(switch_l) $size(dummy_ng)]
-set u_sw_out [expr {$u_gap + $sw_width}]
+set u_cross [expr {$u_gap + $half_width + 2.5}]
+set u_outer [expr {$u_cross + 2.5}]
+set u_sw_out [expr {$u_outer + $half_width}]
 set u_dummy [expr {$u_sw_out + 1.0 + $dummy_width / 2.0}]
 set u_riser [expr {$u_sw_out + 1.0 + $dummy_width + 1.5}]
 set u_bleed [expr {$u_riser + 2.5}]
 set bleed_width [mos_width pmos $size(bleed_l) $size(bleed_ng)]
 set u_bleed_out [expr {$u_bleed + $bleed_width}]
-set u_vbp [expr {$u_bleed_out + 2.0}]
+# replica stack beside the pole capacitor: copy, long diode, feed, then its vdd and vreplica
+set u0 14.5
+set replica_end [expr {$u0 + [mos_width nmos $size(copy_l) $size(copy_ng)] + 2.0 \
+    + [mos_width nmos $size(diode_l) $size(diode_ng)] + 3.0 + [mos_width pmos $size(feed_l) $size(feed_ng)] + 4.0}]
+set u_vbp [expr {max($u_bleed_out, $replica_end) + 2.0}]
 set u_src [expr {$u_vbp + 1.2}]
 set u_gmgate [expr {$u_src + 1.2}]
 set u_block [expr {$u_gmgate + 1.8}]
@@ -352,6 +373,7 @@ foreach {side sx} {p -1 n 1} {
 }
 # The two inner ties meet on the centre line
 rect metal1 [expr {-$u_gap + 0.3}] -0.5 [expr {$u_gap - 0.3}] 0.5
+port_label vss metal1 -1.0 -0.5 1.0 0.5
 
 # Per side: source tracks joined beyond the row, out to the degeneration capacitor; gate out on
 # Metal4 along the centre line
@@ -380,77 +402,94 @@ set drops {}
 
 # One channel: its quad, its two bleeds, loads, gate feeds, replica and capacitors
 proc channel {ch} {
-    global sy size u_gap sw_width sw_wf dummy_width u_sw_out u_dummy u_riser u_bleed \
-        bleed_width bleed_wf u_bleed_out u_vbp v_src v_x x_w v_row_a v_t1 v_t2 out_w v_tie v_row_b \
-        v_x2 v_out v_rep v_xcopy v_vrep v_vbp v_res v_b1 v_b2 v_b3 drain_track copy_wf diode_wf \
-        feed_wf bleed_ma load_ma drops
+    global sy size u_gap sw_wf half_nf half_width u_outer u_cross dummy_width u_sw_out u_dummy \
+        u_riser u_bleed bleed_width bleed_wf u_bleed_out u_vbp u0 v_src v_x x_w v_row_a v_t1 v_t2 \
+        out_w v_tie v_ga1 v_ga2 v_gb1 v_gb2 v_row_b v_x2 v_out v_rep v_xcopy v_vrep v_vbp v_res \
+        v_b1 v_b2 v_b3 copy_wf diode_wf feed_wf bleed_ma load_ma drops
 
-    # Cross-quad: row A holds the switches fed by gate_n (M2 of x_p into out_n, M3 of x_n into
-    # out_p), row B those fed by gate_p (M1 of x_p into out_p, M4 of x_n into out_n), so each
-    # output's two switches lie on a diagonal.
-    array set out_of {A,p out_n A,n out_p B,p out_p B,n out_n}
-    array set track_net {t1,p out_n t1,n out_p t2,p out_p t2,n out_n}
+    # Cross-quad of switch halves: each switch's two halves on a diagonal, and the four halves
+    # into each output about the quad's centre (the table at the top names them)
+    global cross_quad drain_track
+    array set sw_gate {M1 gate_p M2 gate_n M3 gate_n M4 gate_p}
+    array set sw_out {M1 out_p M2 out_n M3 out_p M4 out_n}
+    # gate lines: row A's next to its bars carries gate_p, row B's gate_n
+    array set line_v [list A,gate_p $v_ga1 A,gate_n $v_ga2 B,gate_n $v_gb1 B,gate_p $v_gb2]
     foreach {side sx} {p -1 n 1} {
         foreach {row v gate} [list A $v_row_a far B $v_row_b near] {
-            set d [dev sw${ch}${row}$side nmos $sw_wf $size(switch_l) $size(switch_ng) \
-                [expr {$sx * ($u_gap + $sw_width / 2.0)}] $v $gate]
+            foreach column {inner outer} {
+                set u [expr {$column eq "inner" ? $u_gap + $half_width / 2.0 : $u_outer + $half_width / 2.0}]
+                set name $cross_quad($row,$side,$column)
+                set d [dev sw${ch}${row}${side}$column nmos $sw_wf $size(switch_l) $half_nf [expr {$sx * $u}] $v $gate]
+                # sources to the X track on the side away from the output tracks
+                if {$row eq "A"} {
+                    strips $d 0 [expr {$v_x + 0.05}] [expr {$v_x + 0.25}] [expr {$v_x + 0.65}]
+                } else {
+                    strips $d 0 [expr {$v_x2 + $x_w / 2.0}] [expr {$v_x2 - 0.45}] [expr {$v_x2 + 0.45}]
+                }
+                # drains to the output track that the table gives
+                set tv [expr {$drain_track($row,$side,$column) eq "t1" ? $v_t1 : $v_t2}]
+                set t1 [expr {$tv - $out_w / 2.0}]
+                set t2 [expr {$tv + $out_w / 2.0}]
+                if {$row eq "A"} {
+                    strips $d 1 $t2 [expr {$t1 + 0.1}] [expr {$t2 - 0.1}]
+                } else {
+                    strips $d 1 $t1 [expr {$t1 + 0.1}] [expr {$t2 - 0.1}]
+                }
+                # gate: a tab on the side facing the outputs' crossing, straight to the line
+                # next to the bar or over it on Metal2 to the farther one
+                lassign [bar $d $gate] b1 b2
+                set edge [expr {$column eq "inner" ? [strip_x $d [expr {$sx > 0 ? $half_nf : 0}]] : [strip_x $d [expr {$sx > 0 ? 0 : $half_nf}]]}]
+                set toward [expr {$column eq "inner" ? $sx : -$sx}]
+                set tab [expr {$edge + $toward * 0.75}]
+                R metal1 $edge $b1 [expr {$tab + $toward * 0.15}] $b2
+                set net $sw_gate($name)
+                set lv $line_v($row,$net)
+                set near_line [expr {($row eq "A" && $net eq "gate_p") || ($row eq "B" && $net eq "gate_n")}]
+                if {$near_line} {
+                    VW metal1 $tab [expr {($b1 + $b2) / 2.0}] $lv 0.3
+                } else {
+                    SP 1 2 $tab [expr {($b1 + $b2) / 2.0}] 0.15
+                    VW metal2 $tab [expr {($b1 + $b2) / 2.0}] $lv 0.3
+                    SP 1 2 $tab $lv 0.15
+                }
+            }
             set dm [dev dummy${ch}${row}$side nmos $sw_wf $size(switch_l) $size(dummy_ng) \
                 [expr {$sx * $u_dummy}] $v $gate]
             dummy_tie $dm $gate [expr {$v_tie + ($row eq "A" ? -0.3 : 0.3)}]
-            set sw($row,$side) $d
-            # sources to the X track on the side away from the output tracks
-            if {$row eq "A"} {
-                strips $d 0 [expr {$v_x + 0.05}] [expr {$v_x + 0.25}] [expr {$v_x + 0.65}]
-            } else {
-                strips $d 0 [expr {$v_x2 + $x_w / 2.0}] [expr {$v_x2 - 0.45}] [expr {$v_x2 + 0.45}]
-            }
-            # drains to the output track that the table gives
-            set tv [expr {$drain_track($row,$side) eq "t1" ? $v_t1 : $v_t2}]
-            set t1 [expr {$tv - $out_w / 2.0}]
-            set t2 [expr {$tv + $out_w / 2.0}]
-            if {$row eq "A"} {
-                strips $d 1 $t2 [expr {$t1 + 0.1}] [expr {$t2 - 0.1}]
-            } else {
-                strips $d 1 $t1 [expr {$t1 + 0.1}] [expr {$t2 - 0.1}]
-            }
-        }
-        # gate bars of the row joined across the centre, and out to the gate riser
-        foreach {row bar_side} {A far B near} {
-            lassign [bar $sw($row,$side) $bar_side] b1 b2
-            R metal1 [expr {$sx * 0.0}] $b1 [expr {$sx * ($u_sw_out - 0.2)}] $b2
         }
     }
-    foreach {row bar_side} {A far B near} {
-        lassign [bar $sw($row,p) $bar_side] b1 b2
-        R metal1 -$u_gap $b1 $u_gap $b2
+    foreach v [list $v_ga1 $v_ga2 $v_gb1 $v_gb2] {
+        HW metal1 [expr {-$u_sw_out}] $u_sw_out $v 0.3
     }
-    # gate_n (row A) and gate_p (row B) rise beside the centre line
-    foreach {row side sx bar_side} {A n 1 far B p -1 near} {
-        lassign [bar $sw($row,$side) $bar_side] b1 b2
-        set gx [expr {$sx * 0.7}]
-        SP 1 2 $gx [expr {($b1 + $b2) / 2.0}] 0.15
-        VW metal2 $gx [expr {($b1 + $b2) / 2.0}] [expr {$v_b3 + 0.3}] 0.3
+    # gate_p (lines A1 and B2) and gate_n (lines A2 and B1) joined and up beside the centre line
+    foreach {net gx v_start v_join} [list p -0.7 $v_ga1 $v_gb2 n 0.7 $v_ga2 $v_gb1] {
+        SP 1 2 $gx $v_start 0.15
+        SP 1 2 $gx $v_join 0.15
+        VW metal2 $gx $v_start [expr {$v_b3 + 0.3}] 0.3
         SP 2 3 $gx $v_b3 0.15
-        set gate_riser($side) $gx
+        set gate_riser($net) $gx
     }
 
     # Tie between the rows, under the output tracks
     PT [expr {-$u_dummy - 1.0}] [expr {$v_tie - 0.4}] [expr {$u_dummy + 1.0}] [expr {$v_tie + 0.4}]
-    if {$ch eq "i"} {
-        LB vss metal1 -2.0 [expr {$v_tie - 0.4}] 2.0 [expr {$v_tie + 0.4}]
-    }
 
-    # Output tracks: t1 carries out_n on the p side and out_p on the n side, t2 the reverse;
-    # they cross at the centre line, t2 of p to t1 of n on Metal3, t1 of p to t2 of n on Metal4
-    HW metal3 [expr {-$u_dummy - 0.7}] -1.5 $v_t1 $out_w
-    HW metal3 [expr {-$u_riser - 0.5}] 0.4 $v_t2 $out_w
-    HW metal3 -0.4 [expr {$u_dummy + 0.7}] $v_t1 $out_w
-    HW metal3 1.5 [expr {$u_riser + 0.5}] $v_t2 $out_w
-    VW metal3 0.0 [expr {$v_t1 - $out_w / 2.0}] [expr {$v_t2 + $out_w / 2.0}] 0.8
-    SP 3 4 -1.8 $v_t1 0.45
-    SP 3 4 1.8 $v_t2 0.45
-    VW metal4 -1.8 $v_t1 $v_t2 0.9
-    HW metal4 -1.8 1.8 $v_t2 0.9
+    # Output tracks: t1 (beside row A) carries out_p between the crossings and out_n outside
+    # them, t2 the reverse. At each crossing t2 outside joins t1 inside on Metal3, and t1 outside
+    # joins t2 inside over a Metal4 jumper.
+    HW metal3 [expr {-$u_cross + 0.4}] [expr {$u_cross - 0.4}] $v_t1 $out_w
+    HW metal3 [expr {-$u_cross + 1.5}] [expr {$u_cross - 1.5}] $v_t2 $out_w
+    foreach {side sx} {p -1 n 1} {
+        set xc [expr {$sx * $u_cross}]
+        set t1_end [expr {$sx * ($side eq "n" ? $u_riser + 0.5 : $u_dummy + 0.7)}]
+        set t2_end [expr {$sx * ($side eq "p" ? $u_riser + 0.5 : $u_dummy + 0.7)}]
+        HW metal3 [expr {$xc + $sx * 1.5}] $t1_end $v_t1 $out_w
+        HW metal3 [expr {$xc - $sx * 0.4}] $t2_end $v_t2 $out_w
+        VW metal3 $xc [expr {$v_t1 - $out_w / 2.0}] [expr {$v_t2 + $out_w / 2.0}] 0.8
+        SP 3 4 [expr {$xc + $sx * 1.8}] $v_t1 0.45
+        SP 3 4 [expr {$xc - $sx * 1.8}] $v_t2 0.45
+        VW metal4 [expr {$xc + $sx * 1.8}] $v_t1 $v_t2 0.9
+        HW metal4 [expr {$xc - $sx * 1.8}] [expr {$xc + $sx * 1.8}] $v_t2 0.9
+    }
 
     # X tracks beside the rows, each side's two joined on Metal5 near the centre line
     foreach {side sx} {p -1 n 1} {
@@ -500,13 +539,14 @@ proc channel {ch} {
     VW metal5 [expr {-$u_vbp}] 0.0 $v_vbp 0.8
     HW metal5 [expr {-$u_vbp - 0.4}] [expr {$u_vbp + 0.4}] $v_vbp 0.8
 
-    # Output tracks out to the risers at both ends, up to the load level
-    foreach {side sx net} {p -1 out_p n 1 out_n} {
+    # Output tracks out to the risers at both ends (out_p from t2 on the p side, out_n from t1
+    # on the n side), up to the load level
+    foreach {side sx tv} [list p -1 $v_t2 n 1 $v_t1] {
         set rx [expr {$sx * $u_riser}]
-        SP 3 4 $rx $v_t2 0.45
-        VW metal4 $rx $v_t2 $v_out 0.9
+        SP 3 4 $rx $tv 0.45
+        VW metal4 $rx $tv $v_out 0.9
         SP 3 4 $rx $v_out 0.45
-        LB out_${ch}_$side metal3 [expr {$sx * 30.0}] [expr {$v_t2 - 0.5}] [expr {$sx * 32.0}] [expr {$v_t2 + 0.5}]
+        LB out_${ch}_$side metal3 [expr {$sx * ($u_dummy - 2.0)}] [expr {$tv - 0.5}] [expr {$sx * $u_dummy}] [expr {$tv + 0.5}]
     }
     HW metal3 [expr {-$u_riser - 0.45}] -7.0 $v_out $out_w
     HW metal3 7.0 [expr {$u_riser + 0.45}] $v_out $out_w
@@ -524,7 +564,6 @@ proc channel {ch} {
 
     # Replica stack right of the pole capacitor: feed (vbp over vreplica), copy (vreplica
     # diode over xcopy), long diode (xcopy over vss)
-    set u0 14.5
     set copy_width [mos_width nmos $size(copy_l) $size(copy_ng)]
     set diode_width [mos_width nmos $size(diode_l) $size(diode_ng)]
     set feed_width [mos_width pmos $size(feed_l) $size(feed_ng)]
@@ -562,16 +601,11 @@ proc channel {ch} {
     R metal1 [expr {$u3 - 0.2}] $v_top [expr {$u3 + 3.5}] [expr {$v_top + 0.8}]
     ST 1 6 [expr {$u3 + 2.0}] [expr {$v_top - 0.6}] [expr {$u3 + 4.0}] [expr {$v_top + 1.4}]
     set vdd_x [expr {$u3 + 3.0}]
-    # the long diode's source strip nearest the output riser joins the tie between the quad's
-    # rows, and that tie the other channel's, on Metal4 and Metal2 outside the quad
-    set k 1
-    while {[strip_x $diode $k] < $u_riser + 1.4} { incr k 2 }
-    set vss_x [strip_x $diode $k]
-    SP 1 4 $vss_x [expr {$v_top + 0.4}]
-    SP 1 4 $vss_x $v_tie
-    VW metal4 $vss_x $v_tie [expr {$v_top + 0.4}] 0.6
-    R metal1 [expr {$u_dummy + 0.5}] [expr {$v_tie - 0.4}] [expr {$vss_x + 0.3}] [expr {$v_tie + 0.4}]
-    VW metal2 $vss_x 0.0 $v_tie 0.6
+    # the long diode's source reaches vss on the tie at the centre of the transconductor rows
+    R metal1 -0.5 $v_top $u0 [expr {$v_top + 0.8}]
+    SP 1 4 0.0 [expr {$v_top + 0.4}]
+    SP 1 4 0.0 0.0
+    VW metal4 0.0 0.0 [expr {$v_top + 0.4}] 0.6
 
     # Resistor row: loads interdigitated in the middle, each gate feed beside them
     set seg_l [snap [expr {$size(load_l) / 3.0}]]
