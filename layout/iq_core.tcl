@@ -601,11 +601,18 @@ proc channel {ch} {
     R metal1 [expr {$u3 - 0.2}] $v_top [expr {$u3 + 3.5}] [expr {$v_top + 0.8}]
     ST 1 6 [expr {$u3 + 2.0}] [expr {$v_top - 0.6}] [expr {$u3 + 4.0}] [expr {$v_top + 1.4}]
     set vdd_x [expr {$u3 + 3.0}]
-    # the long diode's source reaches vss on the tie at the centre of the transconductor rows
-    R metal1 -0.5 $v_top $u0 [expr {$v_top + 0.8}]
-    SP 1 4 0.0 [expr {$v_top + 0.4}]
+    # the long diode's source reaches vss on the tie at the centre of the transconductor rows,
+    # round the pole capacitor, with a mirror image of the detour on the other side so that
+    # both outputs pass the same vss
+    set vss_x [expr {$u0 - 0.8}]
+    set vss_v [expr {$v_x2 + $x_w / 2.0 + 0.6}]
+    R metal1 [expr {$vss_x - 0.3}] $v_top $u0 [expr {$v_top + 0.8}]
+    SP 1 4 $vss_x [expr {$v_top + 0.4}]
     SP 1 4 0.0 0.0
-    VW metal4 0.0 0.0 [expr {$v_top + 0.4}] 0.6
+    VW metal4 0.0 0.0 $vss_v 0.6
+    HW metal4 [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}] $vss_v 0.6
+    VW metal4 $vss_x $vss_v [expr {$v_top + 0.4}] 0.6
+    VW metal4 -$vss_x $vss_v [expr {$v_top + 0.4}] 0.6
 
     # Resistor row: loads interdigitated in the middle, each gate feed beside them
     set seg_l [snap [expr {$size(load_l) / 3.0}]]
