@@ -74,8 +74,11 @@ proc NT {x1 v1 x2 v2} {
     ntap [expr {min($x1,$x2)}] [expr {min($a,$b)}] [expr {max($x1,$x2)}] [expr {max($a,$b)}]
 }
 
-# MOS by the centre of its diffusion; gate is far, near (from the centre line) or both
-proc dev {name type wf l nf ox v gate} {
+# MOS by the centre of its diffusion; gate is far, near (from the centre line) or both. Where
+# drains is far or near, the drains leave on that side and the sources on the other, and each
+# strip's Metal2 covers only its end on its own side, which keeps Metal2 of sources and drains
+# from running side by side over the device.
+proc dev {name type wf l nf ox v gate {drains ""}} {
     global sy ndiff
     set pitch [expr {$l + 0.38}]
     set oy [Y $v]
@@ -95,8 +98,21 @@ proc dev {name type wf l nf ox v gate} {
     }
     box values [snap [expr {$ox - $half_x}]] [snap [expr {$oy - $wf / 2.0 - $margin}]] \
         [snap [expr {$ox - $half_x}]] [snap [expr {$oy - $wf / 2.0 - $margin}]]
+    set viadrn 100
+    set viasrc 100
+    if {$drains ne ""} {
+        # the sign anchors the via at the north (+) or south (-) end, so it stays a string
+        if {($drains eq "far") == ($sy > 0)} {
+            set viadrn +20
+            set viasrc -20
+        } else {
+            set viadrn -20
+            set viasrc +20
+        }
+    }
     magic::gencell sg13g2::sg13_lv_$type $name w $wf l $l nf $nf guard 0 conn_gates 1 \
-        topc [expr {$side ne "bottom"}] botc [expr {$side ne "top"}] viagate 0
+        topc [expr {$side ne "bottom"}] botc [expr {$side ne "top"}] viagate 0 \
+        viasrc $viasrc viadrn $viadrn
     if {$type eq "nmos"} {
         lappend ndiff [list $name [expr {$ox - $nf * $pitch / 2.0 - 0.15}] [expr {$oy - $wf / 2.0}] \
             [expr {$ox + $nf * $pitch / 2.0 + 0.15}] [expr {$oy + $wf / 2.0}]]
@@ -262,6 +278,7 @@ proc mos_width {type l nf} {
 set v_src 2.7
 set v_x 4.55
 set x_w 1.5
+set x2_w 1.0
 set v_row_a 7.0
 set v_ga1 8.75
 set v_ga2 9.35
@@ -273,7 +290,7 @@ set v_gb2 14.25
 set v_gb1 14.85
 set v_row_b 16.6
 set v_x2 19.15
-set v_out 21.25
+set v_out 22.25
 set v_rep [expr {$v_out + 6.15}]
 set v_xcopy [expr {$v_rep + 4.7}]
 set v_vrep [expr {$v_rep + 6.3}]
@@ -316,7 +333,8 @@ foreach {side sx} {p -1 n 1} {
     foreach {role nf width} [list dummy $size(dummy_ng) $gm_dummy_width I $gm_nf $gm_unit_width \
             Q $gm_nf $gm_unit_width Q $gm_nf $gm_unit_width I $gm_nf $gm_unit_width \
             dummy $size(dummy_ng) $gm_dummy_width] {
-        set d [dev gm${side}_$k nmos $gm_wf $size(gm_l) $nf [expr {$sx * ($u + $width / 2.0)}] 0 both]
+        set drains [dict get {dummy "" I far Q near} $role]
+        set d [dev gm${side}_$k nmos $gm_wf $size(gm_l) $nf [expr {$sx * ($u + $width / 2.0)}] 0 both $drains]
         lappend gm_row($side) [list $role $d]
         set u [expr {$u + $width + 1.0}]
         incr k
@@ -354,8 +372,9 @@ foreach {side sx} {p -1 n 1} {
             continue
         }
         set sy [expr {$role eq "I" ? 1 : -1}]
-        strips $d 0 [expr {$v_src + 0.5}] [expr {$v_src - 0.4}] [expr {$v_src + 0.4}]
         strips $d 1 [expr {$v_x - 0.25}] [expr {$v_x - 0.65}] [expr {$v_x - 0.35}]
+        set sy [expr {-$sy}]
+        strips $d 0 [expr {$v_src + 0.5}] [expr {$v_src - 0.4}] [expr {$v_src + 0.4}]
     }
     # ties beside the dummies at both row ends
     set sy 1
@@ -379,12 +398,35 @@ port_label vss metal1 -1.0 -0.5 1.0 0.5
 # Metal4 along the centre line
 foreach {side sx} {p -1 n 1} {
     set sy 1
+    # sources leave each unit on the side away from its drains: the Q units' on a track over
+    # them alone, each I unit's on a track under it alone, so no drain crosses a source track.
+    # The tracks join in the gaps beside the Q units.
     set u_end [expr {$sx * ($gm_end($side) + 1.9)}]
-    foreach sy {1 -1} {
-        HW metal3 [expr {$sx * $u_gap}] $u_end $v_src 1.0
+    lassign $gm_row($side) dummy_in i1 q2 q3 i4
+    set span {}
+    foreach entry [list $i1 $q2 $q3 $i4] {
+        set d [lindex $entry 1]
+        lappend span [list [expr {min([strip_x $d 0], [strip_x $d $gm_nf]) - 0.15}] \
+            [expr {max([strip_x $d 0], [strip_x $d $gm_nf]) + 0.15}]]
+    }
+    lassign $span s1 s2 s3 s4
+    set q_x1 [expr {min([lindex $s2 0], [lindex $s3 0])}]
+    set q_x2 [expr {max([lindex $s2 1], [lindex $s3 1])}]
+    set sy 1
+    HW metal3 [expr {$q_x1 - 0.5}] [expr {$q_x2 + 0.5}] $v_src 1.0
+    set sy -1
+    HW metal3 [expr {[lindex $s1 0] - 0.5}] [expr {[lindex $s1 1] + 0.5}] $v_src 1.0
+    if {$sx > 0} {
+        HW metal3 [expr {[lindex $s4 0] - 0.5}] $u_end $v_src 1.0
+    } else {
+        HW metal3 $u_end [expr {[lindex $s4 1] + 0.5}] $v_src 1.0
     }
     set sy 1
-    rect metal3 [expr {$u_end - 0.5}] [expr {-$v_src - 0.5}] [expr {$u_end + 0.5}] [expr {$v_src + 0.5}]
+    foreach {a b} [list $s1 $s2 $s3 $s4] {
+        set gap_x [expr {$sx > 0 ? ([lindex $a 1] + [lindex $b 0]) / 2.0 : ([lindex $a 0] + [lindex $b 1]) / 2.0}]
+        vwire metal3 $gap_x [expr {-$v_src - 0.5}] [expr {$v_src + 0.5}] 0.6
+    }
+    rect metal3 [expr {$u_end - 0.5}] [expr {-$v_src - 0.5}] [expr {$u_end + 0.5}] 0.5
     hwire metal3 $u_end [expr {$sx * $u_src}] 0 1.0
     set src_x [expr {$sx * $u_src}]
     spot 1 4 $gate_join($side) 0 0.25
@@ -405,7 +447,7 @@ proc channel {ch} {
     global sy size u_gap sw_wf half_nf half_width u_outer u_cross dummy_width u_sw_out u_dummy \
         u_riser u_bleed bleed_width bleed_wf u_bleed_out u_vbp u0 v_src v_x x_w v_row_a v_t1 v_t2 \
         out_w v_tie v_ga1 v_ga2 v_gb1 v_gb2 v_row_b v_x2 v_out v_rep v_xcopy v_vrep v_vbp v_res \
-        v_b1 v_b2 v_b3 copy_wf diode_wf feed_wf bleed_ma load_ma drops
+        v_b1 v_b2 v_b3 copy_wf diode_wf feed_wf bleed_ma load_ma drops x2_w
 
     # Cross-quad of switch halves: each switch's two halves on a diagonal, and the four halves
     # into each output about the quad's centre (the table at the top names them)
@@ -419,12 +461,13 @@ proc channel {ch} {
             foreach column {inner outer} {
                 set u [expr {$column eq "inner" ? $u_gap + $half_width / 2.0 : $u_outer + $half_width / 2.0}]
                 set name $cross_quad($row,$side,$column)
-                set d [dev sw${ch}${row}${side}$column nmos $sw_wf $size(switch_l) $half_nf [expr {$sx * $u}] $v $gate]
+                set d [dev sw${ch}${row}${side}$column nmos $sw_wf $size(switch_l) $half_nf [expr {$sx * $u}] $v $gate \
+                    [expr {$row eq "A" ? "far" : "near"}]]
                 # sources to the X track on the side away from the output tracks
                 if {$row eq "A"} {
                     strips $d 0 [expr {$v_x + 0.05}] [expr {$v_x + 0.25}] [expr {$v_x + 0.65}]
                 } else {
-                    strips $d 0 [expr {$v_x2 + $x_w / 2.0}] [expr {$v_x2 - 0.45}] [expr {$v_x2 + 0.45}]
+                    strips $d 0 [expr {$v_x2 + $x2_w / 2.0}] [expr {$v_x2 - 0.3}] [expr {$v_x2 + 0.3}]
                 }
                 # drains to the output track that the table gives
                 set tv [expr {$drain_track($row,$side,$column) eq "t1" ? $v_t1 : $v_t2}]
@@ -494,8 +537,11 @@ proc channel {ch} {
     # X tracks beside the rows, each side's two joined on Metal5 near the centre line
     foreach {side sx} {p -1 n 1} {
         set net x_${ch}$side
-        HW metal3 [expr {$sx * 1.7}] [expr {$sx * ($u_bleed_out + 0.3)}] $v_x $x_w
-        HW metal3 [expr {$sx * 1.7}] [expr {$sx * ($u_sw_out + 0.3)}] $v_x2 $x_w
+        # both rows of drains land on the track under the transconductor and the quad, the
+        # bleed's alone beyond it, where the track narrows to the bleed's vias
+        HW metal3 [expr {$sx * 1.7}] [expr {$sx * ($u_sw_out + 0.3)}] $v_x $x_w
+        R metal3 [expr {$sx * ($u_sw_out + 0.3)}] [expr {$v_x + 0.05}] [expr {$sx * ($u_bleed_out + 0.3)}] [expr {$v_x + $x_w / 2.0}]
+        HW metal3 [expr {$sx * 1.7}] [expr {$sx * ($u_sw_out + 0.3)}] $v_x2 $x2_w
         set rx [expr {$sx * 2.3}]
         SP 3 5 $rx $v_x 0.45
         SP 3 5 $rx $v_x2 0.45
@@ -506,7 +552,7 @@ proc channel {ch} {
     # Bleeds beside the quad's row A, drains onto the X track, sources onto their strap
     foreach {side sx} {p -1 n 1} {
         set ox [expr {$sx * ($u_bleed + $bleed_width / 2.0)}]
-        set d [dev bleed${ch}$side pmos $bleed_wf $size(bleed_l) $size(bleed_ng) $ox $v_row_a far]
+        set d [dev bleed${ch}$side pmos $bleed_wf $size(bleed_l) $size(bleed_ng) $ox $v_row_a far near]
         strips $d 1 [expr {$v_x + 0.05}] [expr {$v_x + 0.25}] [expr {$v_x + 0.65}]
         set v_strap [expr {$v_row_a + 3.3}]
         strips $d 0 [expr {$v_strap + 1.0}] [expr {$v_strap - 0.8}] [expr {$v_strap + 0.8}]
@@ -605,7 +651,7 @@ proc channel {ch} {
     # round the pole capacitor, with a mirror image of the detour on the other side so that
     # both outputs pass the same vss
     set vss_x [expr {$u0 - 0.8}]
-    set vss_v [expr {$v_x2 + $x_w / 2.0 + 0.6}]
+    set vss_v [expr {$v_x2 + $x2_w / 2.0 + 1.25}]
     R metal1 [expr {$vss_x - 0.3}] $v_top $u0 [expr {$v_top + 0.8}]
     SP 1 4 $vss_x [expr {$v_top + 0.4}]
     SP 1 4 0.0 0.0
