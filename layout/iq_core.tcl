@@ -3,32 +3,27 @@
 # Run by make layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/iq_core.tcl
 
 # Sizes, from cells/gm_iq.sch, cells/bleed_iq.sch and cells/quad.sch
-array set size {
-    gm_w 24      gm_l 0.13   gm_ng 12
-    bleed_w 40   bleed_l 0.5 bleed_ng 40
-    switch_w 56  switch_l 0.13 switch_ng 28
-    feed_w 7.2   feed_l 0.5  feed_ng 3
-    copy_w 22    copy_l 0.13 copy_ng 11
-    diode_w 108  diode_l 1   diode_ng 27
-    dummy_ng 2
-    bias_w 0.5   bias_l 143
-    gatebias_w 0.5 gatebias_l 358
-    load_w 2     load_l 126
-    block_c 63   degen_c 20.8
-    lo_c 44.7    pole_c 8.2
-}
-# gm: each half 12 fingers of 2 um, drawn as two units of 6 for I Q Q I
-# bleed: the vbp diode's finger, 1.0 mA per X node
-# switch: narrowed for the X pole's phase budget, even for two halves on a diagonal
-# copy: the switches' density ratio to the replica, as in the single-balanced stack
-# feed, diode: the single-balanced replica stack
-# dummy: two fingers at each row end
-# bias, gatebias, load: rsil feeds and loads of the leaves
-# block, degen, lo, pole: MIM sides in um from the leaves
+proc device {name w l ng} { global size; array set size [list ${name}_w $w ${name}_l $l ${name}_ng $ng] }
+proc resistor {name w l} { global size; array set size [list ${name}_w $w ${name}_l $l] }
+proc capacitor {name side} { global size; set size(${name}_c) $side }
+device gm 24 0.13 12          ;# each half 1.76 mA in 2 um fingers, drawn as two units of 6 for I Q Q I
+device bleed 40 0.5 40        ;# the vbp diode's 1 um finger, 0.9 mA into each X node
+device switch 56 0.13 28      ;# narrowed for the X pole's phase budget, two halves of 14 on a diagonal
+device feed 7.2 0.5 3         ;# about 135 uA from vbp for the gate feeds
+device copy 22 0.13 11        ;# the switches' density at balance
+device diode 108 1 27         ;# long channel, sets X near 0.35 V
+set size(dummy_ng) 2          ;# dummies at every row end
+resistor bias 0.5 143         ;# 2 kOhm gate feed from vgm
+resistor gatebias 0.5 358     ;# 5 kOhm, with the LO capacitor a corner near the IF's 10 MHz edge
+resistor load 2 126           ;# Rd 440 Ohm, the single-balanced load drop
+capacitor block 63            ;# 6 pF DC block
+capacitor degen 20.8          ;# 0.65 pF gate to source, sets the input's w_T
+capacitor lo 44.7             ;# 3 pF LO coupling
+capacitor pole 8.2            ;# 0.1 pF first IF pole across the outputs
 
-# Current in mA of each supply strap, for its IR drop
-set bleed_ma 1.0
-set load_ma 1.42
+# Current in mA of each supply strap, for its IR drop: a bleed's, and both loads of a quad
+set bleed_ma 0.9
+set load_ma 1.74
 
 # Cross-quad of quad.sch's switches, each as two halves: row A beside the transconductor, row B
 # beyond the output tracks, inner columns beside the centre line
