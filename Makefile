@@ -9,7 +9,7 @@ PACKAGES := build/packages.stamp
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 SAMPLES ?= 300
 
-.PHONY: all netlists packages layout layout-picture model test tt check mismatch iq-mismatch crossings iq-crossings two-tone schematic plots finger-comparison clean
+.PHONY: all netlists packages layout layout-picture model test tt check mismatch iq-mismatch crossings iq-crossings two-tone iq-phase-budget schematic plots finger-comparison clean
 .PRECIOUS: build/crossings/%.txt build/iq_crossings/%.txt build/two_tone/%.txt build/schematic/%.txt build/magic/%.spice
 
 all: netlists layout
@@ -163,6 +163,21 @@ two-tone: $(TWO_TONE_CORNERS:%=build/two_tone/%.txt)
 
 build/two_tone/%.txt: netlists layout model $(PACKAGES)
 	$(call corner_runs,$(if $(filter $*,$(CROSSINGS)),crossings/downmixer.toml,signoff/downmixer.toml),two_tone model,two_tone)
+
+# Degrees of I/Q phase per percent of a quad's switch current, with capacitance added at every X
+# node for what drawing adds, at the three corners and outside CI. PHASE_CONFIG=signoff/iq.toml
+# runs it on the drawn core.
+PHASE_CONFIG ?= schematic/iq.toml
+PHASE_CORNERS := tt ss_cold ff_hot
+
+iq-phase-budget: netlists layout $(PACKAGES)
+	@rm -rf build/phase_budget && mkdir -p build/phase_budget
+	@for corner in $(PHASE_CORNERS); do \
+	  signoff sim $(PHASE_CONFIG) iq_phase_step --corner $$corner --at x_added=0,30f,60f,100f --at q_sink=-8.66u,8.66u \
+	    $(if $(JOBS),-j $(JOBS)) --out build/phase_budget/$$corner > build/phase_budget/$$corner.log 2>&1 \
+	    || { cat build/phase_budget/$$corner.log; exit 1; }; \
+	done
+	python3 benches/phase_budget.py build/phase_budget
 
 # The I/Q pair at the same crossings, outside CI, its benches short enough for every crossing
 IQ_CROSSING_BENCHES := iq_conversion iq_if_response iq_s11 iq_quiescent iq_startup

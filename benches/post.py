@@ -21,7 +21,7 @@ STAIRCASE_KEYS = ("t_step", "lo_emf")
 LIST_KEYS = ("f_rf", "lo_emf")
 RF_TONES = {
     "conversion": 1, "if_response": 2, "quiescent": 0, "lo_drive": 1,
-    "iq_conversion": 1, "iq_mismatch": 1, "iq_if_response": 2, "iq_quiescent": 0,
+    "iq_conversion": 1, "iq_mismatch": 1, "iq_phase_step": 1, "iq_if_response": 2, "iq_quiescent": 0,
 }
 STAIRCASES = ("lo_drive",)
 
@@ -214,7 +214,8 @@ def iq_if_response(wave, params) -> list[tuple[str, float]]:
 
 BENCHES = {
     "conversion": conversion, "if_response": if_response, "quiescent": quiescent, "lo_drive": lo_drive,
-    "iq_conversion": iq_conversion, "iq_mismatch": iq_conversion, "iq_if_response": iq_if_response,
+    "iq_conversion": iq_conversion, "iq_mismatch": iq_conversion, "iq_phase_step": iq_conversion,
+    "iq_if_response": iq_if_response,
     "iq_quiescent": iq_quiescent,
 }
 

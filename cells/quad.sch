@@ -17,25 +17,25 @@ C {iopin.sym} -400 -90 0 0 {name=p10 lab=vbp}
 C {iopin.sym} -400 -60 0 0 {name=p11 lab=gate_p}
 C {iopin.sym} -400 -30 0 0 {name=p12 lab=gate_n}
 T {switches} -200 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1 l=0.13u w=152u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l1 lab=out_p}
 C {lab_pin.sym} -220 0 0 0 {name=l2 lab=gate_p}
 C {lab_pin.sym} -180 30 0 1 {name=l3 lab=x_p}
 C {lab_pin.sym} -180 0 0 1 {name=l4 lab=vss}
-T {0.43 mA at balance, the single-balanced pair's density, 76 fingers split for a cross-quad} -190 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.13u w=152u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.43 mA at balance, 56 um so that I/Q phase moves 0.10 degree per 1% of I_sw (0.19 at 152 um), 28 fingers split for a cross-quad} -190 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=out_n}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=gate_n}
 C {lab_pin.sym} 120 30 0 1 {name=l7 lab=x_p}
 C {lab_pin.sym} 120 0 0 1 {name=l8 lab=vss}
 T {matched to M1} 110 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=0.13u w=152u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=out_p}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=gate_n}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=x_n}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 T {matched to M1} 410 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M4 l=0.13u w=152u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M4 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l13 lab=out_n}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=gate_p}
 C {lab_pin.sym} 720 30 0 1 {name=l15 lab=x_n}
@@ -45,7 +45,7 @@ T {LO coupling} -200 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -200 250 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 220 0 0 {name=l17 lab=lo_p}
 C {lab_pin.sym} -200 280 0 0 {name=l18 lab=gate_p}
-T {3 pF, each gate drives two switches, 304 um like the single-balanced gate's 300 um} -190 300 0 0 0.2 0.2 {}
+T {3 pF passes about 95% of the LO to two 56 um gates, 1.5 pF cost 0.12 dB of gain with 76 um switches} -190 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=C2 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 220 0 0 {name=l19 lab=lo_n}
 C {lab_pin.sym} 100 280 0 0 {name=l20 lab=gate_n}
@@ -65,12 +65,12 @@ C {lab_pin.sym} 680 250 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 720 280 0 1 {name=l27 lab=vreplica}
 C {lab_pin.sym} 720 250 0 1 {name=l28 lab=vdd}
 T {about 135 uA from vbp, charges C1 and C2 before 200 ns at ss, 85 C} 730 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=M6 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=M6 l=0.13u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 420 0 1 {name=l29 lab=vreplica}
 C {lab_pin.sym} 680 450 0 0 {name=l30 lab=vreplica}
 C {lab_pin.sym} 720 480 0 1 {name=l31 lab=xcopy}
 C {lab_pin.sym} 720 450 0 1 {name=l32 lab=vss}
-T {scaled switch, same density as M1 at balance} 730 500 0 0 0.2 0.2 {}
+T {scaled switch, 0.8 of M1's density at balance as before} 730 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 650 0 0 {name=M7 l=1u w=108u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 620 0 1 {name=l33 lab=xcopy}
 C {lab_pin.sym} 680 650 0 0 {name=l34 lab=xcopy}

@@ -1,0 +1,86 @@
+Greenband Downmixer I/Q pair, phase against switch current, a block run
+.include netlist/iq_downmixer.spice
+* the drawn blocks that a configuration does not list, as extracted
+.include build/extracted/bias_merged.spice
+.include build/extracted/buffer_merged.spice
+
+* x_added stands for capacitance that drawing adds at each X node, and q_sink draws DC from both
+* Q X nodes, which raises the Q quad's switch current by the same amount.
+.param x_added=0 q_sink=0
+.param f_lo=2.3e9 f_rf=2.4e9 p_rf=-40 t_start=50n t_stop=60n
+.param a_rf={sqrt(8*50*1e-3*10**(p_rf/10))}
+
+vsupply vdd 0 {vdd}
+
+vrf_p emf_p 0 sin(0 {a_rf/2} {f_rf})
+vrf_n emf_n 0 sin(0 {-a_rf/2} {f_rf})
+rrf_p emf_p rf_p 25
+rrf_n emf_n rf_n 25
+
+vlo_i_p elo_i_p 0 sin(0 0.2 {f_lo})
+vlo_i_n elo_i_n 0 sin(0 -0.2 {f_lo})
+vlo_q_p elo_q_p 0 sin(0 0.2 {f_lo} 0 0 -90)
+vlo_q_n elo_q_n 0 sin(0 -0.2 {f_lo} 0 0 -90)
+rlo_i_p elo_i_p lo_i_p 50
+rlo_i_n elo_i_n lo_i_n 50
+rlo_q_p elo_q_p lo_q_p 50
+rlo_q_n elo_q_n lo_q_n 50
+
+* sense sources for the Q quad's switch current on the p side
+vbleed_qp vdd vdd_bleed_qp 0
+vsource_p src_return_p 0 0
+
+xdut vdd 0 vdd vdd vdd_bleed_qp vdd vdd vdd src_return_p 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n
++ if_i_p if_i_n if_q_p if_q_n 0 0 iq_mixer
+
+* ideal elements, because they stand for what a layout adds and are not part of the circuit
+cadded_ip xdut.x_ip 0 {x_added}
+cadded_in xdut.x_in 0 {x_added}
+cadded_qp xdut.x_qp 0 {x_added}
+cadded_qn xdut.x_qn 0 {x_added}
+isink_qp xdut.x_qp 0 {q_sink}
+isink_qn xdut.x_qn 0 {q_sink}
+
+rload_i_p if_i_p 0 10k
+cload_i_p if_i_p 0 200f
+rload_i_n if_i_n 0 10k
+cload_i_n if_i_n 0 200f
+rload_q_p if_q_p 0 10k
+cload_q_p if_q_p 0 200f
+rload_q_n if_q_n 0 10k
+cload_q_n if_q_n 0 200f
+
+.csparam f_lo={f_lo}
+.csparam f_rf={f_rf}
+.csparam t_start={t_start}
+.csparam t_stop={t_stop}
+.csparam q_sink={q_sink}
+
+.option method=gear reltol=1e-4
+.control
+op
+let idd_op_ma = -1000*vsupply#branch
+if idd_op_ma < 2
+  echo "Error: the operating point draws $&idd_op_ma mA, so the bias reference is dead"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+save v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) vsupply#branch vsource_p#branch vbleed_qp#branch
+tran 5p $&t_stop 0 5p
+meas tran idd_avg avg vsupply#branch from=$&t_start to=$&t_stop
+let idd_ma = -1000*idd_avg
+print idd_ma
+* the sink is part of the Q quad's switch current
+meas tran side_p_avg avg vsource_p#branch from=$&t_start to=$&t_stop
+meas tran bleed_qp_avg avg vbleed_qp#branch from=$&t_start to=$&t_stop
+let i_sw_qp_ma = 1000*(side_p_avg/2 - bleed_qp_avg + q_sink)
+print i_sw_qp_ma
+wrdata wave.txt v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
+echo "bench iq_phase_step" > params.txt
+echo "f_lo $&f_lo" >> params.txt
+echo "f_rf $&f_rf" >> params.txt
+echo "t_start $&t_start" >> params.txt
+echo "t_stop $&t_stop" >> params.txt
+.endc
+.end
