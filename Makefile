@@ -9,8 +9,8 @@ PACKAGES := build/packages.stamp
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 SAMPLES ?= 300
 
-.PHONY: all netlists packages layout layout-picture model test tt check mismatch iq-mismatch crossings iq-crossings two-tone iq-phase-budget schematic plots finger-comparison clean
-.PRECIOUS: build/crossings/%.txt build/iq_crossings/%.txt build/two_tone/%.txt build/schematic/%.txt build/magic/%.spice
+.PHONY: all netlists packages layout layout-picture model test tt check mismatch iq-mismatch crossings iq-crossings two-tone iq-phase-budget schematic iq-schematic plots finger-comparison clean
+.PRECIOUS: build/crossings/%.txt build/iq_crossings/%.txt build/iq_schematic/%.txt build/two_tone/%.txt build/schematic/%.txt build/magic/%.spice
 
 all: netlists layout
 
@@ -120,9 +120,12 @@ mismatch: netlists layout $(PACKAGES)
 	signoff sim signoff/downmixer.toml quiescent --corner tt --samples $(SAMPLES) $(if $(JOBS),-j $(JOBS)) --out build/mismatch; \
 	  status=$$?; python3 benches/mismatch.py build/mismatch/spec/quiescent $(SAMPLES) && exit $$status
 
-# The I/Q pair's mismatch bench over the same number of samples, outside CI
+# The I/Q pair's mismatch bench over the same number of samples, outside CI.
+# IQ_CONFIG=schematic/iq.toml runs it on the core's schematic leaves.
+IQ_CONFIG ?= signoff/iq.toml
+
 iq-mismatch: netlists layout $(PACKAGES)
-	signoff sim signoff/iq.toml iq_mismatch --corner tt --samples $(SAMPLES) $(if $(JOBS),-j $(JOBS)) --out build/iq_mismatch; \
+	signoff sim $(IQ_CONFIG) iq_mismatch --corner tt --samples $(SAMPLES) $(if $(JOBS),-j $(JOBS)) --out build/iq_mismatch; \
 	  status=$$?; python3 benches/mismatch.py build/iq_mismatch/spec/iq_mismatch $(SAMPLES) iq_mismatch && exit $$status
 
 # Each bench of $(2) at the corner $* from the configuration $(1), each in its own folder under
@@ -206,6 +209,17 @@ schematic: $(SCHEMATIC_CORNERS:%=build/schematic/%.txt)
 
 build/schematic/%.txt: build/schematic/core.spice netlists layout model $(PACKAGES)
 	$(call corner_runs,schematic/downmixer.toml,$(SCHEMATIC_BENCHES),schematic)
+
+# The I/Q pair on its core's schematic leaves with their estimated wire loads at the three corners,
+# for the datasheet's schematic figures beside the sign-off run's extracted ones. Outside CI.
+IQ_SCHEMATIC_BENCHES := iq_conversion iq_if_response iq_s11 iq_quiescent iq_startup
+
+iq-schematic: $(SCHEMATIC_CORNERS:%=build/iq_schematic/%.txt)
+	@cat $^ > build/iq_schematic/figures.txt
+	@python3 crossings/table.py build/iq_schematic/figures.txt
+
+build/iq_schematic/%.txt: netlists layout $(PACKAGES)
+	$(call corner_runs,schematic/iq.toml,$(IQ_SCHEMATIC_BENCHES),iq_schematic)
 
 # Conversion gain at tt on Magic's per-finger netlist with the kit's pre-layout gate capacitance
 # on every finger, beside the merged netlist. The per-finger run takes about 6 minutes.

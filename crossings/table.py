@@ -29,6 +29,7 @@ ROWS = (
     ("iq_conversion", "gain_q_db", "Q channel gain (dB)", "{:.2f}"),
     ("iq_conversion", "gain_balance_db", "Gain of I over Q, magnitude (dB)", "{:.3f}"),
     ("iq_conversion", "phase_signed_deg", "Phase error, signed (degree)", "{:.3f}"),
+    ("iq_conversion", "lo_leak_dbv", "LO leakage, nominal (dBV rms)", "{:.1f}"),
     ("iq_if_response", "droop_db", "IF droop of the worse channel, 10 to 150 MHz (dB)", "{:.2f}"),
     ("iq_s11", "s11_db", "Differential S11, worst in band (dB)", "{:.1f}"),
     ("iq_quiescent", "idd_ma", "Supply current (mA)", "{:.2f}"),
