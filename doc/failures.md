@@ -216,3 +216,9 @@ The I/Q pair uses the same buffer. `signoff run signoff/iq.toml` on commit 2c317
 ## Model intercept 1.1 to 1.6 dB above the transistor two-tone
 
 A transistor two-tone (bench `two_tone`, tones at 2.400 and 2.410 GHz, on the circuit of commit b3b3b18 with every block extracted) gave -6.58, -6.37 and -6.14 dBm at tt, ss_cold and ff_hot at -30 dBm a tone, where the model gave -5.64, -6.38 and -4.51 dBm. The model fitted its cubic to the magnitude of the staircase's gain, which shows only the part of the third-order term in phase with the linear one. The IF phase falls with level (2.8 degrees at -16 dBm at tt), so the third-order term turns 30 to 45 degrees from plain compression, and the two-tone's products carry all of it. The fit also ran up to the 1 dB point, where the fifth order moved the coefficient by up to 0.4 dB of intercept. Two-tones with 2.5 and 5 MHz spacing gave the same intercept as 10 MHz within 0.1 dB, and holding vgm, vbp or vbn at their DC levels moved it by 0.3 dB at most, so neither the tone spacing nor the bias lines were the cause (scratch copies of the tt run outside CI). The staircase now keeps each level's IF phasor against its pin's phase, the cubic is fitted as a phasor up to the first level whose gain has fallen by 0.25 dB, and the model's transconductor takes the quadrature part through a central difference of the cube. On the same circuit the model then gave -6.14, -6.05 and -5.82 dBm, and on the circuit after the IF droop change it lies 0.10 to 0.57 dB above the transistors at the three corners and 0.13 to 0.29 dB below at ss, 1.08 V, -40 C with bcs passives (`make -j4 two-tone` on commit 0de5db9, Datasheet, "Two-tone on transistors").
+
+## I/Q phase error would have missed its row once drawn
+
+With the quads' switches at 152 um, the worst phase error of the pair's 30 CI samples was 1.75 degrees and of 300 samples 1.85 degrees, against the 2 degree row. The transconductor halves' DC mismatch moves each X node's switch current, and the X node divides its RF current between the switches' conductance and its own capacitance, so switch current turns into I/Q phase. Drawing adds capacitance at X (the restored fringe of two switches, about 30 fF each at 152 um, and the routes), and the design review's run of the same 30 samples with 60 fF added at each X node gave 2.35 degrees.
+
+The phase-step block run (`make iq-phase-budget`, benches/iq_phase_step.sp) steps both Q X nodes' switch current by 1% with capacitance added at every X node. At tt on the schematic leaves the 152 um switches moved the phase 0.148, 0.174, 0.199 and 0.229 degree per percent with 0, 30, 60 and 100 fF added (the former quad in a scratch copy of the pair's schematic configuration, commit 0e7252d). In a switch pair at 0.43 mA the conductance barely falls with width while the capacitance does, so the switches were narrowed first. Scratch runs at tt with 2% steps and 30 and 60 fF added (commit 54cd3d8, outside CI) gave 0.119 and 0.142 degree per percent at 104 um, 0.099 and 0.121 at 76 um, 0.087 and 0.108 at 56 um and 0.078 and 0.100 at 40 um, and at ss_cold and ff_hot the 40 um pair lost 0.2 and 0.5 dB of gain against 0.05 and 0.23 dB at 56 um. The switches are now 56 um in 28 fingers and the replica's copy 22 um in 11, which keeps its density ratio to the switches. With 60 fF added at each X node, 30 samples gave a worst phase error of 1.30 degrees (sigma 0.44) and a worst image rejection of 38.4 dB, (scratch runs on commit 54cd3d8, outside CI), where the design review's run with 152 um gave 2.35 degrees and 33.3 dB (Design review, row 38). On the schematic leaves alone the sign-off run of the pair on commit 0e7252d gives 0.76 degree and 42.7 dB worst of 30.
