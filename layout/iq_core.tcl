@@ -38,6 +38,9 @@ array set drain_track {
     B,p,inner t2  B,p,outer t2  B,n,inner t2  B,n,outer t2
 }
 
+# LO pin on each coupling capacitor's top plate, by channel and side
+array set lo_pin {i,p lo_i_p  i,n lo_i_n  q,p lo_q_p  q,n lo_q_n}
+
 # Current per um of width assumed for Metal1 to Metal4 wires, with margin
 set metal_ma_per_um 1.0
 
@@ -442,7 +445,7 @@ proc channel {ch} {
     global sy size u_gap sw_wf half_nf half_width u_outer u_cross dummy_width u_sw_out u_dummy \
         u_riser u_bleed bleed_width bleed_wf u_bleed_out u_vbp u0 v_src v_x x_w v_row_a v_t1 v_t2 \
         out_w v_tie v_ga1 v_ga2 v_gb1 v_gb2 v_row_b v_x2 v_out v_rep v_xcopy v_vrep v_vbp v_res \
-        v_b1 v_b2 v_b3 copy_wf diode_wf feed_wf bleed_ma load_ma drops x2_w
+        v_b1 v_b2 v_b3 copy_wf diode_wf feed_wf bleed_ma load_ma drops x2_w lo_pin
 
     # Cross-quad of switch halves: each switch's two halves on a diagonal, and the four halves
     # into each output about the quad's centre (the table at the top names them)
@@ -709,7 +712,7 @@ proc channel {ch} {
     set lo_v [expr {$v_t4r + 3.0 + $lo_half}]
     foreach {side sx} {p -1 n 1} {
         set cap [mim clo$ch$side $size(lo_c) [expr {$sx * ($lo_half + 1.0)}] $lo_v]
-        LB lo_${ch}_$side metal6 [expr {$sx * ($lo_half + 1.0) - 2.0}] [expr {$lo_v - 2.0}] [expr {$sx * ($lo_half + 1.0) + 2.0}] [expr {$lo_v + 2.0}]
+        LB $lo_pin($ch,$side) metal6 [expr {$sx * ($lo_half + 1.0) - 2.0}] [expr {$lo_v - 2.0}] [expr {$sx * ($lo_half + 1.0) + 2.0}] [expr {$lo_v + 2.0}]
         set gx [expr {$sx * (2.0 * $lo_half + 3.0)}]
         HW metal3 $gate_riser($side) $gx $v_b3 0.6
         SP 3 4 $gx $v_b3 0.3
