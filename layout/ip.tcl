@@ -264,19 +264,38 @@ foreach net {if_p if_n} {
     edge_port $net metal4 [expr {$x - 1.0}] [expr {$y - 0.5}] [expr {$x + 1.0}] $edge_top top
 }
 
-# LO and RF down from their capacitors' top plates on TopMetal1
-foreach net {lo_p lo_n rf} {
+# LO down from its capacitors' top plates on TopMetal1
+foreach net {lo_p lo_n} {
     lassign [at core $net] x y
     edge_port $net metal6 [expr {$x - 2.0}] $edge_bottom [expr {$x + 2.0}] $y bottom
 }
 
-# Coil terminals: gate and src to the left, rfb to the right
+# Coil terminals and RF on the left edge beside the transconductor, so that both coils sit
+# there with short leads, away from the LO and IF pins. The DC block lies at the core's far end,
+# so rf and rfb cross the core on TopMetal2, the metal with the least resistance and the least
+# capacitance to what lies under it, and pass under the rings on TopMetal1.
 lassign [at core gate] x y
 edge_port gate metal4 $edge_left 7.0 [expr {$x + 1.0}] 9.0 left
 lassign [at core src] x y
 edge_port src metal3 $edge_left 2.0 [expr {$x + 1.0}] 4.0 left
-lassign [at core rfb] x y
-edge_port rfb metal3 [expr {$x - 1.0}] [expr {$y - 0.6}] $edge_right [expr {$y + 0.6}] right
+
+set rf_w 3.0
+set rf_gap 2.0
+set rf_turn 1.0
+# rfb up from its stub at the DC block, kept 1.64 um from the block's TopMetal1 sheet
+lassign [at core rfb] x rfb_y
+set rfb_tap [expr {$x + 2.15}]
+stack 5 7 [expr {$rfb_tap - 1.0}] [expr {$rfb_y - 1.0}] [expr {$rfb_tap + 1.0}] [expr {$rfb_y + 1.0}]
+hwire metal7 [expr {$rf_turn - 1.45}] [expr {$rfb_tap + 1.45}] $rfb_y $rf_w
+# rf up from the sheet's left end, one gap above rfb
+set rf_y [expr {$rfb_y + $rf_w + $rf_gap}]
+set rf_tap [expr {$rfb_tap + 7.0}]
+stack 6 7 [expr {$rf_tap - 1.5}] [expr {$rf_y - 1.05}] [expr {$rf_tap + 1.5}] [expr {$rf_y + 1.05}]
+hwire metal7 [expr {$rf_turn - 1.45}] [expr {$rf_tap + 1.5}] $rf_y $rf_w
+foreach {net y} [list rfb $rfb_y rf $rf_y] {
+    stack 6 7 [expr {$rf_turn - 1.0}] [expr {$y - 1.05}] [expr {$rf_turn + 1.0}] [expr {$y + 1.05}]
+    edge_port $net metal6 $edge_left [expr {$y - $rf_w / 2.0}] [expr {$rf_turn + 1.45}] [expr {$y + $rf_w / 2.0}] left
+}
 
 # The bleed supply down to the bottom edge
 set bleed_x 40.0
