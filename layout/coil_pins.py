@@ -28,11 +28,12 @@ def numbers(words: list[str], count: int, line: int) -> list[float]:
         raise LefError(f"line {line}: {' '.join(words)} is not a list of numbers") from None
 
 
-def read(text: str) -> tuple[tuple[float, float, float, float], dict[str, list[tuple[float, ...]]]]:
-    """The macro's boundary and each pin's rectangles, in the LEF's own frame."""
+def read(text: str) -> tuple[str, tuple[float, float, float, float], dict[str, list[tuple[float, ...]]]]:
+    """The macro's name, its boundary and each pin's rectangles, in the LEF's own frame."""
     origin = None
     size = None
     macros = 0
+    macro = ""
     pins: dict[str, list[tuple[float, ...]]] = {}
     pin = None
     for number, raw in enumerate(text.splitlines(), 1):
@@ -43,6 +44,7 @@ def read(text: str) -> tuple[tuple[float, float, float, float], dict[str, list[t
         body = [word for word in words[1:] if word != ";"]
         if key == "MACRO":
             macros += 1
+            macro = body[0] if body else ""
         elif key == "ORIGIN":
             origin = numbers(body, 2, number)
         elif key == "SIZE":
@@ -80,7 +82,7 @@ def read(text: str) -> tuple[tuple[float, float, float, float], dict[str, list[t
     if size[0] <= 0 or size[1] <= 0:
         raise LefError(f"the macro's SIZE {size[0]} by {size[1]} is empty")
     left, bottom = (-origin[0], -origin[1]) if origin is not None else (0.0, 0.0)
-    return (left, bottom, left + size[0], bottom + size[1]), pins
+    return macro, (left, bottom, left + size[0], bottom + size[1]), pins
 
 
 def edges_of(shape: tuple[float, ...], boundary: tuple[float, float, float, float]) -> set[str]:
@@ -98,9 +100,33 @@ def edges_of(shape: tuple[float, ...], boundary: tuple[float, float, float, floa
     return touched
 
 
-def place(text: str) -> tuple[str, dict[str, tuple[float, float]], float]:
-    """The common edge, each pin's extent along it, and the span from the first pin to the last."""
-    boundary, pins = read(text)
+def subcircuit_ports(text: str) -> dict[str, list[str]]:
+    """Each subcircuit of a SPICE netlist with its ports, continuation lines joined."""
+    ports = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt":
+            continue
+        for following in lines[index + 1:]:
+            if not following.startswith("+"):
+                break
+            words += following[1:].split()
+        ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def place(text: str, netlist: str | None = None) -> tuple[str, dict[str, tuple[float, float]], float]:
+    """The common edge, each pin's extent along it, and the span from the first pin to the last.
+    With a netlist, the macro must be one of its subcircuits and each pin one of that one's ports."""
+    macro, boundary, pins = read(text)
+    if netlist is not None:
+        ports = subcircuit_ports(netlist)
+        if macro.lower() not in ports:
+            raise LefError(f"the netlist defines no subcircuit {macro}, the LEF's macro")
+        for name in PINS:
+            if name not in ports[macro.lower()]:
+                raise LefError(f"{name} is not a port of subcircuit {macro} in the netlist")
     edge_of = {}
     extent = {}
     for name in PINS:
@@ -130,17 +156,19 @@ def place(text: str) -> tuple[str, dict[str, tuple[float, float]], float]:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 2:
-        print("usage: coil_pins.py IP.lef", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: coil_pins.py IP.lef [NETLIST.spice]", file=sys.stderr)
         return 2
+    texts = []
+    for path in map(Path, argv[1:]):
+        try:
+            texts.append(path.read_text())
+        except (OSError, UnicodeDecodeError) as error:
+            print(f"coil_pins: {path} can't be read: {error}", file=sys.stderr)
+            return 1
     path = Path(argv[1])
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        print(f"coil_pins: {path} can't be read: {error}", file=sys.stderr)
-        return 1
-    try:
-        edge, extent, span = place(text)
+        edge, extent, span = place(texts[0], texts[1] if len(texts) == 2 else None)
     except LefError as error:
         print(f"coil_pins: {path}: {error}", file=sys.stderr)
         return 1

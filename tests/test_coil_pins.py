@@ -10,8 +10,8 @@ import coil_pins  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
-def run(capsys, path):
-    status = coil_pins.main(["coil_pins.py", str(path)])
+def run(capsys, *paths):
+    status = coil_pins.main(["coil_pins.py", *map(str, paths)])
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
@@ -82,3 +82,27 @@ def test_two_macros_fail():
     text = (CASES / "coil_pins_good.lef").read_text()
     with pytest.raises(coil_pins.LefError, match="2 macros"):
         coil_pins.place(text + "MACRO other\nEND other\n")
+
+
+def test_pins_are_ports_of_the_netlists_subcircuit(tmp_path, capsys):
+    netlist = tmp_path / "ip.spice"
+    netlist.write_text(".subckt ip vdd vss rf rfb\n+ gate src\nr1 rf rfb 1\n.ends\n")
+    status, out, _ = run(capsys, CASES / "coil_pins_good.lef", netlist)
+    assert status == 0
+    assert "span_um = 37.905" in out
+
+
+def test_pin_that_the_subcircuit_lacks_fails(tmp_path, capsys):
+    netlist = tmp_path / "ip.spice"
+    netlist.write_text(".subckt ip vdd vss rf rfb gate\n.ends\n")
+    status, _, err = run(capsys, CASES / "coil_pins_good.lef", netlist)
+    assert status == 1
+    assert "src is not a port of subcircuit ip" in err
+
+
+def test_netlist_of_another_cell_fails(tmp_path, capsys):
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(".subckt bias vdd vss rf rfb gate src\n.ends\n")
+    status, _, err = run(capsys, CASES / "coil_pins_good.lef", netlist)
+    assert status == 1
+    assert "no subcircuit ip" in err
