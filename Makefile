@@ -230,3 +230,19 @@ layout-picture: build/layout/core.gds build/layout/ip.gds $(PACKAGES)
 
 clean:
 	rm -rf build
+
+# Coil-lead budget on the IP's extraction, outside CI: S11 and conversion gain with each coil
+# lead (rfb to Lg, Lg to gate, src to Ls) at COIL_LEAD_STEPS times 0.2 nH and 40 fF.
+# `make -j2 coil-leads` runs two corners side by side, one ngspice each.
+COIL_LEAD_CORNERS := tt ss_cold ff_hot
+COIL_LEAD_STEPS ?= 0,1,2.5,5
+.PHONY: coil-leads
+
+coil-leads: $(COIL_LEAD_CORNERS:%=build/coil_leads/%.log)
+	python3 leads/table.py build/coil_leads
+
+build/coil_leads/%.log: layout $(PACKAGES)
+	@mkdir -p $(@D)
+	signoff sim leads/ip.toml s11 conversion --corner $* --samples 0 -j 1 --at lead=$(COIL_LEAD_STEPS) \
+	  --out build/coil_leads/$* > $@.part 2>&1 || { cat $@.part; echo "coil leads at $*: run failed"; exit 1; }
+	@mv $@.part $@
