@@ -232,17 +232,21 @@ clean:
 	rm -rf build
 
 # Coil-lead budget on the IP's extraction, outside CI: S11 and conversion gain with each coil
-# lead (rfb to Lg, Lg to gate, src to Ls) at COIL_LEAD_STEPS times 0.2 nH and 40 fF.
+# lead (rfb to Lg, Lg to gate, src to Ls) at COIL_LEAD_STEPS times 0.2 nH and 40 fF, and with
+# COIL_LEAD_ABSORBED=1 the coils made smaller by their leads' inductance.
 # `make -j2 coil-leads` runs two corners side by side, one ngspice each.
 COIL_LEAD_CORNERS := tt ss_cold ff_hot
 COIL_LEAD_STEPS ?= 0,1,2.5,5
+COIL_LEAD_ABSORBED ?= 0
+COIL_LEAD_OUT := build/coil_leads$(if $(filter 1,$(COIL_LEAD_ABSORBED)),_absorbed)
 .PHONY: coil-leads
 
-coil-leads: $(COIL_LEAD_CORNERS:%=build/coil_leads/%.log)
-	python3 leads/table.py build/coil_leads
+coil-leads: $(COIL_LEAD_CORNERS:%=$(COIL_LEAD_OUT)/%.log)
+	python3 leads/table.py $(COIL_LEAD_OUT)
 
-build/coil_leads/%.log: layout $(PACKAGES)
+$(COIL_LEAD_OUT)/%.log: layout $(PACKAGES)
 	@mkdir -p $(@D)
 	signoff sim leads/ip.toml s11 conversion --corner $* --samples 0 -j 1 --at lead=$(COIL_LEAD_STEPS) \
-	  --out build/coil_leads/$* > $@.part 2>&1 || { cat $@.part; echo "coil leads at $*: run failed"; exit 1; }
+	  $(if $(filter 1,$(COIL_LEAD_ABSORBED)),--at absorbed=1) --out $(COIL_LEAD_OUT)/$* > $@.part 2>&1 \
+	  || { cat $@.part; echo "coil leads at $*: run failed"; exit 1; }
 	@mv $@.part $@

@@ -18,8 +18,8 @@ vlon elo_n 0 sin(0 -0.2 {f_lo})
 rlop elo_p lo_p 50
 rlon elo_n lo_n 50
 
-.param lead=0
-xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer_leads lead={lead}
+.param lead=0 absorbed=0
+xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer_leads lead={lead} absorbed={absorbed}
 
 * next stage
 rload_p if_p 0 10k

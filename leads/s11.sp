@@ -12,8 +12,8 @@ rrf emf rf 50
 rlop lo_p 0 50
 rlon lo_n 0 50
 
-.param lead=0
-xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer_leads lead={lead}
+.param lead=0 absorbed=0
+xdut vdd 0 rf lo_p lo_n if_p if_n 0 0 downmixer_leads lead={lead} absorbed={absorbed}
 
 rload_p if_p 0 10k
 cload_p if_p 0 200f

@@ -14,7 +14,7 @@ FIGURES = (("s11", "s11_db", "S11", "{:.1f}"),
            ("conversion", "gain_db", "Gain", "{:.2f}"))
 LOGS = ("run.log", "post.log")
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-RUN = re.compile(r"^(\w+?)_lead_([0-9.]+)$")
+RUN = re.compile(r"^(\w+?)(?:_absorbed_[0-9.]+)?_lead_([0-9.]+)$")
 
 
 def figures_of(folder: Path) -> dict[str, float]:
