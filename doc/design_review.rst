@@ -10,8 +10,8 @@ rows 23 to 27 from a review of the corner, layout and model steps, rows 28 to 30
 model's first runs, rows 31 to 37 from a review of the drawn core, its extraction and the
 model, with device runs of the kit's model and runs of the project's decks at corners outside CI,
 rows 38 to 47 from drawing the bias and the buffer and assembling the IP, rows 48 to 60
-from building the I/Q pair on transistors, and rows 61 to 64 from the IP's integration views, a
-transistor two-tone beside the model and the droop at the crossings. Rows 48 to 58 answer rows 23 to 33 of the plan's review
+from building the I/Q pair on transistors, rows 61 to 64 from the IP's integration views, a
+transistor two-tone beside the model and the droop at the crossings, and row 65 from an integrator's reading of the IP's abstract. Rows 48 to 58 answer rows 23 to 33 of the plan's review
 of the pair, in the same order.
 
 Figures in rows 1 to 15 are from the first circuit's schematic, in the sign-off run ``signoff run
@@ -608,3 +608,21 @@ are not kept in the project.
      - ``make -j4 crossings`` and the sign-off run on commit 0de5db9 (Crossings document, "IF
        droop change and the model's phasor fit"); the attempts in Design failures, "IF droop close
        to its row at the hot crossings with wcs passives".
+   * - 65
+     - The IP put rf on its bottom edge, rfb on its right and gate and src on its left, 339 um
+       from rfb, so the gate coil beside the IP needed a lead across it, past the LO or IF pins.
+       A scratch run with 40 fF from gate to vss took the in-band S11 from -19.7 to -17.3 dB at
+       tt and from -16.4 to -14.5 dB at ss_cold, and moved the best match down by 33 MHz. This
+       is row 44 of the fifth review (Design review of the architecture plan, "Findings of the
+       fifth review").
+     - minor
+     - rf, rfb, gate and src leave together on the left edge beside the transconductor, within
+       37.9 um. The DC block lies at the core's far end, so rf and rfb cross the core on
+       TopMetal2, which adds 33.5 fF to each, and gate and src keep their short routes. The IP
+       keeps its size, 339.1 um by 251.9 um. The datasheet's Coil leads section gives S11 and gain
+       with a stated lead at each coil.
+     - The ``coil_pins`` bench and ``coil_pin_span`` row of ``signoff run signoff/ip.toml`` on
+       commit d79eb19. ``layout/coil_pins.py`` reads the built LEF and fails on a missing pin,
+       an unreadable LEF or pins on different edges, and the row holds their span within 60 um.
+       Its pytest cases are in ``tests/test_coil_pins.py``. The lead budget is from ``make -j2
+       coil-leads`` on commit f496cc7 (Datasheet, "Coil leads").

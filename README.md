@@ -136,16 +136,16 @@ The whole IP is drawn. `layout/core.tcl`, `layout/bias.tcl` and `layout/buffer.t
 
 ![The drawn IP, from build/layout/ip.gds](doc/ip_layout.png)
 
-The core sits at the bottom. The bias lies above its left part, turned by 180 degrees so that its trim pins face the IP's top edge and its outputs face the core, and the buffer lies above the core's right end. A 10 um channel between the core and the two upper blocks carries the nets between blocks. out_p and out_n leave the pair's output tracks at the same level and run to the buffer's inputs on Metal5 with the same turns and lengths within 2.5 um. vgm, vbp and vbn run on Metal4 and drop into the bias through columns that its own wiring leaves free. Two TopMetal2 rings 4 um wide, vdd inside and vss outside, enclose the blocks, each block's supplies reach them through via stacks and TopMetal2 straps, and a vss strap passes under the vdd ring on TopMetal1. Every port leaves the IP at an edge on a lower metal, under the rings. The gate and source coils stay outside the IP, so rfb, gate and src are its pins.
+The core sits at the bottom. The bias lies above its left part, turned by 180 degrees so that its trim pins face the IP's top edge and its outputs face the core, and the buffer lies above the core's right end. A 10 um channel between the core and the two upper blocks carries the nets between blocks. out_p and out_n leave the pair's output tracks at the same level and run to the buffer's inputs on Metal5 with the same turns and lengths within 2.5 um. vgm, vbp and vbn run on Metal4 and drop into the bias through columns that its own wiring leaves free. Two TopMetal2 rings 4 um wide, vdd inside and vss outside, enclose the blocks, each block's supplies reach them through via stacks and TopMetal2 straps, and a vss strap passes under the vdd ring on TopMetal1. Every port leaves the IP at an edge on a lower metal, under the rings. The gate and source coils stay outside the IP, so rfb, gate and src are its pins. They and rf leave together on the left edge beside the transconductor, within 37.9 um, so that both coils can sit beside that edge with short leads, away from the LO pins on the bottom edge and the IF and trim pins on the top. The DC block lies at the core's far end, so rf and rfb cross the core side by side on TopMetal2, 3 um wide and 2 um apart, and pass under the rings on TopMetal1.
 
 | Block | Size | Largest N+ to tie distance | Pairs within | From |
 |---|---|---|---|---|
 | core | 309.1 um by 138.5 um | 12.40 um | 0.23 % (gate, out, lo) | `signoff run signoff/core.toml` |
 | bias | 221.2 um by 72.3 um | 4.77 um | | `signoff run signoff/bias.toml` |
 | buffer | 71.0 um by 62.3 um | 6.00 um | 0.00 % (in, gate, if) | `signoff run signoff/buffer.toml` |
-| IP | 339.1 um by 251.9 um (85,407 um2) | 12.40 um | 0.37 % (out_p, out_n) | `signoff run signoff/ip.toml` |
+| IP | 339.1 um by 251.9 um (85,407 um2) | 12.40 um | 0.38 % (out_p, out_n) | `signoff run signoff/ip.toml` on commit d79eb19 |
 
-The figures are from each configuration's run on commit 2c3175b, the circuit of the sign-off run above. The limit of the tie distance is 20 um and that of the pairs 2 %. Each configuration shows zero DRC errors (the kit's deck with the recommended rules) and an LVS match.
+The block figures are from each configuration's run on commit 2c3175b, the circuit of the sign-off run above, and the IP's from its run on commit d79eb19, the same blocks with rf and rfb moved to the left edge. The limit of the tie distance is 20 um and that of the pairs 2 %. Each configuration shows zero DRC errors (the kit's deck with the recommended rules) and an LVS match.
 
 **Bias.** The beta multiplier's pair is drawn as dummy, M2, M1, M2, M2, M1, M2, dummy in one row, common-centroid, with every dummy terminal on vss. The PMOS mirrors on pgate are interdigitated as M15, M3, M4, M15, M11, M15, M4, M3, M15, mirrored about M11, and M14 and M18 are interleaved as single fingers. Each replica (M12 and M13 for vbn and vbp, M19 and M20 for the switch gates, M16, M17 and R4 for vgm) sits beside the devices it copies. The reference resistor R1 and the trim segments R2 and R3 are one rsil run, with the trim switches M5 and M6 at its taps. The start-up devices and their capacitor sit at the far end from the reference pair, and neither MIM lies over active area.
 
@@ -156,14 +156,25 @@ The figures are from each configuration's run on commit 2c3175b, the circuit of 
 | Net | In the IP (fF) | Added by the assembly (fF) |
 |---|---|---|
 | vgm | 98.02 | 7.48 |
-| vbp | 90.46 | 16.96 |
+| vbp | 90.64 | 17.15 |
 | vbn | 48.05 | 6.67 |
-| out_p | 176.70 | 9.72 |
-| out_n | 177.36 | 10.71 |
-| vdd | 300.41 | 127.83 |
-| vss | 1044.11 | 167.68 |
+| out_p | 177.21 | 10.23 |
+| out_n | 177.89 | 11.23 |
+| vdd | 300.92 | 128.34 |
+| vss | 1063.35 | 186.92 |
 
-The figures are from the `block_wiring` bench of `signoff run signoff/ip.toml` on commit 2c3175b. The IP's configuration holds out_p and out_n within 2 % of each other and meets conv_gain with the IP extracted as one netlist, 16.16, 15.89 and 15.48 dB at tt, ss_cold and ff_hot, within 0.02 dB of the blocks extracted one by one.
+The figures are from the `block_wiring` bench of `signoff run signoff/ip.toml` on commit d79eb19. The IP's configuration holds out_p and out_n within 2 % of each other and meets conv_gain with the IP extracted as one netlist, 16.15, 15.88 and 15.47 dB at tt, ss_cold and ff_hot, 0.01 dB under the layout with rf on the bottom edge and rfb on the right (16.16, 15.89 and 15.48 dB on commit 2c3175b).
+
+The routes to the left edge add wiring at rf and rfb, and none at gate and src. The table sets each net's capacitance in the IP's extraction against the core's own, for the layout before (commit 54cd3d8, whose `layout/ip.tcl` was built and extracted in a scratch folder) and after (commit d79eb19). With the IP extracted as one netlist and no coil leads, S11 at tt moved from -19.63 to -19.53 dB (`signoff sim leads/ip.toml s11 --corner tt --at lead=0`, with `-D ip_extracted=` the scratch extraction for the layout before).
+
+| Net | In the core (fF) | Added before (fF) | Added now (fF) |
+|---|---|---|---|
+| rf | 29.08 | 4.45 | 33.47 |
+| rfb | 72.27 | 5.61 | 33.46 |
+| gate | 12.27 | 2.16 | 2.16 |
+| src | 30.07 | 2.45 | 2.45 |
+
+Of the 29 fF more at each of rf and rfb, 17 fF lies between the two lines, across the 6 pF DC block, and most of the rest goes to vss. rfb couples 0.95 and 0.67 fF to out_p and out_n, where it coupled 0.52 and 0.22 fF before, and rf 0.08 fF to each.
 
 ![The drawn core, from build/layout/core.gds](doc/layout.png)
 
@@ -196,8 +207,8 @@ The IP's pins, in the order of the `ip` subcircuit in `netlist/ip.spice`. Places
 | vdd | supply | 1.2 V nominal, 1.08 to 1.32 V | TopMetal2 ring, inner |
 | vss | supply | ground | TopMetal2 ring, outer |
 | vdd_bleed | supply | the bleed source's own supply, to be joined to vdd; it carries about 1.8 mA and lets a test chip read the bleed current | Metal4, bottom edge at x = 54.5 um |
-| rf | input | RF from a 50 Ohm source, DC blocked on chip by about 6 pF | TopMetal1, bottom edge at x = 292.4 um |
-| rfb | coil | DC-blocked RF, to the gate coil's first terminal (5.64 nH, Q of 8) | Metal3, right edge at y = 98.5 um |
+| rf | input | RF from a 50 Ohm source, DC blocked on chip by about 6 pF | TopMetal1, left edge at y = 103.5 um |
+| rfb | coil | DC-blocked RF, to the gate coil's first terminal (5.64 nH, Q of 8) | TopMetal1, left edge at y = 98.5 um |
 | gate | coil | the transconductor's gate, to the gate coil's second terminal | Metal4, left edge at y = 73.1 um |
 | src | coil | the transconductor's source, to the source coil (1.16 nH, Q of 8) whose other end is vss | Metal3, left edge at y = 68.1 um |
 | lo_p, lo_n | input | 2.30 GHz differential LO, 400 mV peak EMF from 100 Ohm, AC coupled on chip by 3 pF per side | TopMetal1, bottom edge at x = 98.9 and 148.0 um |
@@ -206,7 +217,7 @@ The IP's pins, in the order of the `ip` subcircuit in `netlist/ip.spice`. Places
 
 The whole mixer, `downmixer` in `netlist/downmixer.spice`, joins vdd_bleed to vdd and puts the two coils around the IP, so its pins are vdd, vss, rf, lo_p, lo_n, if_p, if_n, trim0 and trim1.
 
-An integrator places the IP from its abstract, `build/lef/ip.lef`, which `make layout` has Magic write from the built layout (`layout/ip_lef.tcl`). Each pin lies on its label's metal at the places above, vdd and vss on the whole of their rings, and everything else in the layout is obstruction, over the layout's 339.09 um by 251.87 um. `signoff/ip.toml` names it under `lef`, so the sign-off run checks its size, its pins and that no metal lies outside a pin or an obstruction. The LEF is a build product and is not committed. The xschem symbols `symbols/ip.sym` and `symbols/downmixer.sym` carry the pins of the `ip` and `downmixer` subcircuits in the same order, grouped as the table groups them, and each instance calls the subcircuit by name, so the schematic that uses one includes `netlist/ip.spice` or `netlist/downmixer.spice`. `tests/test_symbols.py` netlists a schematic with each symbol and checks the order of the call's nodes against the subcircuit.
+An integrator places the IP from its abstract, `build/lef/ip.lef`, which `make layout` has Magic write from the built layout (`layout/ip_lef.tcl`). Each pin lies on its label's metal at the places above, vdd and vss on the whole of their rings, and everything else in the layout is obstruction, over the layout's 339.09 um by 251.87 um. `signoff/ip.toml` names it under `lef`, so the sign-off run checks its size, its pins and that no metal lies outside a pin or an obstruction. The LEF is a build product and is not committed. The configuration's `coil_pins` bench (`layout/coil_pins.py`) reads the same LEF, prints the edge that rf, rfb, gate and src leave on and their span along it, and fails on a missing pin, an unreadable LEF or pins on different edges. Its row holds the span within 60 um, a quarter of the gate coil's estimated 230 um, so that each coil lead stays near 0.06 nH and 10 fF. The datasheet's Coil leads section gives S11 and gain with a stated lead at each coil, from `make -j2 coil-leads` outside CI. The xschem symbols `symbols/ip.sym` and `symbols/downmixer.sym` carry the pins of the `ip` and `downmixer` subcircuits in the same order, grouped as the table groups them, and each instance calls the subcircuit by name, so the schematic that uses one includes `netlist/ip.spice` or `netlist/downmixer.spice`. `tests/test_symbols.py` netlists a schematic with each symbol and checks the order of the call's nodes against the subcircuit.
 
 ## Operating point
 

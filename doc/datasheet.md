@@ -15,8 +15,8 @@ The IP's pins, in the order of the `ip` subcircuit in `netlist/ip.spice`, which 
 | vdd | supply | 1.2 V nominal, 1.08 to 1.32 V | TopMetal2 ring, inner |
 | vss | supply | ground | TopMetal2 ring, outer |
 | vdd_bleed | supply | the bleed source's own supply, about 1.8 mA, to be joined to vdd | Metal4, bottom edge at x = 54.5 um |
-| rf | input | RF from a 50 Ohm source, DC blocked on chip by about 6 pF | TopMetal1, bottom edge at x = 292.4 um |
-| rfb | coil | DC-blocked RF, to the 5.64 nH gate coil | Metal3, right edge at y = 98.5 um |
+| rf | input | RF from a 50 Ohm source, DC blocked on chip by about 6 pF | TopMetal1, left edge at y = 103.5 um |
+| rfb | coil | DC-blocked RF, to the 5.64 nH gate coil | TopMetal1, left edge at y = 98.5 um |
 | gate | coil | the transconductor's gate, to the gate coil's other end | Metal4, left edge at y = 73.1 um |
 | src | coil | the transconductor's source, to the 1.16 nH source coil whose other end is vss | Metal3, left edge at y = 68.1 um |
 | lo_p, lo_n | input | 2.30 GHz differential LO, AC coupled on chip by 3 pF per side | TopMetal1, bottom edge at x = 98.9 and 148.0 um |
@@ -26,6 +26,44 @@ The IP's pins, in the order of the `ip` subcircuit in `netlist/ip.spice`, which 
 The abstract for placement is `build/lef/ip.lef`, which `make layout` has Magic write from the built layout. It is 339.09 um by 251.87 um, each pin lies on its label's metal at the place above, vdd and vss take their whole rings, and the rest of the layout is obstruction. The sign-off run `signoff run signoff/ip.toml` checks it against the layout.
 
 Every figure in this datasheet is taken at the default trim code. The IF outputs sit at the follower's DC level, so the next stage must accept that common mode or be AC coupled.
+
+## Coil leads
+
+rf, rfb, gate and src leave the IP together on its left edge beside the transconductor, so that both coils can sit beside that edge with short leads, away from the LO pins on the bottom edge and the IF and trim pins on the top. The DC block lies at the far end of the core, so rf and rfb cross the IP on TopMetal2, which adds 33.5 fF to each, while gate and src keep their short routes.
+
+| Pin | Metal | Place on the left edge, from the IP's lower-left corner |
+|---|---|---|
+| rf | TopMetal1 | y = 102.0 to 105.0 um |
+| rfb | TopMetal1 | y = 97.0 to 100.0 um |
+| gate | Metal4 | y = 72.1 to 74.1 um |
+| src | Metal3 | y = 67.1 to 69.1 um |
+
+The four pins span 37.9 um. `signoff run signoff/ip.toml` on commit d79eb19 reads them from the built LEF and holds them on one edge within 60 um, a quarter of the gate coil's estimated 230 um.
+
+A lead between a coil and its pin adds inductance in series with the coil and capacitance to ground. The table gives S11, worst in band, and conversion gain with the same lead in each of the three coil leads (rfb to Lg, Lg to gate, src to Ls). Each lead is a lossless inductance with its capacitance to vss split between its ends. The IP is simulated from its own extraction, so every block and the wiring between them are extracted. The figures are from `make -j2 coil-leads` on commit 43cf99d, with the coils at their nominal 5.64 nH and 1.16 nH.
+
+| Lead, each (nH, fF) | S11 tt (dB) | S11 ss_cold (dB) | S11 ff_hot (dB) | Gain tt (dB) | Gain ss_cold (dB) | Gain ff_hot (dB) |
+|---|---|---|---|---|---|---|
+| none | -19.5 | -16.9 | -14.9 | 16.15 | 15.88 | 15.47 |
+| 0.2, 40 | -18.3 | -14.3 | -21.4 | 15.08 | 14.54 | 14.77 |
+| 0.5, 100 | -13.4 | -11.2 | -16.5 | 13.35 | 12.64 | 13.27 |
+| 1.0, 200 | -9.7 | -8.6 | -11.0 | 10.94 | 10.19 | 10.86 |
+
+With the coils at their nominal values, S11 stays under -8 dB at every corner up to 1 nH and 200 fF a lead, with only 0.6 dB to spare at ss_cold, and under -11 dB, 3 dB inside the row, up to 0.5 nH and 100 fF. The gain sets the tighter bound. The first step costs 0.7 to 1.4 dB, and 0.5 nH and 100 fF a lead leave 12.64 dB at ss_cold against the 12 dB row. The crossings, whose lowest gain is 1.7 dB under ss_cold's, were not run with leads.
+
+The gain is lost in the source lead, whose inductance adds to Ls and raises the degeneration. Scratch copies of the decks on commit f496cc7 (not kept) put the first step in one lead group at a time. With the source lead alone the gain at tt was 15.17 dB and S11 -26.6 dB. With the two gate-coil leads alone the gain was 16.04 and 15.46 dB and S11 -16.5 and -13.5 dB at tt and ss_cold.
+
+An integrator who knows the leads takes their inductance off the coils, the gate coil by both of its leads and the source coil by its one. The table repeats the runs with the coils made that much smaller, from `make -j2 coil-leads COIL_LEAD_ABSORBED=1` on commit 43cf99d.
+
+| Lead, each (nH, fF) | S11 tt (dB) | S11 ss_cold (dB) | S11 ff_hot (dB) | Gain tt (dB) | Gain ss_cold (dB) | Gain ff_hot (dB) |
+|---|---|---|---|---|---|---|
+| 0.2, 40 | -18.0 | -15.2 | -14.6 | 16.40 | 16.02 | 15.83 |
+| 0.5, 100 | -15.3 | -13.3 | -13.5 | 16.72 | 16.18 | 16.32 |
+| 1.0, 200 | -12.2 | -11.1 | -11.3 | 17.13 | 16.39 | 16.96 |
+
+Then the lead capacitance alone moves the match, and S11 stays 3 dB inside the row up to 1 nH and 200 fF a lead at every corner. The gain rises, partly because the model's coils keep their Q of 8, so a smaller coil has less loss, while the leads have none. The supply current rises with it (5.35 mA at tt with 1 nH taken off the source coil, against 5.21 mA), since the source coil's resistance carries the transconductor's current.
+
+So the budget is 0.2 nH and 40 fF a lead with the coils at their nominal values, which costs at most 1.4 dB of gain, and 0.5 nH and 100 fF a lead with the leads' inductance taken off the coils, which keeps S11 under -13.3 dB and the gain at 16.18 dB or more at every corner. The source lead matters most and should be the shortest.
 
 ## Operating conditions
 
@@ -194,9 +232,9 @@ Each plot is drawn by `doc/datasheet_plots.py` (`make plots`) from the sign-off 
 | core | 309.1 um by 138.5 um | 12.40 um | 0.23 % | `signoff run signoff/core.toml` on commit 2c3175b |
 | bias | 221.2 um by 72.3 um | 4.77 um | | `signoff run signoff/bias.toml`, same commit |
 | buffer | 71.0 um by 62.3 um | 6.00 um | 0.00 % | `signoff run signoff/buffer.toml`, same commit |
-| IP | 339.1 um by 251.9 um (85,407 um2) | 12.40 um | 0.37 % (out_p and out_n) | `signoff run signoff/ip.toml`, same commit |
+| IP | 339.1 um by 251.9 um (85,407 um2) | 12.40 um | 0.38 % (out_p and out_n) | `signoff run signoff/ip.toml` on commit d79eb19 |
 
-The tie distance's limit is 20 um and the differential nets' 2 %. Every configuration shows zero DRC errors in the kit's deck with the recommended rules and an LVS match. The core's switching pair is common-centroid with dummies at both ends, its gate lines and output tracks swap level at its centre so that both sides see the same wiring, and the loads are interdigitated rsil segments. The bias's reference pair is common-centroid with dummies, its PMOS mirrors are interdigitated, and its reference resistor and trim segments are one rsil run. The buffer's two halves are mirror images. The IP joins the blocks with straight wires and two TopMetal2 supply rings, vdd inside and vss outside. Commit 2c3175b is the circuit of the sign-off run above. With the IP extracted as one netlist the conversion gain is 16.16, 15.89 and 15.48 dB at tt, ss_cold and ff_hot, within 0.02 dB of the blocks extracted one by one. The nominal IF offset at tt is 0.018 mV.
+The tie distance's limit is 20 um and the differential nets' 2 %. Every configuration shows zero DRC errors in the kit's deck with the recommended rules and an LVS match. The core's switching pair is common-centroid with dummies at both ends, its gate lines and output tracks swap level at its centre so that both sides see the same wiring, and the loads are interdigitated rsil segments. The bias's reference pair is common-centroid with dummies, its PMOS mirrors are interdigitated, and its reference resistor and trim segments are one rsil run. The buffer's two halves are mirror images. The IP joins the blocks with straight wires and two TopMetal2 supply rings, vdd inside and vss outside. Commit 2c3175b is the circuit of the sign-off run above, and commit d79eb19 the same blocks with the IP's rf and rfb pins moved to its left edge (Coil leads). With the IP extracted as one netlist the conversion gain is 16.15, 15.88 and 15.47 dB at tt, ss_cold and ff_hot, within 0.02 dB of the blocks extracted one by one. The nominal IF offset at tt is 0.018 mV.
 
 ## Schematic and extracted figures
 
