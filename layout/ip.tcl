@@ -279,8 +279,11 @@ edge_port gate metal4 $edge_left 7.0 [expr {$x + 1.0}] 9.0 left
 lassign [at core src] x y
 edge_port src metal3 $edge_left 2.0 [expr {$x + 1.0}] 4.0 left
 
+# about 1.4 Ohm over the core's length
 set rf_w 3.0
+# TopMetal2 keeps 1.64 um
 set rf_gap 2.0
+# where both drop to TopMetal1, 3 um inside the vdd ring
 set rf_turn 1.0
 # rfb up from its stub at the DC block, kept 1.64 um from the block's TopMetal1 sheet
 lassign [at core rfb] x rfb_y
