@@ -165,7 +165,7 @@ The block figures are from each configuration's run on commit 2c3175b, the circu
 
 The figures are from the `block_wiring` bench of `signoff run signoff/ip.toml` on commit d79eb19. The IP's configuration holds out_p and out_n within 2 % of each other and meets conv_gain with the IP extracted as one netlist, 16.15, 15.88 and 15.47 dB at tt, ss_cold and ff_hot, 0.01 dB under the layout with rf on the bottom edge and rfb on the right (16.16, 15.89 and 15.48 dB on commit 2c3175b).
 
-The routes to the left edge add wiring at rf and rfb, and none at gate and src. The table sets each net's capacitance in the IP's extraction against the core's own, for the layout before (commit 54cd3d8, whose `layout/ip.tcl` was built and extracted in a scratch folder) and after (commit d79eb19). With the IP extracted as one netlist and no coil leads, S11 at tt moved from -19.63 to -19.53 dB (`signoff sim leads/ip.toml s11 --corner tt --at lead=0`, with `-D ip_extracted=` the scratch extraction for the layout before).
+The routes to the left edge add wiring at rf and rfb, and none at gate and src. The table sets each net's capacitance in the IP's extraction against the core's own, for the layout before (commit 54cd3d8, whose `layout/ip.tcl` was built and extracted in a scratch folder) and after (commit d79eb19). With the IP extracted as one netlist and no coil leads, S11 at tt moved from -19.63 to -19.53 dB (`signoff sim leads/ip.toml s11 --corner tt --at lead=0` on commit f496cc7, with `-D ip_extracted=PATH` naming the scratch extraction for the layout before).
 
 | Net | In the core (fF) | Added before (fF) | Added now (fF) |
 |---|---|---|---|
