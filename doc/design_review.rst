@@ -625,4 +625,4 @@ are not kept in the project.
        commit d79eb19. ``layout/coil_pins.py`` reads the built LEF and fails on a missing pin,
        an unreadable LEF or pins on different edges, and the row holds their span within 60 um.
        Its pytest cases are in ``tests/test_coil_pins.py``. The lead budget is from ``make -j2
-       coil-leads`` on commit f496cc7 (Datasheet, "Coil leads").
+       coil-leads`` on commit 43cf99d (Datasheet, "Coil leads").
