@@ -222,3 +222,15 @@ A transistor two-tone (bench `two_tone`, tones at 2.400 and 2.410 GHz, on the ci
 With the quads' switches at 152 um, the worst phase error of the pair's 30 CI samples was 1.75 degrees and of 300 samples 1.85 degrees, against the 2 degree row. The transconductor halves' DC mismatch moves each X node's switch current, and the X node divides its RF current between the switches' conductance and its own capacitance, so switch current turns into I/Q phase. Drawing adds capacitance at X (the restored fringe of two switches, about 30 fF each at 152 um, and the routes), and the design review's run of the same 30 samples with 60 fF added at each X node gave 2.35 degrees.
 
 The phase-step block run (`make iq-phase-budget`, benches/iq_phase_step.sp) steps both Q X nodes' switch current by 1% with capacitance added at every X node. At tt on the schematic leaves the 152 um switches moved the phase 0.148, 0.174, 0.199 and 0.229 degree per percent with 0, 30, 60 and 100 fF added (the former quad in a scratch copy of the pair's schematic configuration, commit 0e7252d). In a switch pair at 0.43 mA the conductance barely falls with width while the capacitance does, so the switches were narrowed first. Scratch runs at tt with 2% steps and 30 and 60 fF added (commit 54cd3d8, outside CI) gave 0.119 and 0.142 degree per percent at 104 um, 0.099 and 0.121 at 76 um, 0.087 and 0.108 at 56 um and 0.078 and 0.100 at 40 um, and at ss_cold and ff_hot the 40 um pair lost 0.2 and 0.5 dB of gain against 0.05 and 0.23 dB at 56 um. The switches are now 56 um in 28 fingers and the replica's copy 22 um in 11, which keeps its density ratio to the switches. With 60 fF added at each X node, 30 samples gave a worst phase error of 1.30 degrees (sigma 0.44) and a worst image rejection of 38.4 dB, (scratch runs on commit 54cd3d8, outside CI), where the design review's run with 152 um gave 2.35 degrees and 33.3 dB (Design review, row 38). On the schematic leaves alone the sign-off run of the pair on commit 0e7252d gives 0.76 degree and 42.7 dB worst of 30.
+
+## Coil pin check refused as a command bench
+
+The first coil pin check read only the IP's LEF, and signoff refused the bench because its figures were not the circuit's. The script now also reads the netlist that signoff passes and checks that the LEF's macro is the `ip` subcircuit there and that rf, rfb, gate and src are among its ports.
+
+## Coil lead named like its parameter
+
+The coil-lead decks first had a subcircuit and a parameter both named `lead`, and ngspice stopped with "Undefined parameter [lead]". The subcircuit is now `coil_lead`.
+
+## Source-coil lead cost a decibel of gain
+
+With 0.2 nH and 40 fF in each coil lead, the gain at tt fell 1.07 dB, and 0.98 dB of that came with the source coil's lead alone (scratch copies of the coil-lead decks on commit 43cf99d, every block extracted). The lead adds to Ls and raises the degeneration. The datasheet's budget therefore takes each lead's inductance off its coil (`make coil-leads COIL_LEAD_ABSORBED=1`) and asks for the shortest source lead.
