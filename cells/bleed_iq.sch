@@ -16,4 +16,7 @@ T {0.9 mA, 40 fingers of the vbp diode's 1 um, leaves 0.86 mA through the quad f
 C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=x}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=vdd}
-T {wire load} 210 50 0 0 0.2 0.2 {}
+T {wire loads, x 5 of its 41 fF and a quarter of vbp's 93 fF in the drawn iq_core} 210 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C2 model=cparasitic C=23f spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=vbp}
+C {lab_pin.sym} 300 30 0 0 {name=l8 lab=vdd}

@@ -69,27 +69,45 @@ C {lab_pin.sym} 800 270 0 0 {name=l27 lab=gate_n}
 C {lab_pin.sym} 800 330 0 0 {name=l28 lab=src_n}
 T {matched to C3} 810 350 0 0 0.2 0.2 {}
 T {wire loads} 1100 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C5 model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l29 lab=x_ip}
 C {lab_pin.sym} 1100 30 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C6 model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l31 lab=x_qp}
 C {lab_pin.sym} 1200 30 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=C7 model=cparasitic C=27f spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l33 lab=gate_p}
 C {lab_pin.sym} 1300 30 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=C8 model=cparasitic C=59f spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l35 lab=rfb_p}
 C {lab_pin.sym} 1400 30 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=C9 model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l37 lab=x_in}
 C {lab_pin.sym} 1100 330 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=C10 model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l39 lab=x_qn}
 C {lab_pin.sym} 1200 330 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C11 model=cparasitic C=27f spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 0 {name=l41 lab=gate_n}
 C {lab_pin.sym} 1300 330 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=C12 model=cparasitic C=59f spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 0 {name=l43 lab=rfb_n}
 C {lab_pin.sym} 1400 330 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=C13 model=cparasitic C=36f spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l45 lab=src_p}
+C {lab_pin.sym} 1500 30 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C14 model=cparasitic C=27f spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l47 lab=rf_p}
+C {lab_pin.sym} 1600 30 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=C15 model=cparasitic C=36f spiceprefix=X}
+C {lab_pin.sym} 1500 270 0 0 {name=l49 lab=src_n}
+C {lab_pin.sym} 1500 330 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C16 model=cparasitic C=27f spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 0 {name=l51 lab=rf_n}
+C {lab_pin.sym} 1600 330 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=C17 model=cparasitic C=24f spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l53 lab=vgm}
+C {lab_pin.sym} 1700 30 0 0 {name=l54 lab=vss}
+T {from the merged extraction of the drawn iq_core} 1100 -60 0 0 0.2 0.2 {}
+T {x 41 fF a node, of which the quad and bleed leaves carry 25 fF} 1100 400 0 0 0.2 0.2 {}
+T {gate 27 fF, rfb 59 fF, src 36 fF, rf 27.5 fF, vgm 24 fF} 1100 420 0 0 0.2 0.2 {}

@@ -91,21 +91,29 @@ C {lab_pin.sym} 300 520 0 0 {name=l41 lab=out_p}
 C {lab_pin.sym} 300 580 0 0 {name=l42 lab=out_n}
 T {0.1 pF across the outputs, the switch drains add the rest of the first pole} 310 600 0 0 0.2 0.2 {}
 T {wire loads} -200 750 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -200 850 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 850 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -200 820 0 0 {name=l43 lab=x_p}
 C {lab_pin.sym} -200 880 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 850 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -100 850 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -100 820 0 0 {name=l45 lab=x_n}
 C {lab_pin.sym} -100 880 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=C6 model=cparasitic C=43f spiceprefix=X}
 C {lab_pin.sym} 0 820 0 0 {name=l47 lab=out_p}
 C {lab_pin.sym} 0 880 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 850 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 850 0 0 {name=C7 model=cparasitic C=43f spiceprefix=X}
 C {lab_pin.sym} 100 820 0 0 {name=l49 lab=out_n}
 C {lab_pin.sym} 100 880 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 850 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 850 0 0 {name=C8 model=cparasitic C=75f spiceprefix=X}
 C {lab_pin.sym} 200 820 0 0 {name=l51 lab=gate_p}
 C {lab_pin.sym} 200 880 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 850 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 850 0 0 {name=C9 model=cparasitic C=75f spiceprefix=X}
 C {lab_pin.sym} 300 820 0 0 {name=l53 lab=gate_n}
 C {lab_pin.sym} 300 880 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 850 0 0 {name=C10 model=cparasitic C=56f spiceprefix=X}
+C {lab_pin.sym} 400 820 0 0 {name=l55 lab=xcopy}
+C {lab_pin.sym} 400 880 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 850 0 0 {name=C11 model=cparasitic C=42f spiceprefix=X}
+C {lab_pin.sym} 500 820 0 0 {name=l57 lab=vreplica}
+C {lab_pin.sym} 500 880 0 0 {name=l58 lab=vss}
+T {from the merged extraction of the drawn iq_core} -200 780 0 0 0.2 0.2 {}
+T {x 20 of its 41 fF, out 43 fF, gate 75 fF, xcopy 56 fF, vreplica 42.5 fF} -200 930 0 0 0.2 0.2 {}
