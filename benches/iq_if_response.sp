@@ -4,11 +4,11 @@ Greenband Downmixer I/Q pair, IF response, RF at 2.31 and 2.45 GHz
 .include build/extracted/bias_merged.spice
 .include build/extracted/buffer_merged.spice
 
-.param f_lo=2.3e9 f_low=2.31e9 f_high=2.45e9 p_rf=-40 t_start=200n t_stop=300n
+* From the operating point, 50 ns of settling before a window of one 10 MHz period
+.param f_lo=2.3e9 f_low=2.31e9 f_high=2.45e9 p_rf=-40 t_start=50n t_stop=150n
 .param a_rf={sqrt(8*50*1e-3*10**(p_rf/10))}
 
-* supply ramp with RF and LO running
-vsupply vdd 0 pwl(0 0 20n {vdd})
+vsupply vdd 0 {vdd}
 
 * two small tones in one run, 10 and 150 MHz IF, from a 50 ohm differential source
 vrf_low_p emf_low_p 0 sin(0 {a_rf/2} {f_low})
@@ -18,11 +18,18 @@ vrf_high_n emf_n emf_low_n sin(0 {-a_rf/2} {f_high})
 rrf_p emf_p rf_p 25
 rrf_n emf_n rf_n 25
 
-* Q lags I by 90 degrees at the LO
-vlo_i_p elo_i_p 0 sin(0 0.2 {f_lo})
-vlo_i_n elo_i_n 0 sin(0 -0.2 {f_lo})
-vlo_q_p elo_q_p 0 sin(0 0.2 {f_lo} 0 0 -90)
-vlo_q_n elo_q_n 0 sin(0 -0.2 {f_lo} 0 0 -90)
+* Q lags I by 90 degrees at the LO.
+* Each LO starts at zero, the Q LO a quarter period late, so the operating point leaves the
+* coupling capacitors at their mean charge. Its first half period runs at half amplitude, because
+* a full-amplitude start leaves an IF offset that decays with the gate feeds in about 20 ns.
+vlo_i_p elo_i_p_half 0 sin(0 0.1 {f_lo})
+vlo_i_p_late elo_i_p elo_i_p_half sin(0 0.1 {f_lo} {0.5/f_lo} 0 180)
+vlo_i_n elo_i_n_half 0 sin(0 -0.1 {f_lo})
+vlo_i_n_late elo_i_n elo_i_n_half sin(0 -0.1 {f_lo} {0.5/f_lo} 0 180)
+vlo_q_p elo_q_p_half 0 sin(0 0.1 {f_lo} {0.25/f_lo})
+vlo_q_p_late elo_q_p elo_q_p_half sin(0 0.1 {f_lo} {0.75/f_lo} 0 180)
+vlo_q_n elo_q_n_half 0 sin(0 -0.1 {f_lo} {0.25/f_lo})
+vlo_q_n_late elo_q_n elo_q_n_half sin(0 -0.1 {f_lo} {0.75/f_lo} 0 180)
 rlo_i_p elo_i_p lo_i_p 50
 rlo_i_n elo_i_n lo_i_n 50
 rlo_q_p elo_q_p lo_q_p 50
@@ -49,6 +56,14 @@ cload_q_n if_q_n 0 200f
 
 .option method=gear reltol=1e-4
 .control
+* Stop when the supply current shows the reference dead (a live pair draws 8 to 12 mA at the
+* corners), because the transient starts from this point and would give figures of a dead circuit.
+op
+let idd_op_ma = -1000*vsupply#branch
+if idd_op_ma < 2
+  echo "Error: the operating point draws $&idd_op_ma mA, so the bias reference is dead and no figure is given"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) vsupply#branch

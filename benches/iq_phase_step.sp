@@ -17,10 +17,17 @@ vrf_n emf_n 0 sin(0 {-a_rf/2} {f_rf})
 rrf_p emf_p rf_p 25
 rrf_n emf_n rf_n 25
 
-vlo_i_p elo_i_p 0 sin(0 0.2 {f_lo})
-vlo_i_n elo_i_n 0 sin(0 -0.2 {f_lo})
-vlo_q_p elo_q_p 0 sin(0 0.2 {f_lo} 0 0 -90)
-vlo_q_n elo_q_n 0 sin(0 -0.2 {f_lo} 0 0 -90)
+* Each LO starts at zero, the Q LO a quarter period late, so the operating point leaves the
+* coupling capacitors at their mean charge. Its first half period runs at half amplitude, because
+* a full-amplitude start leaves an IF offset that decays with the gate feeds in about 20 ns.
+vlo_i_p elo_i_p_half 0 sin(0 0.1 {f_lo})
+vlo_i_p_late elo_i_p elo_i_p_half sin(0 0.1 {f_lo} {0.5/f_lo} 0 180)
+vlo_i_n elo_i_n_half 0 sin(0 -0.1 {f_lo})
+vlo_i_n_late elo_i_n elo_i_n_half sin(0 -0.1 {f_lo} {0.5/f_lo} 0 180)
+vlo_q_p elo_q_p_half 0 sin(0 0.1 {f_lo} {0.25/f_lo})
+vlo_q_p_late elo_q_p elo_q_p_half sin(0 0.1 {f_lo} {0.75/f_lo} 0 180)
+vlo_q_n elo_q_n_half 0 sin(0 -0.1 {f_lo} {0.25/f_lo})
+vlo_q_n_late elo_q_n elo_q_n_half sin(0 -0.1 {f_lo} {0.75/f_lo} 0 180)
 rlo_i_p elo_i_p lo_i_p 50
 rlo_i_n elo_i_n lo_i_n 50
 rlo_q_p elo_q_p lo_q_p 50

@@ -4,9 +4,10 @@ Greenband Downmixer I/Q pair, quiescent point, both LOs only, RF terminated
 .include build/extracted/bias_merged.spice
 .include build/extracted/buffer_merged.spice
 
-.param f_lo=2.3e9 t_start=200n t_stop=210n
+* From the operating point, 50 ns of settling before a window of 23 LO periods
+.param f_lo=2.3e9 t_start=50n t_stop=60n
 
-vsupply vdd 0 pwl(0 0 20n {vdd})
+vsupply vdd 0 {vdd}
 
 * Each bleed and each quad's loads are fed from vdd through a sense source, so vsupply still
 * carries every current and the branch currents read the same on any netlist of the core.
@@ -22,10 +23,17 @@ vsource_n src_return_n 0 0
 
 rrf_p rf_p 0 25
 rrf_n rf_n 0 25
-vlo_i_p elo_i_p 0 sin(0 0.2 {f_lo})
-vlo_i_n elo_i_n 0 sin(0 -0.2 {f_lo})
-vlo_q_p elo_q_p 0 sin(0 0.2 {f_lo} 0 0 -90)
-vlo_q_n elo_q_n 0 sin(0 -0.2 {f_lo} 0 0 -90)
+* Each LO starts at zero, the Q LO a quarter period late, so the operating point leaves the
+* coupling capacitors at their mean charge. Its first half period runs at half amplitude, because
+* a full-amplitude start leaves an IF offset that decays with the gate feeds in about 20 ns.
+vlo_i_p elo_i_p_half 0 sin(0 0.1 {f_lo})
+vlo_i_p_late elo_i_p elo_i_p_half sin(0 0.1 {f_lo} {0.5/f_lo} 0 180)
+vlo_i_n elo_i_n_half 0 sin(0 -0.1 {f_lo})
+vlo_i_n_late elo_i_n elo_i_n_half sin(0 -0.1 {f_lo} {0.5/f_lo} 0 180)
+vlo_q_p elo_q_p_half 0 sin(0 0.1 {f_lo} {0.25/f_lo})
+vlo_q_p_late elo_q_p elo_q_p_half sin(0 0.1 {f_lo} {0.75/f_lo} 0 180)
+vlo_q_n elo_q_n_half 0 sin(0 -0.1 {f_lo} {0.25/f_lo})
+vlo_q_n_late elo_q_n elo_q_n_half sin(0 -0.1 {f_lo} {0.75/f_lo} 0 180)
 rlo_i_p elo_i_p lo_i_p 50
 rlo_i_n elo_i_n lo_i_n 50
 rlo_q_p elo_q_p lo_q_p 50
@@ -50,6 +58,14 @@ cload_q_n if_q_n 0 200f
 
 .option method=gear reltol=1e-4
 .control
+* Stop when the supply current shows the reference dead (a live pair draws 8 to 12 mA at the
+* corners), because the transient starts from this point and would give figures of a dead circuit.
+op
+let idd_op_ma = -1000*vsupply#branch
+if idd_op_ma < 2
+  echo "Error: the operating point draws $&idd_op_ma mA, so the bias reference is dead and no figure is given"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) vsupply#branch
