@@ -5,19 +5,25 @@ Greenband Downmixer quiescent point, LO only, RF terminated
 .include build/extracted/core_merged.spice
 .include build/extracted/buffer_merged.spice
 
-.param f_lo=2.3e9 t_start=200n t_stop=210n
+* From the operating point, 50 ns of settling before a window of 23 LO periods
+.param f_lo=2.3e9 t_start=50n t_stop=60n
 
-vsupply vdd 0 pwl(0 0 20n {vdd})
+vsupply vdd 0 {vdd}
 
 * The bleed source's supply is fed from vdd through a sense source, so vsupply still carries
 * every current and I_bleed is read the same way on the schematic and on the extracted core.
 vbleed vdd vdd_bleed 0
 
 rrf rf 0 50
-vlop elo_p 0 sin(0 0.2 {f_lo})
-vlon elo_n 0 sin(0 -0.2 {f_lo})
-rlop elo_p lo_p 50
-rlon elo_n lo_n 50
+* The LO's first half period at half amplitude leaves the coupling capacitors at their mean
+* charge. A sine switched on at full amplitude gave 0.84 mV of IF offset from 10 to 20 ns at tt,
+* which decays with the switch gates' bias resistors in about 20 ns.
+vlop elo_p 0 sin(0 0.1 {f_lo})
+vlop_late elo_p_full elo_p sin(0 0.1 {f_lo} {0.5/f_lo} 0 180)
+vlon elo_n 0 sin(0 -0.1 {f_lo})
+vlon_late elo_n_full elo_n sin(0 -0.1 {f_lo} {0.5/f_lo} 0 180)
+rlop elo_p_full lo_p 50
+rlon elo_n_full lo_n 50
 
 xdut vdd 0 vdd_bleed rf lo_p lo_n if_p if_n 0 0 mixer
 
@@ -33,6 +39,15 @@ cload_n if_n 0 200f
 
 .option method=gear reltol=1e-4
 .control
+* Stop when the supply current shows the reference dead, because the transient starts from this
+* point and would give figures of a dead circuit. A live mixer draws 4.40 to 6.19 mA here at the
+* three corners, and the start-up fault's dead state 0.13 mA at ss_cold and 0.92 mA at ff_hot.
+op
+let idd_op_ma = -1000*vsupply#branch
+if idd_op_ma < 2
+  echo "Error: the operating point draws $&idd_op_ma mA, so the bias reference is dead and no sample is given"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(if_p) v(if_n) vsupply#branch vbleed#branch l.xdut.xls.l1#branch
