@@ -108,10 +108,41 @@ tt: netlists layout model $(PACKAGES)
 	done
 	@python3 signoff/tt_rows.py signoff/downmixer.toml build/tt signoff/pending $(TT_BENCHES)
 
-# the test command: unit tests, then sign-off of every configuration
+# The test command: unit tests, then sign-off of every configuration in signoff/. The drawn
+# blocks' configurations (kind analog) spend most of their time in one-thread DRC, LVS and
+# extraction, so they run one after another on CHECK_DRAWN_CORES cores while the others run one
+# after another on the rest of CHECK_CORES. Each run writes build/check/NAME.log, and the logs are
+# printed whole in the order of the file names once both lanes have ended, each after its run's
+# time. A configuration passes only when its run exits 0 and its last line is SIGNOFF PASS.
+CHECK_CORES ?= 8
+CHECK_DRAWN_CORES ?= 2
+CHECK_CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
+check: SHELL := /bin/bash
 check: test layout model
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; done; \
+	@rm -rf build/check && mkdir -p build/check
+	@drawn=(); others=(); \
+	for config in $(CHECK_CONFIGS); do \
+	  kind=$$(sed -n 's/^kind *= *"\(.*\)"/\1/p' $$config $$(sed -n 's/^include *= *"\(.*\)"/\1/p' $$config)); \
+	  if [ "$$kind" = analog ]; then drawn+=($$config); else others+=($$config); fi; \
+	done; \
+	lane() { cores=$$1; shift; for config in "$$@"; do \
+	  name=$$(basename $$config .toml); TIMEFORMAT="$$cores %R %U %S"; \
+	  { time signoff run $$config -j $$cores > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.exit; } \
+	    2> build/check/$$name.time; \
+	done; }; \
+	lane $(CHECK_DRAWN_CORES) "$${drawn[@]}" & \
+	lane $$(($(CHECK_CORES) - $(CHECK_DRAWN_CORES))) "$${others[@]}" & \
+	wait; \
+	status=0; for config in $(CHECK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  read cores wall user system < build/check/$$name.time || true; \
+	  awk -v config=$$config -v cores=$$cores -v wall=$$wall -v cpu=$$user+$$system 'BEGIN {split(cpu, part, "+"); \
+	    printf "== signoff run %s -j %s: %.1f minutes, %.1f CPU-minutes\n", config, cores, wall / 60, (part[1] + part[2]) / 60}'; \
+	  cat build/check/$$name.log; \
+	  if [ "$$(cat build/check/$$name.exit)" != 0 ] || [ "$$(tail -n 1 build/check/$$name.log)" != "SIGNOFF PASS" ]; then \
+	    echo "== $$config did not end in SIGNOFF PASS"; status=1; fi; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Offset and supply current over fixed-seed mismatch samples at tt, too long for CI. The summary
