@@ -168,23 +168,44 @@ C {lab_pin.sym} 1420 2030 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1420 2000 0 1 {name=l92 lab=vss}
 T {same long diode, xdiode copies X} 1340 2060 0 0 0.2 0.2 {}
 T {wire loads} -200 2290 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+T {from the merged extraction of the bias and the IP's block-wiring report} -200 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=C2 model=cparasitic C=71f spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l93 lab=pgate}
 C {lab_pin.sym} 0 2430 0 0 {name=l94 lab=vdd}
-T {wire load} -60 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 2400 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {71 fF extracted} -60 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 2400 0 0 {name=C3 model=cparasitic C=35f spiceprefix=X}
 C {lab_pin.sym} 700 2370 0 0 {name=l95 lab=ngate}
 C {lab_pin.sym} 700 2430 0 0 {name=l96 lab=vss}
-T {wire load} 640 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 2400 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+T {35 fF extracted} 640 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 2400 0 0 {name=C4 model=cparasitic C=38f spiceprefix=X}
 C {lab_pin.sym} 1400 2370 0 0 {name=l97 lab=vbp}
 C {lab_pin.sym} 1400 2430 0 0 {name=l98 lab=vdd}
-T {wire load} 1340 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2400 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+T {21 fF, 17 fF added by the IP} 1340 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 2400 0 0 {name=C5 model=cparasitic C=17f spiceprefix=X}
 C {lab_pin.sym} 2100 2370 0 0 {name=l99 lab=vbn}
 C {lab_pin.sym} 2100 2430 0 0 {name=l100 lab=vss}
-T {wire load} 2040 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 2400 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+T {10 fF, 7 fF added by the IP} 2040 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 2400 0 0 {name=C6 model=cparasitic C=98f spiceprefix=X}
 C {lab_pin.sym} 2800 2370 0 0 {name=l101 lab=vgm}
 C {lab_pin.sym} 2800 2430 0 0 {name=l102 lab=vss}
-T {wire load} 2740 2460 0 0 0.2 0.2 {}
+T {90 fF, 7 fF added by the IP} 2740 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 2400 0 0 {name=C8 model=cparasitic C=57f spiceprefix=X}
+C {lab_pin.sym} 3500 2370 0 0 {name=l113 lab=xdiode}
+C {lab_pin.sym} 3500 2430 0 0 {name=l114 lab=vss}
+T {57 fF extracted} 3440 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 2400 0 0 {name=C9 model=cparasitic C=56f spiceprefix=X}
+C {lab_pin.sym} 4200 2370 0 0 {name=l115 lab=segment0}
+C {lab_pin.sym} 4200 2430 0 0 {name=l116 lab=vss}
+T {56 fF extracted} 4140 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4900 2400 0 0 {name=C10 model=cparasitic C=47f spiceprefix=X}
+C {lab_pin.sym} 4900 2370 0 0 {name=l117 lab=xcopy}
+C {lab_pin.sym} 4900 2430 0 0 {name=l118 lab=vss}
+T {47 fF extracted} 4840 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 2400 0 0 {name=C11 model=cparasitic C=43f spiceprefix=X}
+C {lab_pin.sym} 5600 2370 0 0 {name=l119 lab=swgate}
+C {lab_pin.sym} 5600 2430 0 0 {name=l120 lab=vss}
+T {43 fF extracted} 5540 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6300 2400 0 0 {name=C12 model=cparasitic C=26f spiceprefix=X}
+C {lab_pin.sym} 6300 2370 0 0 {name=l121 lab=segment1}
+C {lab_pin.sym} 6300 2430 0 0 {name=l122 lab=vss}
+T {26 fF extracted} 6240 2460 0 0 0.2 0.2 {}

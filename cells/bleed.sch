@@ -16,4 +16,9 @@ T {1.8 mA, 80 fingers of the vbp diode's 1 um, L 0.5 um keeps the copy within 5%
 C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=x}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=vdd}
-T {wire load} 210 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C2 model=cparasitic C=53f spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=vbp}
+C {lab_pin.sym} 300 30 0 0 {name=l8 lab=vdd}
+T {wire loads, from the merged extraction of the core} 210 50 0 0 0.2 0.2 {}
+T {C1 10 fF of x's 294 fF, the rest on the switch leaf} 210 70 0 0 0.2 0.2 {}
+T {C2 vbp 53 fF, the core's part with the switches' replica} 210 90 0 0 0.2 0.2 {}

@@ -38,10 +38,14 @@ C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l17 lab=gate_p}
 C {lab_pin.sym} 1400 30 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW3 model=cparasitic C=52f spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l19 lab=if_p}
 C {lab_pin.sym} 1500 30 0 0 {name=l20 lab=vss}
-T {wire loads} 1310 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW7 model=cparasitic C=31f spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l41 lab=vbn}
+C {lab_pin.sym} 1600 30 0 0 {name=l42 lab=vss}
+T {wire loads, from the merged extraction of the buffer} 1310 50 0 0 0.2 0.2 {}
+T {CW3 if_p 52 fF, CW7 vbn 31 fF, in_p and gate_p estimates under 20 fF} 1310 70 0 0 0.2 0.2 {}
 T {Negative side} -200 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} -200 400 0 0 {name=R2N w=0.5e-6 l=75e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 370 0 0 {name=l21 lab=in_n}
@@ -69,7 +73,7 @@ C {lab_pin.sym} 1300 430 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 0 {name=l37 lab=gate_n}
 C {lab_pin.sym} 1400 430 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CW6 model=cparasitic C=52f spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 0 {name=l39 lab=if_n}
 C {lab_pin.sym} 1500 430 0 0 {name=l40 lab=vss}
-T {wire loads} 1310 450 0 0 0.2 0.2 {}
+T {wire loads, CW6 if_n 52 fF} 1310 450 0 0 0.2 0.2 {}

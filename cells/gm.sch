@@ -35,7 +35,16 @@ C {lab_pin.sym} 600 30 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l13 lab=gate}
 C {lab_pin.sym} 700 30 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C5 model=cparasitic C=72f spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=rfb}
 C {lab_pin.sym} 800 30 0 0 {name=l16 lab=vss}
-T {wire loads} 610 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l17 lab=src}
+C {lab_pin.sym} 900 30 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C7 model=cparasitic C=29f spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l19 lab=rf}
+C {lab_pin.sym} 1000 30 0 0 {name=l20 lab=vss}
+T {wire loads, from the merged extraction of the core} 610 50 0 0 0.2 0.2 {}
+T {C3 15 fF of x's 294 fF, the rest on the switch leaf} 610 70 0 0 0.2 0.2 {}
+T {C4 estimate, gate has 12 fF} 610 90 0 0 0.2 0.2 {}
+T {C5 rfb 72 fF, C6 src 30 fF, C7 rf 29 fF} 610 110 0 0 0.2 0.2 {}

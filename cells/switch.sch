@@ -74,18 +74,29 @@ C {lab_pin.sym} 100 520 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 100 580 0 0 {name=l32 lab=out_n}
 T {matched to R3} 110 600 0 0 0.2 0.2 {}
 T {wire loads} 700 550 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 700 650 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+T {from the merged extraction of the core and the IP's block-wiring report} 700 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 650 0 0 {name=C4 model=cparasitic C=269f spiceprefix=X}
 C {lab_pin.sym} 700 620 0 0 {name=l35 lab=x}
 C {lab_pin.sym} 700 680 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 650 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 650 0 0 {name=C5 model=cparasitic C=176f spiceprefix=X}
 C {lab_pin.sym} 800 620 0 0 {name=l37 lab=out_p}
 C {lab_pin.sym} 800 680 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 650 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 650 0 0 {name=C6 model=cparasitic C=177f spiceprefix=X}
 C {lab_pin.sym} 900 620 0 0 {name=l39 lab=out_n}
 C {lab_pin.sym} 900 680 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 650 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 650 0 0 {name=C7 model=cparasitic C=98f spiceprefix=X}
 C {lab_pin.sym} 1000 620 0 0 {name=l41 lab=gate_p}
 C {lab_pin.sym} 1000 680 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 650 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 650 0 0 {name=C8 model=cparasitic C=98f spiceprefix=X}
 C {lab_pin.sym} 1100 620 0 0 {name=l43 lab=gate_n}
 C {lab_pin.sym} 1100 680 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 650 0 0 {name=C9 model=cparasitic C=102f spiceprefix=X}
+C {lab_pin.sym} 1200 620 0 0 {name=l45 lab=vreplica}
+C {lab_pin.sym} 1200 680 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 650 0 0 {name=C10 model=cparasitic C=97f spiceprefix=X}
+C {lab_pin.sym} 1300 620 0 0 {name=l47 lab=xcopy}
+C {lab_pin.sym} 1300 680 0 0 {name=l48 lab=vss}
+T {C4 x 294 fF, less the 25 fF on the gm and bleed leaves} 700 720 0 0 0.2 0.2 {}
+T {C5 and C6 out_p and out_n 167 and 166 fF in the core, 10 and 11 fF added by the IP} 700 740 0 0 0.2 0.2 {}
+T {C7 and C8 gate_p and gate_n 98 fF} 700 760 0 0 0.2 0.2 {}
+T {C9 vreplica 102 fF, C10 xcopy 97 fF} 700 780 0 0 0.2 0.2 {}
