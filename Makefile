@@ -205,9 +205,9 @@ iq-crossings: $(CROSSINGS:%=build/iq_crossings/%.txt)
 build/iq_crossings/%.txt: netlists layout $(PACKAGES)
 	$(call corner_runs,crossings/iq.toml,$(IQ_CROSSING_BENCHES),iq_crossings)
 
-# The whole mixer on the schematics of every block with their estimated wire loads, at the three
-# corners, for the datasheet's schematic figures. Outside CI; `make -j3 schematic` runs the
-# corners side by side.
+# The whole mixer on the schematics of every block with their leaves' wire loads, which follow the
+# extraction, at the three corners, for the datasheet's schematic figures. Outside CI;
+# `make -j3 schematic` runs the corners side by side.
 SCHEMATIC_CORNERS := tt ss_cold ff_hot
 SCHEMATIC_BENCHES := conversion if_response s11 quiescent startup noise lo_drive model
 

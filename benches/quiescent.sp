@@ -41,7 +41,8 @@ cload_n if_n 0 200f
 .control
 * Stop when the supply current shows the reference dead, because the transient starts from this
 * point and would give figures of a dead circuit. A live mixer draws 4.40 to 6.19 mA here at the
-* three corners, and the start-up fault's dead state 0.13 mA at ss_cold and 0.92 mA at ff_hot.
+* three corners and 3.32 mA after the start-up ramp at the lowest crossing, and the start-up
+* fault's dead state draws 0.13 mA at ss_cold and 0.92 mA at ff_hot.
 op
 let idd_op_ma = -1000*vsupply#branch
 if idd_op_ma < 2
