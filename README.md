@@ -40,39 +40,36 @@ Every row stated at every corner also holds at the nine crossings of the specifi
 
 ### Extracted and schematic figures
 
-The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every block with the leaves' estimated wire loads, `make -j3 schematic` on commit 0de5db9. That target simulates `schematic/downmixer.toml`, a configuration outside CI whose cells are the xschem leaves with their `cparasitic` loads, because `signoff sim --schematic` would take each block from its LVS schematic, which leaves the loads out.
+The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every block, `make -j3 schematic` on commit b771d83. That target simulates `schematic/downmixer.toml`, a configuration outside CI whose cells are the xschem leaves with their `cparasitic` wire loads, because `signoff sim --schematic` would take each block from its LVS schematic, which leaves the loads out. Each leaf's load on a net is now the capacitance of that net in the block's merged extraction for every net above 20 fF, with what the IP's assembly adds to vgm, vbp, vbn, out_p and out_n (block-wiring report, Layout), so the switch leaf carries 176 and 177 fF on out_p and out_n and the core's three leaves 294 fF on x. Each load goes to ground, coupling between two nets included. The extracted figures are from the sign-off run on commit 0de5db9, the same circuit.
 
 | Figure | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Conversion gain (dB) | extracted | 16.16 | 15.91 | 15.46 |
-| | schematic | 16.37 | 16.03 | 15.44 |
+| | schematic | 15.61 | 15.19 | 14.96 |
 | IF droop (dB) | extracted | 1.02 | 1.36 | 0.64 |
-| | schematic | 0.45 | 0.85 | 0.05 |
+| | schematic | 0.56 | 0.96 | 0.17 |
 | S11, worst in band (dB) | extracted | -19.69 | -16.39 | -15.15 |
-| | schematic | -18.95 | -16.95 | -14.11 |
+| | schematic | -18.46 | -20.26 | -13.55 |
 | LO leakage (dBV rms) | extracted | -40.22 | -40.02 | -39.06 |
-| | schematic | -34.52 | -34.90 | -33.00 |
+| | schematic | -37.37 | -37.70 | -35.66 |
 | Supply current, LO running (mA) | extracted | 5.21 | 4.47 | 6.33 |
-| | schematic | 5.21 | 4.48 | 6.33 |
+| | schematic | 5.22 | 4.48 | 6.34 |
 | Supply current after the ramp (mA) | extracted | 5.12 | 4.40 | 6.19 |
 | | schematic | 5.12 | 4.41 | 6.19 |
 | Two-tone IIP3, model (dBm) | extracted | -6.68 | -7.11 | -6.08 |
-| | schematic | -7.98 | -9.51 | -5.64 |
+| | schematic | -5.76 | -6.55 | -4.60 |
 | Input 1 dB compression (dBm) | extracted | -15.79 | -17.10 | -14.14 |
-| | schematic | -17.47 | -18.82 | -15.05 |
+| | schematic | -15.40 | -16.49 | -13.68 |
 | DSB noise figure, estimate (dB) | extracted | 7.21 | 5.16 | 8.11 |
-| | schematic | 6.97 | 5.00 | 7.89 |
+| | schematic | 6.87 | 5.16 | 7.73 |
 | Gain lost for 3 dB less LO (dB) | extracted | 1.56 | 0.95 | 2.19 |
-| | schematic | 1.62 | 0.85 | 2.39 |
+| | schematic | 1.33 | 0.74 | 1.96 |
 
-The extraction costs droop and noise everywhere and gain at tt and ss_cold, as it should, and the currents agree within 0.01 mA. The gain at ff_hot is 0.02 dB higher, within the step of the runs. Four figures come out better than on the schematic by more than 0.2 dB, and each has its cause in capacitance that the extraction adds and the schematic's estimate understates, not in capacitance that it drops.
+With the extracted loads on the schematic, the extraction costs droop, intercept, compression and gain with less LO at every corner and noise at tt and ff_hot, and the currents agree within 0.01 mA. Three figures still come out better on the extraction by more than 0.2 dB. Scratch copies of the schematic configuration on commit b771d83, outside CI, show their causes at tt.
 
-- LO leakage is 5.1 to 6.1 dB lower. Each extracted load output of the core carries about 171 fF of wiring against the 10 fF that the schematic estimates, and since the drains lost their pole MIM that wiring is most of their capacitance at 2.30 GHz. The buffer gives the rest. The merge restores 23 fF of fringe from each follower's gate to vdd and to its output, which the schematic's 24-finger device keeps only once, and the gate wiring carries 19 fF against the schematic's 3 fF estimate.
-- The intercept is 1.3 and 2.4 dB higher at tt and ss_cold and 0.4 dB lower at ff_hot, and P1dB is 0.9 to 1.7 dB higher. The drains' headroom under their swing sets the compression at 1.08 V (Design failures, "Intercept short at ff, 1.08 V, 85 C"), and the same wiring lowers the LO's swing at the drains.
-- The gain lost for 3 dB less LO is 0.20 dB lower at ff_hot, from the same LO swing at the drains.
-- S11 is 0.7 dB better at tt and 1.0 dB better at ff_hot, and 0.6 dB worse at ss_cold, because the input's resonance moved down. The switches' per-finger fringe, which the schematic's ng = 150 devices keep only once, adds about 120 fF at X, and the transconductor's gate-drain capacitance carries it to the input.
-
-Each cause was tried on scratch copies outside CI. With the schematic's estimated loads of out_p and out_n raised from 10 to 170 fF, the LO leakage came out at -37.19 dBV at tt and the intercept at -5.95 and -6.96 dBm at tt and ss_cold (commit 0de5db9, the scratch configuration a copy of `schematic/downmixer.toml`). With the switches' added fringe capacitors taken out of the extracted netlist, S11 came out at -19.24, -17.83 and -14.27 dB, close to the schematic's (commit f777d58, before the drains lost their MIM). Taking out the wiring at rf and rfb, at gate and src or at x moved S11 by 1.2 dB at most and in no consistent direction. With the bias and core extracted, the quiescent bench at tt gave -42.70 dBV with the buffer from its schematic, -43.86 dBV with the buffer's extraction less its wiring capacitors and -44.72 dBV with them (commit b7a0c35, with the drain MIM and the buffer's first input).
+- The gain is 0.50 to 0.72 dB higher. Of x's 294 fF, 200 fF couples it to out_p and out_n, and the leaves put that to ground. Kept between x and the outputs, it raised the schematic's gain at tt from 15.61 to 17.15 dB, and the switches' per-finger fringe (the S11 item below) lowered it to 14.77 dB. With both and the buffer's extraction the gain was 16.68, 16.36 and 15.96 dB, 0.45 to 0.52 dB above the extraction, so grounding the couplings costs the schematic more than the fringe that its devices lack.
+- LO leakage is 2.3 to 3.4 dB lower. The buffer's merged extraction in place of its schematic lowered the schematic's leakage at tt from -37.37 to -39.22 dBV. The merge restores 23 fF of fringe from each follower's gate to vdd and to its output, which the schematic's 24-finger device keeps only once, and the gate wiring carries 17 fF against the 3 fF estimate, under the 20 fF that the leaves take from the extraction. The switches' fringe lowered it to -38.29 dBV, and with both and the x couplings it was -39.58, -39.74 and -38.04 dBV, within 1.0 dB of the extraction.
+- S11 is 1.2 dB better at tt and 1.6 dB better at ff_hot, and 3.9 dB worse at ss_cold. The switches' per-finger fringe, which the schematic's ng = 150 devices keep only once and the merge restores, adds about 120 fF at x and 60 fF from each gate to its drain, and the transconductor's gate-drain capacitance carries it to the input. With that fringe added, the schematic's S11 was -19.72 dB at tt and -14.58 dB at ff_hot, within 0.6 dB of the extraction.
 
 The extracted bias first drew 4% less current than its schematic, which made the supply current and the LO leakage look better. Its reference resistor was one rsil in the schematic and five segments in the layout, and the kit's model adds 9 Ohm at each end of a 0.5 um rsil, so the drawn run had 1704 Ohm against 1632 Ohm in a device run at tt. R1 is now five segments of 22.91 um in both, 1632 Ohm with their ends (Design failures, "Drawn reference resistor 4% high").
 
@@ -105,7 +102,7 @@ The model bench, `model/bench.py`, gives the model its terms at its corner. Its 
 | LO leakage (dBV rms) | -41.1 | -41.0 | -39.7 | model |
 | LO leakage (dBV rms) | -40.2 | -40.0 | -39.1 | transistors, extracted |
 
-The figures are from the sign-off run above, and the transistor two-tones from `make -j4 two-tone` on the same commit (Datasheet, "Two-tone on transistors"). The model's intercept lies 0.10 to 0.57 dB above the transistor two-tone at the three corners and 0.13 to 0.29 dB under it at ss, 1.08 V, -40 C with bcs passives, the crossing with the lowest model intercept. Fitted to the gain's magnitude up to the 1 dB point, it had stood up to 1.63 dB above (Design failures, "Model intercept 1.1 to 1.6 dB above the transistor two-tone"). On the schematics of every block with their wire loads (`make -j3 schematic` on commit 0de5db9) the model's gain lies 0.16, 0.32 and 0.01 dB from the transistors at tt, ss_cold and ff_hot. An earlier run of the same bench with `--schematic` (`signoff sim signoff/downmixer.toml model --corner C --samples 0 --schematic` on commit b938601, the core's schematic without its wire loads) gave 0.05, 0.03 and 0.26 dB, where the model had lain 1.16 to 1.38 dB above the schematic before it took the drains' common mode and the loads with the LO running from block runs (Design failures, "Model gain 1.4 dB above the schematic"). At the nine crossings the model's gain lies within 0.40 dB of the transistors (Crossings document). Since the buffer's input was redrawn, its three real poles follow the peaked response within 0.31 dB at the three corners from 10 to 150 MHz and within 0.65 dB at the hot crossings with wcs passives. The model's LO leakage lies 0.60 to 0.96 dB under the transistors' with every block extracted and within 0.2 dB of them on the schematics. The cause is not traced, and no row depends on the model's leakage.
+The figures are from the sign-off run above, and the transistor two-tones from `make -j4 two-tone` on the same commit (Datasheet, "Two-tone on transistors"). The model's intercept lies 0.10 to 0.57 dB above the transistor two-tone at the three corners and 0.13 to 0.29 dB under it at ss, 1.08 V, -40 C with bcs passives, the crossing with the lowest model intercept. Fitted to the gain's magnitude up to the 1 dB point, it had stood up to 1.63 dB above (Design failures, "Model intercept 1.1 to 1.6 dB above the transistor two-tone"). On the schematics of every block with their wire loads from the extraction (`make -j3 schematic` on commit b771d83) the model's gain lies 0.41, 0.56 and 0.14 dB from the transistors at tt, ss_cold and ff_hot. An earlier run of the same bench with `--schematic` (`signoff sim signoff/downmixer.toml model --corner C --samples 0 --schematic` on commit b938601, the core's schematic without its wire loads) gave 0.05, 0.03 and 0.26 dB, where the model had lain 1.16 to 1.38 dB above the schematic before it took the drains' common mode and the loads with the LO running from block runs (Design failures, "Model gain 1.4 dB above the schematic"). At the nine crossings the model's gain lies within 0.40 dB of the transistors (Crossings document). Since the buffer's input was redrawn, its three real poles follow the peaked response within 0.31 dB at the three corners from 10 to 150 MHz and within 0.65 dB at the hot crossings with wcs passives. The model's LO leakage lies 0.60 to 0.96 dB under the transistors' with every block extracted and within 0.23 dB of them on the schematics. The cause is not traced, and no row depends on the model's leakage.
 
 ## Planted faults
 
@@ -305,7 +302,7 @@ The figures are from `signoff run signoff/iq.toml` on commit 0de5db9, which ends
 | Image rejection, worst of 30 samples | at least 30 dB | 35.9 dB | | | schematic |
 | Least I_sw of the four X nodes (stretch) | at least 0.65 mA | 0.866 mA | 0.765 mA | 1.056 mA | schematic |
 
-On the nominal circuit the LO fundamental cancels in each quad, and the conversion bench prints it as a floor check, -142, -134 and -153 dBV at tt, ss_cold and ff_hot. The supply current with both LOs running is 9.76 mA at tt on the nominal circuit. The IF droop at ss_cold and ff_hot is larger than the single-balanced mixer's 0.85 and 0.05 dB on its schematic (`make -j3 schematic` on commit 0de5db9) because each side's input works at 25 Ohm with the same reactance, so its Q is twice as high and the gain tilts more between the 2.31 and 2.45 GHz tones. The redrawn buffer input took the droop at ss_cold from 1.68 to 1.29 dB and raised it at ff_hot from 0.59 to 1.11 dB, where the follower's peak now lies past the 150 MHz tone (sign-off runs on commits c26c6b9 and 0de5db9).
+On the nominal circuit the LO fundamental cancels in each quad, and the conversion bench prints it as a floor check, -142, -134 and -153 dBV at tt, ss_cold and ff_hot. The supply current with both LOs running is 9.76 mA at tt on the nominal circuit. The IF droop at ss_cold and ff_hot is larger than the single-balanced mixer's 0.96 and 0.17 dB on its schematic (`make -j3 schematic` on commit b771d83) because each side's input works at 25 Ohm with the same reactance, so its Q is twice as high and the gain tilts more between the 2.31 and 2.45 GHz tones. The redrawn buffer input took the droop at ss_cold from 1.68 to 1.29 dB and raised it at ff_hot from 0.59 to 1.11 dB, where the follower's peak now lies past the 150 MHz tone (sign-off runs on commits c26c6b9 and 0de5db9).
 
 `make iq-mismatch JOBS=8` ran the same bench over 300 samples on commit 049d167, outside CI, with the buffer's first input and the single-balanced core's drain MIM, which the pair does not use. Every sample meets every row.
 
@@ -368,7 +365,7 @@ The transistor two-tone, tones at 2.400 and 2.410 GHz at -30 and -35 dBm each, r
 
     make -j4 two-tone
 
-The schematic figures that the datasheet sets beside the extracted ones come from `schematic/downmixer.toml`, the same benches at the three corners on the xschem leaves with their estimated wire loads, one corner a job:
+The schematic figures that the datasheet sets beside the extracted ones come from `schematic/downmixer.toml`, the same benches at the three corners on the xschem leaves with their wire loads from the extraction, one corner a job:
 
     make -j3 schematic
 
