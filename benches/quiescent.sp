@@ -5,8 +5,11 @@ Greenband Downmixer quiescent point, LO only, RF terminated
 .include build/extracted/core_merged.spice
 .include build/extracted/buffer_merged.spice
 
-* From the operating point, 50 ns of settling before a window of 23 LO periods
-.param f_lo=2.3e9 t_start=50n t_stop=60n
+* From the operating point, 80 ns of settling before a window of 23 LO periods. Once the LO
+* runs, the offset settles with a time constant of about 20 ns, near that of the switch gates'
+* bias resistors and coupling capacitors. Mismatch sample 3 at tt gave 6.80 mV from 10 to 20 ns,
+* 6.38 mV from 50 to 60 ns, 6.33 mV from 80 to 90 ns and 6.31 mV from 140 to 150 ns.
+.param f_lo=2.3e9 t_start=80n t_stop=90n
 
 vsupply vdd 0 {vdd}
 
