@@ -341,7 +341,7 @@ The main job simulates the whole circuit at the typical corner and prints its fi
 
 It builds the netlists, the layout with its extraction and the model, then runs every bench at tt with its log in `build/tt`. At the end it lists the stretch rows that were missed and prints `signoff/pending`. The verdict of each row is the one that signoff printed, and the configuration says which rows are stretch rows. The target exits with an error when a binding row is missed, when a row that the benches must judge at tt has no verdict, or when a bench prints no figure, and a missed stretch row alone leaves it at exit 0. `make tt JOBS=2` passes `-j 2` to signoff.
 
-The tests build the netlists from the xschem sources, run the pytest cases of the measurement code, run `signoff run` on every configuration in `signoff/` and print the pending list. `.ci/run` installs make, patch, gawk, git, Verilator and g++ with apt where they are missing, then the Python packages, and calls this:
+The tests build the netlists from the xschem sources, run the pytest cases of the measurement code, run `signoff run` on every configuration in `signoff/` and print the pending list. The configurations run in two lanes side by side (CI time), each into its own log under `build/check`, and the logs are printed whole in the order of their names once both lanes have ended. The target fails when any run fails or ends in anything but `SIGNOFF PASS`. `.ci/run` installs make, patch, gawk, git, Verilator and g++ with apt where they are missing, then the Python packages, and calls this:
 
     make check
 
@@ -376,6 +376,51 @@ The comparison of the merged extraction with Magic's per-finger netlist runs the
 The bench `operating` prints the currents of the transconductor, bleed and switch devices by their instance names. It carries no row, and its probes exist only in the schematic:
 
     signoff sim signoff/downmixer.toml operating --corner tt --schematic
+
+## CI time
+
+`make check` signs off every configuration in `signoff/` in two lanes side by side, so that no more than 8 cores are busy at once. The configurations of kind analog, the drawn blocks' bias, buffer, core and ip and any drawn block added later, run one after another with `-j 2`, because they spend much of their time in one-thread DRC, LVS and extraction. The others, downmixer and iq, run one after another with `-j 6`. `CHECK_DRAWN_CORES` and `CHECK_CORES` change the split. Each configuration's log in `build/check` is printed after a line that gives its wall time and CPU-minutes, so every CI run records its own budget.
+
+| Configuration | Kind | CPU-minutes | Of which, minutes |
+|---|---|---|---|
+| bias | analog | 0.9 | |
+| buffer | analog | 3.9 | |
+| core | analog | 2.8 | |
+| ip | analog | 3.1 | |
+| downmixer | models | 48.0 | spec 32.8, faults 15.2 |
+| iq | models | 23.4 | spec 16.1, faults 7.3 |
+| All six | | 82.0 | |
+
+Each figure is the user and system time of `signoff run signoff/NAME.toml -j 1` on commit b771d83, the six runs in two lanes one after another on the shared 8-core machine while other jobs ran, and each ended in SIGNOFF PASS. The builds before them (netlists, layout, extraction, model and the pytest cases) are not in the table. On that commit the quiescent bench settled 50 ns. It now settles 80 ns, which adds about 5 to 7 CPU-minutes to the downmixer's run.
+
+The downmixer's run breaks down as follows, from the end times of its run folders in the same run and, for the quiescent and noise benches, from single timed runs at tt.
+
+| Bench | Runs | CPU seconds a run | CPU-minutes |
+|---|---|---|---|
+| conversion | 3 | 49 | 2.4 |
+| if_response | 3 | 52 | 2.6 |
+| s11 | 3 | 24 | 1.2 |
+| quiescent, from the operating point, 80 ns | 33 | 27 | 14.9 |
+| quiescent, before, after a 20 ns supply ramp, 210 ns | 33 | 57 | 31.4 |
+| startup | 3 | 16 | 0.8 |
+| noise | 3 | 4.5 | 0.2 |
+| lo_drive | 3 | 65 | 3.3 |
+| model | 3 | 285 | 14.3 |
+| faults: startup_gate and bleed_diode, each with the bias rebuilt | | | 15.2 |
+
+The bleed_diode fault runs the model bench again at all three corners, and it is most of the faults' time. The quiescent bench now starts from the operating point with a constant supply, stops with an error when the operating point draws less than 2 mA (a live mixer draws 4.40 to 6.19 mA there at the three corners, and 3.32 mA after the start-up ramp at the lowest crossing), and measures a window of 23 LO periods after 80 ns. The start-up fault of `tests/faults/startup_gate.patch`, applied to a scratch copy, drew 0.13 mA at ss_cold and 0.92 mA at ff_hot at the operating point, so the bench stops there. At tt the operating point of that copy is the live one, 5.12 mA, so its quiescent figures are those of a live mixer, and the startup row still catches the fault at every corner. The LO's first half period runs at half amplitude, so that the coupling capacitors start at their mean charge, and the offset then settles with a time constant of about 20 ns.
+
+The ramped deck stays as the bench `quiescent_ramped` of `signoff/downmixer.toml`, which no row uses. The comparison ran `signoff sim signoff/downmixer.toml BENCH --corner tt --samples 30` for both benches and `--samples 0` for the ramped one's nominal run, on commit 59e0fed, with every block extracted, and set each sample beside the same sample of the other bench. The difference is the new bench's figure less the ramped one's.
+
+| Figure | Nominal difference | Range over 30 samples | Worst of 30, new and ramped |
+|---|---|---|---|
+| IF offset (mV) | -0.0009 | -0.017 to +0.034 | 6.99 and 6.97 |
+| LO leakage (dBV) | +0.006 | +0.005 to +0.007 | |
+| Supply current (mA) | +0.0017 | +0.0016 to +0.0021 | |
+| DC levels (mV) | | within 0.8 | |
+| Switch current (mA) | | within 0.002 | |
+
+With 50 ns of settling (commit bd94380) the offset differed by -0.017 to +0.081 mV, about 1% of each sample's offset, which is why the bench now settles 80 ns.
 
 ## Files
 
