@@ -117,7 +117,7 @@ The two circuit faults patch `cells/bias.sch` and `layout/bias.tcl` alike and re
 
 ## Offset over 300 samples
 
-`make mismatch JOBS=6` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit 9e85cdf (the circuit of commit 0de5db9), with every block extracted, outside CI. The CI figure beside it is the sign-off run's 30 samples on commit 0de5db9.
+`make mismatch JOBS=6` ran the quiescent bench over 300 fixed-seed mismatch samples at tt on commit 9e85cdf (the circuit of commit 0de5db9), with every block extracted, outside CI. The CI figure beside it is the sign-off run's 30 samples on commit 0de5db9. Both ran the quiescent bench of that time, which ramped the supply from 0 V and ran 210 ns. The bench now starts from the operating point (CI time), which moved each of the 30 samples' offsets by -0.017 to +0.034 mV.
 
 | Figure | Samples | Worst | Mean | Sigma |
 |---|---|---|---|---|
