@@ -40,7 +40,7 @@ Every row stated at every corner also holds at the nine crossings of the specifi
 
 ### Extracted and schematic figures
 
-The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every block, `make -j3 schematic` on commit b771d83. That target simulates `schematic/downmixer.toml`, a configuration outside CI whose cells are the xschem leaves with their `cparasitic` wire loads, because `signoff sim --schematic` would take each block from its LVS schematic, which leaves the loads out. Each leaf's load on a net is now the capacitance of that net in the block's merged extraction for every net above 20 fF, with what the IP's assembly adds to vgm, vbp, vbn, out_p and out_n (block-wiring report, Layout), so the switch leaf carries 176 and 177 fF on out_p and out_n and the core's three leaves 294 fF on x. Each load goes to ground, coupling between two nets included. The extracted figures are from the sign-off run on commit 0de5db9, the same circuit.
+The table sets the sign-off run's extracted figures beside a run of the same benches on the schematics of every block, `make -j3 schematic` on commit b771d83. That target simulates `schematic/downmixer.toml`, a configuration outside CI whose cells are the xschem leaves with their `cparasitic` wire loads, because `signoff sim --schematic` would take each block from its LVS schematic, which leaves the loads out. Each leaf's load on a net is now the capacitance of that net in the block's merged extraction for every net above 20 fF, with what the IP's assembly adds to vgm, vbp, vbn, out_p and out_n (block-wiring report, Layout), so the switch leaf carries 176 and 177 fF on out_p and out_n and the core's three leaves 294 fF on x. Each load goes to ground, coupling between two nets included. The extracted figures are from the sign-off run on commit 0de5db9, the same circuit. The quiescent bench of commit b771d83 settled 50 ns, and the same bench settling 80 ns (`signoff sim schematic/downmixer.toml quiescent` on commit 59e0fed) gives the same leakage and supply current to two decimals.
 
 | Figure | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
