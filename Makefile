@@ -140,8 +140,9 @@ check: test layout model
 	  awk -v config=$$config -v cores=$$cores -v wall=$$wall -v cpu=$$user+$$system 'BEGIN {split(cpu, part, "+"); \
 	    printf "== signoff run %s -j %s: %.1f minutes, %.1f CPU-minutes\n", config, cores, wall / 60, (part[1] + part[2]) / 60}'; \
 	  cat build/check/$$name.log; \
-	  if [ "$$(cat build/check/$$name.exit)" != 0 ] || [ "$$(tail -n 1 build/check/$$name.log)" != "SIGNOFF PASS" ]; then \
-	    echo "== $$config did not end in SIGNOFF PASS"; status=1; fi; \
+	  case "$$(cat build/check/$$name.exit) $$(tail -n 1 build/check/$$name.log)" in \
+	    "0 SIGNOFF PASS" | "0 SIGNOFF PASS "*) ;; \
+	    *) echo "== $$config did not end in SIGNOFF PASS"; status=1;; esac; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
