@@ -113,7 +113,7 @@ tt: netlists layout model $(PACKAGES)
 # extraction, so they run one after another on CHECK_DRAWN_CORES cores while the others run one
 # after another on the rest of CHECK_CORES. Each run writes build/check/NAME.log, and the logs are
 # printed whole in the order of the file names once both lanes have ended, each after its run's
-# time. A configuration passes only when its run exits 0 and its last line is SIGNOFF PASS.
+# time. A configuration passes only when its run exits 0 and its last line begins SIGNOFF PASS.
 CHECK_CORES ?= 8
 CHECK_DRAWN_CORES ?= 2
 CHECK_CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
