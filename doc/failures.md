@@ -234,3 +234,27 @@ The coil-lead decks first had a subcircuit and a parameter both named `lead`, an
 ## Source-coil lead cost a decibel of gain
 
 With 0.2 nH and 40 fF in each coil lead, the gain at tt fell 1.07 dB, and 0.98 dB of that came with the source coil's lead alone (scratch copies of the coil-lead decks on commit 43cf99d, every block extracted). The lead adds to Ls and raises the degeneration. The datasheet's budget therefore takes each lead's inductance off its coil (`make coil-leads COIL_LEAD_ABSORBED=1`) and asks for the shortest source lead.
+
+## I/Q core's X nets at 77 fF of wiring
+
+The first I/Q core that passed DRC and LVS had 77 fF of wiring on each X net against the schematic's 25 fF estimate, and the phase-step bench moves the I/Q phase 0.092 degree per percent of switch current with 30 fF added at tt and 0.146 with 100 fF. Of the 77 fF, 39 fF coupled to the quad's outputs, because the switches' Metal2 drain strips covered whole fingers and the output tracks ran beside the X strips, and 16 fF to src, because the transconductor's sources and drains left on the same side past a shared source track. The strips now carry their vias only where they leave the device, sources leave opposite their drains, each source track lies over its own units only, the X tracks are narrower beyond the devices and the outputs moved 1 um away. Each X net carries 41 fF (18 fF of it to the outputs) and the devices' restored fringe adds 30 fF.
+
+## Tcl read a via anchor of "+20" as a number
+
+The strip procedure of the I/Q core takes a signed anchor for where a strip's vias sit. `expr` turned "+20" into 20, which centred the vias and left 148 Metal2 areas under their minimum and strips open. The anchor is now compared as a string.
+
+## I/Q core's output pair 2.24% apart after the switches were split
+
+With each switch split into two halves on a diagonal, the replica's vss link ran under the pole MIM's bottom plate and along the out_n track only, and the net-balance script gave out_i_p and out_i_n 2.24% apart against its 2% row. A mirrored detour round the MIM brought them to 0.73%, and later to under 1% with the X changes.
+
+## I/Q core wiring slips that LVS caught
+
+A load's out_n drop on Metal2 ran through the replica copy's strips and shorted out_i_n to vreplica, so the replica moved past the drop. The bleeds' gate bar extension started beyond the PMOS bar's end, which the generator puts 0.46 um inside the cell, and left the bleeds' gates open. The replica diode's source reached vss only through the substrate, which signoff's LVS treats as open, and is now joined by metal to the centre tie. A PMOS with its gate bar at the bottom was first placed with a 0.5 um margin where the generator uses 0.37 um, which gave Metal1 spacing errors until a test device was measured.
+
+## Operating-point benches started the LO off its mean
+
+The single-balanced quiescent bench, started from the operating point with the LO switched on at full amplitude, left 0.84 mV of IF offset that decayed with the switch gates' feeds in about 20 ns. A cosine start was worse (264 mV), because the operating point charges the coupling capacitors to the LO's value at zero time. The pair's sample bench had the same fault in its Q LO, which started at its negative peak, and at tt its nominal gain balance read 0.0074 dB against 0.0005 dB when settled. Every operating-point deck now starts each LO at zero (the Q LO a quarter period late) with a half-amplitude first half period, and the single-balanced bench settles 80 ns, four time constants, since 50 ns left about 1% of each sample's offset.
+
+## Schematic wire loads to ground understate the gain
+
+With each leaf's wire loads raised to the extraction's totals, all to ground, the single-balanced schematic gives 0.50 to 0.72 dB less gain than the extraction (`make -j3 schematic` on commit b771d83). About 200 fF of the X net's extracted capacitance couples to the outputs, which carry the signal in antiphase to X, and to ground it loads X harder. Kept as a coupling on a scratch copy at tt, the schematic gain went from 15.61 to 17.15 dB. The leaves keep the ground loads, which are the cautious estimate.
