@@ -257,4 +257,4 @@ The single-balanced quiescent bench, started from the operating point with the L
 
 ## Schematic wire loads to ground understate the gain
 
-With each leaf's wire loads raised to the extraction's totals, all to ground, the single-balanced schematic gives 0.50 to 0.72 dB less gain than the extraction (`make -j3 schematic` on commit b771d83). About 200 fF of the X net's extracted capacitance couples to the outputs, which carry the signal in antiphase to X, and to ground it loads X harder. Kept as a coupling on a scratch copy at tt, the schematic gain went from 15.61 to 17.15 dB. The leaves keep the ground loads, which are the cautious estimate.
+With each leaf's wire loads raised to the extraction's totals, all to ground, the single-balanced schematic gives 0.50 to 0.72 dB less gain than the extraction (`make -j3 schematic` on commit b771d83). About 200 fF of the X net's extracted capacitance couples to the outputs rather than to ground. Kept as a coupling on a scratch copy at tt, the schematic gain went from 15.61 to 17.15 dB. The leaves keep the ground loads, which are the cautious estimate.
