@@ -1,6 +1,6 @@
 # Greenband Downmixer
 
-Greenband Downmixer is a 2.4 GHz receive mixer IP for a ZigBee and Bluetooth low-energy radio in IHP SG13G2. It is a single-balanced active down-converter from the 2.400 to 2.4835 GHz band to a 100 MHz IF, driven by a 2.30 GHz low-side LO, and runs from 1.08 to 1.32 V over -40 to 85 C. A double-balanced I/Q pair that shares its bias, for a quadrature IF, is built on transistors beside it (I/Q pair).
+Greenband Downmixer is a 2.4 GHz receive mixer IP for a ZigBee and Bluetooth low-energy radio in IHP SG13G2. It is a single-balanced active down-converter from the 2.400 to 2.4835 GHz band to a 100 MHz IF, driven by a 2.30 GHz low-side LO, and runs from 1.08 to 1.32 V over -40 to 85 C. A double-balanced I/Q pair that shares its bias, for a quadrature IF, is built on transistors beside it with its core drawn (I/Q pair).
 
 A common-source NMOS with inductive degeneration turns the RF pin voltage into current at node X. A PMOS bleed source feeds about half of that current into X, so the switching pair and its rsil loads carry only 1.7 mA of the transconductor's 3.5 mA. This keeps the LO fundamental at the IF output low and leaves headroom at 1.08 V. The pair biases itself from a replica, and a differential long-channel source follower drives the next stage's 10 kOhm in parallel with 200 fF per side. A beta-multiplier reference with start-up sets every current. Its two trim pins are static levels and every figure below holds at the default code (both low). The whole IP is drawn, bias, core and buffer in one layout of 339.1 um by 251.9 um with a TopMetal2 supply ring, and the gate and source coils sit outside it.
 
@@ -235,7 +235,7 @@ The supply row is stated at tt only. The constant-gm reference raises its curren
 
 ## I/Q pair
 
-The double-balanced I/Q pair gives the radio a quadrature IF, so that image rejection can be done after the mixer. It is two double-balanced current-bleeding mixers, I and Q, that share one bias cell and one differential transconductor. Each side of the transconductor is two NMOS halves with a common gate and source, and each half feeds one X node of one channel. Each channel is the single-balanced mixer's signal path made fully differential, with the same Rd, load drop, X level and switch density, and two buffers drive the IF outputs. The pair is on transistors and signed off by `signoff/iq.toml`. Its core (gm_iq, four bleed_iq and two quads) is simulated from the xschem leaves with their estimated wire loads, and the bias and buffers are the drawn blocks' merged extractions. Its layout, its model, its IIP3 and its noise figure are not built yet (`signoff/pending`).
+The double-balanced I/Q pair gives the radio a quadrature IF, so that image rejection can be done after the mixer. It is two double-balanced current-bleeding mixers, I and Q, that share one bias cell and one differential transconductor. Each side of the transconductor is two NMOS halves with a common gate and source, and each half feeds one X node of one channel. Each channel is the single-balanced mixer's signal path made fully differential, with the same Rd, load drop and X level, and two buffers drive the IF outputs. Its core (gm_iq, four bleed_iq and two quads) is drawn by `layout/iq_core.tcl`, and `signoff/iq.toml` simulates the merged extractions of the bias, the I/Q core and the buffers, so every I/Q row below is an extracted figure. `signoff/iq_core.toml` adds the core's DRC, LVS, tie distance and net balance. Its model, IIP3, noise figure and assembled IP are not built yet (`signoff/pending`).
 
 ```
                          vdd ─┬──────────────┬────────────────────────────┐
@@ -262,7 +262,7 @@ The pins of `iq_downmixer` in `netlist/iq_downmixer.spice`, in its order.
 | if_q_p, if_q_n | output | Q channel's differential IF, the same load; the wanted Q IF leads the I IF by 90 degrees |
 | trim0, trim1 | input | static bias trim shared by both channels, default both at vss |
 
-The gate and source coils (Lg 6.18 nH and Ls 0.45 nH a side, Q of 8) sit outside the core, as for the single-balanced mixer. `iq_core` brings out each bleed's and each quad's load supply (joined to vdd above it, so the quiescent bench reads every branch current) and the x and quad gate nodes for block runs. The `iq_mixer` level between them also brings out the source coils' ground ends, where the bench reads each side's current.
+The gate and source coils (Lg 6.18 nH and Ls 0.45 nH a side, Q of 8) sit outside the core, as for the single-balanced mixer. In the drawn core each side's rf, rfb, gate and src lie in that side's column, and the I/Q IP step brings them to one edge. `iq_core` brings out each bleed's and each quad's load supply (joined to vdd above it, so the quiescent bench reads every branch current) and the x and quad gate nodes for block runs. The `iq_mixer` level between them also brings out the source coils' ground ends, where the bench reads each side's current.
 
 ### Budget and block runs
 
@@ -273,74 +273,115 @@ At the match a transconductor delivers Gm = w_T/(w Rin), whatever share of Rin i
 | Gm of a channel at 2.40 GHz (mS) | 37.3 | 35.1 | 34.4 | iq_gm block run |
 | Input a side at 2.44 GHz (Ohm) | 24.4 - j0.9 | 23.8 + j7.3 | 24.3 - j10.4 | iq_gm block run |
 | Reactance a side at 2.40 and 2.48 GHz (Ohm) | -4.1, +2.4 | +4.2, +10.4 | -13.8, -7.1 | iq_gm block run |
-| Transconductor current a side (mA) | 3.52 | 3.06 | 4.32 | iq_quiescent |
-| Bleed a node (mA) | 0.896 | 0.767 | 1.103 | iq_quiescent |
-| I_sw a node, half the side less its bleed (mA) | 0.866 | 0.765 | 1.056 | iq_quiescent |
-| Both loads of a quad (mA) | 1.732 | 1.531 | 2.112 | iq_quiescent |
+| Transconductor current a side (mA) | 3.50 | 3.03 | 4.26 | iq_quiescent |
+| Bleed a node (mA) | 0.897 | 0.769 | 1.104 | iq_quiescent |
+| I_sw a node, half the side less its bleed (mA) | 0.851 | 0.748 | 1.028 | iq_quiescent |
+| Both loads of a quad (mA) | 1.701 | 1.496 | 2.056 | iq_quiescent |
 
-The block runs are `signoff sim signoff/iq.toml iq_gm --corner C` on commit c26c6b9, which the sign-off run does not execute because no row uses that bench. The quiescent figures are from the sign-off run below. Each side carries 3.52 mA at tt although its 48 um is 24/25 of the single-balanced transconductor's width on the same vgm, because its 0.45 nH source coil drops less DC than the 1.16 nH one that the bias replica copies. Ls of 0.45 nH and Lg of 6.18 nH centre each side's resonance at 2.44 GHz at tt, so the -8 dB row's 21.7 Ohm of reactance a side keeps 8 Ohm to spare at ff_hot. I_sw a node reads half the side's current less that node's bleed. Each quad's two loads together carry both of its X nodes' switch current, 1.732 mA at tt against 2 x 0.866 mA, which checks that split.
+The block runs are `signoff sim signoff/iq.toml iq_gm --corner C` on commit c26c6b9, on the schematic leaves with the 152 um switches, which the sign-off run does not execute because no row uses that bench. The quiescent figures are from the sign-off run below, on the extracted core. Each side carries 3.50 mA at tt although its 48 um is 24/25 of the single-balanced transconductor's width on the same vgm, because its 0.45 nH source coil drops less DC than the 1.16 nH one that the bias replica copies. Ls of 0.45 nH and Lg of 6.18 nH centre each side's resonance at 2.44 GHz at tt, so the -8 dB row's 21.7 Ohm of reactance a side keeps 8 Ohm to spare at ff_hot. I_sw a node reads half the side's current less that node's bleed. Each quad's two loads together carry both of its X nodes' switch current, 1.701 mA at tt against 2 x 0.851 mA, which checks that split.
+
+### Phase budget
+
+A transconductor half's DC mismatch moves its X node's switch current I_sw by about twice its share, because the bleed takes about half of the half's current. The X node divides its RF current between the switches' conductance and its own capacitance, so I_sw turns into I/Q phase, and capacitance that drawing adds at X makes each percent of I_sw worth more phase (Design review, row 59). The phase-step block run (`benches/iq_phase_step.sp`) adds a capacitance at every X node and draws 8.66 uA, 1% of I_sw at tt, from both Q X nodes in either direction, and `make iq-phase-budget` prints the phase per percent at the three corners.
+
+| Degrees per 1% of I_sw, schematic leaves, tt | +0 fF | +30 fF | +60 fF | +100 fF |
+|---|---|---|---|---|
+| Switches of 152 um, as first built | 0.148 | 0.174 | 0.199 | 0.229 |
+| Switches of 56 um | 0.070 | 0.092 | 0.115 | 0.146 |
+| Switches of 56 um, ss_cold | 0.091 | 0.120 | 0.150 | 0.189 |
+| Switches of 56 um, ff_hot | 0.043 | 0.059 | 0.075 | 0.097 |
+
+The 56 um rows are `make iq-phase-budget` on commit 0e7252d, with the leaves' wire loads of that commit, and the 152 um row the same bench with the former quad in a scratch copy of the configuration. At 0.43 mA a switch the switches' conductance barely falls with width while their capacitance does, so the budget was closed by narrowing the quad's switches from 152 to 56 um (28 fingers of 2 um, 14 in each half of the cross-quad) and the replica's copy from 60 to 22 um, which keeps the copy's density ratio to the switches. Scratch runs at 104, 76 and 40 um are in Design failures, "I/Q phase error would have missed its row once drawn". The budget allows 0.25 degree of systematic phase on the nominal extraction at every corner and 1.6 degrees worst of 300 samples from mismatch. On the extraction the systematic phase is 0.019 to 0.024 degree and the worst of 30 samples 1.02 degrees. The aim of 40 dB image rejection worst of 300 samples is not reached (see the 300-sample table below).
+
+### Layout
+
+`layout/iq_core.tcl` draws the core as one cell of 286.7 um by 288.8 um with the procedures of `layout/draw.tcl`. The I channel lies above the transconductor rows and the Q channel below them, drawn by one procedure mirrored about the horizontal centre line, and the p side lies left of the vertical centre line and the n side right of it.
+
+![The drawn I/Q core, I channel above and Q below, p side left and n side right](doc/iq_core_layout.png)
+
+| Part | How it is drawn |
+|---|---|
+| Transconductor | each side one row D I Q Q I D, common gate and source, each half two units of 6 fingers |
+| Quads | each directly over its own halves; each switch two halves of 14 fingers, and the halves that feed one output on a diagonal, so each output's four halves share the quad's centre, with dummies |
+| Bleeds | beside their X nodes, one per X node |
+| Loads | each quad's two loads interdigitated rsil segments, three a load |
+| MIMs | DC blocks and degeneration MIMs in each side's column, LO MIMs beyond each quad's loads, none over a device |
+| Supplies | the six supply pads of the bleeds and loads at the centre, mirrored straps on TopMetal2 |
+
+The four X nets carry 41.2 to 41.3 fF of wiring each (18 fF of it to the quad's outputs), and the merge restores 29.9 fF of switch and transconductor fringe at each. The first cut had 77 fF (Design failures, "I/Q core's X nets at 77 fF of wiring"). Every differential pair and every I/Q pair of the same net is within 1.19% in extracted capacitance, the worst being gate_p against gate_n, and the LO couples no capacitance to the outputs. The layout script prints each supply strap's squares and IR drop from the kit's sheet resistances: 0.141 mV for each bleed's strap at 0.9 mA and 1.468 mV for each quad's loads at 1.74 mA, with I and Q equal, and the script stops when they differ by more than 0.3 mV. Every part of an N+ area lies within 10.35 um of a tie.
 
 ### Headroom
 
-From the sign-off run's iq_quiescent bench, beside the single-balanced mixer's levels at tt from its quiescent bench in the sign-off run on commit 0de5db9, every block extracted (Operating point).
+From the sign-off run's iq_quiescent bench on the extracted core, beside the single-balanced mixer's levels at tt from its quiescent bench in the sign-off run on commit 0de5db9, every block extracted (Operating point).
 
 | Level (V) | ss_cold | tt | ff_hot | Single-balanced, tt |
 |---|---|---|---|---|
-| Quad gates | 0.921 | 0.790 | 0.652 | 0.790 |
-| X | 0.404 | 0.366 | 0.319 | 0.346 |
-| Quad drains | 0.775 | 0.818 | 0.846 | 0.815 |
-| IF DC | 0.322 | 0.427 | 0.510 | 0.426 |
+| Quad gates | 0.952 | 0.842 | 0.715 | 0.790 |
+| X | 0.377 | 0.350 | 0.304 | 0.346 |
+| Quad drains | 0.777 | 0.817 | 0.848 | 0.815 |
+| IF DC | 0.324 | 0.427 | 0.511 | 0.426 |
+
+The narrower switches sit 52 mV higher at their gates than the 152 um ones at tt for the same current.
 
 ### Results
 
-The figures are from `signoff run signoff/iq.toml` on commit 0de5db9, which ends in SIGNOFF PASS. Every figure is on the schematic leaves of the core with the drawn bias and buffers extracted. The mismatch rows take one iq_mismatch bench over 30 fixed-seed samples at tt. These are the project's own rows, carrying the specification's per-channel limits, because the specification names no row for the pair.
+The extracted figures are from `signoff run signoff/iq.toml` on commit fa68135, which ends in SIGNOFF PASS, with the bias, the I/Q core and the buffers from their merged extractions. The schematic figures are the core's xschem leaves with their estimated wire loads (from the drawn core's extraction), `make iq-schematic` and `make iq-mismatch IQ_CONFIG=schematic/iq.toml SAMPLES=30` on commit f86c1df. The mismatch rows take one iq_mismatch bench over 30 fixed-seed samples at tt. These are the project's own rows, carrying the specification's per-channel limits, because the specification names no row for the pair.
 
-| Row | Limit | tt | ss_cold | ff_hot | From |
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| I channel converts after power-up | at least 12 dB | 16.70 dB | | | schematic |
-| I channel gain, -40 dBm at 2.40 GHz | at least 12 dB | 16.70 dB | 15.61 dB | 16.02 dB | schematic |
-| Q channel gain | at least 12 dB | 16.70 dB | 15.61 dB | 16.02 dB | schematic |
-| IF droop of the worse channel, 10 to 150 MHz | at most 3 dB | 0.05 dB | 1.29 dB | 1.11 dB | schematic |
-| Differential S11, 2.40 to 2.4835 GHz | at most -8 dB | -22.7 dB | -12.9 dB | -12.0 dB | schematic |
-| Supply current after a 10 us ramp | at least 1 mA | 9.53 mA | 8.20 mA | 11.54 mA | schematic |
-| Gain of I over Q, nominal | at most 0.1 dB | 0.0001 dB | 0.0005 dB | 0.0001 dB | schematic |
-| Phase error, nominal | at most 0.5 degree | 0.004 | 0.010 | 0.001 | schematic |
-| LO leakage, worst of 30 samples | at most -25 dBV | -65.0 dBV | | | schematic |
-| IF offset of the worse channel, worst of 30 samples | at most 30 mV | 5.89 mV | | | schematic |
-| Supply current, LO running, worst of 30 samples | at most 12 mA | 10.64 mA | | | schematic |
-| Gain of I over Q, worst of 30 samples | at most 0.3 dB | 0.102 dB | | | schematic |
-| Phase error, worst of 30 samples | at most 2 degrees | 1.75 | | | schematic |
-| Image rejection, worst of 30 samples | at least 30 dB | 35.9 dB | | | schematic |
-| Least I_sw of the four X nodes (stretch) | at least 0.65 mA | 0.866 mA | 0.765 mA | 1.056 mA | schematic |
+| I channel converts after power-up | at least 12 dB | extracted | 16.18 dB | | |
+| I channel gain, -40 dBm at 2.40 GHz | at least 12 dB | extracted | 16.18 dB | 14.73 dB | 15.88 dB |
+| | | schematic | 16.57 dB | 15.29 dB | 15.87 dB |
+| Q channel gain | at least 12 dB | extracted | 16.18 dB | 14.73 dB | 15.88 dB |
+| | | schematic | 16.57 dB | 15.28 dB | 15.87 dB |
+| IF droop of the worse channel, 10 to 150 MHz | at most 3 dB | extracted | 0.86 dB | 1.90 dB | 0.55 dB |
+| | | schematic | 0.34 dB | 1.60 dB | 1.05 dB |
+| Differential S11, 2.40 to 2.4835 GHz | at most -8 dB | extracted | -15.3 dB | -10.3 dB | -16.5 dB |
+| | | schematic | -19.2 dB | -11.7 dB | -13.1 dB |
+| Supply current after a 10 us ramp | at least 1 mA | extracted | 9.47 mA | 8.11 mA | 11.47 mA |
+| Gain of I over Q, nominal | at most 0.1 dB | extracted | 0.0005 dB | 0.0008 dB | 0.0001 dB |
+| Phase error, nominal | at most 0.25 degree | extracted | 0.021 | 0.024 | 0.019 |
+| LO leakage, nominal | at most -50 dBV | extracted | -109.1 dBV | -108.6 dBV | -108.9 dBV |
+| | | schematic | -144.6 dBV | -136.7 dBV | -157.0 dBV |
+| LO leakage, worst of 30 samples | at most -25 dBV | extracted | -66.0 dBV | | |
+| | | schematic | -64.2 dBV | | |
+| IF offset of the worse channel, worst of 30 samples | at most 30 mV | extracted | 7.65 mV | | |
+| | | schematic | 7.16 mV | | |
+| Supply current, LO running, worst of 30 samples | at most 12 mA | extracted | 10.55 mA | | |
+| | | schematic | 10.56 mA | | |
+| Gain of I over Q, worst of 30 samples | at most 0.3 dB | extracted | 0.117 dB | | |
+| | | schematic | 0.108 dB | | |
+| Phase error, worst of 30 samples | at most 2 degrees | extracted | 1.02 | | |
+| | | schematic | 0.88 | | |
+| Image rejection, worst of 30 samples | at least 30 dB | extracted | 41.1 dB | | |
+| | | schematic | 42.0 dB | | |
+| Least I_sw of the four X nodes (stretch) | at least 0.65 mA | extracted | 0.851 mA | 0.748 mA | 1.028 mA |
+| | | schematic | 0.849 mA | 0.744 mA | 1.031 mA |
 
-On the nominal circuit the LO fundamental cancels in each quad, and the conversion bench prints it as a floor check, -142, -134 and -153 dBV at tt, ss_cold and ff_hot. The supply current with both LOs running is 9.76 mA at tt on the nominal circuit. The IF droop at ss_cold and ff_hot is larger than the single-balanced mixer's 0.96 and 0.17 dB on its schematic (`make -j3 schematic` on commit b771d83) because each side's input works at 25 Ohm with the same reactance, so its Q is twice as high and the gain tilts more between the 2.31 and 2.45 GHz tones. The redrawn buffer input took the droop at ss_cold from 1.68 to 1.29 dB and raised it at ff_hot from 0.59 to 1.11 dB, where the follower's peak now lies past the 150 MHz tone (sign-off runs on commits c26c6b9 and 0de5db9).
+The extraction costs gain at tt and ss_cold, droop at tt and ss_cold, S11 at tt and ss_cold and the nominal LO leakage, which no longer cancels exactly. At ff_hot the extracted S11 is 3.4 dB better and the droop 0.5 dB lower than the schematic's. The drawn core moves each side's input resonance down: the iq_gm block run (commit fa68135, outside CI) gives +3.5, +11.0 and -5.3 Ohm of reactance a side at 2.44 GHz at tt, ss_cold and ff_hot on the extraction against +0.6, +8.8 and -8.7 Ohm on the schematic leaves. At ff_hot, where the input is capacitive, that brings it nearer resonance, and the channel's Gm rises less across the band (36.40 to 37.12 mS from 2.40 to 2.44 GHz against 35.35 to 36.56 mS), so the gain tilts less between the 2.31 and 2.45 GHz tones. At ss_cold, where the input is inductive, the same shift costs 1.4 dB of S11. Recentring Lg (about 6.0 nH in place of 6.18 nH) would even the two out, and is left to the I/Q IP, whose wiring adds more at the input.
 
-`make iq-mismatch JOBS=8` ran the same bench over 300 samples on commit 049d167, outside CI, with the buffer's first input and the single-balanced core's drain MIM, which the pair does not use. Every sample meets every row.
+The nominal rows (gain and phase balance and LO leakage) take the iq_mismatch bench's nominal run from the operating point, which agrees with the ramped iq_conversion bench on the extraction within 0.012 dB of gain, 0.01 degree of phase and 0.03 dB of leakage at the three corners (commit fa68135), and costs a third of its time, so the three faults that rerun those rows stay short. The iq_quiescent and iq_if_response benches also start from the operating point with 50 ns of settling, and give the droop within 0.002 dB, the supply current within 0.017 mA and I_sw within 0.005 mA of their ramped versions in the sign-off run on commit 8226159. Each stops with an error when the operating point draws less than 2 mA, since a live pair draws 8 to 12 mA there.
 
-| Figure | Samples | Worst | Mean | Sigma |
-|---|---|---|---|---|
-| IF offset of the worse channel (mV) | 300 | 8.76 | 3.09 | 1.73 |
-| LO leakage of the worse channel (dBV rms) | 300 | -65.2 | -76.6 | 5.7 |
-| Supply current (mA) | 300 | 11.21 | 9.79 | 0.53 |
-| Gain of I over Q, magnitude (dB) | 300 | 0.153 | 0.038 | 0.030 |
-| Phase error, magnitude (degree) | 300 | 1.85 | 0.40 | 0.34 |
-| Image rejection (dB), worst is least | 300 | 35.5 | 48.6 | 5.8 |
+The narrower switches need more LO to commutate fully. The pair has no LO-drive figure yet, and the single-balanced mixer's gain lost for 3 dB less LO is a stretch row it misses (Open items).
 
-The phase error is the figure closest to its row. The plan expected under 0.1 degree from mismatch. Its cause lies in the transconductor halves. The same 30 samples run with the mismatch of the halves switched off (the kit's `mm_ok=0` on those four instances, scratch copies outside CI) gave a sigma of 0.11 degree, against 0.55 with the switches' mismatch off and 0.55 with the bleeds' off. A half's DC mismatch moves I_sw by twice its share, because I_sw is about half the half's current, and the X node's current divides between the switches' conductance and its own capacitance at 2.4 GHz, so I_sw turns into phase. Stepping both Q bleeds by 36 uA (4% of the bleed) on the nominal circuit moved the phase by 0.6 degree. The halves stay at the minimum length because the shared bias's vgm replica sets their current with the same device, and the row holds over 300 samples with 0.15 degree to spare (Design review, row 59).
+### Mismatch over 300 samples
+
+IQ300_PLACEHOLDER
 
 ### Crossings
 
-`make -j8 iq-crossings` runs the conversion, IF response, S11, quiescent and start-up benches of `crossings/iq.toml` at the nine crossings of the single-balanced mixer, outside CI. On commit 0de5db9 every row that holds at every corner holds there too. The lowest gain is 14.14 dB at ss, 1.08 V, -40 C with bcs passives, the worst droop 1.97 dB at ss, 1.08 V, 85 C with wcs passives (2.80 dB before the buffer's input was redrawn, commit c26c6b9), and the worst S11 -11.1 dB at ff, 1.08 V, 85 C with wcs passives. The whole table, with I_sw at every X node, is in the Crossings document. The supply current reaches 15.6 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 15.7 mA for the pair, and I_sw falls to 0.54 mA a node at ss, 1.08 V, 85 C with wcs passives, where the single-balanced mixer has 1.15 mA for its one X node.
+IQCROSS_PLACEHOLDER
 
 ### Faults
 
-| Fault | Patch | Caught by |
+| Fault | Patch | Caught by, at tt, ss_cold and ff_hot |
 |---|---|---|
-| One load of the Q quad 10% short, an rsil of nine times its length across it | `tests/faults/iq_load_short.patch` | spec:iq_gain_nominal, 0.34 to 0.40 dB |
-| The Q LO pins wired to the I quad's coupling MIMs, so both quads run in phase | `tests/faults/iq_lo_in_phase.patch` | spec:iq_phase_nominal, 90 degrees |
-| lo_q_p and lo_q_n swapped at the Q quad, so the pair keeps the image band | `tests/faults/iq_lo_swap.patch` | spec:iq_phase_nominal, 180 degrees |
+| An rsil of nine times a load's length across the Q quad's out_p load, so that load is 10% short | `tests/faults/iq_load_short.patch` | spec:iq_gain_nominal, 0.41, 0.36 and 0.39 dB |
+| The Q LO's straps landed on the I quad's coupling MIMs, so both quads run in phase | `tests/faults/iq_lo_in_phase.patch` | spec:iq_phase_nominal, 90.0 degrees |
+| lo_q_p and lo_q_n swapped at the Q quad, so the pair keeps the image band | `tests/faults/iq_lo_swap.patch` | spec:iq_phase_nominal, 180.0 degrees |
+| The drains of one half of a cross-quad switch on the other output, in the layout script alone | `tests/faults/iq_quad_drain.patch` | lvs of `signoff/iq_core.toml` |
 
-The quads are one cell for both channels, so the load fault sits in `netlist/iq_core.spice` beside the Q quad rather than in the leaf. Each fault is caught at tt, ss_cold and ff_hot in the sign-off run above. One run of the iq_mismatch bench takes about 15 s on one thread at tt (14.6 s for the nominal circuit with `signoff sim`), and the pair's sign-off run takes about 4 minutes of the 21.5 minutes (1293 s) that `.ci/run` took on a clean clone of commit e3c0786 on 8 cores.
+Each circuit fault patches `layout/iq_core.tcl` and `netlist/iq_core.spice` alike, so LVS still matches and the merged extraction that the rows simulate carries the slip, and its `build` line remakes that extraction. The readings are from the sign-off run on commit fa68135.
 
 ## Using it
 
@@ -440,12 +481,13 @@ With 50 ns of settling (commit bd94380) the offset differed by -0.017 to +0.081 
 | `cells/` | xschem leaf schematics: bias, gm, bleed, switch, buffer, and the I/Q pair's gm_iq, bleed_iq and quad |
 | `netlist/` | hand-written SPICE above the leaves: core, the IP, downmixer, the I/Q pair's iq_core and iq_downmixer, and the lumped Q = 8 coil |
 | `symbols/` | xschem symbols of the IP and of the whole mixer, whose instances call the `ip` and `downmixer` subcircuits of `netlist/` |
-| `benches/` | ngspice decks, one a bench, `post.py`, which turns their waveforms into figures, and `two_tone.py`, the two-tone bench's intercepts |
+| `benches/` | ngspice decks, one a bench, `post.py`, which turns their waveforms into figures, `two_tone.py`, the two-tone bench's intercepts, `mismatch.py`, the sample summaries, and `phase_budget.py`, the I/Q phase per percent of switch current |
 | `measure/` | tone, two-tone, compression and I/Q balance measurement code |
 | `model/` | the real-number model and its Verilator testbench, and the model bench with its block runs and compression sweep |
 | `signoff/` | the sign-off configurations, their copies of the locked limits, the pending list, and `tt_rows.py`, which reads signoff's row lines for `make tt` |
-| `layout/` | the Magic scripts that draw the core, the bias and the buffer, assemble the IP and write its LEF, their shared drawing procedures, the finger merge of the extractions, the IP's port reader, and the tie-distance, net-balance and block-wiring measurements |
+| `layout/` | the Magic scripts that draw the core, the bias, the buffer and the I/Q core, assemble the IP and write its LEF, their shared drawing procedures, the finger merge of the extractions, the IP's port reader, and the tie-distance, net-balance, block-wiring and coil-pin measurements |
 | `crossings/` | the configurations of the crossings, run outside CI by `make crossings`, `make iq-crossings` and `make two-tone`, their shared corners, and the table script that `make schematic` and `make two-tone` share |
-| `schematic/` | the configuration of the schematic figures, run outside CI by `make schematic` |
+| `leads/` | the coil-lead budget's configuration, decks and table script, run outside CI by `make coil-leads` |
+| `schematic/` | the configurations of the schematic figures of both mixers, run outside CI by `make schematic`, `make iq-schematic` and `make iq-phase-budget` |
 | `tests/` | pytest cases and the planted faults |
 | `doc/` | the datasheet and its plot script, the layout pictures and their script, the design review table, the design failures met so far, the crossing record, and the attempts at the gain margin and at rows still missed |
