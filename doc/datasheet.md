@@ -280,7 +280,7 @@ In a device deck at the pair's bias (gate 0.79 V, source 0.36 V, drain 0.81 V, t
 
 ## I/Q pair
 
-The double-balanced I/Q pair, `iq_downmixer` in `netlist/iq_downmixer.spice`, gives a quadrature IF so that image rejection can be done after the mixer. Two double-balanced current-bleeding mixers share one bias cell and one differential transconductor, and each channel has the single-balanced mixer's Rd, load drop and switch density and a buffer of its own. It is built on transistors. Its core is simulated from the xschem leaves with their estimated wire loads, and its bias and buffers are the drawn blocks' merged extractions, so every figure below is marked "schematic". Its layout, its model, its IIP3 and its noise figure are not built yet.
+The double-balanced I/Q pair, `iq_downmixer` in `netlist/iq_downmixer.spice`, gives a quadrature IF so that image rejection can be done after the mixer. Two double-balanced current-bleeding mixers share one bias cell and one differential transconductor, and each channel has the single-balanced mixer's Rd and load drop and a buffer of its own. Its core is drawn (286.7 um by 288.8 um), and the rows below simulate the merged extractions of the bias, the I/Q core and the buffers, marked "extracted", beside the core's xschem leaves with their estimated wire loads, marked "schematic". Its model, its IIP3, its noise figure and its assembled IP are not built yet.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -294,23 +294,38 @@ The double-balanced I/Q pair, `iq_downmixer` in `netlist/iq_downmixer.spice`, gi
 
 Each side needs a gate coil of 6.18 nH and a source coil of 0.45 nH with a Q of 8 at 2.44 GHz. The operating conditions and corners are those of the single-balanced mixer above, with the RF source differential.
 
-The figures come from `signoff run signoff/iq.toml` on commit 0de5db9, whose verdict is PASS. Its rows are the project's own, carrying the specification's per-channel limits, because the specification names no row for the pair. Gain is the differential IF amplitude of a channel over the differential RF pin amplitude. The phase error is the Q IF phase less the I IF phase less 90 degrees, and the mismatch rows take the worst of 30 fixed-seed samples at tt.
+The figures come from `signoff run signoff/iq.toml` on commit fa68135, whose verdict is PASS, and for the schematic lines from `make iq-schematic` and `make iq-mismatch IQ_CONFIG=schematic/iq.toml SAMPLES=30` on commit f86c1df. Its rows are the project's own, carrying the specification's per-channel limits, because the specification names no row for the pair. Gain is the differential IF amplitude of a channel over the differential RF pin amplitude. The phase error is the Q IF phase less the I IF phase less 90 degrees, and the mismatch rows take the worst of 30 fixed-seed samples at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Netlists |
+| Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| I channel converts after power-up (dB) | at least 12 | 16.70 |  |  | met | schematic |
-| I channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.70 | 15.61 | 16.02 | met | schematic |
-| Q channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | 16.70 | 15.61 | 16.02 | met | schematic |
-| IF droop of the worse channel, 10 to 150 MHz (dB) | at most 3 | 0.05 | 1.29 | 1.11 | met | schematic |
-| Differential S11, worst over the band (dB) | at most -8 | -22.7 | -12.9 | -12.0 | met | schematic |
-| Supply current after a 10 us ramp (mA) | at least 1 | 9.53 | 8.20 | 11.54 | met | schematic |
-| Gain of I over Q, nominal (dB) | at most 0.1 | 0.0001 | 0.0005 | 0.0001 | met | schematic |
-| Phase error, nominal (degree) | at most 0.5 | 0.004 | 0.010 | 0.001 | met | schematic |
-| LO leakage of either channel, worst of 30 samples (dBV rms) | at most -25 | -65.0 |  |  | met | schematic |
-| IF offset of the worse channel, worst of 30 samples (mV) | at most 30 | 5.89 |  |  | met | schematic |
-| Supply current with both LOs, worst of 30 samples (mA) | at most 12 | 10.64 |  |  | met | schematic |
-| Gain of I over Q, worst of 30 samples (dB) | at most 0.3 | 0.102 |  |  | met | schematic |
-| Phase error, worst of 30 samples (degree) | at most 2 | 1.75 |  |  | met | schematic |
-| Image rejection, worst of 30 samples (dB) | at least 30 | 35.9 |  |  | met | schematic |
+| I channel converts after power-up (dB) | at least 12 | extracted | 16.18 | | | met |
+| I channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | extracted | 16.18 | 14.73 | 15.88 | met |
+| | | schematic | 16.57 | 15.29 | 15.87 | |
+| Q channel gain, -40 dBm at 2.40 GHz (dB) | at least 12 | extracted | 16.18 | 14.73 | 15.88 | met |
+| | | schematic | 16.57 | 15.28 | 15.87 | |
+| IF droop of the worse channel, 10 to 150 MHz (dB) | at most 3 | extracted | 0.86 | 1.90 | 0.55 | met |
+| | | schematic | 0.34 | 1.60 | 1.05 | |
+| Differential S11, worst over the band (dB) | at most -8 | extracted | -15.3 | -10.3 | -16.5 | met |
+| | | schematic | -19.2 | -11.7 | -13.1 | |
+| Supply current after a 10 us ramp (mA) | at least 1 | extracted | 9.47 | 8.11 | 11.47 | met |
+| Gain of I over Q, nominal (dB) | at most 0.1 | extracted | 0.0005 | 0.0008 | 0.0001 | met |
+| Phase error, nominal (degree) | at most 0.25 | extracted | 0.021 | 0.024 | 0.019 | met |
+| LO leakage, nominal (dBV rms) | at most -50 | extracted | -109.1 | -108.6 | -108.9 | met |
+| LO leakage of either channel, worst of 30 samples (dBV rms) | at most -25 | extracted | -66.0 | | | met |
+| | | schematic | -64.2 | | | |
+| IF offset of the worse channel, worst of 30 samples (mV) | at most 30 | extracted | 7.65 | | | met |
+| | | schematic | 7.16 | | | |
+| Supply current with both LOs, worst of 30 samples (mA) | at most 12 | extracted | 10.55 | | | met |
+| | | schematic | 10.56 | | | |
+| Gain of I over Q, worst of 30 samples (dB) | at most 0.3 | extracted | 0.117 | | | met |
+| | | schematic | 0.108 | | | |
+| Phase error, worst of 30 samples (degree) | at most 2 | extracted | 1.02 | | | met |
+| | | schematic | 0.88 | | | |
+| Image rejection, worst of 30 samples (dB) | at least 30 | extracted | 41.1 | | | met |
+| | | schematic | 42.0 | | | |
 
-Over 300 fixed-seed samples at tt (`make iq-mismatch` on commit 049d167, outside CI, with the buffer's first input) every sample meets every row. The phase error has a worst of 1.85 degrees and a mean magnitude of 0.40 degree, the image rejection a worst of 35.5 dB and a mean of 48.6 dB, the gain of I over Q a worst of 0.153 dB, and the supply current a mean of 9.79 mA, a sigma of 0.53 mA and a worst of 11.21 mA. The supply current reaches 15.6 mA at fs, 1.32 V, -40 C with bcs passives (`make -j8 iq-crossings` on commit 0de5db9), so a supply budget over the specification's ranges should allow 15.7 mA for the pair. The lowest gain over the nine crossings is 14.14 dB and the worst droop 1.97 dB.
+At ff_hot the extracted S11 and droop are better than the schematic's, because the drawn core moves each side's input resonance down by about 3 Ohm of reactance, which brings the capacitive ff_hot input nearer resonance and costs S11 at ss_cold (README, "I/Q pair"). The nominal rows take the sample bench's nominal run from the operating point.
+
+DS_IQ300_PLACEHOLDER
+
+DS_IQCROSS_PLACEHOLDER
