@@ -11,7 +11,7 @@ model's first runs, rows 31 to 37 from a review of the drawn core, its extractio
 model, with device runs of the kit's model and runs of the project's decks at corners outside CI,
 rows 38 to 47 from drawing the bias and the buffer and assembling the IP, rows 48 to 60
 from building the I/Q pair on transistors, rows 61 to 64 from the IP's integration views, a
-transistor two-tone beside the model and the droop at the crossings, and row 65 from an integrator's reading of the IP's abstract. Rows 48 to 58 answer rows 23 to 33 of the plan's review
+transistor two-tone beside the model and the droop at the crossings, row 65 from an integrator's reading of the IP's abstract, and rows 66 to 72 from drawing the I/Q core, of which rows 66 to 71 answer rows 36 to 39, 41 and 42 of the review of the drawn pair's plan. Rows 48 to 58 answer rows 23 to 33 of the plan's review
 of the pair, in the same order.
 
 Figures in rows 1 to 15 are from the first circuit's schematic, in the sign-off run ``signoff run
@@ -626,3 +626,88 @@ are not kept in the project.
        an unreadable LEF or pins on different edges, and the row holds their span within 60 um.
        Its pytest cases are in ``tests/test_coil_pins.py``. The lead budget is from ``make -j2
        coil-leads`` on commit 43cf99d (Datasheet, "Coil leads").
+   * - 66
+     - The pair's three circuit faults patched ``netlist/iq_core.spice`` and had no build line.
+       Once iq_core is listed with its layout, signoff simulates the extraction and drops the
+       deck's copy, so every fault would read as not caught (row 36 of the review of the drawn
+       pair's plan).
+     - serious
+     - Each fault patches ``layout/iq_core.tcl`` and ``netlist/iq_core.spice`` alike, so LVS still
+       matches and the extraction carries the slip, with ``build = "make -B
+       build/extracted/iq_core_merged.spice"``. The load fault draws an rsil of nine times the
+       load's length in series segments below the Q channel, and the in-phase fault lands the Q
+       LO's straps on the I quad's MIMs on TopMetal2. A layout fault of its own puts the drains of
+       one cross-quad half on the other output in the layout script alone.
+     - The faults of ``signoff run signoff/iq.toml`` (iq_load_short 0.40 dB, iq_lo_in_phase 90.0
+       degrees, iq_lo_swap 180.0 degrees at every corner) and the lvs fault of ``signoff run
+       signoff/iq_core.toml``, in every CI run.
+   * - 67
+     - The CI time did not add up once the pair's core was extracted. Its sign-off run on the
+       extraction took about 100 CPU-minutes, because every transient of the extracted core
+       runs three to four times longer than on the leaves, and the three faults reran the
+       ramped conversion bench at three corners (row 37 of the review of the drawn pair's plan).
+     - serious
+     - The single-balanced quiescent bench and the pair's quiescent and IF-response benches start
+       from the operating point, each stopping with an error when the supply current there shows
+       the reference dead, and every operating-point deck starts its LOs at zero with a
+       half-amplitude first half period. The pair's nominal rows, and so its faults, take the
+       sample bench's nominal run, a third of the ramped conversion. ``make check`` runs the
+       kind-analog configurations beside the others, at most 8 cores in all. No row, corner or
+       sample was dropped.
+     - The comparisons with the ramped benches in the README's section "CI time", and the clean
+       clone's ``.ci/run`` recorded there with its commit and CPU-minutes.
+   * - 68
+     - The phase error of the pair had no room for the layout: 1.75 degrees worst of 30 samples
+       and 1.85 of 300 against the 2 degree row, while drawing adds capacitance at X, which
+       raises the phase's sensitivity to switch current (row 38 of the review of the drawn pair's
+       plan).
+     - serious
+     - The phase-step block run measures the phase per percent of switch current with
+       capacitance added at X. The 152 um switches gave 0.148 to 0.229 degree per percent at tt
+       from 0 to 100 fF added, and the quad's switches were narrowed to 56 um (0.070 to 0.146).
+       Drawing then took each X net's wiring from 77 to 41 fF. The budget is met: the systematic
+       phase on the extraction is at most 0.025 degree at the three corners against 0.25, and the
+       random phase is recorded over 300 samples on the extraction against 1.6 degrees. The 40 dB
+       aim of image rejection worst of 300 is not reached.
+     - ``make iq-phase-budget`` on commit 0e7252d, iq_phase_nominal and iq_phase_balance of
+       ``signoff run signoff/iq.toml``, and ``make iq-mismatch`` over 300 samples (README, "I/Q
+       pair").
+   * - 69
+     - The I/Q phase follows the supply difference between the I and Q bleeds (about 0.1 to 0.15
+       degree per mV), which a capacitance-only extraction cannot show (row 39 of the review of
+       the drawn pair's plan).
+     - serious
+     - The six supply pads of the bleeds and loads sit at the core's centre, with mirrored
+       straps on TopMetal2. The layout script prints each strap's squares and IR drop from the
+       kit's sheet resistances and stops when the I and Q drops differ by more than 0.3 mV. Each
+       bleed's strap drops 0.141 mV and each quad's loads' 1.468 mV, and I and Q agree to 0.000 mV.
+     - The drops printed by ``make layout``, and ``tests/test_straps.py`` on the procedure's
+       arithmetic with a made-up strap.
+   * - 70
+     - A nominal LO-leakage row at -25 dBV could not fail, since the single-balanced mixer leaks
+       about -40 dBV on its extraction with no cancellation (row 41 of the review of the drawn
+       pair's plan).
+     - minor
+     - ``iq_lo_leakage_corners`` at -50 dBV at every corner, on the nominal extracted circuit.
+     - The row of ``signoff run signoff/iq.toml`` in every CI run.
+   * - 71
+     - A cross-quad that puts one X node's two switches on a diagonal leaves each output's two
+       switches side by side, so a process gradient becomes IF offset (row 42 of the review of the
+       drawn pair's plan).
+     - minor
+     - Each switch is two halves of 14 fingers, and the halves that feed one output lie on a
+       diagonal, so each output's four halves share the quad's centre.
+     - iq_offset of ``signoff run signoff/iq.toml`` on the extraction, the lvs fault of the
+       cross-quad's drain, and the layout picture (README, "I/Q pair").
+   * - 72
+     - The single-balanced leaves estimated 10 fF of wiring on out_p and out_n where the
+       extraction has about 170 fF, so the schematic figures understated the intercept by 1.3 to
+       2.4 dB and the LO leakage's attenuation by 5 to 6 dB against the extraction, and the I/Q
+       leaves carried estimates of 5 to 10 fF a net.
+     - minor
+     - Every leaf's estimated wire load of a net above 20 fF now follows its drawn block's merged
+       extraction and the IP's block wiring, grounded, each with its source beside it. Grounding
+       the 200 fF that X couples to the outputs leaves the schematic 0.50 to 0.72 dB under the
+       extracted gain, which the README explains.
+     - ``make -j3 schematic`` on commit b771d83 and ``make iq-schematic`` (README, "Extracted and
+       schematic figures" and "I/Q pair").
