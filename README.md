@@ -325,7 +325,7 @@ The narrower switches sit 52 mV higher at their gates than the 152 um ones at tt
 
 ### Results
 
-The extracted figures are from `signoff run signoff/iq.toml` on commit fa68135, which ends in SIGNOFF PASS, with the bias, the I/Q core and the buffers from their merged extractions. The schematic figures are the core's xschem leaves with their estimated wire loads (from the drawn core's extraction), `make iq-schematic` and `make iq-mismatch IQ_CONFIG=schematic/iq.toml SAMPLES=30` on commit f86c1df. The mismatch rows take one iq_mismatch bench over 30 fixed-seed samples at tt. These are the project's own rows, carrying the specification's per-channel limits, because the specification names no row for the pair.
+The extracted figures are from `signoff run signoff/iq.toml` on commit fa68135, which ends in SIGNOFF PASS, with the bias, the I/Q core and the buffers from their merged extractions. The schematic figures are the core's xschem leaves with their estimated wire loads (from the drawn core's extraction), `make iq-schematic` on commit f86c1df and, for the mismatch rows, `signoff sim schematic/iq.toml iq_mismatch --corner tt --samples 30` on commit 75ab2fc, whose benches are those of the sign-off run. The mismatch rows take one iq_mismatch bench over 30 fixed-seed samples at tt. These are the project's own rows, carrying the specification's per-channel limits, because the specification names no row for the pair.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -346,23 +346,25 @@ The extracted figures are from `signoff run signoff/iq.toml` on commit fa68135, 
 | LO leakage, worst of 30 samples | at most -25 dBV | extracted | -66.0 dBV | | |
 | | | schematic | -64.2 dBV | | |
 | IF offset of the worse channel, worst of 30 samples | at most 30 mV | extracted | 7.65 mV | | |
-| | | schematic | 7.16 mV | | |
+| | | schematic | 6.53 mV | | |
 | Supply current, LO running, worst of 30 samples | at most 12 mA | extracted | 10.55 mA | | |
 | | | schematic | 10.56 mA | | |
 | Gain of I over Q, worst of 30 samples | at most 0.3 dB | extracted | 0.117 dB | | |
-| | | schematic | 0.108 dB | | |
+| | | schematic | 0.121 dB | | |
 | Phase error, worst of 30 samples | at most 2 degrees | extracted | 1.02 | | |
-| | | schematic | 0.88 | | |
+| | | schematic | 0.91 | | |
 | Image rejection, worst of 30 samples | at least 30 dB | extracted | 41.1 dB | | |
-| | | schematic | 42.0 dB | | |
+| | | schematic | 41.7 dB | | |
 | Least I_sw of the four X nodes (stretch) | at least 0.65 mA | extracted | 0.851 mA | 0.748 mA | 1.028 mA |
 | | | schematic | 0.849 mA | 0.744 mA | 1.031 mA |
 
-The extraction costs gain at tt and ss_cold, droop at tt and ss_cold, S11 at tt and ss_cold and the nominal LO leakage, which no longer cancels exactly. At ff_hot the extracted S11 is 3.4 dB better and the droop 0.5 dB lower than the schematic's. The drawn core moves each side's input resonance down: the iq_gm block run (commit fa68135, outside CI) gives +3.5, +11.0 and -5.3 Ohm of reactance a side at 2.44 GHz at tt, ss_cold and ff_hot on the extraction against +0.6, +8.8 and -8.7 Ohm on the schematic leaves. At ff_hot, where the input is capacitive, that brings it nearer resonance, and the channel's Gm rises less across the band (36.40 to 37.12 mS from 2.40 to 2.44 GHz against 35.35 to 36.56 mS), so the gain tilts less between the 2.31 and 2.45 GHz tones. At ss_cold, where the input is inductive, the same shift costs 1.4 dB of S11. Recentring Lg (about 6.0 nH in place of 6.18 nH) would even the two out, and is left to the I/Q IP, whose wiring adds more at the input.
+The extraction costs gain at tt and ss_cold, droop at tt and ss_cold, S11 at tt and ss_cold, the nominal LO leakage, which no longer cancels exactly, and phase, offset and image rejection over the samples. At ff_hot the extracted S11 is 3.4 dB better and the droop 0.5 dB lower than the schematic's. The drawn core moves each side's input resonance down: the iq_gm block run (commit fa68135, outside CI) gives +3.5, +11.0 and -5.3 Ohm of reactance a side at 2.44 GHz at tt, ss_cold and ff_hot on the extraction against +0.6, +8.8 and -8.7 Ohm on the schematic leaves. At ff_hot, where the input is capacitive, that brings it nearer resonance, and the channel's Gm rises less across the band (36.40 to 37.12 mS from 2.40 to 2.44 GHz against 35.35 to 36.56 mS), so the gain tilts less between the 2.31 and 2.45 GHz tones. At ss_cold, where the input is inductive, the same shift costs 1.4 dB of S11. Recentring Lg (about 6.0 nH in place of 6.18 nH) would even the two out, and is left to the I/Q IP, whose wiring adds more at the input.
 
 The gain rows at every corner and the nominal rows (gain and phase balance and LO leakage) take the iq_mismatch bench's nominal run from the operating point, which agrees with the ramped iq_conversion bench on the extraction within 0.012 dB of gain, 0.01 degree of phase and 0.03 dB of leakage at the three corners (commit fa68135) and costs a third of its time, so the three faults that rerun the nominal rows stay short. The ramped bench powers the pair up from 0 V at tt for the row that shows the whole pair converting, and `signoff/iq_core.toml` takes its gain row from the same nominal run. The iq_quiescent and iq_if_response benches also start from the operating point with 50 ns of settling, and give the droop within 0.002 dB, the supply current within 0.017 mA and I_sw within 0.005 mA of their ramped versions in the sign-off run on commit 8226159. Each stops with an error when the operating point draws less than 2 mA, since a live pair draws 8 to 12 mA there.
 
-The narrower switches need more LO to commutate fully. The pair has no LO-drive figure yet, and the single-balanced mixer's gain lost for 3 dB less LO is a stretch row it misses (Open items).
+The narrower switches need more LO to commutate fully. The pair has no LO-drive row, but a scratch copy of the sample bench with the LO at 283 mV in place of 400 mV peak EMF (commit 3b6a1a8, extracted, outside CI) lost 1.39 dB of the I channel's gain at tt and 1.99 dB at ff_hot, beside the single-balanced mixer's 1.56 and 2.19 dB for its stretch row, which it misses (Open items).
+
+Over 30 samples the extracted LO leakage is 1.8 dB lower than the schematic's at its worst and 1.7 dB lower in the mean. The merged extraction's devices are other instances than the leaves', so the same seed draws other mismatch for them, and the leakage of one sample differs by up to 27 dB between the two netlists. With a sigma of 6.3 dB, a 30-sample mean is uncertain by about 1.2 dB, so the difference lies within two independent draws. The merge also restores 21.6 fF of switch fringe at each output, and a scratch copy of the schematic configuration with that much more on each output's estimate lowered the leakage by 0.4 dB in the mean and at the worst sample (commit 75ab2fc, outside CI).
 
 ### Mismatch over 300 samples
 

@@ -294,7 +294,7 @@ The double-balanced I/Q pair, `iq_downmixer` in `netlist/iq_downmixer.spice`, gi
 
 Each side needs a gate coil of 6.18 nH and a source coil of 0.45 nH with a Q of 8 at 2.44 GHz. The operating conditions and corners are those of the single-balanced mixer above, with the RF source differential.
 
-The figures come from `signoff run signoff/iq.toml` on commit fa68135, whose verdict is PASS, and for the schematic lines from `make iq-schematic` and `make iq-mismatch IQ_CONFIG=schematic/iq.toml SAMPLES=30` on commit f86c1df. Its rows are the project's own, carrying the specification's per-channel limits, because the specification names no row for the pair. Gain is the differential IF amplitude of a channel over the differential RF pin amplitude. The phase error is the Q IF phase less the I IF phase less 90 degrees, and the mismatch rows take the worst of 30 fixed-seed samples at tt.
+The figures come from `signoff run signoff/iq.toml` on commit fa68135, whose verdict is PASS, and for the schematic lines from `make iq-schematic` on commit f86c1df and `signoff sim schematic/iq.toml iq_mismatch --corner tt --samples 30` on commit 75ab2fc. Its rows are the project's own, carrying the specification's per-channel limits, because the specification names no row for the pair. Gain is the differential IF amplitude of a channel over the differential RF pin amplitude. The phase error is the Q IF phase less the I IF phase less 90 degrees, and the mismatch rows take the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -314,17 +314,17 @@ The figures come from `signoff run signoff/iq.toml` on commit fa68135, whose ver
 | LO leakage of either channel, worst of 30 samples (dBV rms) | at most -25 | extracted | -66.0 | | | met |
 | | | schematic | -64.2 | | | |
 | IF offset of the worse channel, worst of 30 samples (mV) | at most 30 | extracted | 7.65 | | | met |
-| | | schematic | 7.16 | | | |
+| | | schematic | 6.53 | | | |
 | Supply current with both LOs, worst of 30 samples (mA) | at most 12 | extracted | 10.55 | | | met |
 | | | schematic | 10.56 | | | |
 | Gain of I over Q, worst of 30 samples (dB) | at most 0.3 | extracted | 0.117 | | | met |
-| | | schematic | 0.108 | | | |
+| | | schematic | 0.121 | | | |
 | Phase error, worst of 30 samples (degree) | at most 2 | extracted | 1.02 | | | met |
-| | | schematic | 0.88 | | | |
+| | | schematic | 0.91 | | | |
 | Image rejection, worst of 30 samples (dB) | at least 30 | extracted | 41.1 | | | met |
-| | | schematic | 42.0 | | | |
+| | | schematic | 41.7 | | | |
 
-At ff_hot the extracted S11 and droop are better than the schematic's, because the drawn core moves each side's input resonance down by about 3 Ohm of reactance, which brings the capacitive ff_hot input nearer resonance and costs S11 at ss_cold (README, "I/Q pair"). The nominal rows take the sample bench's nominal run from the operating point.
+At ff_hot the extracted S11 and droop are better than the schematic's, because the drawn core moves each side's input resonance down by about 3 Ohm of reactance, which brings the capacitive ff_hot input nearer resonance and costs S11 at ss_cold (README, "I/Q pair"). The extracted LO leakage over 30 samples is 1.8 dB lower than the schematic's, within the spread of two independent mismatch draws, since the merged devices draw other mismatch than the leaves (README, "I/Q pair"). The gain rows at every corner and the nominal rows take the sample bench's nominal run from the operating point.
 
 DS_IQ300_PLACEHOLDER
 
