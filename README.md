@@ -362,9 +362,9 @@ The extraction costs gain at tt and ss_cold, droop at tt and ss_cold, S11 at tt 
 
 The gain rows at every corner and the nominal rows (gain and phase balance and LO leakage) take the iq_mismatch bench's nominal run from the operating point, which agrees with the ramped iq_conversion bench on the extraction within 0.012 dB of gain, 0.01 degree of phase and 0.03 dB of leakage at the three corners (commit fa68135) and costs a third of its time, so the three faults that rerun the nominal rows stay short. The ramped bench powers the pair up from 0 V at tt for the row that shows the whole pair converting, and `signoff/iq_core.toml` takes its gain row from the same nominal run. The iq_quiescent and iq_if_response benches also start from the operating point with 50 ns of settling, and give the droop within 0.002 dB, the supply current within 0.017 mA and I_sw within 0.005 mA of their ramped versions in the sign-off run on commit 8226159. Each stops with an error when the operating point draws less than 2 mA, since a live pair draws 8 to 12 mA there.
 
-The narrower switches need more LO to commutate fully. The pair has no LO-drive row, but a scratch copy of the sample bench with the LO at 283 mV in place of 400 mV peak EMF (commit 3b6a1a8, extracted, outside CI) lost 1.39 dB of the I channel's gain at tt and 1.99 dB at ff_hot, beside the single-balanced mixer's 1.56 and 2.19 dB for its stretch row, which it misses (Open items).
+The narrower switches need more LO to commutate fully. The pair has no LO-drive row, but a scratch copy of the sample bench with the LO at 283 mV in place of 400 mV peak EMF (commit 5c3af46, extracted, outside CI) lost 1.39 dB of the I channel's gain at tt and 1.99 dB at ff_hot, beside the single-balanced mixer's 1.56 and 2.19 dB for its stretch row, which it misses (Open items).
 
-Over 30 samples the extracted LO leakage is 1.8 dB lower than the schematic's at its worst and 1.7 dB lower in the mean. The merged extraction's devices are other instances than the leaves', so the same seed draws other mismatch for them, and the leakage of one sample differs by up to 27 dB between the two netlists. With a sigma of 6.3 dB, a 30-sample mean is uncertain by about 1.2 dB, so the difference lies within two independent draws. The merge also restores 21.6 fF of switch fringe at each output, and a scratch copy of the schematic configuration with that much more on each output's estimate lowered the leakage by 0.4 dB in the mean and at the worst sample (commit 75ab2fc, outside CI).
+Over 30 samples the extracted LO leakage is 1.8 dB lower than the schematic's at its worst and 1.7 dB lower in the mean. The merged extraction's devices are other instances than the leaves', so the same seed draws other mismatch for them, and the leakage of one sample differs by up to 27 dB between the two netlists. With a sigma of 6.3 dB, a 30-sample mean is uncertain by about 1.2 dB, so the difference lies within two independent draws. The merge also restores 21.6 fF of switch fringe at each output, and a scratch copy of the schematic configuration with that much more on each output's estimate lowered the leakage by 0.4 dB in the mean and at the worst sample (commit 5c3af46, outside CI).
 
 ### Mismatch over 300 samples
 
