@@ -206,51 +206,52 @@ The plan asks for a switch current of at least Gm times 40 mV, which was 1.3 mA 
 
 ### I/Q pair
 
-The I/Q pair runs its conversion, IF response, S11, quiescent and start-up benches at the same nine crossings from `crossings/iq.toml`, whose corners `crossings/corners.toml` holds for both mixers. Its core is on the schematic leaves with their estimated wire loads, and its bias and buffers are the drawn blocks' merged extractions. The crossings come from `make -j8 iq-crossings` on commit 0de5db9, and the locked corners from `signoff run signoff/iq.toml` on the same commit, both with the redrawn buffer input. I_sw at a node is half its side's current less that node's bleed.
+The I/Q pair runs its conversion, IF response, S11, quiescent and start-up benches at the same nine crossings from `crossings/iq.toml`, whose corners `crossings/corners.toml` holds for both mixers. The bias, the I/Q core and the buffers are simulated from their merged extractions. The crossings come from `make -j4 iq-crossings` on commit fa68135, and the locked corners from `signoff run signoff/iq.toml` on the same commit. The IF-response and quiescent benches start from the operating point, and the conversion bench ramps the supply. I_sw at a node is half its side's current less that node's bleed.
 
 | Figure | ss_hivdd_cold | ff_lovdd_hot_bcs | ff_lovdd_hot_wcs | ss_lovdd_cold_bcs | ss_lovdd_hot_wcs | fs_hivdd_cold_bcs | sf_hivdd_hot_bcs | fs_lovdd_hot_wcs | sf_lovdd_cold_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| I channel gain (dB) | 16.42 | 15.18 | 16.26 | 14.14 | 15.95 | 15.01 | 15.96 | 16.13 | 15.73 |
-| Q channel gain (dB) | 16.42 | 15.18 | 16.26 | 14.14 | 15.93 | 15.01 | 15.96 | 16.13 | 15.73 |
-| Gain of I over Q, magnitude (dB) | 0.000 | 0.000 | 0.005 | 0.000 | 0.015 | 0.000 | 0.000 | 0.007 | 0.000 |
-| Phase error, signed (degree) | 0.005 | 0.001 | 0.040 | 0.000 | 0.065 | 0.000 | 0.001 | 0.046 | 0.008 |
-| IF droop of the worse channel, 10 to 150 MHz (dB) | 1.17 | 1.16 | 1.95 | 1.02 | 1.97 | 0.81 | 1.12 | 1.96 | 1.28 |
-| Differential S11, worst in band (dB) | -13.3 | -11.8 | -11.1 | -11.8 | -11.5 | -11.9 | -11.7 | -11.2 | -12.9 |
-| Supply current (mA) | 10.57 | 9.98 | 7.42 | 10.80 | 6.21 | 15.63 | 11.19 | 6.93 | 8.99 |
-| Supply current after the 10 us ramp (mA) | 10.39 | 9.59 | 7.22 | 10.58 | 6.18 | 15.30 | 10.93 | 6.78 | 8.80 |
-| X (V) | 0.450 | 0.286 | 0.281 | 0.399 | 0.343 | 0.397 | 0.372 | 0.294 | 0.394 |
-| Quad drains (V) | 0.958 | 0.663 | 0.692 | 0.785 | 0.757 | 0.903 | 0.883 | 0.712 | 0.761 |
-| IF DC (V) | 0.479 | 0.356 | 0.398 | 0.316 | 0.379 | 0.473 | 0.482 | 0.398 | 0.329 |
-| I_gm a side (mA) | 3.80 | 3.64 | 2.67 | 3.92 | 2.22 | 5.65 | 4.04 | 2.49 | 3.28 |
-| I_bleed a node (mA) | 0.995 | 0.889 | 0.680 | 0.984 | 0.566 | 1.442 | 1.045 | 0.621 | 0.842 |
-| I_sw at x_ip (mA) | 0.907 | 0.928 | 0.655 | 0.977 | 0.544 | 1.383 | 0.975 | 0.621 | 0.799 |
-| I_sw at x_in (mA) | 0.907 | 0.928 | 0.655 | 0.977 | 0.544 | 1.383 | 0.975 | 0.621 | 0.799 |
-| I_sw at x_qp (mA) | 0.907 | 0.928 | 0.655 | 0.977 | 0.544 | 1.383 | 0.975 | 0.621 | 0.799 |
-| I_sw at x_qn (mA) | 0.907 | 0.928 | 0.655 | 0.977 | 0.544 | 1.383 | 0.975 | 0.621 | 0.799 |
+| I channel gain (dB) | 15.56 | 15.16 | 15.11 | 14.31 | 14.93 | 15.00 | 15.96 | 15.01 | 14.84 |
+| Q channel gain (dB) | 15.56 | 15.16 | 15.10 | 14.31 | 14.92 | 15.00 | 15.96 | 15.01 | 14.84 |
+| Gain of I over Q, magnitude (dB) | 0.000 | 0.001 | 0.004 | 0.000 | 0.013 | 0.000 | 0.001 | 0.006 | 0.000 |
+| Phase error, signed (degree) | 0.027 | 0.021 | 0.055 | 0.020 | 0.075 | 0.016 | 0.022 | 0.060 | 0.030 |
+| LO leakage, nominal (dBV rms) | -107.8 | -109.7 | -114.0 | -104.7 | -113.6 | -103.6 | -109.0 | -113.9 | -108.6 |
+| IF droop of the worse channel, 10 to 150 MHz (dB) | 1.73 | 0.58 | 2.57 | 0.52 | 2.59 | 0.38 | 0.58 | 2.58 | 1.87 |
+| Differential S11, worst in band (dB) | -10.7 | -16.0 | -9.0 | -16.3 | -9.4 | -16.2 | -16.2 | -9.1 | -10.3 |
+| Supply current (mA) | 10.52 | 9.86 | 7.45 | 10.65 | 6.30 | 15.51 | 11.11 | 6.97 | 8.90 |
+| Supply current after the 10 us ramp (mA) | 10.35 | 9.50 | 7.17 | 10.44 | 6.13 | 15.21 | 10.87 | 6.73 | 8.71 |
+| X (V) | 0.434 | 0.270 | 0.269 | 0.367 | 0.327 | 0.381 | 0.356 | 0.281 | 0.369 |
+| Quad drains (V) | 0.956 | 0.668 | 0.680 | 0.789 | 0.738 | 0.901 | 0.882 | 0.698 | 0.763 |
+| IF DC (V) | 0.477 | 0.359 | 0.388 | 0.319 | 0.363 | 0.472 | 0.481 | 0.386 | 0.331 |
+| I_gm a side (mA) | 3.79 | 3.58 | 2.69 | 3.86 | 2.27 | 5.60 | 4.00 | 2.51 | 3.25 |
+| I_bleed a node (mA) | 0.996 | 0.891 | 0.682 | 0.987 | 0.569 | 1.444 | 1.046 | 0.623 | 0.844 |
+| I_sw at x_ip (mA) | 0.896 | 0.897 | 0.662 | 0.944 | 0.566 | 1.356 | 0.955 | 0.633 | 0.781 |
+| I_sw at x_in (mA) | 0.896 | 0.897 | 0.662 | 0.944 | 0.566 | 1.356 | 0.955 | 0.633 | 0.781 |
+| I_sw at x_qp (mA) | 0.896 | 0.897 | 0.662 | 0.944 | 0.566 | 1.356 | 0.955 | 0.633 | 0.781 |
+| I_sw at x_qn (mA) | 0.896 | 0.897 | 0.662 | 0.944 | 0.566 | 1.356 | 0.955 | 0.633 | 0.780 |
 
 The locked corners, from the sign-off run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| I channel gain (dB) | 16.70 | 15.61 | 16.02 |
-| Q channel gain (dB) | 16.70 | 15.61 | 16.02 |
-| Gain of I over Q, magnitude (dB) | 0.000 | 0.001 | 0.000 |
-| Phase error, signed (degree) | 0.004 | 0.010 | 0.001 |
-| IF droop of the worse channel, 10 to 150 MHz (dB) | 0.05 | 1.29 | 1.11 |
-| Differential S11, worst in band (dB) | -22.7 | -12.9 | -12.0 |
-| Supply current (mA) | 9.76 | 8.37 | 11.94 |
-| Supply current after the 10 us ramp (mA) | 9.53 | 8.20 | 11.54 |
-| X (V) | 0.366 | 0.404 | 0.319 |
-| Quad drains (V) | 0.818 | 0.775 | 0.846 |
-| IF DC (V) | 0.427 | 0.322 | 0.510 |
-| I_gm a side (mA) | 3.52 | 3.06 | 4.32 |
-| I_bleed a node (mA) | 0.896 | 0.767 | 1.103 |
-| I_sw at x_ip (mA) | 0.866 | 0.765 | 1.056 |
-| I_sw at x_in (mA) | 0.866 | 0.765 | 1.056 |
-| I_sw at x_qp (mA) | 0.866 | 0.765 | 1.056 |
-| I_sw at x_qn (mA) | 0.866 | 0.765 | 1.056 |
+| I channel gain (dB) | 16.18 | 14.73 | 15.88 |
+| Q channel gain (dB) | 16.18 | 14.73 | 15.88 |
+| Gain of I over Q, magnitude (dB) | 0.000 | 0.000 | 0.000 |
+| Phase error, signed (degree) | 0.026 | 0.033 | 0.019 |
+| LO leakage, nominal (dBV rms) | -109.2 | -108.7 | -108.9 |
+| IF droop of the worse channel, 10 to 150 MHz (dB) | 0.86 | 1.90 | 0.55 |
+| Differential S11, worst in band (dB) | -15.3 | -10.3 | -16.5 |
+| Supply current (mA) | 9.69 | 8.29 | 11.83 |
+| Supply current after the 10 us ramp (mA) | 9.47 | 8.11 | 11.47 |
+| X (V) | 0.350 | 0.377 | 0.304 |
+| Quad drains (V) | 0.817 | 0.777 | 0.848 |
+| IF DC (V) | 0.427 | 0.324 | 0.511 |
+| I_gm a side (mA) | 3.50 | 3.03 | 4.26 |
+| I_bleed a node (mA) | 0.897 | 0.769 | 1.104 |
+| I_sw at each X node (mA) | 0.851 | 0.748 | 1.028 |
 
-Every row of the pair holds at every crossing. The lowest gain is 14.14 dB at ss, 1.08 V, -40 C with bcs passives, where the single-balanced mixer has 14.31 dB. The worst droop is 1.97 dB at ss, 1.08 V, 85 C with wcs passives, beside the single-balanced 1.88 dB there, since both use the drawn buffer. Before the buffer's input was redrawn it was 2.80 dB at ff, 1.08 V, 85 C with wcs passives (`make -j8 iq-crossings` on commit c26c6b9). The worst S11 is -11.1 dB at ff, 1.08 V, 85 C with wcs passives, 3.1 dB inside the row, because the wcs MIMs pull each side's resonance down against the 25 Ohm source. The nominal balance stays within 0.015 dB and 0.065 degree. The supply current reaches 15.63 mA at fs, 1.32 V, -40 C with bcs passives, and I_sw falls to 0.544 mA a node at ss, 1.08 V, 85 C with wcs passives, under the 0.65 mA stretch floor, as the single-balanced mixer's I_sw falls to 1.15 mA for its one node there (see "Switch current at ss, 1.08 V, 85 C, wcs" below).
+Every row of the pair holds at every crossing. The lowest gain is 14.31 dB at ss, 1.08 V, -40 C with bcs passives. The nominal balance stays within 0.013 dB and 0.075 degree, and the nominal LO leakage at or under -103.6 dBV. The supply current reaches 15.51 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 15.6 mA for the pair, and I_sw falls to 0.566 mA a node at ss, 1.08 V, 85 C with wcs passives, under the 0.65 mA stretch floor.
+
+The margins are thinnest at the three crossings at 1.08 V and 85 C with wcs passives: S11 reaches -9.0 dB and the droop 2.59 dB, against -11.1 and 1.97 dB on the schematic leaves with the 152 um switches (`make -j8 iq-crossings` on commit 0de5db9). The drawn core moves each side's input resonance down by about 3 Ohm of reactance (README, "I/Q pair"), and the wcs MIMs pull it further down, so the band sees an inductive input and a steeper gain tilt between the 2.31 and 2.45 GHz tones. Scratch copies of the S11 and IF-response decks with the gate coils at 5.85 nH in place of 6.18 nH (commit 5c3af46, outside CI) gave a worst S11 of -12.0 dB over the three locked corners and -11.3 dB over the nine crossings, and a droop of 1.84 to 1.85 dB at those three crossings. The gate coil is left at 6.18 nH here, because the I/Q IP's wiring at rf, rfb and gate moves the input again and the coils are retuned with it.
 
 ## Earlier runs
 
