@@ -666,11 +666,11 @@ are not kept in the project.
        capacitance added at X. The 152 um switches gave 0.148 to 0.229 degree per percent at tt
        from 0 to 100 fF added, and the quad's switches were narrowed to 56 um (0.070 to 0.146).
        Drawing then took each X net's wiring from 77 to 41 fF. The budget is met: the systematic
-       phase on the extraction is at most 0.025 degree at the three corners against 0.25, and the
-       random phase is recorded over 300 samples on the extraction against 1.6 degrees. The 40 dB
-       aim of image rejection worst of 300 is not reached.
+       phase on the extraction is at most 0.033 degree at the three corners against 0.25, and the
+       random phase 1.27 degrees worst of 300 samples against 1.6. The 40 dB aim of image
+       rejection worst of 300 is missed by 0.9 dB (39.1 dB).
      - ``make iq-phase-budget`` on commit 0e7252d, iq_phase_nominal and iq_phase_balance of
-       ``signoff run signoff/iq.toml``, and ``make iq-mismatch`` over 300 samples (README, "I/Q
+       ``signoff run signoff/iq.toml``, and ``make iq-mismatch`` over 300 samples on commit fa68135 (README, "I/Q
        pair").
    * - 69
      - The I/Q phase follows the supply difference between the I and Q bleeds (about 0.1 to 0.15

@@ -291,7 +291,7 @@ A transconductor half's DC mismatch moves its X node's switch current I_sw by ab
 | Switches of 56 um, ss_cold | 0.091 | 0.120 | 0.150 | 0.189 |
 | Switches of 56 um, ff_hot | 0.043 | 0.059 | 0.075 | 0.097 |
 
-The 56 um rows are `make iq-phase-budget` on commit 0e7252d, with the leaves' wire loads of that commit, and the 152 um row the same bench with the former quad in a scratch copy of the configuration. At 0.43 mA a switch the switches' conductance barely falls with width while their capacitance does, so the budget was closed by narrowing the quad's switches from 152 to 56 um (28 fingers of 2 um, 14 in each half of the cross-quad) and the replica's copy from 60 to 22 um, which keeps the copy's density ratio to the switches. Scratch runs at 104, 76 and 40 um are in Design failures, "I/Q phase error would have missed its row once drawn". The budget allows 0.25 degree of systematic phase on the nominal extraction at every corner and 1.6 degrees worst of 300 samples from mismatch. On the extraction the systematic phase is 0.019 to 0.024 degree and the worst of 30 samples 1.02 degrees. The aim of 40 dB image rejection worst of 300 samples is not reached (see the 300-sample table below).
+The 56 um rows are `make iq-phase-budget` on commit 0e7252d, with the leaves' wire loads of that commit, and the 152 um row the same bench with the former quad in a scratch copy of the configuration. At 0.43 mA a switch the switches' conductance barely falls with width while their capacitance does, so the budget was closed by narrowing the quad's switches from 152 to 56 um (28 fingers of 2 um, 14 in each half of the cross-quad) and the replica's copy from 60 to 22 um, which keeps the copy's density ratio to the switches. Scratch runs at 104, 76 and 40 um are in Design failures, "I/Q phase error would have missed its row once drawn". The budget allows 0.25 degree of systematic phase on the nominal extraction at every corner and 1.6 degrees worst of 300 samples from mismatch. On the extraction the systematic phase is at most 0.033 degree at the three corners, the worst of 30 samples 1.02 degrees and the worst of 300 samples 1.27 degrees. The aim of 40 dB image rejection worst of 300 samples is missed by 0.9 dB (39.1 dB).
 
 ### Layout
 
@@ -368,11 +368,22 @@ Over 30 samples the extracted LO leakage is 1.8 dB lower than the schematic's at
 
 ### Mismatch over 300 samples
 
-IQ300_PLACEHOLDER
+`make iq-mismatch SAMPLES=300 JOBS=4` ran the sample bench over 300 fixed-seed samples at tt on commit fa68135, outside CI, with the bias, the I/Q core and the buffers extracted. Every sample meets every row.
+
+| Figure | Samples | Worst | Mean | Sigma |
+|---|---|---|---|---|
+| IF offset of the worse channel (mV) | 300 | 10.41 | 3.71 | 1.96 |
+| LO leakage of the worse channel (dBV rms) | 300 | -64.6 | -74.4 | 5.2 |
+| Supply current (mA) | 300 | 11.11 | 9.71 | 0.52 |
+| Gain of I over Q, magnitude (dB) | 300 | 0.117 | 0.037 | 0.027 |
+| Phase error, magnitude (degree) | 300 | 1.27 | 0.29 | 0.22 |
+| Image rejection (dB), worst is least | 300 | 39.1 | 50.2 | 5.2 |
+
+The phase budget's random part holds with 0.33 degree to spare, against 1.85 degrees on the schematic leaves with the 152 um switches (`make iq-mismatch` on commit 049d167). The worst image rejection misses the aim of 40 dB by 0.9 dB. The 300 samples took 291 CPU-minutes, about a minute a sample on the extracted core.
 
 ### Crossings
 
-IQCROSS_PLACEHOLDER
+`make -j4 iq-crossings` runs the conversion, IF response, S11, quiescent and start-up benches of `crossings/iq.toml` at the nine crossings of the single-balanced mixer, outside CI, with the bias, the I/Q core and the buffers extracted. On commit fa68135 every row that holds at every corner holds there too. The lowest gain is 14.31 dB at ss, 1.08 V, -40 C with bcs passives. The margins are thinnest at 1.08 V and 85 C with wcs passives, where S11 reaches -9.0 dB and the droop 2.59 dB, because the drawn core and the wcs MIMs move each side's resonance below the band. Gate coils of 5.85 nH in place of 6.18 nH gave -11.3 dB and 1.85 dB there on scratch copies, and the coils are retuned with the I/Q IP. The whole table, with I_sw at every X node, is in the Crossings document. The supply current reaches 15.51 mA at fs, 1.32 V, -40 C with bcs passives, so an integrator should budget 15.6 mA for the pair, and I_sw falls to 0.566 mA a node at ss, 1.08 V, 85 C with wcs passives, where the single-balanced mixer has 1.15 mA for its one X node.
 
 ### Faults
 

@@ -326,6 +326,6 @@ The figures come from `signoff run signoff/iq.toml` on commit fa68135, whose ver
 
 At ff_hot the extracted S11 and droop are better than the schematic's, because the drawn core moves each side's input resonance down by about 3 Ohm of reactance, which brings the capacitive ff_hot input nearer resonance and costs S11 at ss_cold (README, "I/Q pair"). The extracted LO leakage over 30 samples is 1.8 dB lower than the schematic's, within the spread of two independent mismatch draws, since the merged devices draw other mismatch than the leaves (README, "I/Q pair"). The gain rows at every corner and the nominal rows take the sample bench's nominal run from the operating point.
 
-DS_IQ300_PLACEHOLDER
+Over 300 fixed-seed samples at tt (`make iq-mismatch SAMPLES=300` on commit fa68135, extracted, outside CI) every sample meets every row. The phase error has a worst of 1.27 degrees and a mean magnitude of 0.29 degree, the image rejection a worst of 39.1 dB and a mean of 50.2 dB, the gain of I over Q a worst of 0.117 dB, the IF offset a worst of 10.41 mV, the LO leakage a worst of -64.6 dBV, and the supply current a mean of 9.71 mA, a sigma of 0.52 mA and a worst of 11.11 mA.
 
-DS_IQCROSS_PLACEHOLDER
+Over the nine crossings of the specification's ranges (`make -j4 iq-crossings` on commit fa68135, extracted) every row holds. The lowest gain is 14.31 dB, the worst S11 -9.0 dB and the worst droop 2.59 dB, both at 1.08 V and 85 C with wcs passives. The supply current reaches 15.51 mA at fs, 1.32 V, -40 C with bcs passives, so a supply budget over the specification's ranges should allow 15.6 mA for the pair. The drawn core moves each side's input resonance below the band centre, and gate coils of 5.85 nH gave a worst S11 of -11.3 dB over the crossings on scratch copies. The gate coil is stated at 6.18 nH here and is retuned with the I/Q IP.
