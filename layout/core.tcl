@@ -105,32 +105,6 @@ proc res_to_track {res end track_y track_w {width 0}} {
     rect via2 [expr {$x - $half}] $t1 [expr {$x + $half}] $t2
 }
 
-# cap_cmim square of side c centred at (cx, cy). Above the generator's 30 um it becomes an
-# n by n array of equal units whose bottom plates abut and whose top plates share one sheet.
-proc mim_count {c} { return [expr {int(ceil($c / 30.0))}] }
-proc mim_half {c} {
-    set n [mim_count $c]
-    return [expr {$n * ([snap [expr {double($c) / $n}]] + 1.2) / 2.0}]
-}
-proc mim {name c cx cy} {
-    set n [mim_count $c]
-    set unit [snap [expr {double($c) / $n}]]
-    set pitch [expr {$unit + 1.2}]
-    set half [mim_half $c]
-    for {set i 0} {$i < $n} {incr i} {
-        for {set j 0} {$j < $n} {incr j} {
-            set x [expr {$cx - $half + $i * $pitch}]
-            set y [expr {$cy - $half + $j * $pitch}]
-            box values [snap $x] [snap $y] [snap $x] [snap $y]
-            magic::gencell sg13g2::cap_cmim ${name}_${i}_$j w $unit l $unit
-        }
-    }
-    if {$n > 1} {
-        rect metal6 [expr {$cx - $half + 0.8}] [expr {$cy - $half + 0.8}] [expr {$cx + $half - 0.8}] [expr {$cy + $half - 0.8}]
-    }
-    return [dict create cx $cx cy $cy plate $half top [expr {$half - 0.8}]]
-}
-
 load core -silent
 box values 0 0 0 0
 

@@ -219,30 +219,9 @@ proc jumper {a b end v width} {
     HW metal3 [dict get $a x] [dict get $b x] $v $width
 }
 
-# cap_cmim of side c centred at (cx, v); above 30 um an n by n array under one top sheet
-proc mim_count {c} { return [expr {int(ceil($c / 30.0))}] }
-proc mim_half {c} {
-    set n [mim_count $c]
-    return [expr {$n * ([snap [expr {double($c) / $n}]] + 1.2) / 2.0}]
-}
-proc mim {name c cx v} {
-    set cy [Y $v]
-    set n [mim_count $c]
-    set unit [snap [expr {double($c) / $n}]]
-    set pitch [expr {$unit + 1.2}]
-    set half [mim_half $c]
-    for {set i 0} {$i < $n} {incr i} {
-        for {set j 0} {$j < $n} {incr j} {
-            set x [expr {$cx - $half + $i * $pitch}]
-            set y [expr {$cy - $half + $j * $pitch}]
-            box values [snap $x] [snap $y] [snap $x] [snap $y]
-            magic::gencell sg13g2::cap_cmim ${name}_${i}_$j w $unit l $unit
-        }
-    }
-    if {$n > 1} {
-        rect metal6 [expr {$cx - $half + 0.8}] [expr {$cy - $half + 0.8}] [expr {$cx + $half - 0.8}] [expr {$cy + $half - 0.8}]
-    }
-    return [dict create cx $cx v $v plate $half top [expr {$half - 0.8}]]
+# cap_cmim of side c centred at (cx, v), by the shared procedure
+proc mim_at {name c cx v} {
+    return [dict replace [mim $name $c $cx [Y $v]] v $v]
 }
 
 proc strap {name current segments} {
@@ -598,7 +577,7 @@ proc channel {ch} {
     # Pole capacitor on the centre line: top plate out_p, bottom plate out_n
     set pole_half [mim_half $size(pole_c)]
     set pole_v [expr {$v_out + 0.75 + 0.6 + $pole_half}]
-    set pole [mim cpole$ch $size(pole_c) 0.0 $pole_v]
+    set pole [mim_at cpole$ch $size(pole_c) 0.0 $pole_v]
     R metal6 -8.0 [expr {$pole_v - 1.0}] -2.0 [expr {$pole_v + 1.0}]
     ST 3 6 -8.0 [expr {$pole_v - 1.0}] -6.0 [expr {$pole_v + 1.0}]
     VW metal3 -7.0 $v_out [expr {$pole_v + 1.0}] 2.0
@@ -711,7 +690,7 @@ proc channel {ch} {
     set lo_half [mim_half $size(lo_c)]
     set lo_v [expr {$v_t4r + 3.0 + $lo_half}]
     foreach {side sx} {p -1 n 1} {
-        set cap [mim clo$ch$side $size(lo_c) [expr {$sx * ($lo_half + 1.0)}] $lo_v]
+        set cap [mim_at clo$ch$side $size(lo_c) [expr {$sx * ($lo_half + 1.0)}] $lo_v]
         LB $lo_pin($ch,$side) metal6 [expr {$sx * ($lo_half + 1.0) - 2.0}] [expr {$lo_v - 2.0}] [expr {$sx * ($lo_half + 1.0) + 2.0}] [expr {$lo_v + 2.0}]
         set gx [expr {$sx * (2.0 * $lo_half + 3.0)}]
         HW metal3 $gate_riser($side) $gx $v_b3 0.6
@@ -744,12 +723,12 @@ set degen_half [mim_half $size(degen_c)]
 foreach {side sx} {p -1 n 1} {
     set sy 1
     set bx [expr {$sx * ($u_block + $block_half)}]
-    set block [mim cblock$side $size(block_c) $bx 0.0]
+    set block [mim_at cblock$side $size(block_c) $bx 0.0]
     port_label rf_$side metal6 [expr {$bx - 2.0}] -2.0 [expr {$bx + 2.0}] 2.0
     # degeneration: top plate the gate, bottom plate the source
     set dx [expr {$sx * ($u_block + $degen_half)}]
     set dv [expr {$block_half + 3.0 + $degen_half}]
-    set degen [mim cdegen$side $size(degen_c) $dx $dv]
+    set degen [mim_at cdegen$side $size(degen_c) $dx $dv]
     set gx $gm_gate_x($side)
     stack 4 6 [expr {$gx - 1.0}] [expr {$dv - 1.0}] [expr {$gx + 1.0}] [expr {$dv + 1.0}]
     rect metal6 [expr {$gx - 1.45}] [expr {$dv - 1.45}] [expr {$dx}] [expr {$dv + 1.45}]

@@ -113,6 +113,8 @@ The figures are from the sign-off run above, and the transistor two-tones from `
 | One load segment of `layout/core.tcl` wired to the other side | `tests/faults/load_side.patch` | lvs of the core |
 | One trim switch of `layout/bias.tcl` landed on the wrong tap of the reference resistor | `tests/faults/bias_trim_tap.patch` | lvs of the bias |
 
+The I/Q pair's three circuit faults and the layout fault of its drawn core are listed in its own section (I/Q pair, Faults).
+
 The two circuit faults patch `cells/bias.sch` and `layout/bias.tcl` alike and rebuild the bias's merged extraction, so the rows that catch them simulate the slip on the drawn bias. In the sign-off run on commit 0de5db9 the start-up fault left 0.17, 0.13 and 0.21 mA after the ramp at tt, ss_cold and ff_hot, against at least 1 mA. The bias fault gave intercepts of -8.53, -12.76 and -2.07 dBm, so it is caught at ss_cold by 2.76 dB against at least -10 dBm. Before the drains lost their pole MIM and the model took the coefficient's quadrature part it gave -7.20, -10.48 and -2.01 dBm (commit b7a0c35). While the drawn reference resistor ran 4% high, the same fault gave -9.37 dBm there and was missed, because the lower switch current left the loads more headroom (Design failures, "Drawn reference resistor 4% high"). The plan's bias fault was the vbp diode with two thirds of its fingers, but that version raised the intercept (Design review, row 30), so the planted slip is the diode with twice its fingers.
 
 ## Offset over 300 samples
