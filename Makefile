@@ -116,10 +116,11 @@ tt: netlists layout model $(PACKAGES)
 
 # The test command: unit tests, then sign-off of every configuration in signoff/. The drawn
 # blocks' configurations (kind analog) spend most of their time in one-thread DRC, LVS and
-# extraction, so they run one after another on CHECK_DRAWN_CORES cores while the others run one
-# after another on the rest of CHECK_CORES. Each run writes build/check/NAME.log, and the logs are
-# printed whole in the order of the file names once both lanes have ended, each after its run's
-# time. A configuration passes only when its run exits 0 and its last line begins SIGNOFF PASS.
+# extraction, so they run one after another on CHECK_DRAWN_CORES cores, while each of the others
+# runs in a lane of its own with an equal share of the rest of CHECK_CORES. Each run writes
+# build/check/NAME.log, and the logs are printed whole in the order of the file names once every
+# lane has ended, each after its run's time. A configuration passes only when its run exits 0 and
+# its last line begins with SIGNOFF PASS.
 CHECK_CORES ?= 8
 CHECK_DRAWN_CORES ?= 2
 CHECK_CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
@@ -137,8 +138,10 @@ check: test layout model
 	  { time signoff run $$config -j $$cores > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.exit; } \
 	    2> build/check/$$name.time; \
 	done; }; \
+	share=$$((($(CHECK_CORES) - $(CHECK_DRAWN_CORES)) / ($${#others[@]} > 0 ? $${#others[@]} : 1))); \
+	[ "$$share" -ge 1 ] || share=1; \
 	lane $(CHECK_DRAWN_CORES) "$${drawn[@]}" & \
-	lane $$(($(CHECK_CORES) - $(CHECK_DRAWN_CORES))) "$${others[@]}" & \
+	for config in "$${others[@]}"; do lane $$share $$config & done; \
 	wait; \
 	status=0; for config in $(CHECK_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
