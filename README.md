@@ -446,21 +446,24 @@ The bench `operating` prints the currents of the transconductor, bleed and switc
 
 ## CI time
 
-`make check` signs off every configuration in `signoff/` in two lanes side by side, so that no more than 8 cores are busy at once. The configurations of kind analog, the drawn blocks' bias, buffer, core and ip and any drawn block added later, run one after another with `-j 2`, because they spend much of their time in one-thread DRC, LVS and extraction. The others, downmixer and iq, run one after another with `-j 6`. `CHECK_DRAWN_CORES` and `CHECK_CORES` change the split. Each configuration's log in `build/check` is printed after a line that gives its wall time and CPU-minutes, so every CI run records its own budget.
+`make check` signs off every configuration in `signoff/` side by side, so that no more than 8 cores are busy at once. The configurations of kind analog, the drawn blocks' bias, buffer, core, ip and iq_core and any drawn block added later, run one after another with `-j 2`, because they spend much of their time in one-thread DRC, LVS and extraction. Each of the others, downmixer and iq, runs in a lane of its own with an equal share of the remaining cores, `-j 3` each. `CHECK_DRAWN_CORES` and `CHECK_CORES` change the split. Each configuration's log in `build/check` is printed after a line that gives its wall time and CPU-minutes, so every CI run records its own budget.
 
-| Configuration | Kind | CPU-minutes | Of which, minutes |
-|---|---|---|---|
-| bias | analog | 0.9 | |
-| buffer | analog | 3.9 | |
-| core | analog | 2.8 | |
-| ip | analog | 3.1 | |
-| downmixer | models | 48.0 | spec 32.8, faults 15.2 |
-| iq | models | 23.4 | spec 16.1, faults 7.3 |
-| All six | | 82.0 | |
+A clean clone of commit ab8229c with shared beside it and an empty HOME ran `.ci/run` green in 28.0 minutes on 8 cores, with 127.8 CPU-minutes of user and system time, 390 pytest cases and SIGNOFF PASS for all seven configurations. The clone of commit 54d6b75, which ran downmixer and then iq in one lane with `-j 6`, took 28.0 minutes and 136.6 CPU-minutes. The downmixer's lane sets the wall time, because its model bench runs one thread a corner and the bleed_diode fault reruns it. On a machine with 2 cores the same CPU time comes to a little over an hour, inside CI's 120 minutes.
 
-Each figure is the user and system time of `signoff run signoff/NAME.toml -j 1` on commit b771d83, the six runs in two lanes one after another on the shared 8-core machine while other jobs ran, and each ended in SIGNOFF PASS. The builds before them (netlists, layout, extraction, model and the pytest cases) are not in the table. On that commit the quiescent bench settled 50 ns. It now settles 80 ns, which adds about 5 to 7 CPU-minutes to the downmixer's run.
+| Configuration | Kind | Cores | Minutes | CPU-minutes |
+|---|---|---|---|---|
+| bias | analog | 2 | 0.6 | 1.1 |
+| buffer | analog | 2 | 2.6 | 4.0 |
+| core | analog | 2 | 1.8 | 2.9 |
+| ip | analog | 2 | 1.9 | 3.0 |
+| iq_core | analog | 2 | 2.1 | 3.2 |
+| downmixer | models | 3 | 26.8 | 51.8 |
+| iq | models | 3 | 21.7 | 59.6 |
+| All seven, with the builds and pytest | | 8 | 28.0 | 127.8 |
 
-The downmixer's run breaks down as follows, from the end times of its run folders in the same run and, for the quiescent and noise benches, from single timed runs at tt.
+The figures are the lines that `make check` printed in the clean clone of commit ab8229c. The pair's configuration simulates its extracted core, whose transients run three to four times longer than on the schematic leaves, so its benches were shortened where a figure allows it. Its quiescent and IF-response benches start from the operating point, and its gain rows at every corner and its nominal rows take the sample bench's nominal run, which is also what its three faults rerun (I/Q pair, Results). In the clean clone of commit 54d6b75 the pair's 33 sample-bench runs took 62 s each, the IF-response runs 157 s, the quiescent runs 63 s, the start-up runs 46 s and the one ramped conversion at tt 218 s, and its three faults 2.3 to 3.9 minutes each with the extraction rebuilt.
+
+The downmixer's run breaks down as follows, from the end times of its run folders in `signoff run signoff/downmixer.toml -j 1` on commit b771d83, on the shared machine while other jobs ran, and, for the quiescent and noise benches, from single timed runs at tt.
 
 | Bench | Runs | CPU seconds a run | CPU-minutes |
 |---|---|---|---|
