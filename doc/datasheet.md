@@ -233,8 +233,9 @@ Each plot is drawn by `doc/datasheet_plots.py` (`make plots`) from the sign-off 
 | bias | 221.2 um by 72.3 um | 4.77 um | | `signoff run signoff/bias.toml`, same commit |
 | buffer | 71.0 um by 62.3 um | 6.00 um | 0.00 % | `signoff run signoff/buffer.toml`, same commit |
 | IP | 339.1 um by 251.9 um (85,407 um2) | 12.40 um | 0.38 % (out_p and out_n) | `signoff run signoff/ip.toml` on commit d79eb19 |
+| I/Q core | 286.7 um by 288.8 um | 10.35 um | 1.19 % (every differential and I/Q pair) | `signoff run signoff/iq_core.toml` in the clean-clone CI run on commit ab8229c |
 
-The tie distance's limit is 20 um and the differential nets' 2 %. Every configuration shows zero DRC errors in the kit's deck with the recommended rules and an LVS match. The core's switching pair is common-centroid with dummies at both ends, its gate lines and output tracks swap level at its centre so that both sides see the same wiring, and the loads are interdigitated rsil segments. The bias's reference pair is common-centroid with dummies, its PMOS mirrors are interdigitated, and its reference resistor and trim segments are one rsil run. The buffer's two halves are mirror images. The IP joins the blocks with straight wires and two TopMetal2 supply rings, vdd inside and vss outside. Commit 2c3175b is the circuit of the sign-off run above, and commit d79eb19 the same blocks with the IP's rf and rfb pins moved to its left edge (Coil leads). With the IP extracted as one netlist the conversion gain is 16.15, 15.88 and 15.47 dB at tt, ss_cold and ff_hot, within 0.02 dB of the blocks extracted one by one. The nominal IF offset at tt is 0.018 mV.
+The tie distance's limit is 20 um and the differential nets' 2 %. Every configuration shows zero DRC errors in the kit's deck with the recommended rules and an LVS match. The core's switching pair is common-centroid with dummies at both ends, its gate lines and output tracks swap level at its centre so that both sides see the same wiring, and the loads are interdigitated rsil segments. The bias's reference pair is common-centroid with dummies, its PMOS mirrors are interdigitated, and its reference resistor and trim segments are one rsil run. The buffer's two halves are mirror images. The IP joins the blocks with straight wires and two TopMetal2 supply rings, vdd inside and vss outside. Commit 2c3175b is the circuit of the sign-off run above, and commit d79eb19 the same blocks with the IP's rf and rfb pins moved to its left edge (Coil leads). With the IP extracted as one netlist the conversion gain is 16.15, 15.88 and 15.47 dB at tt, ss_cold and ff_hot, within 0.02 dB of the blocks extracted one by one. The nominal IF offset at tt is 0.018 mV. The I/Q core is drawn as described in the README's section "I/Q pair", and its own configuration's gain row gives the I channel 16.18, 14.74 and 15.88 dB at tt, ss_cold and ff_hot with the core extracted.
 
 ## Schematic and extracted figures
 
@@ -324,7 +325,7 @@ The figures come from `signoff run signoff/iq.toml` on commit fa68135, whose ver
 | Image rejection, worst of 30 samples (dB) | at least 30 | extracted | 41.1 | | | met |
 | | | schematic | 41.7 | | | |
 
-At ff_hot the extracted S11 and droop are better than the schematic's, because the drawn core moves each side's input resonance down by about 3 Ohm of reactance, which brings the capacitive ff_hot input nearer resonance and costs S11 at ss_cold (README, "I/Q pair"). The extracted LO leakage over 30 samples is 1.8 dB lower than the schematic's, within the spread of two independent mismatch draws, since the merged devices draw other mismatch than the leaves (README, "I/Q pair"). The gain rows at every corner and the nominal rows take the sample bench's nominal run from the operating point.
+The clean-clone CI run on commit ab8229c, whose gain rows take the sample bench's nominal run, gives every extracted figure above within 0.01 dB, 0.01 mA and 0.001 degree, with 14.74 dB of gain at ss_cold. At ff_hot the extracted S11 and droop are better than the schematic's, because the drawn core moves each side's input resonance down by about 3 Ohm of reactance, which brings the capacitive ff_hot input nearer resonance and costs S11 at ss_cold (README, "I/Q pair"). The extracted LO leakage over 30 samples is 1.8 dB lower than the schematic's, within the spread of two independent mismatch draws, since the merged devices draw other mismatch than the leaves (README, "I/Q pair"). The gain rows at every corner and the nominal rows take the sample bench's nominal run from the operating point.
 
 Over 300 fixed-seed samples at tt (`make iq-mismatch SAMPLES=300` on commit fa68135, extracted, outside CI) every sample meets every row. The phase error has a worst of 1.27 degrees and a mean magnitude of 0.29 degree, the image rejection a worst of 39.1 dB and a mean of 50.2 dB, the gain of I over Q a worst of 0.117 dB, the IF offset a worst of 10.41 mV, the LO leakage a worst of -64.6 dBV, and the supply current a mean of 9.71 mA, a sigma of 0.52 mA and a worst of 11.11 mA.
 
