@@ -360,7 +360,7 @@ The extracted figures are from `signoff run signoff/iq.toml` on commit fa68135, 
 | Least I_sw of the four X nodes (stretch) | at least 0.65 mA | extracted | 0.851 mA | 0.748 mA | 1.028 mA |
 | | | schematic | 0.849 mA | 0.744 mA | 1.031 mA |
 
-The clean-clone CI run on commit ab8229c, whose gain rows take the sample bench's nominal run, gives every extracted figure of the table within 0.01 dB, 0.01 mA and 0.001 degree, with 14.74 dB of gain at ss_cold. The extraction costs gain at tt and ss_cold, droop at tt and ss_cold, S11 at tt and ss_cold, the nominal LO leakage, which no longer cancels exactly, and phase, offset and image rejection over the samples. At ff_hot the extracted S11 is 3.4 dB better and the droop 0.5 dB lower than the schematic's. The drawn core moves each side's input resonance down: the iq_gm block run (commit fa68135, outside CI) gives +3.5, +11.0 and -5.3 Ohm of reactance a side at 2.44 GHz at tt, ss_cold and ff_hot on the extraction against +0.6, +8.8 and -8.7 Ohm on the schematic leaves. At ff_hot, where the input is capacitive, that brings it nearer resonance, and the channel's Gm rises less across the band (36.40 to 37.12 mS from 2.40 to 2.44 GHz against 35.35 to 36.56 mS), so the gain tilts less between the 2.31 and 2.45 GHz tones. At ss_cold, where the input is inductive, the same shift costs 1.4 dB of S11. Recentring Lg (about 6.0 nH in place of 6.18 nH) would even the two out, and is left to the I/Q IP, whose wiring adds more at the input.
+The clean-clone CI run on commit ab8229c, whose gain rows take the sample bench's nominal run, gives every extracted figure of the table within 0.02 dB, 0.01 mA and 0.001 degree, with 14.74 dB of gain at ss_cold. The extraction costs gain at tt and ss_cold, droop at tt and ss_cold, S11 at tt and ss_cold, the nominal LO leakage, which no longer cancels exactly, and phase, offset and image rejection over the samples. At ff_hot the extracted S11 is 3.4 dB better and the droop 0.5 dB lower than the schematic's. The drawn core moves each side's input resonance down: the iq_gm block run (commit fa68135, outside CI) gives +3.5, +11.0 and -5.3 Ohm of reactance a side at 2.44 GHz at tt, ss_cold and ff_hot on the extraction against +0.6, +8.8 and -8.7 Ohm on the schematic leaves. At ff_hot, where the input is capacitive, that brings it nearer resonance, and the channel's Gm rises less across the band (36.40 to 37.12 mS from 2.40 to 2.44 GHz against 35.35 to 36.56 mS), so the gain tilts less between the 2.31 and 2.45 GHz tones. At ss_cold, where the input is inductive, the same shift costs 1.4 dB of S11. Recentring Lg (about 6.0 nH in place of 6.18 nH) would even the two out, and is left to the I/Q IP, whose wiring adds more at the input.
 
 The gain rows at every corner and the nominal rows (gain and phase balance and LO leakage) take the iq_mismatch bench's nominal run from the operating point, which agrees with the ramped iq_conversion bench on the extraction within 0.012 dB of gain, 0.01 degree of phase and 0.03 dB of leakage at the three corners (commit fa68135) and costs a third of its time, so the three faults that rerun the nominal rows stay short. The ramped bench powers the pair up from 0 V at tt for the row that shows the whole pair converting, and `signoff/iq_core.toml` takes its gain row from the same nominal run. The iq_quiescent and iq_if_response benches also start from the operating point with 50 ns of settling, and give the droop within 0.002 dB, the supply current within 0.017 mA and I_sw within 0.005 mA of their ramped versions in the sign-off run on commit 8226159. Each stops with an error when the operating point draws less than 2 mA, since a live pair draws 8 to 12 mA there.
 

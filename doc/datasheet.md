@@ -325,7 +325,7 @@ The figures come from `signoff run signoff/iq.toml` on commit fa68135, whose ver
 | Image rejection, worst of 30 samples (dB) | at least 30 | extracted | 41.1 | | | met |
 | | | schematic | 41.7 | | | |
 
-The clean-clone CI run on commit ab8229c, whose gain rows take the sample bench's nominal run, gives every extracted figure above within 0.01 dB, 0.01 mA and 0.001 degree, with 14.74 dB of gain at ss_cold. At ff_hot the extracted S11 and droop are better than the schematic's, because the drawn core moves each side's input resonance down by about 3 Ohm of reactance, which brings the capacitive ff_hot input nearer resonance and costs S11 at ss_cold (README, "I/Q pair"). The extracted LO leakage over 30 samples is 1.8 dB lower than the schematic's, within the spread of two independent mismatch draws, since the merged devices draw other mismatch than the leaves (README, "I/Q pair"). The gain rows at every corner and the nominal rows take the sample bench's nominal run from the operating point.
+The clean-clone CI run on commit ab8229c, whose gain rows take the sample bench's nominal run, gives every extracted figure above within 0.02 dB, 0.01 mA and 0.001 degree, with 14.74 dB of gain at ss_cold. At ff_hot the extracted S11 and droop are better than the schematic's, because the drawn core moves each side's input resonance down by about 3 Ohm of reactance, which brings the capacitive ff_hot input nearer resonance and costs S11 at ss_cold (README, "I/Q pair"). The extracted LO leakage over 30 samples is 1.8 dB lower than the schematic's, within the spread of two independent mismatch draws, since the merged devices draw other mismatch than the leaves (README, "I/Q pair"). The gain rows at every corner and the nominal rows take the sample bench's nominal run from the operating point.
 
 Over 300 fixed-seed samples at tt (`make iq-mismatch SAMPLES=300` on commit fa68135, extracted, outside CI) every sample meets every row. The phase error has a worst of 1.27 degrees and a mean magnitude of 0.29 degree, the image rejection a worst of 39.1 dB and a mean of 50.2 dB, the gain of I over Q a worst of 0.117 dB, the IF offset a worst of 10.41 mV, the LO leakage a worst of -64.6 dBV, and the supply current a mean of 9.71 mA, a sigma of 0.52 mA and a worst of 11.11 mA.
 
