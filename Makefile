@@ -224,14 +224,14 @@ iq-phase-budget: netlists layout $(PACKAGES)
 	python3 benches/phase_budget.py build/phase_budget
 
 # The I/Q pair at the same crossings, outside CI, its benches short enough for every crossing
-IQ_CROSSING_BENCHES := iq_conversion iq_if_response iq_s11 iq_quiescent iq_startup
+IQ_CORNER_BENCHES := iq_conversion iq_if_response iq_s11 iq_quiescent iq_startup
 
 iq-crossings: $(CROSSINGS:%=build/iq_crossings/%.txt)
 	@cat $^ > build/iq_crossings/figures.txt
 	@python3 crossings/table.py build/iq_crossings/figures.txt
 
 build/iq_crossings/%.txt: netlists layout $(PACKAGES)
-	$(call corner_runs,crossings/iq.toml,$(IQ_CROSSING_BENCHES),iq_crossings)
+	$(call corner_runs,crossings/iq.toml,$(IQ_CORNER_BENCHES),iq_crossings)
 
 # The whole mixer on the schematics of every block with their leaves' wire loads, which follow the
 # extraction, at the three corners, for the datasheet's schematic figures. Outside CI;
@@ -252,15 +252,14 @@ build/schematic/%.txt: build/schematic/core.spice netlists layout model $(PACKAG
 	$(call corner_runs,schematic/downmixer.toml,$(SCHEMATIC_BENCHES),schematic)
 
 # The I/Q pair on its core's schematic leaves with their estimated wire loads at the three corners,
-# for the datasheet's schematic figures beside the sign-off run's extracted ones. Outside CI.
-IQ_SCHEMATIC_BENCHES := iq_conversion iq_if_response iq_s11 iq_quiescent iq_startup
-
+# for the datasheet's schematic figures beside the sign-off run's extracted ones, with the benches of
+# the crossings. Outside CI.
 iq-schematic: $(SCHEMATIC_CORNERS:%=build/iq_schematic/%.txt)
 	@cat $^ > build/iq_schematic/figures.txt
 	@python3 crossings/table.py build/iq_schematic/figures.txt
 
 build/iq_schematic/%.txt: netlists layout $(PACKAGES)
-	$(call corner_runs,schematic/iq.toml,$(IQ_SCHEMATIC_BENCHES),iq_schematic)
+	$(call corner_runs,schematic/iq.toml,$(IQ_CORNER_BENCHES),iq_schematic)
 
 # Conversion gain at tt on Magic's per-finger netlist with the kit's pre-layout gate capacitance
 # on every finger, beside the merged netlist. The per-finger run takes about 6 minutes.

@@ -22,7 +22,7 @@ C {lab_pin.sym} -180 -30 0 1 {name=l1 lab=out_p}
 C {lab_pin.sym} -220 0 0 0 {name=l2 lab=gate_p}
 C {lab_pin.sym} -180 30 0 1 {name=l3 lab=x_p}
 C {lab_pin.sym} -180 0 0 1 {name=l4 lab=vss}
-T {0.43 mA at balance, 56 um so that I/Q phase moves 0.10 degree per 1% of I_sw (0.19 at 152 um), 28 fingers split for a cross-quad} -190 50 0 0 0.2 0.2 {}
+T {0.43 mA at balance, 56 um so that I/Q phase moves 0.115 degree per 1% of I_sw with 60 fF more at X (0.199 at 152 um), 28 fingers split for a cross-quad} -190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=out_n}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=gate_n}
@@ -45,7 +45,7 @@ T {LO coupling} -200 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -200 250 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 220 0 0 {name=l17 lab=lo_p}
 C {lab_pin.sym} -200 280 0 0 {name=l18 lab=gate_p}
-T {3 pF passes about 95% of the LO to two 56 um gates, 1.5 pF cost 0.12 dB of gain with 76 um switches} -190 300 0 0 0.2 0.2 {}
+T {3 pF against about 0.2 pF of gates and wiring, 1.5 pF cost 0.12 dB of gain with 76 um switches} -190 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=C2 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 220 0 0 {name=l19 lab=lo_n}
 C {lab_pin.sym} 100 280 0 0 {name=l20 lab=gate_n}
